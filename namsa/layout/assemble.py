@@ -1,0 +1,221 @@
+# ---------------------------------------------------------------------------
+# assemble.py    row placement and trunk wiring of a block
+# ---------------------------------------------------------------------------
+"""Place a block's devices in rows and wire them through met3 trunks.
+
+Floorplan, from the bottom:
+
+    nfet rows, each between two substrate tap rows
+    pfet rows, each between two well tap rows, in one n-well
+    trunk zone      one vertical met3 trunk per net, right of the rows
+    MIM column      the capacitors, right of the trunk zone
+
+Every row's source, gate, drain and tap bars run right into the trunk zone,
+and a via stack joins a bar to the trunk of its net where they cross.  Each
+capacitor plate reaches its trunk by a horizontal met4 strap.  A device
+with more fingers than one row holds is split over several rows.
+"""
+
+import klayout.db as kdb
+
+from namsa.layout import primitives as prim
+from namsa.layout.place import place, stack, square, via_size
+
+# ---------------------------------------------------------------------------
+# Floorplan constants (nm)
+# ---------------------------------------------------------------------------
+ROW_GAP = 600          # between a device row and a tap row
+WELL_GAP = 2000        # between the substrate rows and the n-well
+TRUNK_WIDTH = 500
+TRUNK_PITCH = 1200
+ZONE_GAP = 1500        # from the widest row to the first trunk
+MIM_GAP = 4000         # from the last trunk to the MIM column
+MIM_SPACE = 3000       # between MIM units
+STRAP = 500            # met4 strap width
+MAX_ROW_FINGERS = 24
+
+
+def mos_model(model):
+    """The MOS flavour of a kit model name, or None for other devices."""
+    for flavour in ("nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_01v8", "pfet_01v8"):
+        if model == f"sky130_fd_pr__{flavour}":
+            return flavour
+    return None
+
+
+def split_fingers(nf, most=MAX_ROW_FINGERS):
+    """Split a finger count into row counts of at most `most`, even where possible."""
+    if nf <= most:
+        return [nf]
+    rows = -(-nf // most)
+    base = nf // rows
+    if base % 2:
+        base -= 1
+    counts = [base] * rows
+    left = nf - base * rows
+    k = 0
+    while left > 0:
+        step = 2 if left >= 2 else 1
+        counts[k % rows] += step
+        left -= step
+        k += 1
+    return counts
+
+
+class Block:
+    """Rows, trunks and capacitors of one block being drawn."""
+
+    def __init__(self, layout, name, ports):
+        self.layout = layout
+        self.top = layout.create_cell(name)
+        self.ports = list(ports)
+        self.parts = {}
+        self.bars = []          # (net, metal, box) to join to a trunk
+        self.rows = []          # placed device parts
+        self.wells = []
+        self.y = 0
+
+    # -----------------------------------------------------------------------
+    # Parts, reused where sizes repeat
+    # -----------------------------------------------------------------------
+    def mos_part(self, flavour, w, l, nf):
+        key = ("mos", flavour, w, l, nf)
+        if key not in self.parts:
+            self.parts[key] = prim.mos(self.layout, flavour, w, l, nf)
+        return self.parts[key]
+
+    def tap_part(self, kind, length_nm):
+        key = ("tap", kind, length_nm)
+        if key not in self.parts:
+            self.parts[key] = prim.tap(self.layout, kind, length_nm / 1000)
+        return self.parts[key]
+
+    # -----------------------------------------------------------------------
+    # Rows
+    # -----------------------------------------------------------------------
+    def tap_row(self, kind, net, length_nm):
+        part = self.tap_part(kind, length_nm)
+        placed = place(self.top, part, 0, self.y)
+        _, bar = placed.terminal("b")
+        self.bars.append((net, "met1", bar))
+        if kind == "n":
+            self.wells.append(placed.box("well"))
+        self.y = placed.bbox.top + ROW_GAP
+        return placed
+
+    def device_row(self, flavour, w, l, nf, nets):
+        part = self.mos_part(flavour, w, l, nf)
+        placed = place(self.top, part, 0, self.y)
+        for terminal in ("s", "d", "g"):
+            metal, bar = placed.terminal(terminal)
+            self.bars.append((nets[terminal], metal, bar))
+        if "well" in part.boxes:
+            self.wells.append(placed.box("well"))
+        self.rows.append(placed)
+        self.y = placed.bbox.top + ROW_GAP
+        return placed
+
+
+def build_block(layout, name, ports, instances):
+    """Draw a block from its instance list (as namsa.netlist gives it)."""
+    block = Block(layout, name, ports)
+    mos = [i for i in instances if mos_model(i["model"])]
+    caps = [i for i in instances if i["model"] == "sky130_fd_pr__cap_mim_m3_1"]
+    other = [i["name"] for i in instances if i not in mos and i not in caps]
+    if other:
+        raise ValueError(f"no layout for instances {', '.join(other)}")
+    nmos = [i for i in mos if mos_model(i["model"]).startswith("n")]
+    pmos = [i for i in mos if mos_model(i["model"]).startswith("p")]
+    sub_nets = {i["nets"]["b"] for i in nmos}
+    well_nets = {i["nets"]["b"] for i in pmos}
+    if len(sub_nets) > 1 or len(well_nets) > 1:
+        raise ValueError("every nfet must share one body net and every pfet another")
+    sub_net = sub_nets.pop() if sub_nets else "vss"
+    well_net = well_nets.pop() if well_nets else "vdd"
+
+    # row list, small devices first
+    def rows_of(group):
+        rows = []
+        for inst in sorted(group, key=lambda i: i["params"]["nf"] * i["params"]["w"]):
+            p = inst["params"]
+            for count in split_fingers(p["nf"]):
+                rows.append((mos_model(inst["model"]), p["w"], p["l"], count, inst["nets"]))
+        return rows
+    nrows, prows = rows_of(nmos), rows_of(pmos)
+    widest = max((block.mos_part(f, w, l, n).bbox.width() for f, w, l, n, _ in nrows + prows), default=2000)
+    tap_length = ((widest + 4) // 5) * 5
+
+    # substrate rows
+    if nrows:
+        block.tap_row("p", sub_net, tap_length)
+        for flavour, w, l, nf, nets in nrows:
+            block.device_row(flavour, w, l, nf, nets)
+            block.tap_row("p", sub_net, tap_length)
+    # n-well rows
+    if prows:
+        block.y += WELL_GAP
+        well_bottom = block.y
+        block.tap_row("n", well_net, tap_length)
+        for flavour, w, l, nf, nets in prows:
+            block.device_row(flavour, w, l, nf, nets)
+            block.tap_row("n", well_net, tap_length)
+        well = block.wells[0]
+        for box in block.wells[1:]:
+            well = well + box
+        prim.add_box(block.top, "nwell", well.left, min(well.bottom, well_bottom), well.right, well.top)
+
+    # trunk zone
+    nets = []
+    for inst in instances:
+        for net in inst["nets"].values():
+            if net not in nets:
+                nets.append(net)
+    for port in ports:
+        if port not in nets:
+            nets.append(port)
+    zone_left = max(b.right for _, _, b in block.bars) + ZONE_GAP
+    trunk_x = {net: zone_left + k * TRUNK_PITCH + TRUNK_WIDTH // 2 for k, net in enumerate(nets)}
+    zone_right = zone_left + len(nets) * TRUNK_PITCH
+
+    # bars into the zone
+    for net, metal, bar in block.bars:
+        x = trunk_x[net]
+        prim.add_box(block.top, metal, bar.left, bar.bottom, x + TRUNK_WIDTH // 2, bar.top)
+        size = max(via_size(metal, "met3"), TRUNK_WIDTH)
+        stack(block.top, metal, "met3", square(x, bar.center().y, size))
+
+    # capacitors
+    straps = []
+    y = 0
+    mim_x = zone_right + MIM_GAP
+    for inst in caps:
+        p = inst["params"]
+        part = block.parts.get(("mim", p["w"], p["l"]))
+        if part is None:
+            part = block.parts[("mim", p["w"], p["l"])] = prim.mim(layout, p["w"], p["l"])
+        placed = place(block.top, part, mim_x, y)
+        _, top_plate = placed.terminal("c0")
+        plate = placed.box("plate")
+        capm = placed.box("capm")
+        # top plate strap, upper band
+        ys = top_plate.top - STRAP // 2 - 500
+        straps.append((inst["nets"]["c0"], ys, top_plate.left + STRAP))
+        # bottom plate landing pad and strap, lower band
+        yl = plate.bottom + STRAP // 2 + 300
+        land = square(plate.left + 700, yl, via_size("met3", "met4"))
+        stack(block.top, "met3", "met4", land)
+        straps.append((inst["nets"]["c1"], yl, land.right))
+        y = max(plate.top, capm.top) + MIM_SPACE
+    for net, ys, x_end in straps:
+        x = trunk_x[net]
+        prim.add_box(block.top, "met4", x - TRUNK_WIDTH // 2, ys - STRAP // 2, x_end, ys + STRAP // 2)
+        stack(block.top, "met3", "met4", square(x, ys, max(via_size("met3", "met4"), TRUNK_WIDTH)))
+
+    # trunks and pins
+    bottom = min(min(b.bottom for _, _, b in block.bars), min((s[1] for s in straps), default=0)) - 1000
+    top = max(max(b.top for _, _, b in block.bars), max((s[1] for s in straps), default=0)) + 1000
+    for net, x in trunk_x.items():
+        prim.add_box(block.top, "met3", x - TRUNK_WIDTH // 2, bottom, x + TRUNK_WIDTH // 2, top + 1500)
+        if net in ports:
+            prim.pin(block.top, "met3", kdb.Box(x - TRUNK_WIDTH // 2, top, x + TRUNK_WIDTH // 2, top + 1500), net)
+    return block.top

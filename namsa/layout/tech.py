@@ -1,0 +1,151 @@
+# ---------------------------------------------------------------------------
+# tech.py    SKY130 layers, device flavours and drawing rules
+# ---------------------------------------------------------------------------
+"""Layer numbers, flavours and the rule values the primitives draw to.
+
+Every length is an integer in nanometres (the layout database unit is
+1 nm).  The values are the SKY130 periodic-table rules, each with the margin
+noted where the primitives draw wider than the minimum.
+"""
+
+# ---------------------------------------------------------------------------
+# Kits
+# ---------------------------------------------------------------------------
+KITS = ("sky130",)
+
+# ---------------------------------------------------------------------------
+# GDS layers (layer, datatype)
+# ---------------------------------------------------------------------------
+LAYERS = {
+    "nwell":  (64, 20),
+    "diff":   (65, 20),
+    "tap":    (65, 44),
+    "poly":   (66, 20),
+    "licon":  (66, 44),
+    "npc":    (95, 20),
+    "nsdm":   (93, 44),
+    "psdm":   (94, 20),
+    "lvtn":   (125, 44),
+    "li":     (67, 20),
+    "mcon":   (67, 44),
+    "met1":   (68, 20),
+    "via1":   (68, 44),
+    "met2":   (69, 20),
+    "via2":   (69, 44),
+    "met3":   (70, 20),
+    "via3":   (70, 44),
+    "met4":   (71, 20),
+    "capm":   (89, 44),
+    "prbndry": (235, 4),
+}
+
+# label (text) and pin datatypes of each routing layer
+LABEL_LAYERS = {
+    "li":   ((67, 5), (67, 16)),
+    "met1": ((68, 5), (68, 16)),
+    "met2": ((69, 5), (69, 16)),
+    "met3": ((70, 5), (70, 16)),
+    "met4": ((71, 5), (71, 16)),
+}
+
+# ---------------------------------------------------------------------------
+# MOS flavours
+# ---------------------------------------------------------------------------
+# polarity, least drawn length (nm), threshold implant
+FLAVOURS = {
+    "nfet_01v8":     {"polarity": "n", "lmin": 150, "lvt": False},
+    "pfet_01v8":     {"polarity": "p", "lmin": 150, "lvt": False},
+    "nfet_01v8_lvt": {"polarity": "n", "lmin": 150, "lvt": True},
+    "pfet_01v8_lvt": {"polarity": "p", "lmin": 350, "lvt": True},
+}
+
+WMIN = 420          # least finger width drawn, nm
+GRID = 5            # manufacturing grid, nm
+
+# ---------------------------------------------------------------------------
+# Rules (nm)
+# ---------------------------------------------------------------------------
+R = {
+    # diffusion and tap
+    "diff_space":        270,
+    "diff_licon_enc":     60,   # 0.04 rule, 0.06 drawn on every side
+    "tap_licon_enc":     120,
+    "tap_diff_space":    270,
+    # poly
+    "poly_width":        150,
+    "poly_space":        210,
+    "poly_endcap":       150,   # 0.13 rule
+    "poly_diff_space":    75,
+    "poly_licon_enc":     80,   # 0.05 rule with 0.08 on one pair
+    "polycon_diff_space": 190,
+    "gate_licon_space":   60,   # 0.055 rule
+    "npc_licon_enc":     100,
+    # contacts and local interconnect
+    "licon":             170,
+    "licon_space":       170,
+    "li_width":          170,
+    "li_space":          170,
+    "li_licon_enc":       80,
+    "mcon":              170,
+    "mcon_space":        190,
+    "met1_mcon_enc":      30,
+    "met1_mcon_enc2":     60,
+    # metal stack
+    "met1_width":        140,
+    "met1_space":        140,
+    "via1":              150,
+    "via1_space":        170,
+    "met1_via1_enc":      55,
+    "met1_via1_enc2":     85,
+    "met2_via1_enc":      55,
+    "met2_via1_enc2":     85,
+    "met2_width":        140,
+    "met2_space":        140,
+    "via2":              200,
+    "via2_space":        200,
+    "met2_via2_enc":      40,
+    "met2_via2_enc2":     85,
+    "met3_via2_enc":      65,
+    "met3_width":        300,
+    "met3_space":        300,
+    "via3":              200,
+    "via3_space":        200,
+    "met3_via3_enc":      60,
+    "met3_via3_enc2":     90,
+    "met4_via3_enc":      65,
+    "met4_width":        300,
+    "met4_space":        300,
+    # implants and wells
+    "implant_enc":       125,
+    "implant_width":     380,
+    "lvtn_gate_enc":     180,
+    "nwell_diff_enc":    180,
+    "nwell_width":       840,
+    "nwell_space":      1270,
+    # MIM capacitor
+    "capm_width":       1000,
+    "capm_space":        840,
+    "met3_capm_enc":     140,
+    "capm_via3_enc":     200,   # 0.14 rule
+    "capm_met3_space":  1340,   # Magic's capm.11 against unrelated met3
+    "met3_plate_space": 1200,
+}
+
+
+def snap(value_nm):
+    """Round a length in nm up to the manufacturing grid."""
+    value_nm = int(round(value_nm))
+    return -(-value_nm // GRID) * GRID
+
+
+def check_kit(kit):
+    """Refuse a kit the generator does not draw."""
+    if kit not in KITS:
+        raise ValueError(f"unknown kit '{kit}': namsa.layout draws {', '.join(KITS)}")
+
+
+def flavour(name):
+    """Return the flavour record, refusing an unknown name."""
+    if name not in FLAVOURS:
+        raise ValueError(f"unknown MOS flavour '{name}': known are {', '.join(sorted(FLAVOURS))}")
+    return FLAVOURS[name]
