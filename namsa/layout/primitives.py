@@ -57,7 +57,7 @@ def to_nm(value_um, what):
     if value_um <= 0:
         raise ValueError(f"{what} must be positive, got {value_um} um")
     nm = int(round(value_um * 1000))
-    if nm % tech.GRID:
+    if abs(value_um * 1000 - nm) > 1e-6 or nm % tech.GRID:
         raise ValueError(f"{what} = {value_um} um is off the {tech.GRID} nm grid")
     return nm
 

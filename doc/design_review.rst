@@ -1,0 +1,208 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst    the plan's review findings and their coverage
+.. ---------------------------------------------------------------------------
+
+###################################
+Design review findings and coverage
+###################################
+
+========
+1. Scope
+========
+
+This document holds the project's table of the findings of the plan's design
+review (Design review of the plan, section 2). The review was held once,
+before any design work, by three reviewers who hunted ordinary operation (O),
+limits, errors and mode changes (L), and budgets (B). A finding raised by more
+than one reviewer takes one row under all its ids.
+
+Each row gives the failing case, the fix written into the plan (namsa
+architecture) and what covers the fix in the repository today. A part that is
+not built names the step of namsa architecture, section 9, that brings it. As
+the review states in its section 1, no limit of the specification was eased
+and the sf corner at -40 C and 1.2 V was added to the locked corners.
+
+Section 3 adds the four cases of a second review of the plan (issue 8), and
+section 4 lists what neither review examined.
+
+===========
+2. Findings
+===========
+
+The table below lists one row per finding of Design review of the plan,
+section 2, in the review's order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 7 28 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - O1, L3
+     - high
+     - The loop closed inside the cell, and a bench may touch only ports. No
+       stability probe could be placed after extraction, so phase_margin and
+       loop_ugf could never be measured.
+     - Port fb on the diode-side input's gate, joined to vout in every bench
+       except loop, which places the probe between fb and vout. lti.py breaks
+       the loop at the same place, and the open-wire fault cuts the fb wire.
+     - Cell ports ``vdd vss vref ibias fb vout`` with fb its own port. The
+       port order is checked by tests/test_netlist.py and by signoff's lvs
+       item ldo/port_order in ``signoff run signoff/ldo.toml``.
+       Loop break in lti.py, step 3, not built yet.
+       Loop bench, step 4, not built yet.
+       Open-wire fault, step 5, not built yet.
+   * - O2, L1, B1
+     - high
+     - A pass sized for 1 mA at ss, -40 C, 1.2 V leaks too much at ff, 125 C,
+       1.5 V, 10 uA for the amplifier to hold it off, and vout rises far above
+       its limit. At ss, -40 C, 1 mA the amplifier output runs out of range.
+       The plan checked leakage only at zero gate drive.
+     - dcop.py solves the closed loop and reports each device's saturation
+       margin and the amplifier's output range. The design loop sizes against
+       the window first, with a light-load bleed counted in amp_current. The
+       window is probed at its extreme conditions in step 1. A row that no
+       fit meets stays printed unmet with its best figure.
+     - Window probe of the hand-sized LDO by ``make window``
+       (namsa/window.py) at ss -40 C 1.2 V 1 mA, sf -40 C 1.2 V 1 mA,
+       ff 125 C 1.5 V 10 uA and tt 27 C 1.35 V at 10 uA and 1 mA, recorded
+       in doc/ldo_hand_design.rst.
+       dcop.py and the design loop, step 3, not built yet.
+       Sign-off benches, steps 4 and 6, not built yet.
+   * - O3
+     - high
+     - The single linearisation of the loop gain passed a tt, 1 mA candidate
+       that the dc sweep failed on output error and load regulation. The
+       amplifier's systematic offset moves with the pass gate, which the
+       formula cannot hold.
+     - Output error, load regulation and dropout come from dcop.py's
+       large-signal solve over the load and supply sweeps. lti.py keeps only
+       ac figures, and the study compares both against the benches.
+     - dcop.py, step 3, not built yet.
+       Prediction study, step 4, not built yet.
+   * - O4, B4
+     - high
+     - The search drove the amplifier devices to minimum area, and mismatch
+       then took the output error over the vout_error_mc limit.
+     - mismatch.py with Pelgrom constants read from the kit's model file.
+       Systematic error plus load regulation plus three sigma is held within
+       the limit at every condition. The predicted sigma is held to a
+       committed 40-sample run.
+     - mismatch.py, step 3, not built yet.
+       Prediction study, step 4, not built yet.
+       vout_error_mc sign-off, step 6, not built yet.
+   * - O4, L5
+     - medium
+     - The planted mirror fault scaled only the tail current. That moves the
+       output error too little to fail the mismatch row.
+     - The fault mis-sizes the output-side leg of the amp_load mirror at 3:2,
+       and dcop.py's predicted error for it is recorded.
+     - Mirror fault, step 6, not built yet.
+   * - O5, B2
+     - high
+     - The stability work used a smaller pass than the window needs. With the
+       real pass no compensation set met the phase margin at light load
+       without a bleed current, and the plan let the load bank be absent.
+     - cc, rz, the bank (at least one unit) and the bleed are searched
+       together within explicit budget lines. design.yaml records the phase
+       margin with the bank cut to a quarter. A design that survives the
+       bank fault is listed with that prediction and is not changed.
+     - Joint search of compensation, bank and bleed, step 3, not built yet.
+       Bank fault, step 6, not built yet.
+   * - L2
+     - high
+     - The drive-limiting corner is sf at -40 C, which neither the tables nor
+       sign-off ran. The lvt grid also began below the device's minimum
+       length, which stops the whole ngspice run.
+     - sf at -40 C and 1.2 V joins the locked corners. The tables cover tt,
+       ss, sf, ff and fs, and the drive-limiting corner is taken from them.
+       Each grid starts at its flavour's minimum length, and the builder
+       refuses a shorter one, with a test.
+     - sf at -40 C and 1.2 V is a locked corner of signoff/ldo.limits.toml
+       and so enters every signoff run of the LDO. Its rows run once the
+       benches exist, step 4, not built yet.
+       Tables with sf and fs and the grid's length test, step 2, not built
+       yet.
+       Drive-limiting corner from the tables, step 3, not built yet.
+   * - L4
+     - high
+     - A class-AB control biased by stacked diodes needs more headroom at
+       ss, -40 C than the 1.2 V supply gives.
+     - A class-AB control with one gate-source voltage plus saturation
+       voltages per bias path. The engine checks each path's headroom at ss
+       and sf, -40 C, 1.2 V before it sizes.
+     - Class-AB buffer, step 8, not built yet.
+   * - B3
+     - high
+     - Counting every condition as its own ngspice run put model loading
+       alone close to the 60-minute CI limit on 2 cores, before layout work
+       and sizing.
+     - Each bench loops over loads or inputs inside one run with only the
+       supply in ``at``. The study uses one run per case and corner. Sizing
+       is bounded by a recorded candidate count with early rejection, and CI
+       minutes are measured on a fresh clone.
+     - CI minutes measured on a fresh clone under ``taskset -c 0,1``,
+       recorded in doc/ci_budget.rst.
+       Candidate count, step 3, not built yet.
+       Study's run count, step 4, not built yet.
+
+===============================
+3. Cases of the second review
+===============================
+
+Issue 8 lists four further cases from a second review of the plan, found by
+reading the plan and the specification without simulation. The table below
+gives each case, the rule it sets for the part that is not built yet and its
+status.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 34 28
+
+   * - id
+     - case
+     - rule for the part not built
+     - status
+   * - S1
+     - fs at 125 C may leak more than ff, yet the bleed is sized from ff
+       alone and no simulation covers fs at 125 C, 1.5 V, 10 uA.
+     - The leakage-limiting corner is taken from the tables as the
+       drive-limiting one is, and fs at 125 C, 1.5 V joins the crossings with
+       the dc bench.
+     - window probe at fs 125 C 1.5 V 10 uA run in step 1
+       (doc/ldo_hand_design.rst); the crossing is not built yet (step 6),
+       listed in signoff/pending
+   * - S2
+     - The crossings run only a dc bench, which no resistor or capacitor
+       spread can change, so they never test phase margin or start-up there.
+     - The crossings run loop, dc and startup for the LDO, and bufloop and
+       track for the buffer.
+     - not built yet (step 6), listed in signoff/pending
+   * - S3
+     - The load's own capacitance is undefined, and the spec's cload shares
+       its name with the bank the engine sizes. Sizing and benches may then
+       assume different loads.
+     - The load's own capacitance is a range from zero to the spec's largest
+       external load. The loop bench sizes for and measures both ends, and
+       the bank is named apart from it.
+     - not built yet (steps 3 and 4), listed in signoff/pending
+   * - S4
+     - The search must meet every row, yet one stretch row is never met, and
+       the best candidate has no defined ranking.
+     - Candidates are ranked by binding rows met, then stretch rows met, then
+       least current. Only rows recorded as out of reach are excluded.
+     - not built yet (step 3), listed in signoff/pending
+
+=========================
+4. What was not examined
+=========================
+
+The review did not examine the layout generator, the router, extraction
+parasitics beyond their count, the LEF, Verilog-A and xschem views, PSRR, the
+load step, start-up overshoot, disk and memory use, or whether each issue fits
+in three hours (Design review of the plan, section 3). Start-up is to be
+covered by the startup bench of namsa architecture, section 3.3, which comes
+with step 4 and is not built yet. The second review ran no simulation.

@@ -1,0 +1,70 @@
+# namsa
+
+namsa sizes analog blocks on SKY130 from gm/ID tables that it builds itself
+with batch ngspice, and proves every size it predicts in ngspice 45 and in a
+layout signed off after Magic RC extraction. Its design loop re-derives the
+LDO generator of "Redesigning Power Systems on a Single Chip Micro Mote with
+Berkeley Analog Generator Low Dropout Series Regulator Generation" (sections
+2.2, 2.3 and Appendix D) and extends it to corners, a load range,
+large-signal error, mismatch, compensation and layout.
+
+The first release holds a PMOS-pass LDO (`ldo`: five-transistor error
+amplifier, MIM load bank), laid out whole and signed off, and a rail-to-rail
+class-AB reference buffer (`abbuf`) simulated over corners. The
+specification is signoff/ldo.limits.toml and signoff/abbuf.limits.toml.
+
+## 1. State of this release
+
+This is step 1 of the plan: the project skeleton, the layout primitives and
+a hand-sized LDO (designs/ldo/design.yaml, hand-written) drawn with them.
+The LDO passes DRC, LVS and extraction in signoff; its specification rows
+have no benches yet. Everything not met or not built stands in
+signoff/pending, which CI prints. The hand design and its operating window
+are in doc/ldo_hand_design.rst.
+
+## 2. Tools
+
+namsa needs these tools on the PATH. They come with the machine image
+(`chip` kind); the Python packages install from PyPI.
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's rows |
+| ngspice 45 | window probe, benches, characterisation |
+| Magic, Netgen, KLayout | run by `signoff` for extraction, LVS and DRC |
+| SKY130 (`$PDK_ROOT/sky130A`) | models (libs.tech/combined/sky130.lib.spice) and rule decks |
+| Python 3.11 with numpy, PyYAML, klayout (PyPI) | the `namsa` package, layout with klayout.db |
+| GNU make, pytest | build and tests |
+
+`signoff run signoff/ldo.toml` is the sign-off. Only a last line of
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that
+failed stands in signoff/pending.
+
+## 3. Commands
+
+Each command does its own set-up on a fresh machine (it installs the
+package and its Python dependencies with pip).
+
+    make ldo      # main job: cells/ldo.spice and build/gds/ldo.gds from design.yaml
+    make test     # the tests
+
+Further targets:
+
+    make primitives   # one GDS per layout primitive, build/gds/prim_*.gds
+    make window       # window probe of the hand-sized LDO, build/window/window.csv
+    make netlist      # renew the committed cells/ldo.spice from design.yaml
+    signoff run signoff/primitives.toml
+    signoff run signoff/ldo.toml
+
+CI (`.ci/run`) runs the tests, builds the layouts, runs both sign-off
+configurations whole and prints signoff/pending.
+
+## 4. Tree
+
+    namsa/          Python package (layout/, netlist.py, window.py)
+    designs/ldo/    design.yaml of the LDO
+    cells/          block netlists and primitive schematics
+    benches/        ngspice decks
+    signoff/        configurations, the locked limits, pending
+    doc/            design pages, review table, CI budget
+    tests/          pytest, with cases/, fixtures/ and faults/
