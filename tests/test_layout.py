@@ -184,3 +184,40 @@ def test_split_fingers_keeps_the_count(nf):
     assert max(rows) <= 24
     if nf % 2 == 0:
         assert all(r % 2 == 0 for r in rows)
+
+
+def test_mim_array_counts_and_terminals():
+    layout = new_layout()
+    part = prim.mim_array(layout, 10.0, 10.0, 5)
+    assert shapes(part.cell, "capm").count() == 5
+    assert (part.info["columns"], part.info["rows"]) == (3, 2)
+    # one bottom plate, one joined top plate
+    assert shapes(part.cell, "met3").merged().count() == 1
+    assert shapes(part.cell, "met4").merged().count() == 1
+    assert set(part.terminals) == {"c0", "c1", "c1_bar"}
+    with pytest.raises(ValueError, match="unit count"):
+        prim.mim_array(layout, 10.0, 10.0, 0)
+
+
+def test_ldo_layout_holds_every_device_and_port():
+    from namsa import netlist
+    from namsa.layout.ldo import PORTS, build
+
+    design = netlist.load_design("designs/ldo/design.yaml")
+    instances = netlist.ldo_instances(design)
+    layout = build(design)
+    top = layout.top_cell()
+    assert top.name == "ldo"
+    # every finger of every MOS instance is one gate in the layout
+    fingers = sum(i["params"]["nf"] for i in instances if "fet" in i["model"])
+    assert len(gate_widths(top)) == fingers
+    # every MIM instance is one capm
+    mims = [i for i in instances if i["model"].endswith("cap_mim_m3_1")]
+    assert shapes(top, "capm").count() == len(mims)
+    # ports labelled on metal in the top cell itself
+    labels = set()
+    for label, _ in tech.LABEL_LAYERS.values():
+        index = layout.find_layer(*label)
+        if index is not None:
+            labels |= {s.text.string for s in top.shapes(index).each() if s.is_text()}
+    assert labels == set(PORTS)

@@ -184,28 +184,36 @@ def build_block(layout, name, ports, instances):
         size = max(via_size(metal, "met3"), TRUNK_WIDTH)
         stack(block.top, metal, "met3", square(x, bar.center().y, size))
 
-    # capacitors
+    # capacitors, one array a group of equal units on the same nets
+    groups = []
+    for inst in caps:
+        key = (inst["nets"]["c0"], inst["nets"]["c1"], inst["params"]["w"], inst["params"]["l"])
+        for group in groups:
+            if group[0] == key:
+                group[1].append(inst["name"])
+                break
+        else:
+            groups.append((key, [inst["name"]]))
     straps = []
     y = 0
     mim_x = zone_right + MIM_GAP
-    for inst in caps:
-        p = inst["params"]
-        part = block.parts.get(("mim", p["w"], p["l"]))
-        if part is None:
-            part = block.parts[("mim", p["w"], p["l"])] = prim.mim(layout, p["w"], p["l"])
+    for (c0_net, c1_net, w, l), names in groups:
+        if len(names) == 1:
+            part = prim.mim(layout, w, l)
+        else:
+            part = prim.mim_array(layout, w, l, len(names))
         placed = place(block.top, part, mim_x, y)
         _, top_plate = placed.terminal("c0")
+        _, land = placed.terminal("c1")
         plate = placed.box("plate")
-        capm = placed.box("capm")
-        # top plate strap, upper band
-        ys = top_plate.top - STRAP // 2 - 500
-        straps.append((inst["nets"]["c0"], ys, top_plate.left + STRAP))
+        # top plate strap, upper band of the first unit
+        straps.append((c0_net, top_plate.top - STRAP // 2 - 500, top_plate.left + STRAP))
         # bottom plate landing pad and strap, lower band
         yl = plate.bottom + STRAP // 2 + 300
-        land = square(plate.left + 700, yl, via_size("met3", "met4"))
-        stack(block.top, "met3", "met4", land)
-        straps.append((inst["nets"]["c1"], yl, land.right))
-        y = max(plate.top, capm.top) + MIM_SPACE
+        pad = square(land.center().x, yl, via_size("met3", "met4"))
+        stack(block.top, "met3", "met4", pad)
+        straps.append((c1_net, yl, pad.right))
+        y = placed.bbox.top + MIM_SPACE
     for net, ys, x_end in straps:
         x = trunk_x[net]
         prim.add_box(block.top, "met4", x - TRUNK_WIDTH // 2, ys - STRAP // 2, x_end, ys + STRAP // 2)

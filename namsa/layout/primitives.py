@@ -10,6 +10,7 @@ integers in nm; the public functions take sizes in um as the design files
 give them.
 """
 
+import math
 from dataclasses import dataclass, field
 
 import klayout.db as kdb
@@ -302,9 +303,10 @@ def tap(layout, kind, length, kit="sky130", name=None):
 def mim(layout, w, l, kit="sky130", name=None, via_pitch_um=1.0):
     """A cap_mim_m3_1 unit: met3 bottom plate, capm, via3 to a met4 top plate.
 
-    The bottom plate reaches out on the left past the capm by a landing that
-    carries via2 cuts down to a met2 bar, terminal 'c1'.  The top plate is
-    met4 over the capm, terminal 'c0'.  w and l are the capm sizes in um.
+    The bottom plate reaches out on the left past the capm by a landing,
+    terminal 'c1', that carries via2 cuts down to a met2 bar, 'c1_bar'.  The
+    top plate is met4 over the capm, terminal 'c0'.  w and l are the capm
+    sizes in um.
     """
     tech.check_kit(kit)
     w_nm, l_nm = to_nm(w, "MIM width"), to_nm(l, "MIM length")
@@ -331,9 +333,63 @@ def mim(layout, w, l, kit="sky130", name=None, via_pitch_um=1.0):
     land = kdb.Box(plate.left, plate.bottom, plate.left + landing - 300, plate.top)
     bar = add_box(cell, "met2", land.left, land.bottom, land.right, land.top)
     via_array(cell, "met2", "met3", land)
-    terminals = {"c0": ("met4", top), "c1": ("met2", bar)}
+    terminals = {"c0": ("met4", top), "c1": ("met3", land), "c1_bar": ("met2", bar)}
     info = {"w_um": w, "l_um": l, "via3": len(xs) * len(ys)}
     return Part(cell, terminals, {"capm": capm, "plate": plate}, info)
+
+
+def mim_array(layout, w, l, count, columns=None, kit="sky130", name=None, via_pitch_um=1.0):
+    """An array of cap_mim_m3_1 units on one bottom plate, top plates joined.
+
+    The units stand in rows of `columns` (default the square root of the
+    count, rounded up), 2 um apart, on one met3 plate with a landing on the
+    left like the unit's.  met4 bridges join the top plates.  Terminals:
+    'c0' the top plate of the unit at the left of the lowest row, 'c1' the
+    landing on met3, 'c1_bar' its met2 bar.
+    """
+    tech.check_kit(kit)
+    if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+        raise ValueError(f"MIM unit count must be a positive integer, got {count!r}")
+    w_nm, l_nm = to_nm(w, "MIM width"), to_nm(l, "MIM length")
+    least = max(R["capm_width"], 2 * R["capm_via3_enc"] + R["via3"])
+    if w_nm < least or l_nm < least:
+        raise ValueError(f"MIM sides {w} x {l} um below the least of {least / 1000} um")
+    columns = columns or math.ceil(math.sqrt(count))
+    rows = -(-count // columns)
+    cell = layout.create_cell(unique_name(layout, name or f"mim_array_{count}x{w_nm}x{l_nm}"))
+    gap = 2000                                       # capm to capm, nm
+    bridge = 2000                                    # met4 bridge width, nm
+    pitch = max(to_nm(via_pitch_um, "via pitch"), R["via3"] + R["via3_space"])
+    units = []
+    for index in range(count):
+        row, col = divmod(index, columns)
+        x, y = col * (w_nm + gap), row * (l_nm + gap)
+        capm = add_box(cell, "capm", x, y, x + w_nm, y + l_nm)
+        add_box(cell, "met4", x, y, x + w_nm, y + l_nm)
+        xs = row_positions(x + R["capm_via3_enc"], x + w_nm - R["capm_via3_enc"], R["via3"], pitch)
+        ys = row_positions(y + R["capm_via3_enc"], y + l_nm - R["capm_via3_enc"], R["via3"], pitch)
+        for vx in xs:
+            for vy in ys:
+                add_box(cell, "via3", vx, vy, vx + R["via3"], vy + R["via3"])
+        units.append(capm)
+        # bridges to the left and lower neighbours
+        if col > 0:
+            cy = y + l_nm // 2
+            add_box(cell, "met4", x - gap, cy - bridge // 2, x, cy + bridge // 2)
+        if row > 0:
+            cx = x + w_nm // 2
+            add_box(cell, "met4", cx - bridge // 2, y - gap, cx + bridge // 2, y)
+    right = max(u.right for u in units)
+    top = max(u.top for u in units)
+    landing = 1500
+    enc = R["met3_capm_enc"] + 60
+    plate = add_box(cell, "met3", -enc - landing, -enc, right + enc, top + enc)
+    land = kdb.Box(plate.left, plate.bottom, plate.left + landing - 300, plate.top)
+    bar = add_box(cell, "met2", land.left, land.bottom, land.right, land.top)
+    via_array(cell, "met2", "met3", land)
+    terminals = {"c0": ("met4", units[0]), "c1": ("met3", land), "c1_bar": ("met2", bar)}
+    info = {"w_um": w, "l_um": l, "count": count, "columns": columns, "rows": rows}
+    return Part(cell, terminals, {"capm": units[0], "plate": plate}, info)
 
 
 # ---------------------------------------------------------------------------

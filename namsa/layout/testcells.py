@@ -78,7 +78,7 @@ def mim_cell(layout, name, w, l):
     part = prim.mim(layout, w, l)
     cap = place(top, part, 0, 0)
     _, c0 = cap.terminal("c0")
-    _, c1 = cap.terminal("c1")
+    _, c1 = cap.terminal("c1_bar")
     prim.pin(top, "met4", c0, "c0")
     prim.pin(top, "met2", c1, "c1")
     # a substrate tap keeps the cell from floating in extraction
