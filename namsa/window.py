@@ -50,20 +50,54 @@ SATURATION_DEVICES = [
 BLEED_VECTOR = "@m.xldo.xmbleed.msky130_fd_pr__nfet_01v8[id]"
 TAIL_VECTOR  = "@m.xldo.xmtail.msky130_fd_pr__nfet_01v8[id]"
 
+# models of the committed cell, used when no cell netlist is given
+DEFAULT_MODELS = {instance: model for _, instance, model in SATURATION_DEVICES}
+DEFAULT_MODELS["xmbleed"] = "sky130_fd_pr__nfet_01v8"
+
 
 def device_vector(instance, model, quantity):
     return f"@m.xldo.{instance}.m{model}[{quantity}]"
 
 
-def probed_vectors(has_bleed=True):
+def cell_models(cell):
+    """Model of each transistor instance of a cell netlist, by instance name."""
+    models = {}
+    for line in pathlib.Path(cell).read_text().splitlines():
+        fields = line.split()
+        if len(fields) > 5 and fields[0].lower().startswith("xm"):
+            models[fields[0].lower()] = fields[5].lower()
+    return models
+
+
+def saturation_devices(models=None):
+    """Label, instance and model of each probed device, models from the cell."""
+    if models is None:
+        return list(SATURATION_DEVICES)
+    devices = []
+    for label, instance, _ in SATURATION_DEVICES:
+        if instance not in models:
+            raise ProbeError(f"cell has no instance {instance}")
+        devices.append((label, instance, models[instance]))
+    return devices
+
+
+def current_vector(instance, models=None):
+    """Drain current vector of an instance, model from the cell if given."""
+    models = DEFAULT_MODELS if models is None else models
+    if instance not in models:
+        raise ProbeError(f"cell has no instance {instance}")
+    return device_vector(instance, models[instance], "id")
+
+
+def probed_vectors(has_bleed=True, models=None):
     """Vector names printed by each run, in print order."""
     vectors = ["v(vout)", "v(xldo.gp)", "v(xldo.tail)", "v(xldo.x)", "i(vdd)",
-               TAIL_VECTOR]
-    for _, instance, model in SATURATION_DEVICES:
+               current_vector("xmtail", models)]
+    for _, instance, model in saturation_devices(models):
         vectors.append(device_vector(instance, model, "vds"))
         vectors.append(device_vector(instance, model, "vdsat"))
     if has_bleed:
-        vectors.append(BLEED_VECTOR)
+        vectors.append(current_vector("xmbleed", models))
     return vectors
 
 
@@ -71,12 +105,12 @@ def probed_vectors(has_bleed=True):
 # Deck
 # ---------------------------------------------------------------------------
 
-def deck_text(cell, corner, temperature, vdd, load, has_bleed=True):
+def deck_text(cell, corner, temperature, vdd, load, has_bleed=True, models=None):
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise RuntimeError("PDK_ROOT is not set, the kit library cannot be found")
     library = pathlib.Path(pdk_root) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    prints = "\n".join(f"print {vector}" for vector in probed_vectors(has_bleed))
+    prints = "\n".join(f"print {vector}" for vector in probed_vectors(has_bleed, models))
     return f"""* window probe, {corner} {temperature} C {vdd} V {load:g} A
 .lib {library} {corner}
 .include {cell}
@@ -160,7 +194,7 @@ COLUMNS = (["condition", "corner", "temp_c", "vdd_v", "load_ua", "vgate_v", "vou
            + ["itail_ua", "ibleed_ua", "iq_ua", "locked"])
 
 
-def figures(values, condition, has_bleed=True):
+def figures(values, condition, has_bleed=True, models=None):
     name, corner, temperature, vdd, load, locked = condition
     row = {
         "condition": name,
@@ -173,12 +207,13 @@ def figures(values, condition, has_bleed=True):
         "error_mv":  (values["v(vout)"] - VREF_V) * 1e3,
         "vtail_v":   values["v(xldo.tail)"],
     }
-    for label, instance, model in SATURATION_DEVICES:
+    for label, instance, model in saturation_devices(models):
         vds   = values[device_vector(instance, model, "vds")]
         vdsat = values[device_vector(instance, model, "vdsat")]
         row[f"margin_{label}_mv"] = (abs(vds) - abs(vdsat)) * 1e3
-    row["itail_ua"]  = values[TAIL_VECTOR] * 1e6
-    row["ibleed_ua"] = values[BLEED_VECTOR] * 1e6 if has_bleed else 0.0
+    row["itail_ua"]  = values[current_vector("xmtail", models)] * 1e6
+    row["ibleed_ua"] = (values[current_vector("xmbleed", models)] * 1e6
+                        if has_bleed else 0.0)
     # i(vdd) is negative when the source delivers current
     row["iq_ua"]     = (-values["i(vdd)"] - load) * 1e6
     row["locked"]    = "yes" if locked else "no"
@@ -201,12 +236,13 @@ def worst(rows, column, pick):
 # ---------------------------------------------------------------------------
 
 def run_condition(condition, cell, build, has_bleed=True):
+    models = cell_models(cell)
     name, corner, temperature, vdd, load, _ = condition
     folder = build / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     deck = folder / "window.sp"
-    deck.write_text(deck_text(cell, corner, temperature, vdd, load, has_bleed))
+    deck.write_text(deck_text(cell, corner, temperature, vdd, load, has_bleed, models))
     result = subprocess.run(["ngspice", "-b", "window.sp"], cwd=folder,
                             capture_output=True, text=True, timeout=600)
     log = result.stdout + result.stderr
@@ -215,10 +251,10 @@ def run_condition(condition, cell, build, has_bleed=True):
         raise ProbeError(f"{name}: ngspice exit status {result.returncode}, "
                          f"see {folder / 'ngspice.log'}")
     try:
-        values = parse_log(log, probed_vectors(has_bleed))
+        values = parse_log(log, probed_vectors(has_bleed, models))
     except ProbeError as error:
         raise ProbeError(f"{name}: {error}") from None
-    return figures(values, condition, has_bleed)
+    return figures(values, condition, has_bleed, models)
 
 
 def cell_has_bleed(cell):

@@ -221,3 +221,17 @@ def test_ldo_layout_holds_every_device_and_port():
         if index is not None:
             labels |= {s.text.string for s in top.shapes(index).each() if s.is_text()}
     assert labels == set(PORTS)
+
+
+@pytest.mark.parametrize("nf, w, l", [(416, 8.0, 1.5), (220, 8.0, 1.0), (2, 1.0, 2.0)])
+def test_row_fingers_square_and_even(nf, w, l):
+    from namsa.layout.assemble import row_fingers
+    most = row_fingers(nf, w, l)
+    assert most % 2 == 0 and most >= 24
+    rows = split_fingers(nf, most)
+    assert sum(rows) == nf
+    if nf > 24:
+        # rows no more than a factor two from square
+        width = max(rows) * (290 + l * 1000)
+        height = len(rows) * (w * 1000 + 3500)
+        assert 0.5 < width / height < 2.0

@@ -98,3 +98,30 @@ def test_one_condition_runs(tmp_path):
     assert (tmp_path / "tt_1mA" / ".spiceinit").read_text() == "set num_threads=1\n"
     assert abs(row["error_mv"]) < 10
     assert row["iq_ua"] == pytest.approx(row["itail_ua"] + row["ibleed_ua"], rel=0.01)
+
+
+# ---------------------------------------------------------------------------
+# Models read from the cell
+# ---------------------------------------------------------------------------
+
+def test_vectors_follow_cell_models(tmp_path):
+    text = (ROOT / "cells/ldo.spice").read_text()
+    cell = tmp_path / "ldo.spice"
+    cell.write_text(text.replace("tail vss sky130_fd_pr__nfet_01v8 ",
+                                 "tail vss sky130_fd_pr__nfet_01v8_lvt "))
+    models = window.cell_models(cell)
+    vectors = window.probed_vectors(True, models)
+    assert "@m.xldo.xmin_o.msky130_fd_pr__nfet_01v8_lvt[vdsat]" in vectors
+    assert "@m.xldo.xmin_o.msky130_fd_pr__nfet_01v8[vdsat]" not in vectors
+    assert window.current_vector("xmbleed", models) == window.BLEED_VECTOR
+    assert window.probed_vectors(True, window.cell_models(ROOT / "cells/ldo.spice")) \
+        == window.probed_vectors()
+
+
+def test_cell_without_probed_instance_fails(tmp_path):
+    text = (ROOT / "cells/ldo.spice").read_text()
+    cell = tmp_path / "ldo.spice"
+    cell.write_text("\n".join(line for line in text.splitlines()
+                              if not line.startswith("XMld_o")))
+    with pytest.raises(window.ProbeError, match="xmld_o"):
+        window.probed_vectors(True, window.cell_models(cell))

@@ -13,8 +13,11 @@ Floorplan, from the bottom:
 Every row's source, gate, drain and tap bars run right into the trunk zone,
 and a via stack joins a bar to the trunk of its net where they cross.  Each
 capacitor plate reaches its trunk by a horizontal met4 strap.  A device
-with more fingers than one row holds is split over several rows.
+with more fingers than one row holds is split over rows that together form
+about a square.
 """
+
+import math
 
 import klayout.db as kdb
 
@@ -32,7 +35,8 @@ ZONE_GAP = 1500        # from the widest row to the first trunk
 MIM_GAP = 4000         # from the last trunk to the MIM column
 MIM_SPACE = 3000       # between MIM units
 STRAP = 500            # met4 strap width
-MAX_ROW_FINGERS = 24
+MAX_ROW_FINGERS = 24   # least row length before a device is split
+ROW_HEIGHT_EXTRA = 3500  # bars, gaps and the tap row over the finger width
 
 
 def mos_model(model):
@@ -41,6 +45,14 @@ def mos_model(model):
         if model == f"sky130_fd_pr__{flavour}":
             return flavour
     return None
+
+
+def row_fingers(nf, w, l):
+    """Fingers a row of a large device holds, so that its rows form a square."""
+    pitch = 290 + round(l * 1000)                    # finger pitch, nm
+    height = round(w * 1000) + ROW_HEIGHT_EXTRA      # row and tap row, nm
+    count = math.sqrt(nf * height / pitch)
+    return max(MAX_ROW_FINGERS, 2 * math.ceil(count / 2))
 
 
 def split_fingers(nf, most=MAX_ROW_FINGERS):
@@ -138,7 +150,7 @@ def build_block(layout, name, ports, instances):
         rows = []
         for inst in sorted(group, key=lambda i: i["params"]["nf"] * i["params"]["w"]):
             p = inst["params"]
-            for count in split_fingers(p["nf"]):
+            for count in split_fingers(p["nf"], row_fingers(p["nf"], p["w"], p["l"])):
                 rows.append((mos_model(inst["model"]), p["w"], p["l"], count, inst["nets"]))
         return rows
     nrows, prows = rows_of(nmos), rows_of(pmos)
