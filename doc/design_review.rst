@@ -22,8 +22,9 @@ not built names the step of namsa architecture, section 9, that brings it. As
 the review states in its section 1, no limit of the specification was eased
 and the sf corner at -40 C and 1.2 V was added to the locked corners.
 
-Section 3 adds the four cases of a second review of the plan (issue 8), and
-section 4 lists what neither review examined.
+Section 3 adds the four cases of a second review of the plan (the project's
+issue "Cases from a second review of the plan"), and section 4 lists what
+neither review examined.
 
 ===========
 2. Findings
@@ -153,10 +154,10 @@ section 2, in the review's order.
 3. Cases of the second review
 ===============================
 
-Issue 8 lists four further cases from a second review of the plan, found by
-reading the plan and the specification without simulation. The table below
-gives each case, the rule it sets for the part that is not built yet and its
-status.
+The issue "Cases from a second review of the plan" lists four further cases,
+found by reading the plan and the specification without simulation. The
+table below gives each case, the rule it sets for the part that is not built
+yet and its status. Where a status quotes a figure it names the run.
 
 .. list-table::
    :header-rows: 1
@@ -172,15 +173,23 @@ status.
      - The leakage-limiting corner is taken from the tables as the
        drive-limiting one is, and fs at 125 C, 1.5 V joins the crossings with
        the dc bench.
-     - window probe at fs 125 C 1.5 V 10 uA run in step 1
-       (doc/ldo_hand_design.rst); the crossing is not built yet (step 6),
-       listed in signoff/pending
+     - The case holds. ``make window`` on the hand-sized LDO reads vout
+       65.7 mV above vref at fs, 125 C, 1.5 V, 10 uA, against 9.5 mV at ff,
+       125 C (doc/ldo_hand_design.rst, section 3). fs is not a locked corner
+       and the hand design is not changed for it. The crossing and the
+       leakage-limiting corner from the tables are not built yet (steps 3
+       and 6), listed in signoff/pending.
    * - S2
      - The crossings run only a dc bench, which no resistor or capacitor
        spread can change, so they never test phase margin or start-up there.
      - The crossings run loop, dc and startup for the LDO, and bufloop and
        track for the buffer.
-     - not built yet (step 6), listed in signoff/pending
+     - The hand-sized LDO has no rz. In a planning run outside the
+       repository (L-C loop break between fb and vout, not kept) its phase
+       margin at 10 uA moved by about 3 deg between the capacitor corners at
+       ss, -40 C and at ff, 125 C, and at ss the crossing with low
+       capacitance gave less margin than the locked pairing. The crossings
+       are not built yet (step 6), listed in signoff/pending.
    * - S3
      - The load's own capacitance is undefined, and the spec's cload shares
        its name with the bank the engine sizes. Sizing and benches may then
@@ -188,7 +197,11 @@ status.
      - The load's own capacitance is a range from zero to the spec's largest
        external load. The loop bench sizes for and measures both ends, and
        the bank is named apart from it.
-     - not built yet (steps 3 and 4), listed in signoff/pending
+     - The case holds. In a planning run outside the repository (L-C loop
+       break between fb and vout, not kept) 10 pF outside the cell lowered the
+       hand-sized LDO's phase margin at tt, 27 C, 1.35 V, 10 uA from about
+       62 deg to about 51 deg. The sizing for and the loop bench at both ends
+       are not built yet (steps 3 and 4), listed in signoff/pending.
    * - S4
      - The search must meet every row, yet one stretch row is never met, and
        the best candidate has no defined ranking.
