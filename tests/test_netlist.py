@@ -114,3 +114,33 @@ def test_cli_refuses_and_writes_nothing(design, tmp_path):
     assert len(result.stderr.strip().splitlines()) == 1
     assert "l_dict.ser" in result.stderr
     assert not output.exists()
+
+
+# ---------------------------------------------------------------------------
+# Capacitance estimate against the kit model (second simulation)
+# ---------------------------------------------------------------------------
+
+@pytest.mark.ngspice
+def test_mim_estimate_matches_kit_model(tmp_path):
+    import os
+    import re
+    import subprocess
+    library = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
+    deck = tmp_path / "mim.sp"
+    deck.write_text(f"""* MIM capacitance at 1 MHz
+.lib {library} tt
+Vc c 0 dc 0 ac 1
+X1 c 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+.control
+ac lin 1 1e6 1e6
+let cap = -imag(i(Vc)) / (2 * pi * 1e6)
+print cap
+.endc
+.end
+""")
+    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
+                         cwd=tmp_path, timeout=300)
+    match = re.search(r"^cap\s*=\s*([-+0-9.eE]+)\s*$", run.stdout, re.M)
+    assert run.returncode == 0 and match, run.stdout[-1000:] + run.stderr[-1000:]
+    simulated = float(match.group(1))
+    assert netlist.mim_capacitance(30.0, 30.0) == pytest.approx(simulated, rel=0.02)

@@ -98,6 +98,14 @@ def test_one_condition_runs(tmp_path):
     assert (tmp_path / "tt_1mA" / ".spiceinit").read_text() == "set num_threads=1\n"
     assert abs(row["error_mv"]) < 10
     assert row["iq_ua"] == pytest.approx(row["itail_ua"] + row["ibleed_ua"], rel=0.01)
+    # hand check of the margins' sense: a margin is |vds| less a vdsat of a
+    # few kT/q, so it lies below |vds| by 40 to 250 mV where |vds| is known
+    # from node voltages (pass: vdd - vout, tail: v(tail))
+    for margin, vds_mv in ((row["margin_ser_mv"], (row["vdd_v"] - row["vout_v"]) * 1e3),
+                           (row["margin_tail_mv"], row["vtail_v"] * 1e3)):
+        assert 40 < vds_mv - margin < 250
+    # the diode-connected load is always saturated
+    assert row["margin_ld_d_mv"] > 0
 
 
 # ---------------------------------------------------------------------------
