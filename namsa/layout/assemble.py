@@ -30,7 +30,8 @@ from namsa.layout.place import place, stack, square, via_size
 ROW_GAP = 600          # between a device row and a tap row
 WELL_GAP = 2000        # between the substrate rows and the n-well
 TRUNK_WIDTH = 500
-TRUNK_PITCH = 1200
+POWER_TRUNK_WIDTH = 3000  # trunks of the largest device's source and drain
+TRUNK_SPACE = 700
 ZONE_GAP = 1500        # from the widest row to the first trunk
 MIM_GAP = 4000         # from the last trunk to the MIM column
 MIM_SPACE = 3000       # between MIM units
@@ -186,15 +187,25 @@ def build_block(layout, name, ports, instances):
         if port not in nets:
             nets.append(port)
     zone_left = max(b.right for _, _, b in block.bars) + ZONE_GAP
-    trunk_x = {net: zone_left + k * TRUNK_PITCH + TRUNK_WIDTH // 2 for k, net in enumerate(nets)}
-    zone_right = zone_left + len(nets) * TRUNK_PITCH
+    # the load current runs in the largest device's source and drain trunks
+    width = {net: TRUNK_WIDTH for net in nets}
+    if mos:
+        largest = max(mos, key=lambda i: i["params"]["nf"] * i["params"]["w"])
+        for terminal in ("s", "d"):
+            width[largest["nets"][terminal]] = POWER_TRUNK_WIDTH
+    trunk_x, x = {}, zone_left
+    for net in nets:
+        trunk_x[net] = x + width[net] // 2
+        x += width[net] + TRUNK_SPACE
+    zone_right = x
 
     # bars into the zone
     for net, metal, bar in block.bars:
-        x = trunk_x[net]
-        prim.add_box(block.top, metal, bar.left, bar.bottom, x + TRUNK_WIDTH // 2, bar.top)
-        size = max(via_size(metal, "met3"), TRUNK_WIDTH)
-        stack(block.top, metal, "met3", square(x, bar.center().y, size))
+        x, half = trunk_x[net], width[net] // 2
+        prim.add_box(block.top, metal, bar.left, bar.bottom, x + half, bar.top)
+        side = max(via_size(metal, "met3"), TRUNK_WIDTH)
+        y = bar.center().y
+        stack(block.top, metal, "met3", kdb.Box(x - half, y - side // 2, x + half, y + side // 2))
 
     # capacitors, one array a group of equal units on the same nets
     groups = []
@@ -227,15 +238,17 @@ def build_block(layout, name, ports, instances):
         straps.append((c1_net, yl, pad.right))
         y = placed.bbox.top + MIM_SPACE
     for net, ys, x_end in straps:
-        x = trunk_x[net]
-        prim.add_box(block.top, "met4", x - TRUNK_WIDTH // 2, ys - STRAP // 2, x_end, ys + STRAP // 2)
-        stack(block.top, "met3", "met4", square(x, ys, max(via_size("met3", "met4"), TRUNK_WIDTH)))
+        x, half = trunk_x[net], width[net] // 2
+        prim.add_box(block.top, "met4", x - half, ys - STRAP // 2, x_end, ys + STRAP // 2)
+        side = max(via_size("met3", "met4"), STRAP)
+        stack(block.top, "met3", "met4", kdb.Box(x - half, ys - side // 2, x + half, ys + side // 2))
 
     # trunks and pins
     bottom = min(min(b.bottom for _, _, b in block.bars), min((s[1] for s in straps), default=0)) - 1000
     top = max(max(b.top for _, _, b in block.bars), max((s[1] for s in straps), default=0)) + 1000
     for net, x in trunk_x.items():
-        prim.add_box(block.top, "met3", x - TRUNK_WIDTH // 2, bottom, x + TRUNK_WIDTH // 2, top + 1500)
+        half = width[net] // 2
+        prim.add_box(block.top, "met3", x - half, bottom, x + half, top + 1500)
         if net in ports:
-            prim.pin(block.top, "met3", kdb.Box(x - TRUNK_WIDTH // 2, top, x + TRUNK_WIDTH // 2, top + 1500), net)
+            prim.pin(block.top, "met3", kdb.Box(x - half, top, x + half, top + 1500), net)
     return block.top
