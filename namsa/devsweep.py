@@ -4,22 +4,17 @@
 
 import argparse
 import bisect
-import concurrent.futures
 import dataclasses
 import math
-import os
 import pathlib
 import re
-import subprocess
 import sys
 
 from namsa.netlist import MIN_LENGTH_UM
-from namsa.window import ERROR_LINE, NUMBER
+from namsa import runner
+from namsa.runner import ERROR_LINE, NUMBER, RunError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-
-# Run at most three ngspice at once because other engineers share the cores.
-MAX_RUNS = 3
 
 FLAVOURS = {
     "nfet_01v8":      "n",
@@ -31,9 +26,10 @@ FLAVOURS = {
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 
 NUMBER_FIELD = re.compile(rf"^{NUMBER}$")
+END_MARK = "DEVSWEEP-END"
 
 
-class SweepError(RuntimeError):
+class SweepError(RunError):
     pass
 
 
@@ -106,10 +102,7 @@ def current_vectors(sweep):
 
 def deck_text(sweep):
     sweep.check()
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise SweepError("PDK_ROOT is not set, the kit library cannot be found")
-    library = pathlib.Path(pdk_root) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    library = runner.kit_library()
     nmos = FLAVOURS[sweep.flavour] == "n"
     gate = "Vg  g s" if nmos else "Vg  s g"
     body = "Vb  s b" if nmos else "Vb  b s"
@@ -137,7 +130,7 @@ def deck_text(sweep):
         "set wr_vecnames",
         f"dc Vg 0 {sweep.vgs_stop:g} {sweep.vgs_step:g}",
         f"wrdata sweep.dat {' '.join(current_vectors(sweep))}",
-        "echo DEVSWEEP-END",
+        f"echo {END_MARK}",
         ".endc",
         ".end",
         "",
@@ -151,11 +144,10 @@ def deck_text(sweep):
 
 def check_log(text):
     """Raise SweepError on an ngspice error line or a missing end mark."""
-    for number, line in enumerate(text.splitlines(), 1):
-        if ERROR_LINE.search(line):
-            raise SweepError(f"log line {number}: ngspice reported {line.strip()!r}")
-    if "DEVSWEEP-END" not in text.split():
-        raise SweepError("log has no end mark, the control block did not finish")
+    try:
+        runner.check_log(text, END_MARK)
+    except RunError as error:
+        raise SweepError(str(error)) from None
 
 
 def parse_table(text, sweep):
@@ -224,32 +216,17 @@ class Result:
 
 def run_sweep(sweep, build):
     folder = pathlib.Path(build) / sweep.name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / "sweep.sp").write_text(deck_text(sweep))
-    table = folder / "sweep.dat"
-    if table.exists():
-        table.unlink()
-    result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder,
-                            capture_output=True, text=True, timeout=600)
-    log = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(log)
     try:
-        if result.returncode != 0:
-            raise SweepError(f"ngspice exit status {result.returncode}")
-        check_log(log)
-        if not table.is_file():
-            raise SweepError("ngspice wrote no sweep table")
-        vgs, currents = parse_table(table.read_text(), sweep)
-    except SweepError as error:
-        raise SweepError(f"{sweep.name}: {error}, see {folder / 'ngspice.log'}") from None
+        runner.run_deck(folder, "sweep.sp", deck_text(sweep), outputs=("sweep.dat",),
+                        end_mark=END_MARK)
+        vgs, currents = parse_table((folder / "sweep.dat").read_text(), sweep)
+    except RunError as error:
+        raise SweepError(f"{sweep.name}: {error}") from None
     return Result(sweep, vgs, currents)
 
 
 def run_all(sweeps, build):
-    with concurrent.futures.ThreadPoolExecutor(max_workers=MAX_RUNS) as pool:
-        futures = [pool.submit(run_sweep, sweep, build) for sweep in sweeps]
-        return [future.result() for future in futures]
+    return runner.run_parallel(lambda sweep: run_sweep(sweep, build), sweeps)
 
 
 # ---------------------------------------------------------------------------
@@ -394,7 +371,7 @@ def main(argv=None):
                   f"at -40 C and Vsd = {COLD_VDS:g} V, hot Vsg = {args.hot_vsg:g} V at "
                   f"125 C and Vsd = {HOT_VDS:g} V, widths for {args.current * 1e3:g} mA")
             print(columns_text(PASS_COLUMNS, rows))
-    except (SweepError, OSError, subprocess.TimeoutExpired) as error:
+    except (RunError, OSError) as error:
         print(f"devsweep: {error}", file=sys.stderr)
         return 1
     return 0

@@ -3,18 +3,15 @@
 # ---------------------------------------------------------------------------
 
 import argparse
-import concurrent.futures
 import csv
-import os
 import pathlib
 import re
-import subprocess
 import sys
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
+from namsa import runner
+from namsa.runner import ERROR_LINE, NUMBER, RunError
 
-# Run at most three ngspice at once because other engineers share the cores.
-MAX_RUNS = 3
+ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 VREF_V  = 1.0
 IREF_A  = 1.0e-6
@@ -106,10 +103,7 @@ def probed_vectors(has_bleed=True, models=None):
 # ---------------------------------------------------------------------------
 
 def deck_text(cell, corner, temperature, vdd, load, has_bleed=True, models=None):
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise RuntimeError("PDK_ROOT is not set, the kit library cannot be found")
-    library = pathlib.Path(pdk_root) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    library = runner.kit_library()
     prints = "\n".join(f"print {vector}" for vector in probed_vectors(has_bleed, models))
     return f"""* window probe, {corner} {temperature} C {vdd} V {load:g} A
 .lib {library} {corner}
@@ -139,13 +133,10 @@ echo WINDOW-END
 # Log parser
 # ---------------------------------------------------------------------------
 
-NUMBER = r"[-+]?(?:\d+\.\d*|\.\d+|\d+)(?:[eE][-+]?\d+)?"
 VALUE_LINE = re.compile(rf"^(\S+)\s+=\s+({NUMBER})$")
-ERROR_LINE = re.compile(r"error|fatal|singular|timestep too small|no such vector"
-                        r"|not found|unknown|aborted|cannot", re.IGNORECASE)
 
 
-class ProbeError(RuntimeError):
+class ProbeError(RunError):
     pass
 
 
@@ -238,21 +229,11 @@ def worst(rows, column, pick):
 def run_condition(condition, cell, build, has_bleed=True):
     models = cell_models(cell)
     name, corner, temperature, vdd, load, _ = condition
-    folder = build / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    deck = folder / "window.sp"
-    deck.write_text(deck_text(cell, corner, temperature, vdd, load, has_bleed, models))
-    result = subprocess.run(["ngspice", "-b", "window.sp"], cwd=folder,
-                            capture_output=True, text=True, timeout=600)
-    log = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(log)
-    if result.returncode != 0:
-        raise ProbeError(f"{name}: ngspice exit status {result.returncode}, "
-                         f"see {folder / 'ngspice.log'}")
+    text = deck_text(cell, corner, temperature, vdd, load, has_bleed, models)
     try:
+        log = runner.run_deck(build / name, "window.sp", text)
         values = parse_log(log, probed_vectors(has_bleed, models))
-    except ProbeError as error:
+    except RunError as error:
         raise ProbeError(f"{name}: {error}") from None
     return figures(values, condition, has_bleed, models)
 
@@ -330,14 +311,12 @@ def main(argv=None):
         return 2
     build.mkdir(parents=True, exist_ok=True)
     has_bleed = cell_has_bleed(cell)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=MAX_RUNS) as pool:
-        futures = [pool.submit(run_condition, condition, cell, build, has_bleed)
-                   for condition in conditions]
-        try:
-            rows = [future.result() for future in futures]
-        except (ProbeError, RuntimeError, subprocess.TimeoutExpired) as error:
-            print(f"window: {error}", file=sys.stderr)
-            return 1
+    try:
+        rows = runner.run_parallel(
+            lambda condition: run_condition(condition, cell, build, has_bleed), conditions)
+    except RunError as error:
+        print(f"window: {error}", file=sys.stderr)
+        return 1
     write_csv(rows, build / "window.csv")
     print(table_text(rows))
     print()
