@@ -1,0 +1,70 @@
+# ---------------------------------------------------------------------------
+# grid.py    characterisation grid, corners and table naming
+# ---------------------------------------------------------------------------
+"""The grid of the plan, section 6.2, and the layout of a stored table.
+
+A table is build/tables/FLAVOUR_CORNER_TEMP.npz.  It holds one array per
+quantity of QUANTITIES, each of shape (lengths, vbs, vds, vgs), and a
+string array `header` holding the JSON of the grid and its provenance.
+Biases are magnitudes for either polarity: vgs and vds count from the
+source towards the channel's on state, and vbs is zero or negative for a
+reverse-biased body.  Values are the model's own, for one finger of
+FINGER_WIDTH_UM, as ngspice reports them (BSIM4 transcapacitances cgs and
+cgd are negative).
+"""
+
+import numpy as np
+
+# ---------------------------------------------------------------------------
+# Flavours and corners
+# ---------------------------------------------------------------------------
+# polarity and least model length, um
+FLAVOURS = {
+    "nfet_01v8":     {"polarity": "n", "lmin": 0.15},
+    "pfet_01v8":     {"polarity": "p", "lmin": 0.15},
+    "nfet_01v8_lvt": {"polarity": "n", "lmin": 0.15},
+    "pfet_01v8_lvt": {"polarity": "p", "lmin": 0.35},
+}
+CORNERS = ("tt", "ss", "sf", "ff", "fs")
+DEFAULT_CONDITIONS = (("tt", 27.0), ("ss", -40.0), ("sf", -40.0), ("ff", 125.0), ("fs", 125.0))
+
+# ---------------------------------------------------------------------------
+# Axes
+# ---------------------------------------------------------------------------
+GRID_LENGTHS_UM = (0.5, 0.75, 1.0, 2.0, 4.0, 8.0)
+FINGER_WIDTH_UM = 1.0
+VBS = (0.0, -0.3, -0.6)
+QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd", "vth")
+FORMAT = 1
+
+
+def segments(fine_stop, fine_step, coarse_step, stop):
+    """Points of a two-step axis: fine up to fine_stop, coarse to stop."""
+    fine = np.round(np.arange(0.0, fine_stop + fine_step / 2, fine_step), 6)
+    coarse = np.round(np.arange(fine_stop + coarse_step, stop + coarse_step / 2, coarse_step), 6)
+    return fine, coarse
+
+
+# 5 mV below 0.3 V for leakage, 20 mV above
+VGS_FINE, VGS_COARSE = segments(0.3, 0.005, 0.02, 1.8)
+# 10 mV below 0.3 V for triode and dropout, 60 mV above
+VDS_FINE, VDS_COARSE = segments(0.3, 0.01, 0.06, 1.8)
+VGS = tuple(float(v) for v in np.concatenate([VGS_FINE, VGS_COARSE]))
+VDS = tuple(float(v) for v in np.concatenate([VDS_FINE, VDS_COARSE]))
+
+
+def lengths(flavour, extra=()):
+    """Grid lengths of a flavour in um: its minimum, the grid, any extra."""
+    if flavour not in FLAVOURS:
+        raise ValueError(f"unknown flavour {flavour!r}")
+    lmin = FLAVOURS[flavour]["lmin"]
+    for value in extra:
+        if round(value, 6) < lmin:
+            raise ValueError(f"length {value} um is below {flavour}'s minimum of {lmin} um")
+    values = {lmin, *GRID_LENGTHS_UM, *extra}
+    return tuple(sorted(round(v, 6) for v in values if round(v, 6) >= lmin))
+
+
+def table_name(flavour, corner, temp_c):
+    """File name of a table, e.g. nfet_01v8_ss_-40.npz."""
+    return f"{flavour}_{corner}_{temp_c:g}.npz"
