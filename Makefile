@@ -4,7 +4,7 @@
 PYTHON ?= python3
 DESIGN := designs/ldo/design.yaml
 
-.PHONY: all setup ldo netlist primitives window test signoff clean
+.PHONY: all setup ldo netlist primitives window tables figures test signoff clean
 
 all: ldo primitives
 
@@ -14,7 +14,7 @@ all: ldo primitives
 setup: build/.setup
 build/.setup: pyproject.toml
 	mkdir -p build
-	$(PYTHON) -m pip install --quiet -e ".[test]"
+	$(PYTHON) -m pip install --quiet -e ".[test,plot]"
 	touch $@
 
 # ---------------------------------------------------------------------------
@@ -36,6 +36,16 @@ build/gds/ldo.gds: $(DESIGN) namsa/netlist.py $(wildcard namsa/layout/*.py)
 # ---------------------------------------------------------------------------
 primitives: build/.setup
 	$(PYTHON) -m namsa.layout.testcells build/gds
+
+# ---------------------------------------------------------------------------
+# Characterisation tables and their figures
+# ---------------------------------------------------------------------------
+tables: build/.setup
+	$(PYTHON) -m namsa.cli tables
+
+figures: build/.setup
+	$(PYTHON) -m namsa.cli tables --corners tt --temps 27
+	$(PYTHON) -m namsa.char.plots --tables build/tables --out doc/figures
 
 # ---------------------------------------------------------------------------
 # Window probe of the hand-sized LDO

@@ -125,8 +125,10 @@ section 2, in the review's order.
      - sf at -40 C and 1.2 V is a locked corner of signoff/ldo.limits.toml
        and so enters every signoff run of the LDO. Its rows run once the
        benches exist, step 4, not built yet.
-       Tables with sf and fs and the grid's length test, step 2, not built
-       yet.
+       ``namsa tables`` builds tt, ss, sf, ff and fs tables in CI, and each
+       flavour's grid starts at its own minimum length. A length one step
+       below the minimum is refused before ngspice runs, checked by
+       tests/test_char_build.py.
        Drive-limiting corner from the tables, step 3, not built yet.
    * - L4
      - high

@@ -10,7 +10,7 @@ Biases are magnitudes for either polarity: vgs and vds count from the
 source towards the channel's on state, and vbs is zero or negative for a
 reverse-biased body.  Values are the model's own, for one finger of
 FINGER_WIDTH_UM, as ngspice reports them (BSIM4 transcapacitances cgs and
-cgd are negative).
+cgd are negative; overlap and junction capacitances are apart).
 """
 
 import numpy as np
@@ -34,8 +34,11 @@ DEFAULT_CONDITIONS = (("tt", 27.0), ("ss", -40.0), ("sf", -40.0), ("ff", 125.0),
 GRID_LENGTHS_UM = (0.5, 0.75, 1.0, 2.0, 4.0, 8.0)
 FINGER_WIDTH_UM = 1.0
 VBS = (0.0, -0.3, -0.6)
-QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd", "vth")
-FORMAT = 1
+# BSIM4 reports cgg, cgs, cgd and cdd without the overlap and junction
+# capacitances, so those are stored too and lookup adds them
+QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd", "vth",
+              "cgso", "cgdo", "cgbo", "capbd", "capbs")
+FORMAT = 2
 
 
 def segments(fine_stop, fine_step, coarse_step, stop):

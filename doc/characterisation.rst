@@ -1,0 +1,283 @@
+.. ---------------------------------------------------------------------------
+.. characterisation.rst    gm/ID tables, their lookup and figures
+.. ---------------------------------------------------------------------------
+
+################
+Characterisation
+################
+
+1. Design
+=========
+
+namsa sizes devices from gm/ID tables that it builds itself with batch
+ngspice from the kit's ``libs.tech/combined/sky130.lib.spice``, so that
+sizing rests on the same models that sign-off simulates (the plan, section
+6.2). One ngspice run makes one table, for one flavour at one process corner
+and temperature. Every grid length is its own instance, one finger of 1 um
+width, and the control script steps VBS and sweeps VGS and VDS with ``dc``.
+
+The grid of every table is given below.
+
+=====================  ==========================================================
+axis                   values
+=====================  ==========================================================
+L                      the flavour's minimum (0.15 um, 0.35 um for pfet_01v8_lvt),
+                       then 0.5, 0.75, 1, 2, 4 and 8 um, plus named lengths
+VGS                    0 to 0.3 V in 5 mV, then to 1.8 V in 20 mV (136 points)
+VDS                    0 to 0.3 V in 10 mV, then to 1.8 V in 60 mV (56 points)
+VBS                    0, -0.3 and -0.6 V
+corner, temperature    tt 27 C, ss -40 C, sf -40 C, ff 125 C, fs 125 C
+=====================  ==========================================================
+
+Biases are magnitudes for either polarity. VGS and VDS count from the source
+towards the on state, and a negative VBS reverse-biases the body.
+
+Lengths are discrete. The lookup interpolates in V*, VDS and VBS but never
+in L, and a length that is not on the table's grid is refused (section 6.2).
+A design's own lengths join the grid through ``namsa tables --lengths``,
+which builds them into the tables beside the grid lengths.
+
+2. Stored quantities
+====================
+
+A table is ``build/tables/FLAVOUR_CORNER_TEMP.npz``, never committed. It
+holds one array per quantity of shape (lengths, VBS, VDS, VGS) and a JSON
+header with the grid, the finger width, the quantities, the table format
+(2), the ngspice version, a hash of the model files and the command that
+built it. BSIM4 reports its intrinsic capacitances apart from the overlap
+and junction capacitances, so the table stores both. The quantities are
+listed below.
+
+==========  ==============================================================
+quantity    stored as
+==========  ==============================================================
+id          drain current magnitude of one finger, A
+gm, gds     transconductance and output conductance, S
+gmbs        body transconductance, S
+cgg         intrinsic gate capacitance, F
+cgs, cgd    intrinsic BSIM4 transcapacitances, negative as ngspice reports
+cdd         intrinsic drain capacitance, F
+vth         the model's own threshold voltage, V
+cgso        gate-source overlap capacitance, F
+cgdo        gate-drain overlap capacitance, F
+cgbo        gate-body overlap capacitance, F
+capbd       drain-body junction capacitance, F
+capbs       source-body junction capacitance, F
+==========  ==============================================================
+
+The junction capacitances are those of the model's default junction area
+for one finger, since the instance names no drain or source area.
+
+A missing table is built on demand and a table whose model hash differs
+from the kit's is rebuilt.
+
+3. Lookup
+=========
+
+``namsa.char.lookup.query(flavour, corner, temp_c, l_um, vstar, vds, vbs)``
+and the method ``Table.query(l_um, vstar, vds, vbs)`` return the values
+below, per um of width. Arguments may be arrays of one shape, and a design
+loop should pass its candidates as arrays. L must be a grid length of the
+table.
+
+==========  ===================================================================
+result      meaning
+==========  ===================================================================
+id_w        drain current per um of width, A/um
+gm_id       gm/Id, 1/V, equal to 2 / V* by definition
+gds_id      gds/Id, 1/V
+gmb_gm      gmb/gm
+cgg_w       total gate capacitance per um, (cgg + cgso + cgdo + cgbo) / W
+cgs_w       lumped gate-source capacitance per um, (cgso - cgs) / W
+cgd_w       lumped gate-drain capacitance per um, (cgdo - cgd) / W
+cdd_w       total drain capacitance per um, (cdd + cgdo + capbd) / W
+cdb_w       drain junction capacitance per um, capbd / W
+vgs         gate-source bias that gives the V*, V
+vth         the model's threshold voltage at that bias, V
+==========  ===================================================================
+
+The key is V* = 2 Id / gm, as in the generator report (section 2.3). Each
+(L, VBS, VDS) curve over VGS is re-keyed by V* and the lookup proceeds in
+three steps on the curves of the given length.
+
+1. Along each curve, VGS is found from V* by monotone cubic interpolation
+   over the curve's monotonic points, and every quantity is interpolated
+   linearly in VGS between the two grid points around it.
+2. Between the two VDS grid points, linearly in VDS.
+3. Between the two VBS grid points, linearly in VBS.
+
+Current and gds/Id are interpolated as logarithms, capacitances as values
+per um^2 of gate, and gmb/gm, VGS and vth as they are. A point on a grid
+value uses that grid curve alone.
+
+A point outside the grid raises ValueError naming the axis and the bound,
+for example ``vds = 1.85 V is above the grid's 1.8 V``. A length inside the
+grid's span that is more than 1e-6 um from every grid length raises
+ValueError too, for example ``l = 0.6 um is not a grid length of this table
+(0.15, 0.5, 0.75, 1, 2, 4, 8 um); lengths are not interpolated``. V* is
+bounded by the least and largest V* that every neighbouring curve reaches.
+The VDS axis of the lookup starts at 10 mV, since at VDS = 0 the current and
+V* are not defined.
+
+4. Figures at tt 27 C
+=====================
+
+The figures were made by the run below, in a work tree holding the four tt
+tables of ngspice-45 and model hash 816873039f22. Each figure names both
+commands under its plot. ``make figures`` runs the same two commands::
+
+    namsa tables --corners tt --temps 27
+    python3 -m namsa.char.plots --tables build/tables --out doc/figures
+
+All figures are at VDS = 0.9 V and VBS = 0. The gm/Id and Id/W figures draw
+the table's stored points on each curve's monotonic part without
+interpolation. The gain figure looks up each grid length, and its lines
+only join them. Since gm/Id is 2 / V*, the gm/Id curves of all lengths lie
+on one hyperbola and differ only in the least V* each length reaches.
+
+4.1 nfet_01v8
+-------------
+
+The three figures of nfet_01v8 follow.
+
+.. figure:: figures/char_nfet_01v8_gmid.png
+.. figure:: figures/char_nfet_01v8_idw.png
+.. figure:: figures/char_nfet_01v8_gain.png
+
+4.2 pfet_01v8
+-------------
+
+The three figures of pfet_01v8 follow. The step in Id/W near V* = 0.13 V at
+L = 0.15 um is the stretch that section 6.1 describes.
+
+.. figure:: figures/char_pfet_01v8_gmid.png
+.. figure:: figures/char_pfet_01v8_idw.png
+.. figure:: figures/char_pfet_01v8_gain.png
+
+4.3 nfet_01v8_lvt
+-----------------
+
+The three figures of nfet_01v8_lvt follow.
+
+.. figure:: figures/char_nfet_01v8_lvt_gmid.png
+.. figure:: figures/char_nfet_01v8_lvt_idw.png
+.. figure:: figures/char_nfet_01v8_lvt_gain.png
+
+4.4 pfet_01v8_lvt
+-----------------
+
+The three figures of pfet_01v8_lvt follow. Its lengths start at 0.35 um.
+
+.. figure:: figures/char_pfet_01v8_lvt_gmid.png
+.. figure:: figures/char_pfet_01v8_lvt_idw.png
+.. figure:: figures/char_pfet_01v8_lvt_gain.png
+
+5. Checks
+=========
+
+5.1 Second simulation
+---------------------
+
+``pytest -m ngspice tests/test_char_lookup.py`` looks up one bias per
+flavour in its tt 27 C table and runs a plain ngspice ``op`` of one 1 um
+finger at the VGS that the lookup returns. The bias is L = 1 um, a grid
+length, with V* = 0.2 V, VDS = 0.93 V and VBS = -0.15 V off the grid. The op
+reads the intrinsic, overlap and junction capacitances, and the lookup's
+totals are compared with their sums. The table below gives the lookup's
+difference from the op, as the run of ``python3 -m pytest -q
+tests/test_char_lookup.py`` on the tables of section 4 printed it.
+
+==============  =======  ==========  =======  =======  ========  ========
+flavour         VGS V    Id/W        gm/Id    gds/Id   cgg/W     cdd/W
+==============  =======  ==========  =======  =======  ========  ========
+nfet_01v8       0.8039   +1.03 %     -0.54 %  -0.18 %  +0.09 %   +0.15 %
+pfet_01v8       1.1459   +1.16 %     -0.57 %  +0.17 %  +0.13 %   +0.22 %
+nfet_01v8_lvt   0.6916   +0.88 %     -0.47 %  -0.38 %  +0.11 %   +0.14 %
+pfet_01v8_lvt   0.5824   +1.33 %     -0.64 %  -0.58 %  +0.68 %   +0.30 %
+==============  =======  ==========  =======  =======  ========  ========
+
+All lie within the 2 % of the issue. Most of the difference comes from the
+VBS step, since the test's second bias, the same at VBS = 0, stayed within
+0.21 % on every quantity in the same run.
+
+5.2 Capacitances by ac analysis
+-------------------------------
+
+The same test file checks the total capacitances independently of the model's
+reported values. At each of the two biases of section 5.1 it runs a
+small-signal ac analysis at 100 kHz with 1 V on the gate source, then on the
+drain source through ``alter``, and takes the total gate and drain
+capacitance as the imaginary part of the driven source's current over 2 pi
+f. The table below gives the lookup's cgg_w and cdd_w against the ac values
+at VBS = -0.15 V, from the same run.
+
+==============  ============  ============  ========  ============  ============  ========
+flavour         cgg_w fF/um   ac fF/um      diff.     cdd_w fF/um   ac fF/um      diff.
+==============  ============  ============  ========  ============  ============  ========
+nfet_01v8       5.7043        5.6848        +0.34 %   0.3789        0.3784        +0.14 %
+pfet_01v8       5.0653        5.0454        +0.40 %   0.2184        0.2180        +0.22 %
+nfet_01v8_lvt   5.4323        5.4122        +0.37 %   0.3298        0.3293        +0.13 %
+pfet_01v8_lvt   3.9947        3.9625        +0.81 %   0.1634        0.1630        +0.28 %
+==============  ============  ============  ========  ============  ============  ========
+
+All lie within 2 %. At VBS = 0 the differences were at most +0.25 % in
+cgg_w and 0.005 % in cdd_w.
+
+5.3 Weak inversion
+------------------
+
+The same test file checks that gm/Id in deep weak inversion (VGS 100 mV or
+more below the model's vth, VDS of 50 mV or more) stays below 1/Ut, that is
+a slope factor n of at least 1. The table below gives the run's largest
+gm/Id against 1/Ut = 38.66 /V at 27 C.
+
+==============  ===============  ==========
+flavour         largest gm/Id    least n
+==============  ===============  ==========
+nfet_01v8       31.32 /V         1.234
+pfet_01v8       32.45 /V         1.192
+nfet_01v8_lvt   33.33 /V         1.160
+pfet_01v8_lvt   29.48 /V         1.312
+==============  ===============  ==========
+
+6. Special cases
+================
+
+6.1 V* that falls with VGS
+--------------------------
+
+In the pfet_01v8 tables V* rises, falls and rises again over VGS on 518 of
+the 1155 curves at tt 27 C. At L = 0.15 um, VBS = -0.6 V and VDS = 0.9 V it
+peaks at 0.133 V near VGS = 0.46 V and falls to 0.123 V at VGS = 0.68 V. A
+curve's monotonic points are those whose V* is below that of every later
+point. A V* that three VGS values give is thus looked up on the strong
+inversion branch, and a V* inside the stretch left out is refused with a
+ValueError that names the curve and the stretch.
+
+6.2 L between grid lengths
+--------------------------
+
+The kit's models are binned in L and need not follow a smooth law between
+grid lengths. An earlier lookup interpolated linearly in log L. Its
+comparison with a direct op as in section 5.1, at L = 0.6 um between the
+grid's 0.5 and 0.75 um and the same V*, VDS and VBS, differed by up to
+19.3 % in gds/Id (pfet_01v8), 8.8 % in gds/Id (nfet_01v8) and 6.4 % in Id/W
+(pfet_01v8_lvt). These figures came from the ``between`` case of
+``test_lookup_matches_direct_op`` in the earlier version of
+tests/test_char_lookup.py. The lookup therefore refuses a length off the
+grid, and ``test_lookup_refuses_length_between_grid_lengths`` now checks
+that refusal at the same bias. A length that a specification names is
+added to the grid with ``namsa tables --lengths``, for example
+``namsa tables --lengths 0.6``.
+
+6.3 Capacitances
+----------------
+
+The results include the overlap and junction parts that BSIM4 reports
+apart from its intrinsic values. cgg_w is the total gate capacitance,
+cdd_w the total drain capacitance with the gate-drain overlap and the drain
+junction, and cdb_w the drain junction alone. The junction parts are those
+of the model's default junction area for one finger, and a layout with
+shared or larger diffusions has other junction capacitances. The lumped
+cgs_w and cgd_w can change sign in places, so they are interpolated on a
+linear scale and may be slightly negative.

@@ -1,0 +1,128 @@
+# ---------------------------------------------------------------------------
+# cli.py    the namsa command
+# ---------------------------------------------------------------------------
+"""namsa COMMAND ...
+
+  tables    build the characterisation tables of the plan, section 6.2
+
+Exit status 0 on success, 1 on a failed run, 2 on a bad argument.
+"""
+
+import argparse
+import sys
+
+from namsa.char import build, grid
+from namsa.runner import RunError
+
+BAD_ARGUMENT  = 2
+FAILED_RUN    = 1
+
+
+class ArgumentError(Exception):
+    pass
+
+
+class Parser(argparse.ArgumentParser):
+    """Argument parser that reports a bad argument in one line."""
+
+    def error(self, message):
+        raise ArgumentError(message)
+
+
+# ---------------------------------------------------------------------------
+# Conditions
+# ---------------------------------------------------------------------------
+
+def condition(text):
+    """A CORNER:TEMP pair such as tt:125 or ss:-40."""
+    corner, colon, temperature = text.partition(":")
+    if not colon:
+        raise ArgumentError(f"condition {text!r} is not CORNER:TEMP, e.g. tt:125")
+    try:
+        return corner, float(temperature)
+    except ValueError:
+        raise ArgumentError(f"condition {text!r} has no temperature in C") from None
+
+
+def conditions(corners, temps, pairs):
+    """The (corner, temp_c) list that the options select.
+
+    No option gives the plan's default conditions.  Corners without
+    temperatures take each corner's default temperature, temperatures without
+    corners apply to all five corners, and both together give every pair.
+    Each --condition adds one pair.
+    """
+    defaults = dict(grid.DEFAULT_CONDITIONS)
+    selected = []
+    if corners is None and temps is None:
+        selected = [] if pairs else list(grid.DEFAULT_CONDITIONS)
+    else:
+        for corner in corners or grid.CORNERS:
+            if corner not in grid.CORNERS:
+                raise ArgumentError(f"unknown corner {corner!r}, known are "
+                                    f"{' '.join(grid.CORNERS)}")
+            for temp_c in temps if temps is not None else [defaults[corner]]:
+                selected.append((corner, temp_c))
+    for pair in pairs or ():
+        if pair not in selected:
+            selected.append(pair)
+    return selected
+
+
+# ---------------------------------------------------------------------------
+# Commands
+# ---------------------------------------------------------------------------
+
+def tables(args):
+    flavours = args.flavours or list(grid.FLAVOURS)
+    for flavour in flavours:
+        if flavour not in grid.FLAVOURS:
+            raise ArgumentError(f"unknown flavour {flavour!r}, known are "
+                                f"{' '.join(grid.FLAVOURS)}")
+    pairs = [condition(text) for text in args.condition or ()]
+    selected = conditions(args.corners, args.temps, pairs)
+    try:
+        for flavour in flavours:
+            for corner, temp_c in selected:
+                build.table_run(flavour, corner, temp_c, args.lengths or ())
+    except ValueError as error:
+        raise ArgumentError(str(error)) from None
+    build.build_tables(flavours, selected, args.folder, args.lengths or (), force=args.force)
+
+
+def parser():
+    top = Parser(prog="namsa", description="analog block sizing on SKY130")
+    commands = top.add_subparsers(dest="command", required=True, parser_class=Parser)
+    table = commands.add_parser("tables", help="build the characterisation tables")
+    table.add_argument("--flavours", nargs="+", metavar="FLAVOUR",
+                       help=f"default all four: {' '.join(grid.FLAVOURS)}")
+    table.add_argument("--corners", nargs="+", metavar="CORNER",
+                       help=f"of {' '.join(grid.CORNERS)}, each at its default "
+                            f"temperature unless --temps is given")
+    table.add_argument("--temps", nargs="+", type=float, metavar="TEMP",
+                       help="temperatures in C, for every selected corner")
+    table.add_argument("--condition", nargs="+", metavar="CORNER:TEMP",
+                       help="further pairs, e.g. tt:125")
+    table.add_argument("--lengths", nargs="+", type=float, metavar="UM",
+                       help="lengths in um beyond the grid")
+    table.add_argument("--folder", default="build/tables")
+    table.add_argument("--force", action="store_true", help="rebuild current tables too")
+    table.set_defaults(function=tables)
+    return top
+
+
+def main(argv=None):
+    try:
+        args = parser().parse_args(argv)
+        args.function(args)
+    except ArgumentError as error:
+        print(f"namsa: {error}", file=sys.stderr)
+        return BAD_ARGUMENT
+    except (RunError, OSError) as error:
+        print(f"namsa: {error}", file=sys.stderr)
+        return FAILED_RUN
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -15,12 +15,15 @@ specification is signoff/ldo.limits.toml and signoff/abbuf.limits.toml.
 
 ## 1. State of this release
 
-This is step 1 of the plan: the project skeleton, the layout primitives and
-a hand-sized LDO (designs/ldo/design.yaml, hand-written) drawn with them.
-The LDO passes DRC, LVS and extraction in signoff; its specification rows
-have no benches yet. Everything not met or not built stands in
+This tree holds steps 1 and 2 of the plan. Step 1 is the project skeleton,
+the layout primitives and a hand-sized LDO (designs/ldo/design.yaml,
+hand-written) drawn with them; the LDO passes DRC, LVS and extraction in
+signoff, and its specification rows have no benches yet. Step 2 is the
+gm/ID characterisation: `namsa tables` builds one table per flavour, corner
+and temperature from the kit's models, and namsa.char.lookup reads them by
+L, V*, VDS and VBS. Everything not met or not built stands in
 signoff/pending, which CI prints. The hand design and its operating window
-are in doc/ldo_hand_design.rst.
+are in doc/ldo_hand_design.rst, the tables in doc/characterisation.rst.
 
 ## 2. Tools
 
@@ -33,7 +36,7 @@ namsa needs these tools on the PATH. They come with the machine image
 | ngspice 45 | window probe, benches, characterisation |
 | Magic, Netgen, KLayout | run by `signoff` for extraction, LVS and DRC |
 | SKY130 (`$PDK_ROOT/sky130A`) | models (libs.tech/combined/sky130.lib.spice) and rule decks |
-| Python 3.11 with numpy, PyYAML, klayout (PyPI) | the `namsa` package, layout with klayout.db |
+| Python 3.11 with numpy, PyYAML, klayout, matplotlib (PyPI) | the `namsa` package, layout with klayout.db, figures |
 | GNU make, pytest | build and tests |
 
 `signoff run signoff/ldo.toml` is the sign-off. Only a last line of
@@ -50,18 +53,25 @@ package and its Python dependencies with pip).
 
 Further targets:
 
+    make tables       # gm/ID tables, 4 flavours at 5 corners, build/tables/*.npz
+    make figures      # tt tables and the figures of doc/characterisation.rst
     make primitives   # one GDS per layout primitive, build/gds/prim_*.gds
     make window       # window probe of the hand-sized LDO, build/window/window.csv
     make netlist      # renew the committed cells/ldo.spice from design.yaml
     signoff run signoff/primitives.toml
     signoff run signoff/ldo.toml
 
-CI (`.ci/run`) runs the tests, builds the layouts, runs both sign-off
-configurations whole and prints signoff/pending.
+`namsa tables` takes `--flavours`, `--corners`, `--temps`,
+`--condition CORNER:TEMP` and `--lengths`; a table is rebuilt when the kit's
+model files, the ngspice version or the grid change. Parallel ngspice runs
+never exceed the cores the process may use, or NAMSA_JOBS if that is fewer.
+
+CI (`.ci/run`) builds the tables, runs the tests, builds the layouts, runs
+both sign-off configurations whole and prints signoff/pending.
 
 ## 4. Tree
 
-    namsa/          Python package (layout/, netlist.py, window.py)
+    namsa/          Python package (char/, layout/, netlist.py, window.py, cli.py)
     designs/ldo/    design.yaml of the LDO
     cells/          block netlists and primitive schematics
     benches/        ngspice decks
