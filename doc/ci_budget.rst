@@ -17,8 +17,8 @@ measured on a fresh clone, as each step of the plan lands.
 2. Measured run
 ===============
 
-The run below was made on a fresh clone of the step-1 tree, held to two
-cores, with an empty HOME::
+The run below was made on a fresh clone of the tree of plan steps 1 and 2,
+held to two cores, with an empty HOME::
 
     d=$(mktemp -d) && git clone -q . $d/c && cd $d/c && \
         CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run
@@ -26,30 +26,34 @@ cores, with an empty HOME::
 ``.ci/run`` prints the seconds of each stage (lines ``ci: stage``). The
 table below gives them as the run printed them.
 
-==========================  ===========  =========  ==============================================
+==========================  ===========  =========  ==================================================
 stage                       seconds      minutes    work
-==========================  ===========  =========  ==============================================
+==========================  ===========  =========  ==================================================
 tools                       0            0.0        tool and kit presence
-test                        40           0.7        pip set-up and ``make test`` (104 tests)
-build                       1            0.0        ``make ldo primitives``
-window                      18           0.3        ``make window``, 6 ngspice runs, 3 at once
+tables                      103          1.7        pip set-up and ``make tables``, 20 ngspice runs, 2 at once
+test                        152          2.5        ``make test``, 220 tests
+build                       2            0.0        ``make ldo primitives``
+window                      20           0.3        ``make window``, 6 ngspice runs, 2 at once
 signoff-primitives          6            0.1        ``signoff run signoff/primitives.toml``
-signoff-ldo                 17           0.3        ``signoff run signoff/ldo.toml``
-total                       82           1.4
-==========================  ===========  =========  ==============================================
+signoff-ldo                 25           0.4        ``signoff run signoff/ldo.toml``
+total                       308          5.1
+==========================  ===========  =========  ==================================================
 
-The run ended with SIGNOFF PASS for the primitives and SIGNOFF OPEN for the
-LDO. The clone had no locked specification beside it, so signoff's lock
-check was not applicable in this measurement. In CI it runs and takes under
-a second.
+The table build printed "20 runs in 95 s", 8 to 11 s a run. The tables
+took 243 MB of disk in build/tables. The run ended with SIGNOFF PASS for
+the primitives and SIGNOFF OPEN for the LDO. The clone had no locked
+specification beside it, so signoff's lock check was not applicable in this
+measurement. In CI it runs and takes under a second.
+
+An earlier run of the step-1 tree alone, by the same command, took 82 s:
+tests 40 s, window 18 s, primitives 6 s and LDO sign-off 17 s.
 
 3. What is not measured yet
 ===========================
 
 The LDO's sign-off runs DRC, LVS, extraction and the rebuilt netlist only,
 since no bench of its rows exists. The plan's largest items are still to
-come. They are characterisation (20 ngspice runs, step 2), sizing (a
-recorded candidate count, step 3), the study (at most 52 runs, step 4), the
-LDO's benches (about 77 runs) and faults (about 52 runs and an extraction a
-copy, step 6), and the buffer (about 72 runs, step 8). Each step measures its
-stage again and adds it here.
+come. They are sizing (a recorded candidate count, step 3), the study (at
+most 52 runs, step 4), the LDO's benches (about 77 runs) and faults (about
+52 runs and an extraction a copy, step 6), and the buffer (about 72 runs,
+step 8). Each step measures its stage again and adds it here.
