@@ -68,8 +68,9 @@ capbs       source-body junction capacitance, F
 The junction capacitances are those of the model's default junction area
 for one finger, since the instance names no drain or source area.
 
-A missing table is built on demand and a table whose model hash differs
-from the kit's is rebuilt.
+A missing table is built on demand. A table whose model hash differs from
+the kit's, or whose format or ngspice version differs from this namsa's, is
+rebuilt.
 
 3. Lookup
 =========
@@ -196,7 +197,7 @@ nfet_01v8_lvt   0.6916   +0.88 %     -0.47 %  -0.38 %  +0.11 %   +0.14 %
 pfet_01v8_lvt   0.5824   +1.33 %     -0.64 %  -0.58 %  +0.68 %   +0.30 %
 ==============  =======  ==========  =======  =======  ========  ========
 
-All lie within the 2 % of the issue. Most of the difference comes from the
+All lie within the test's 2 % bound. Most of the difference comes from the
 VBS step, since the test's second bias, the same at VBS = 0, stayed within
 0.21 % on every quantity in the same run.
 
@@ -246,9 +247,11 @@ pfet_01v8_lvt   29.48 /V         1.312
 6.1 V* that falls with VGS
 --------------------------
 
-In the pfet_01v8 tables V* rises, falls and rises again over VGS on 518 of
-the 1155 curves at tt 27 C. At L = 0.15 um, VBS = -0.6 V and VDS = 0.9 V it
-peaks at 0.133 V near VGS = 0.46 V and falls to 0.123 V at VGS = 0.68 V. A
+In the pfet_01v8 tables V* rises, falls and rises again over VGS on part
+of the curves. A count over the stored tt 27 C table, made once outside the
+test suite and not kept, found 518 of its 1155 curves so. At L = 0.15 um,
+VBS = -0.6 V and VDS = 0.9 V it peaked at 0.133 V near VGS = 0.46 V and fell
+to 0.123 V at VGS = 0.68 V in that count. A
 curve's monotonic points are those whose V* is below that of every later
 point. A V* that three VGS values give is thus looked up on the strong
 inversion branch, and a V* inside the stretch left out is refused with a
