@@ -350,6 +350,72 @@ class Table:
         return float(self._least[curve].max()), float(self._greatest[curve].min())
 
 
+    # -----------------------------------------------------------------------
+    # Values at a bias
+    # -----------------------------------------------------------------------
+
+    def at_bias(self, l_um, vgs, vds, vbs=0.0):
+        """Values at a terminal bias (V, magnitudes), per um of width.
+
+        The operating-point solver needs the current at given terminal
+        voltages rather than at a V*.  Each quantity is interpolated in VGS,
+        then VBS, then VDS.  Current and conductances go geometrically where
+        both neighbours are positive, since they vary exponentially in weak
+        inversion and with the body bias, and linearly elsewhere (near
+        VDS = 0); capacitances and vth go linearly.  L must be a grid
+        length.  Returns id_w, gm_w, gds_w, gmbs_w, the capacitances of
+        `query` and vth.
+        """
+        scalar = all(np.ndim(value) == 0 for value in (l_um, vgs, vds, vbs))
+        l_um, vgs, vds, vbs = (np.ravel(value).astype(float) for value in
+                               np.broadcast_arrays(l_um, vgs, vds, vbs))
+        self._refuse("l", l_um, (self.lengths[0], self.lengths[-1]), "um")
+        self._refuse_length(l_um)
+        self._refuse("vgs", vgs, (self.vgs_axis[0], self.vgs_axis[-1]), "V")
+        full_vds = self._full_vds()
+        self._refuse("vds", vds, (full_vds[0], full_vds[-1]), "V")
+        self._refuse("vbs", vbs, (self.vbs_axis[0], self.vbs_axis[-1]), "V")
+        length = np.abs(l_um[:, None] - self.lengths[None, :]).argmin(axis=1)
+        gate_low, gate_high, gate_share = bracket(self.vgs_axis, vgs)
+        body_low, body_high, body_share = bracket(self.vbs_axis, vbs)
+        drain_low, drain_high, drain_share = bracket(full_vds, vds)
+        result = {}
+        for name, values in self._bias_values().items():
+            geometric = name in GEOMETRIC
+            by_drain = []
+            for drain in (drain_low, drain_high):
+                by_body = [between(values[length, body, drain, gate_low],
+                                   values[length, body, drain, gate_high], gate_share, geometric)
+                           for body in (body_low, body_high)]
+                by_drain.append(between(*by_body, body_share, geometric))
+            result[name] = between(*by_drain, drain_share, geometric)
+        if scalar:
+            return {name: float(value[0]) for name, value in result.items()}
+        return result
+
+    def _full_vds(self):
+        vds = np.array(self.header[AXES["vds"]], dtype=float)
+        return np.sort(vds)
+
+    def _bias_values(self):
+        if getattr(self, "_bias_cache", None) is None:
+            raw, width = self.raw, self.width_um
+            values = derived(raw, width, self.vgs_axis)
+            self._bias_cache = {
+                "id_w":    raw["id"] / width,
+                "gm_w":    raw["gm"] / width,
+                "gds_w":   raw["gds"] / width,
+                "gmbs_w":  raw["gmbs"] / width,
+                "cgg_w":   values["cgg_w"],
+                "cgs_w":   values["cgs_w"],
+                "cgd_w":   values["cgd_w"],
+                "cdd_w":   values["cdd_w"],
+                "cdb_w":   values["cdb_w"],
+                "vth":     raw["vth"],
+            }
+        return self._bias_cache
+
+
 # ---------------------------------------------------------------------------
 # Curve helpers
 # ---------------------------------------------------------------------------
@@ -413,6 +479,19 @@ def derived(raw, width_um, vgs_axis):
             "vgs":     np.broadcast_to(vgs_axis, raw["id"].shape),
             "vth":     raw["vth"],
         }
+
+
+GEOMETRIC = ("id_w", "gm_w", "gds_w", "gmbs_w")
+
+
+def between(low, high, share, geometric):
+    """Value at a share of the way from low to high."""
+    linear = low + share * (high - low)
+    if not geometric:
+        return linear
+    with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
+        ratio = np.power(high / low, share)
+    return np.where((low > 0) & (high > 0), low * ratio, linear)
 
 
 def bracket(axis, values):
