@@ -87,7 +87,12 @@ def tables(args):
                 build.table_run(flavour, corner, temp_c, args.lengths or ())
     except ValueError as error:
         raise ArgumentError(str(error)) from None
-    build.build_tables(flavours, selected, args.folder, args.lengths or (), force=args.force)
+    try:
+        named = grid.named_lengths()
+    except ValueError as error:
+        raise ArgumentError(str(error)) from None
+    build.build_tables(flavours, selected, args.folder, args.lengths or (), named=named,
+                       force=args.force)
 
 
 def parser():
@@ -104,7 +109,8 @@ def parser():
     table.add_argument("--condition", nargs="+", metavar="CORNER:TEMP",
                        help="further pairs, e.g. tt:125")
     table.add_argument("--lengths", nargs="+", type=float, metavar="UM",
-                       help="lengths in um beyond the grid")
+                       help="lengths in um beyond the grid and the lengths that "
+                            "specs/*.yaml and designs/*/design.yaml name")
     table.add_argument("--folder", default="build/tables")
     table.add_argument("--force", action="store_true", help="rebuild current tables too")
     table.set_defaults(function=tables)

@@ -404,3 +404,31 @@ def test_stored_values_equal_a_direct_op(flavour, tmp_path):
     for quantity in grid.QUANTITIES:
         stored = table.arrays[quantity][point]
         assert stored == pytest.approx(direct[quantity], rel=5e-3), quantity
+
+
+# ---------------------------------------------------------------------------
+# Lengths named by specs and designs
+# ---------------------------------------------------------------------------
+
+def test_named_lengths_from_specs_and_designs(tmp_path):
+    (tmp_path / "specs").mkdir()
+    (tmp_path / "designs/ldo").mkdir(parents=True)
+    (tmp_path / "specs/ldo.yaml").write_text("l_dict:\n  ser: [1.0e-6, 1.5e-6]\n  amp_in: 0.15e-6\n")
+    (tmp_path / "designs/ldo/design.yaml").write_text("l_dict:\n  ser: 3.0e-6\n")
+    assert grid.named_lengths(tmp_path) == (0.15, 1.0, 1.5, 3.0)
+    named = grid.named_lengths(tmp_path)
+    assert grid.flavour_lengths("pfet_01v8_lvt", named) == (1.0, 1.5, 3.0)
+    assert grid.flavour_lengths("nfet_01v8", named) == named
+
+
+@pytest.mark.parametrize("text, message", [
+    ("l_dict: [1.0e-6\n", "not YAML"),
+    ("l_dict:\n  ser: -1.0e-6\n", "not a length in m"),
+    ("l_dict:\n  ser: [1.0e-6, nokit]\n", "not a length in m"),
+    ("l_dict: 1.0e-6\n", "not a mapping"),
+])
+def test_named_lengths_refuse_garbled_files(tmp_path, text, message):
+    (tmp_path / "specs").mkdir()
+    (tmp_path / "specs/bad.yaml").write_text(text)
+    with pytest.raises(ValueError, match=message):
+        grid.named_lengths(tmp_path)

@@ -610,16 +610,21 @@ def plan(run, folder):
     return dataclasses.replace(run, lengths=lengths)
 
 
-def ensure_table(flavour, corner, temp_c, folder="build/tables", extra_lengths=()):
-    """Load a table, building or rebuilding it first when needed."""
-    run = table_run(flavour, corner, temp_c, extra_lengths)
+def ensure_table(flavour, corner, temp_c, folder="build/tables", extra_lengths=(), named=()):
+    """Load a table, building or rebuilding it first when needed.
+
+    `named` lengths join the table where the flavour's model accepts them;
+    `extra_lengths` must all be legal for the flavour.
+    """
+    run = table_run(flavour, corner, temp_c,
+                    (*extra_lengths, *grid.flavour_lengths(flavour, named)))
     needed = plan(run, folder)
     if needed is not None:
         build_table(needed, folder)
     return load_table(pathlib.Path(folder) / run.name)
 
 
-def build_tables(flavours, conditions, folder="build/tables", extra_lengths=(), force=False,
+def build_tables(flavours, conditions, folder="build/tables", extra_lengths=(), named=(), force=False,
                  jobs=None, stream=sys.stderr):
     """Build every flavour at every (corner, temp_c); return the table paths.
 
@@ -631,7 +636,8 @@ def build_tables(flavours, conditions, folder="build/tables", extra_lengths=(), 
     runs = {}
     for corner, temp_c in conditions:
         for flavour in flavours:
-            run = table_run(flavour, corner, temp_c, extra_lengths)
+            run = table_run(flavour, corner, temp_c,
+                            (*extra_lengths, *grid.flavour_lengths(flavour, named)))
             runs.setdefault(run.name, run)
     runs = list(runs.values())
     planned = [run if force else plan(run, folder) for run in runs]

@@ -13,7 +13,12 @@ FINGER_WIDTH_UM, as ngspice reports them (BSIM4 transcapacitances cgs and
 cgd are negative; overlap and junction capacitances are apart).
 """
 
+import pathlib
+
 import numpy as np
+import yaml
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
 
 # ---------------------------------------------------------------------------
 # Flavours and corners
@@ -71,3 +76,34 @@ def lengths(flavour, extra=()):
 def table_name(flavour, corner, temp_c):
     """File name of a table, e.g. nfet_01v8_ss_-40.npz."""
     return f"{flavour}_{corner}_{temp_c:g}.npz"
+
+
+def named_lengths(root=ROOT):
+    """Lengths in um that the repository's specs and designs name.
+
+    The plan's grid holds the lengths that the specs name (section 6.2), and
+    the lookup interpolates no length, so each l_dict value of specs/*.yaml
+    and designs/*/design.yaml (metres, a value or a list) joins the tables.
+    """
+    root = pathlib.Path(root)
+    values = set()
+    for path in sorted(root.glob("specs/*.yaml")) + sorted(root.glob("designs/*/design.yaml")):
+        try:
+            data = yaml.safe_load(path.read_text())
+        except yaml.YAMLError as error:
+            raise ValueError(f"{path.name}: not YAML ({error})") from None
+        l_dict = (data or {}).get("l_dict") or {}
+        if not isinstance(l_dict, dict):
+            raise ValueError(f"{path}: l_dict is not a mapping")
+        for key, value in l_dict.items():
+            for item in value if isinstance(value, list) else [value]:
+                if isinstance(item, bool) or not isinstance(item, (int, float)) or item <= 0:
+                    raise ValueError(f"{path}: l_dict {key} holds {item!r}, not a length in m")
+                values.add(round(float(item) * 1e6, 6))
+    return tuple(sorted(values))
+
+
+def flavour_lengths(flavour, named):
+    """The named lengths a flavour's model accepts (at or above its minimum)."""
+    lmin = FLAVOURS[flavour]["lmin"]
+    return tuple(value for value in named if value >= lmin)

@@ -524,7 +524,8 @@ def table(flavour, corner, temp_c, folder=TABLES):
         raise ValueError(f"unknown flavour {flavour!r}")
     key = (str(pathlib.Path(folder).resolve()), flavour, corner, float(temp_c))
     if key not in _OPEN:
-        stored = build.ensure_table(flavour, corner, float(temp_c), folder=folder)
+        stored = build.ensure_table(flavour, corner, float(temp_c), folder=folder,
+                                    named=grid.named_lengths())
         _OPEN[key] = Table(stored.arrays, stored.header,
                            source=grid.table_name(flavour, corner, temp_c))
     return _OPEN[key]
