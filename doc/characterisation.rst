@@ -43,7 +43,7 @@ which builds them into the tables beside the grid lengths.
 A table is ``build/tables/FLAVOUR_CORNER_TEMP.npz``, never committed. It
 holds one array per quantity of shape (lengths, VBS, VDS, VGS) and a JSON
 header with the grid, the finger width, the quantities, the table format
-(2), the ngspice version, a hash of the model files and the command that
+(3), the ngspice version, a hash of the model files and the command that
 built it. BSIM4 reports its intrinsic capacitances apart from the overlap
 and junction capacitances, so the table stores both. The quantities are
 listed below.
@@ -63,6 +63,7 @@ cgdo        gate-drain overlap capacitance, F
 cgbo        gate-body overlap capacitance, F
 capbd       drain-body junction capacitance, F
 capbs       source-body junction capacitance, F
+vdsat       the model's saturation voltage, V
 ==========  ==============================================================
 
 The junction capacitances are those of the model's default junction area

@@ -78,6 +78,7 @@ def model(l_um, vgs, vds, vbs, vth0=0.45, rolloff=0.03, modulation=MODULATION):
         "cgbo":  BODY_LAP * WIDTH + flat,
         "capbd": JUNCTION * WIDTH / np.sqrt(1 + (vds - vbs) / BUILT_IN),
         "capbs": JUNCTION * WIDTH / np.sqrt(1 - vbs / BUILT_IN) + flat,
+        "vdsat": vgs - vth + 2 * THERMAL + flat,
     }
 
 

@@ -42,8 +42,8 @@ VBS = (0.0, -0.3, -0.6)
 # BSIM4 reports cgg, cgs, cgd and cdd without the overlap and junction
 # capacitances, so those are stored too and lookup adds them
 QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd", "vth",
-              "cgso", "cgdo", "cgbo", "capbd", "capbs")
-FORMAT = 2
+              "cgso", "cgdo", "cgbo", "capbd", "capbs", "vdsat")
+FORMAT = 3
 
 
 def segments(fine_stop, fine_step, coarse_step, stop):

@@ -364,7 +364,7 @@ class Table:
         inversion and with the body bias, and linearly elsewhere (near
         VDS = 0); capacitances and vth go linearly.  L must be a grid
         length.  Returns id_w, gm_w, gds_w, gmbs_w, the capacitances of
-        `query` and vth.
+        `query`, vth and the model's saturation voltage vdsat.
         """
         scalar = all(np.ndim(value) == 0 for value in (l_um, vgs, vds, vbs))
         l_um, vgs, vds, vbs = (np.ravel(value).astype(float) for value in
@@ -412,6 +412,7 @@ class Table:
                 "cdd_w":   values["cdd_w"],
                 "cdb_w":   values["cdb_w"],
                 "vth":     raw["vth"],
+                "vdsat":   raw["vdsat"],
             }
         return self._bias_cache
 

@@ -19,7 +19,7 @@ The table below gives its axes next to those of a full table.
 | VDS  | 0 to 0.3 V in 100 mV, then to 1.8 V in 150 mV, 14 points | 0 to 0.3 V in 10 mV, then to 1.8 V in 60 mV, 56 points |
 | VBS  | 0, -0.3 and -0.6 V | 0, -0.3 and -0.6 V |
 
-Each of the fourteen quantities is an array of shape (2, 3, 14, 37), and the
-file is about 241 kB. The header holds the model hash of the kit it was built
+Each of the fifteen quantities is an array of shape (2, 3, 14, 37), and the
+file is about 263 kB. The header holds the model hash of the kit it was built
 from. A test that must still pass after a kit update loads it with
 `load_table(path, check_hash=False)`, and the command above renews it.
