@@ -4,6 +4,7 @@
 """namsa COMMAND ...
 
   tables    build the characterisation tables of the plan, section 6.2
+  spec      check a spec YAML and print it normalised, section 6.1
 
 Exit status 0 on success, 1 on a failed run, 2 on a bad argument.
 """
@@ -11,6 +12,7 @@ Exit status 0 on success, 1 on a failed run, 2 on a bad argument.
 import argparse
 import sys
 
+from namsa import spec
 from namsa.char import build, grid
 from namsa.runner import RunError
 
@@ -95,6 +97,14 @@ def tables(args):
                        force=args.force)
 
 
+def check_spec(args):
+    try:
+        normalised = spec.load(args.file)
+    except spec.SpecError as error:
+        raise ArgumentError(str(error)) from None
+    sys.stdout.write(spec.text(normalised, args.file))
+
+
 def parser():
     top = Parser(prog="namsa", description="analog block sizing on SKY130")
     commands = top.add_subparsers(dest="command", required=True, parser_class=Parser)
@@ -114,6 +124,9 @@ def parser():
     table.add_argument("--folder", default="build/tables")
     table.add_argument("--force", action="store_true", help="rebuild current tables too")
     table.set_defaults(function=tables)
+    check = commands.add_parser("spec", help="check a spec YAML and print it normalised")
+    check.add_argument("file", metavar="FILE", help="spec YAML, e.g. specs/ldo.yaml")
+    check.set_defaults(function=check_spec)
     return top
 
 
