@@ -37,6 +37,12 @@ in L, and a length that is not on the table's grid is refused (section 6.2).
 A design's own lengths join the grid through ``namsa tables --lengths``,
 which builds them into the tables beside the grid lengths.
 
+Finger widths are discrete too. A table holds one finger width, 1 um for
+the grid, and each finger width that ``designs/*/design.yaml`` names
+(w_dict times wm_dict) gets a table of its own for its flavour, stored as
+FLAVOUR_CORNER_TEMP_wWIDTH.npz, for example ``pfet_01v8_lvt_tt_27_w8.npz``.
+``namsa tables --widths`` adds others. Section 6.4 gives the reason.
+
 2. Stored quantities
 ====================
 
@@ -285,3 +291,27 @@ of the model's default junction area for one finger, and a layout with
 shared or larger diffusions has other junction capacitances. The lumped
 cgs_w and cgd_w can change sign in places, so they are interpolated on a
 linear scale and may be slightly negative.
+
+6.4 Finger width
+----------------
+
+The kit's models are binned in W as well as L, and current per width is not
+constant over the finger width. One ngspice ``op`` of pfet_01v8_lvt at tt,
+27 C, L = 1.5 um, |VDS| = 0.35 V and |VGS| = 0.57 V, run on 2026-12-24 with
+three single fingers side by side, gave 465 nA/um at W = 1 um, 287 nA/um at
+W = 4 um and 249 nA/um at W = 8 um. At |VGS| = 0.07 V the same fingers gave
+1.27, 0.28 and 0.16 pA/um.
+
+The hand-sized LDO uses 8 um fingers for its pass and its amplifier load.
+The closed-loop operating point of namsa/dcop.py first drew every device
+from the 1 um tables, and at tt 27 C, 1.35 V, 1 mA it put the pass gate at
+0.8218 V against 0.7632 V in the ngspice op of ``make window``. At ff 125 C,
+1.5 V, 10 uA it found no regulated state (vout 1.2525 V) where ngspice reads
+1.0095 V. With a table at each device's own finger width the same solves
+give 0.7630 V and 1.0096 V (the predictor page, section 2).
+
+``test_wide_finger_table_matches_direct_op`` in tests/test_char_bias.py
+holds the 8 um table of pfet_01v8_lvt to a direct op of one 8 um finger at
+the bias above, within 2 % in Id, gm and gds. Its run on 2026-12-24 printed
+-0.23 % in Id, -0.28 % in gm and +1.11 % in gds.
+

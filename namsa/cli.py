@@ -91,10 +91,15 @@ def tables(args):
         raise ArgumentError(str(error)) from None
     try:
         named = grid.named_lengths()
+        widths = {flavour: set(values) for flavour, values in grid.named_widths().items()}
+        for flavour in flavours:
+            for width in args.widths or ():
+                widths.setdefault(flavour, set()).add(grid.check_width(flavour, width))
     except ValueError as error:
         raise ArgumentError(str(error)) from None
     build.build_tables(flavours, selected, args.folder, args.lengths or (), named=named,
-                       force=args.force)
+                       force=args.force,
+                       widths={flavour: tuple(sorted(values)) for flavour, values in widths.items()})
 
 
 def check_spec(args):
@@ -121,6 +126,10 @@ def parser():
     table.add_argument("--lengths", nargs="+", type=float, metavar="UM",
                        help="lengths in um beyond the grid and the lengths that "
                             "specs/*.yaml and designs/*/design.yaml name")
+    table.add_argument("--widths", nargs="+", type=float, metavar="UM",
+                       help="finger widths in um beyond the grid's "
+                            f"{grid.FINGER_WIDTH_UM:g} um and those that "
+                            "designs/*/design.yaml name, for every selected flavour")
     table.add_argument("--folder", default="build/tables")
     table.add_argument("--force", action="store_true", help="rebuild current tables too")
     table.set_defaults(function=tables)

@@ -227,8 +227,13 @@ def instance_line(instance):
         return (f"{instance['name']} {nets} {instance['model']} "
                 f"W={_format(params['w'])} L={_format(params['l'])}")
     nets = " ".join(instance["nets"][t] for t in ("d", "g", "s", "b"))
+    # m= repeats the kit device; mult= gives the kit's mismatch term the whole
+    # gate area, which it divides by sqrt(l * w * mult), as the kit's xschem
+    # symbols write it.  Without it a Monte Carlo run draws each device's
+    # threshold as for one finger (mismatch page, section on the draw).
     return (f"{instance['name']} {nets} {instance['model']} "
-            f"W={_format(params['w'])} L={_format(params['l'])} nf=1 m={params['nf']}")
+            f"W={_format(params['w'])} L={_format(params['l'])} nf=1 "
+            f"mult={params['nf']} m={params['nf']}")
 
 
 # ---------------------------------------------------------------------------

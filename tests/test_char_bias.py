@@ -76,7 +76,7 @@ def test_array_equals_scalars():
 END = "NAMSA-BIAS-END"
 
 
-def direct_op(folder, flavour, l_um, vgs, vds, vbs):
+def direct_op(folder, flavour, l_um, vgs, vds, vbs, width_um=grid.FINGER_WIDTH_UM):
     model = f"sky130_fd_pr__{flavour}"
     nmos = grid.FLAVOURS[flavour]["polarity"] == "n"
     sign = 1 if nmos else -1
@@ -88,7 +88,7 @@ def direct_op(folder, flavour, l_um, vgs, vds, vbs):
         f"Vg g 0 {sign * vgs:.9g}",
         f"Vd d 0 {sign * vds:.9g}",
         f"Vb b 0 {sign * vbs:.9g}",
-        f"X1 d g 0 b {model} W={grid.FINGER_WIDTH_UM:g} L={l_um:g} nf=1",
+        f"X1 d g 0 b {model} W={width_um:g} L={l_um:g} nf=1",
         ".control",
         "op",
         "print " + " ".join(vectors),
@@ -121,3 +121,40 @@ def test_bias_matches_direct_op(flavour, tmp_path, capsys):
               + ", ".join(f"{name} {error:+.2f} %" for name, error in errors.items()))
     for name, error in errors.items():
         assert abs(error) < 3.0, f"{flavour} {name} differs by {error:+.2f} %"
+
+
+# ---------------------------------------------------------------------------
+# Finger width: a table of its own, held to a direct op
+# ---------------------------------------------------------------------------
+# The LDO's pass and load fingers are 8 um wide, and per-width current of
+# pfet_01v8_lvt at 8 um is about half of that at the grid's 1 um
+
+WIDE_BIAS = (1.5, 0.57, 0.35, 0.0)
+
+
+@pytest.mark.ngspice
+def test_wide_finger_table_matches_direct_op(tmp_path, capsys):
+    table = lookup.table("pfet_01v8_lvt", "tt", 27.0, folder=ROOT_TABLES, width_um=8.0)
+    assert table.width_um == 8.0
+    found = table.at_bias(*WIDE_BIAS)
+    op = direct_op(tmp_path, "pfet_01v8_lvt", *WIDE_BIAS, width_um=8.0)
+    errors = {name: 100 * (found[f"{name}_w"] * 8.0 / op[name] - 1)
+              for name in ("id", "gm", "gds")}
+    with capsys.disabled():
+        print(f"\npfet_01v8_lvt W = 8 um at L, VGS, VDS, VBS = {WIDE_BIAS}: "
+              + ", ".join(f"{name} {error:+.2f} %" for name, error in errors.items()))
+    for name, error in errors.items():
+        assert abs(error) < 2.0, f"{name} differs by {error:+.2f} %"
+
+
+def test_wide_finger_current_differs_from_the_grid_width():
+    narrow = tt_table("pfet_01v8_lvt").at_bias(*WIDE_BIAS)["id_w"]
+    wide = lookup.table("pfet_01v8_lvt", "tt", 27.0, folder=ROOT_TABLES,
+                        width_um=8.0).at_bias(*WIDE_BIAS)["id_w"]
+    # per-width current at 1 um is 1.87 times that at 8 um here
+    assert narrow / wide > 1.5, f"{narrow:.4g} against {wide:.4g} A/um"
+
+
+def test_width_below_the_least_refused():
+    with pytest.raises(ValueError, match="below pfet_01v8_lvt's minimum"):
+        lookup.table("pfet_01v8_lvt", "tt", 27.0, folder=ROOT_TABLES, width_um=0.41)

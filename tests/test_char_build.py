@@ -1,6 +1,8 @@
 # ---------------------------------------------------------------------------
 # test_char_build.py    characterisation table builder checks
 # ---------------------------------------------------------------------------
+import dataclasses
+import io
 import json
 import pathlib
 import re
@@ -104,6 +106,7 @@ def test_named_lengths_below_minimum():
     (["--condition", "nokit:27"], "unknown corner 'nokit'"),
     (["--condition", "tt"], "not CORNER:TEMP"),
     (["--flavours", "pfet_01v8_lvt", "--lengths", "0.34"], "below"),
+    (["--flavours", "pfet_01v8_lvt", "--widths", "0.41"], "0.41 um is below"),
     (["--temps", "warm"], "invalid float"),
 ])
 def test_bad_arguments_exit_2_in_one_line(words, message, tmp_path, monkeypatch, capsys):
@@ -216,7 +219,7 @@ def stored_table(folder, run, model_hash=None, name=None, **changes):
         "flavour": run.flavour, "corner": run.corner, "temp_c": run.temp_c,
         "lengths_um": list(run.lengths), "vgs": list(run.axes.vgs_points),
         "vds": list(run.axes.vds_points), "vbs": list(run.axes.vbs),
-        "finger_width_um": grid.FINGER_WIDTH_UM, "quantities": list(grid.QUANTITIES),
+        "finger_width_um": run.width_um, "quantities": list(grid.QUANTITIES),
         "format": grid.FORMAT, "ngspice": "ngspice-45",
         "model_hash": model_hash or build.model_hash(run.corner),
         "command": build.run_command(run),
@@ -432,3 +435,76 @@ def test_named_lengths_refuse_garbled_files(tmp_path, text, message):
     (tmp_path / "specs/bad.yaml").write_text(text)
     with pytest.raises(ValueError, match=message):
         grid.named_lengths(tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# Finger widths
+# ---------------------------------------------------------------------------
+
+def test_table_names_carry_a_finger_width_other_than_the_grids():
+    assert grid.table_name("nfet_01v8", "ss", -40.0) == "nfet_01v8_ss_-40.npz"
+    assert grid.table_name("nfet_01v8", "ss", -40.0, grid.FINGER_WIDTH_UM) == \
+        "nfet_01v8_ss_-40.npz"
+    assert grid.table_name("pfet_01v8_lvt", "tt", 27.0, 8.0) == "pfet_01v8_lvt_tt_27_w8.npz"
+    run = build.table_run("pfet_01v8_lvt", "tt", 27.0, width_um=8.0)
+    assert run.name == "pfet_01v8_lvt_tt_27_w8.npz"
+    assert "W=8 " in build.deck_text(run)
+    assert build.run_command(run).endswith("--widths 8")
+
+
+def test_finger_width_just_below_the_least_refused():
+    assert build.table_run("nfet_01v8", "tt", 27.0, width_um=grid.WMIN_UM).width_um == \
+        grid.WMIN_UM
+    with pytest.raises(ValueError, match="0.419 um is below nfet_01v8's minimum of 0.42 um"):
+        build.table_run("nfet_01v8", "tt", 27.0, width_um=0.419)
+    for garbled in (True, "8", float("nan")):
+        with pytest.raises(ValueError, match="not a number"):
+            grid.check_width("nfet_01v8", garbled)
+
+
+def test_stored_width_other_than_asked_rebuilds(tmp_path):
+    run = build.table_run("pfet_01v8_lvt", "tt", 27.0, width_um=8.0)
+    stored_table(tmp_path, run)
+    assert build.plan(run, tmp_path) is None
+    other = dataclasses.replace(run, width_um=4.0)
+    # the file of width 8 under the name of width 4 is not current for width 4
+    (tmp_path / run.name).rename(tmp_path / other.name)
+    assert build.plan(other, tmp_path) is not None
+
+
+def test_named_widths_from_designs(tmp_path):
+    (tmp_path / "designs/ldo").mkdir(parents=True)
+    (tmp_path / "designs/ldo/design.yaml").write_text(
+        "type_dict: {ser: p, amp_in: n, bleed: n}\n"
+        "th_dict: {ser: lvt, amp_in: standard, bleed: standard}\n"
+        "w_dict: {ser: 4.0e-6, amp_in: 1.0e-6, bleed: 2.0e-6}\n"
+        "wm_dict: {ser: 2, amp_in: 1, bleed: 1}\n")
+    assert grid.named_widths(tmp_path) == {"nfet_01v8": (1.0, 2.0), "pfet_01v8_lvt": (8.0,)}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("w_dict: [1.0e-6\n", "not YAML"),
+    ("w_dict: 1.0e-6\n", "not a mapping"),
+    ("type_dict: {ser: p}\nth_dict: {ser: lvt}\nw_dict: {ser: -1.0e-6}\n", "not a positive"),
+    ("type_dict: {ser: p}\nth_dict: {ser: nokit}\nw_dict: {ser: 1.0e-6}\n", "no known flavour"),
+    ("type_dict: {ser: p}\nth_dict: {ser: lvt}\nw_dict: {ser: 0.41e-6}\n", "below"),
+])
+def test_named_widths_refuse_garbled_designs(tmp_path, text, message):
+    (tmp_path / "designs/bad").mkdir(parents=True)
+    (tmp_path / "designs/bad/design.yaml").write_text(text)
+    with pytest.raises(ValueError, match=message):
+        grid.named_widths(tmp_path)
+
+
+def test_build_tables_adds_each_named_width(tmp_path, monkeypatch):
+    built = []
+
+    def fake_build_table(run, folder, command=None, name=None, work=None):
+        built.append(run.name)
+        return pathlib.Path(folder) / run.name
+
+    monkeypatch.setattr(build, "build_table", fake_build_table)
+    build.build_tables(["nfet_01v8", "pfet_01v8_lvt"], [("tt", 27.0)], tmp_path,
+                       widths={"pfet_01v8_lvt": (8.0,)}, stream=io.StringIO())
+    assert sorted(built) == ["nfet_01v8_tt_27.npz", "pfet_01v8_lvt_tt_27.npz",
+                             "pfet_01v8_lvt_tt_27_w8.npz"]

@@ -98,6 +98,7 @@ class TableRun:
     temp_c:   float
     lengths:  tuple
     axes:     Axes = PLAN_AXES
+    width_um: float = grid.FINGER_WIDTH_UM
 
     @property
     def model(self):
@@ -109,11 +110,12 @@ class TableRun:
 
     @property
     def name(self):
-        return grid.table_name(self.flavour, self.corner, self.temp_c)
+        return grid.table_name(self.flavour, self.corner, self.temp_c, self.width_um)
 
     @property
     def label(self):
-        return f"{self.flavour} {self.corner} {self.temp_c:g} C"
+        width = "" if self.width_um == grid.FINGER_WIDTH_UM else f" W {self.width_um:g} um"
+        return f"{self.flavour} {self.corner} {self.temp_c:g} C{width}"
 
     @property
     def shape(self):
@@ -132,9 +134,14 @@ def check_condition(flavour, corner):
         raise ValueError(f"unknown corner {corner!r}, known are {' '.join(grid.CORNERS)}")
 
 
-def table_run(flavour, corner, temp_c, extra_lengths=(), axes=PLAN_AXES, lengths=None):
-    """Checked run of the plan's grid; `lengths` replaces the grid lengths."""
+def table_run(flavour, corner, temp_c, extra_lengths=(), axes=PLAN_AXES, lengths=None,
+              width_um=None):
+    """Checked run of the plan's grid; `lengths` replaces the grid lengths.
+
+    `width_um` is the finger width, the grid's unless given.
+    """
     check_condition(flavour, corner)
+    width = grid.FINGER_WIDTH_UM if width_um is None else grid.check_width(flavour, width_um)
     if lengths is None:
         lengths = grid.lengths(flavour, extra_lengths)
     else:
@@ -144,7 +151,7 @@ def table_run(flavour, corner, temp_c, extra_lengths=(), axes=PLAN_AXES, lengths
                 raise ValueError(f"length {value} um is below {flavour}'s minimum of {lmin} um")
         lengths = tuple(sorted({round(value, 6) for value in lengths}))
     axes.check()
-    return TableRun(flavour, corner, float(temp_c), lengths, axes)
+    return TableRun(flavour, corner, float(temp_c), lengths, axes, width)
 
 
 # ---------------------------------------------------------------------------
@@ -237,6 +244,8 @@ def run_command(run):
     extra = [length for length in run.lengths if length not in grid.lengths(run.flavour)]
     if extra:
         words += ["--lengths"] + [f"{length:g}" for length in extra]
+    if run.width_um != grid.FINGER_WIDTH_UM:
+        words += ["--widths", f"{run.width_um:g}"]
     return " ".join(words)
 
 
@@ -275,7 +284,7 @@ def deck_text(run):
     ]
     # one instance per length
     for index, length in enumerate(run.lengths, 1):
-        lines.append(f"X{index} d g 0 b {run.model} W={_number(grid.FINGER_WIDTH_UM)} "
+        lines.append(f"X{index} d g 0 b {run.model} W={_number(run.width_um)} "
                      f"L={_number(length)} nf=1")
     lines += [
         "",
@@ -457,7 +466,7 @@ def header_of(run, command=None):
         "vgs":              [float(v) for v in run.axes.vgs_points],
         "vds":              [float(v) for v in run.axes.vds_points],
         "vbs":              [float(v) for v in run.axes.vbs],
-        "finger_width_um":  grid.FINGER_WIDTH_UM,
+        "finger_width_um":  run.width_um,
         "quantities":       list(grid.QUANTITIES),
         "format":           grid.FORMAT,
         "ngspice":          ngspice_version(),
@@ -584,7 +593,7 @@ def _grid_matches(header, run):
             and same(header["vgs"], run.axes.vgs_points)
             and same(header["vds"], run.axes.vds_points)
             and same(header["vbs"], run.axes.vbs)
-            and header["finger_width_um"] == grid.FINGER_WIDTH_UM
+            and header["finger_width_um"] == run.width_um
             and all(any(abs(length - stored) <= TOLERANCE for stored in header["lengths_um"])
                     for length in run.lengths))
 
@@ -610,14 +619,17 @@ def plan(run, folder):
     return dataclasses.replace(run, lengths=lengths)
 
 
-def ensure_table(flavour, corner, temp_c, folder="build/tables", extra_lengths=(), named=()):
+def ensure_table(flavour, corner, temp_c, folder="build/tables", extra_lengths=(), named=(),
+                 width_um=None):
     """Load a table, building or rebuilding it first when needed.
 
     `named` lengths join the table where the flavour's model accepts them;
-    `extra_lengths` must all be legal for the flavour.
+    `extra_lengths` must all be legal for the flavour.  `width_um` is the
+    finger width, the grid's unless given.
     """
     run = table_run(flavour, corner, temp_c,
-                    (*extra_lengths, *grid.flavour_lengths(flavour, named)))
+                    (*extra_lengths, *grid.flavour_lengths(flavour, named)),
+                    width_um=width_um)
     needed = plan(run, folder)
     if needed is not None:
         build_table(needed, folder)
@@ -625,20 +637,25 @@ def ensure_table(flavour, corner, temp_c, folder="build/tables", extra_lengths=(
 
 
 def build_tables(flavours, conditions, folder="build/tables", extra_lengths=(), named=(), force=False,
-                 jobs=None, stream=sys.stderr):
+                 jobs=None, stream=sys.stderr, widths=None):
     """Build every flavour at every (corner, temp_c); return the table paths.
 
-    All arguments are checked before the first ngspice run.  Tables already
+    Each flavour gets a table at the grid's finger width and one at each
+    finger width that `widths` (flavour to widths in um) names for it.  All
+    arguments are checked before the first ngspice run.  Tables already
     current are kept unless `force` is set.
     """
     folder = pathlib.Path(folder)
+    widths = widths or {}
     # one run per table name, since two runs of one name would share a folder
     runs = {}
     for corner, temp_c in conditions:
         for flavour in flavours:
-            run = table_run(flavour, corner, temp_c,
-                            (*extra_lengths, *grid.flavour_lengths(flavour, named)))
-            runs.setdefault(run.name, run)
+            for width in (grid.FINGER_WIDTH_UM, *widths.get(flavour, ())):
+                run = table_run(flavour, corner, temp_c,
+                                (*extra_lengths, *grid.flavour_lengths(flavour, named)),
+                                width_um=width)
+                runs.setdefault(run.name, run)
     runs = list(runs.values())
     planned = [run if force else plan(run, folder) for run in runs]
     pending = [run for run in planned if run is not None]

@@ -8,9 +8,18 @@ quantity of QUANTITIES, each of shape (lengths, vbs, vds, vgs), and a
 string array `header` holding the JSON of the grid and its provenance.
 Biases are magnitudes for either polarity: vgs and vds count from the
 source towards the channel's on state, and vbs is zero or negative for a
-reverse-biased body.  Values are the model's own, for one finger of
-FINGER_WIDTH_UM, as ngspice reports them (BSIM4 transcapacitances cgs and
-cgd are negative; overlap and junction capacitances are apart).
+reverse-biased body.  Values are the model's own, for one finger of the
+table's finger width, as ngspice reports them (BSIM4 transcapacitances cgs
+and cgd are negative; overlap and junction capacitances are apart).
+
+The kit's models are binned in width as well as length, and current per
+width is not constant: at tt, 27 C, L = 1.5 um, |VGS| = 0.57 V and
+|VDS| = 0.35 V, pfet_01v8_lvt carries 465 nA per um at W = 1 um against
+249 nA per um at W = 8 um, and 1.27 pA against 0.16 pA per um at
+|VGS| = 0.07 V (one ngspice op of the three widths, characterisation page,
+section on finger width).  So a table holds one finger width, FINGER_WIDTH_UM
+for the grid, and each finger width that a design names gets a table of its
+own, FLAVOUR_CORNER_TEMP_wWIDTH.npz.
 """
 
 import pathlib
@@ -29,6 +38,15 @@ FLAVOURS = {
     "pfet_01v8":     {"polarity": "p", "lmin": 0.15},
     "nfet_01v8_lvt": {"polarity": "n", "lmin": 0.15},
     "pfet_01v8_lvt": {"polarity": "p", "lmin": 0.35},
+}
+# least finger width of every flavour, um (the kit's diffusion width rule)
+WMIN_UM = 0.42
+# design-table keys of a flavour: (type_dict, th_dict) values
+KINDS = {
+    ("n", "standard"): "nfet_01v8",
+    ("n", "lvt"):      "nfet_01v8_lvt",
+    ("p", "standard"): "pfet_01v8",
+    ("p", "lvt"):      "pfet_01v8_lvt",
 }
 CORNERS = ("tt", "ss", "sf", "ff", "fs")
 DEFAULT_CONDITIONS = (("tt", 27.0), ("ss", -40.0), ("sf", -40.0), ("ff", 125.0), ("fs", 125.0))
@@ -73,9 +91,26 @@ def lengths(flavour, extra=()):
     return tuple(sorted(round(v, 6) for v in values if round(v, 6) >= lmin))
 
 
-def table_name(flavour, corner, temp_c):
-    """File name of a table, e.g. nfet_01v8_ss_-40.npz."""
-    return f"{flavour}_{corner}_{temp_c:g}.npz"
+def table_name(flavour, corner, temp_c, width_um=None):
+    """File name of a table, e.g. nfet_01v8_ss_-40.npz or pfet_01v8_lvt_tt_27_w8.npz.
+
+    The grid's finger width has the short name; any other width is named.
+    """
+    width = FINGER_WIDTH_UM if width_um is None else round(float(width_um), 6)
+    suffix = "" if width == FINGER_WIDTH_UM else f"_w{width:g}"
+    return f"{flavour}_{corner}_{temp_c:g}{suffix}.npz"
+
+
+def check_width(flavour, width_um):
+    """A finger width in um, rounded to the 1 nm grid; ValueError below the least."""
+    if isinstance(width_um, bool) or not isinstance(width_um, (int, float)) \
+            or not np.isfinite(width_um):
+        raise ValueError(f"finger width {width_um!r} is not a number")
+    width = round(float(width_um), 6)
+    if width < WMIN_UM:
+        raise ValueError(f"finger width {width:g} um is below {flavour}'s minimum of "
+                         f"{WMIN_UM:g} um")
+    return width
 
 
 def named_lengths(root=ROOT):
@@ -101,6 +136,41 @@ def named_lengths(root=ROOT):
                     raise ValueError(f"{path}: l_dict {key} holds {item!r}, not a length in m")
                 values.add(round(float(item) * 1e6, 6))
     return tuple(sorted(values))
+
+
+def named_widths(root=ROOT):
+    """Finger widths in um that the repository's designs name, by flavour.
+
+    A finger is w_dict times wm_dict of its device (metres), as the netlist
+    writes it; its flavour comes from type_dict and th_dict.
+    """
+    root = pathlib.Path(root)
+    widths = {}
+    for path in sorted(root.glob("designs/*/design.yaml")):
+        try:
+            data = yaml.safe_load(path.read_text())
+        except yaml.YAMLError as error:
+            raise ValueError(f"{path.name}: not YAML ({error})") from None
+        data = data or {}
+        tables = {}
+        for key in ("w_dict", "wm_dict", "type_dict", "th_dict"):
+            tables[key] = data.get(key) or {}
+            if not isinstance(tables[key], dict):
+                raise ValueError(f"{path}: {key} is not a mapping")
+        for key, width in tables["w_dict"].items():
+            kind = (tables["type_dict"].get(key), tables["th_dict"].get(key))
+            if kind not in KINDS:
+                raise ValueError(f"{path}: {key} has no known flavour (type_dict "
+                                 f"{kind[0]!r}, th_dict {kind[1]!r})")
+            multiple = tables["wm_dict"].get(key, 1)
+            for value, name in ((width, "w_dict"), (multiple, "wm_dict")):
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+                    raise ValueError(f"{path}: {name} {key} holds {value!r}, not a "
+                                     f"positive number")
+            flavour = KINDS[kind]
+            finger = check_width(flavour, float(width) * float(multiple) * 1e6)
+            widths.setdefault(flavour, set()).add(finger)
+    return {flavour: tuple(sorted(values)) for flavour, values in sorted(widths.items())}
 
 
 def flavour_lengths(flavour, named):

@@ -516,22 +516,24 @@ def bracket(axis, values):
 _OPEN = {}
 
 
-def table(flavour, corner, temp_c, folder=TABLES):
-    """The table of a flavour, corner and temperature, built if missing or stale.
+def table(flavour, corner, temp_c, folder=TABLES, width_um=None):
+    """The table of a flavour, corner, temperature and finger width (um).
 
-    A table is loaded once per process and kept.
+    The grid's finger width unless one is given.  A table missing or stale
+    is built first, and is loaded once per process and kept.
     """
     if flavour not in grid.FLAVOURS:
         raise ValueError(f"unknown flavour {flavour!r}")
-    key = (str(pathlib.Path(folder).resolve()), flavour, corner, float(temp_c))
+    width = grid.FINGER_WIDTH_UM if width_um is None else grid.check_width(flavour, width_um)
+    key = (str(pathlib.Path(folder).resolve()), flavour, corner, float(temp_c), width)
     if key not in _OPEN:
         stored = build.ensure_table(flavour, corner, float(temp_c), folder=folder,
-                                    named=grid.named_lengths())
+                                    named=grid.named_lengths(), width_um=width)
         _OPEN[key] = Table(stored.arrays, stored.header,
-                           source=grid.table_name(flavour, corner, temp_c))
+                           source=grid.table_name(flavour, corner, temp_c, width))
     return _OPEN[key]
 
 
-def query(flavour, corner, temp_c, l_um, vstar, vds, vbs=0.0, folder=TABLES):
-    """Look up one flavour at one corner and temperature; see Table.query."""
-    return table(flavour, corner, temp_c, folder).query(l_um, vstar, vds, vbs)
+def query(flavour, corner, temp_c, l_um, vstar, vds, vbs=0.0, folder=TABLES, width_um=None):
+    """Look up one flavour at one corner, temperature and finger width; see Table.query."""
+    return table(flavour, corner, temp_c, folder, width_um).query(l_um, vstar, vds, vbs)
