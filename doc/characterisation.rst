@@ -296,19 +296,22 @@ linear scale and may be slightly negative.
 ----------------
 
 The kit's models are binned in W as well as L, and current per width is not
-constant over the finger width. One ngspice ``op`` of pfet_01v8_lvt at tt,
-27 C, L = 1.5 um, |VDS| = 0.35 V and |VGS| = 0.57 V, run on 2026-12-24 with
-three single fingers side by side, gave 465 nA/um at W = 1 um, 287 nA/um at
-W = 4 um and 249 nA/um at W = 8 um. At |VGS| = 0.07 V the same fingers gave
-1.27, 0.28 and 0.16 pA/um.
+constant over the finger width. The tt 27 C tables of pfet_01v8_lvt at
+L = 1.5 um, VDS = 0.35 V and VBS = 0 give 463.8 nA/um at VGS = 0.57 V for
+1 um fingers against 248.5 nA/um for 8 um fingers, and 54.1 against
+7.09 pA/um at VGS = 0.07 V. ``test_wide_finger_current_differs_from_the_grid_width``
+in tests/test_char_bias.py prints these figures, and they are from its run
+on 2026-12-24.
 
 The hand-sized LDO uses 8 um fingers for its pass and its amplifier load.
 The closed-loop operating point of namsa/dcop.py first drew every device
-from the 1 um tables, and at tt 27 C, 1.35 V, 1 mA it put the pass gate at
+from the 1 um tables. In runs of that version, made once during this change
+and not kept, it put the pass gate at tt 27 C, 1.35 V, 1 mA at
 0.8218 V against 0.7632 V in the ngspice op of ``make window``. At ff 125 C,
 1.5 V, 10 uA it found no regulated state (vout 1.2525 V) where ngspice reads
 1.0095 V. With a table at each device's own finger width the same solves
-give 0.7630 V and 1.0096 V (the predictor page, section 2).
+give 0.7630 V and 1.0096 V (Predictors, section 2, holds the same solves
+to ngspice in a kept test).
 
 ``test_wide_finger_table_matches_direct_op`` in tests/test_char_bias.py
 holds the 8 um table of pfet_01v8_lvt to a direct op of one 8 um finger at

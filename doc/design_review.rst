@@ -53,7 +53,11 @@ section 2, in the review's order.
      - Cell ports ``vdd vss vref ibias fb vout`` with fb its own port. The
        port order is checked by tests/test_netlist.py and by signoff's lvs
        item ldo/port_order in ``signoff run signoff/ldo.toml``.
-       Loop break in lti.py, step 3, not built yet.
+       Loop break in lti.py between fb and vout (``ldo_circuit`` in loop
+       mode), held to an ngspice double-injection probe at the same place by
+       ``test_lti_at_table_point_matches_ngspice`` and
+       ``test_lti_at_ngspice_point_matches_ngspice`` in tests/test_lti.py
+       (doc/predictors.rst, section 3).
        Loop bench, step 4, not built yet.
        Open-wire fault, step 5, not built yet.
    * - O2, L1, B1
@@ -71,7 +75,19 @@ section 2, in the review's order.
        (namsa/window.py) at ss -40 C 1.2 V 1 mA, sf -40 C 1.2 V 1 mA,
        ff 125 C 1.5 V 10 uA and tt 27 C 1.35 V at 10 uA and 1 mA, recorded
        in doc/ldo_hand_design.rst.
-       dcop.py and the design loop, step 3, not built yet.
+       dcop.py solves the closed loop from the tables at any corner, supply
+       and load, with each device's saturation margin and the amplifier's
+       output range. tests/test_dcop.py holds it to an ngspice op at the
+       six window conditions (``test_matches_ngspice``,
+       ``test_currents_match_ngspice``) and checks that a condition outside
+       the window raises NoSolution with its margin
+       (``test_low_supply_has_no_solution``,
+       ``test_light_load_output_top_has_no_solution``,
+       ``test_tail_held_state_has_no_solution``,
+       ``test_load_beyond_pass_has_no_state``). The tables hold each finger
+       width a design names, without which dcop.py missed the window at
+       ff 125 C (doc/characterisation.rst, section 6.4).
+       The design loop, step 3, not built yet.
        Sign-off benches, steps 4 and 6, not built yet.
    * - O3
      - high
@@ -82,7 +98,14 @@ section 2, in the review's order.
      - Output error, load regulation and dropout come from dcop.py's
        large-signal solve over the load and supply sweeps. lti.py keeps only
        ac figures, and the study compares both against the benches.
-     - dcop.py, step 3, not built yet.
+     - dcop.py's large-signal figures: ``error_over_loads``,
+       ``load_regulation``, ``dropout`` and ``amp_current`` solve the closed
+       loop at each load and supply. tests/test_dcop.py checks them by
+       ``test_load_regulation_is_two_solves``,
+       ``test_dropout_sweep_brackets_its_figure``,
+       ``test_error_over_loads_ignores_order`` and
+       ``test_amp_current_is_largest_iq_of_sweep``, and holds the solved vout
+       to ngspice within 2 mV by ``test_matches_ngspice``.
        Prediction study, step 4, not built yet.
    * - O4, B4
      - high
@@ -92,7 +115,15 @@ section 2, in the review's order.
        Systematic error plus load regulation plus three sigma is held within
        the limit at every condition. The predicted sigma is held to a
        committed 40-sample run.
-     - mismatch.py, step 3, not built yet.
+     - mismatch.py reads the matching constants and each flavour's delvto
+       expression from the kit's model files. Its sigma is held to the
+       committed 40-sample run tests/cases/ldo_mismatch_tt.csv within 25 %
+       by ``test_table_prediction_within_25_percent_of_run`` (2.935 against
+       2.359 mV, doc/predictors.rst, section 4), and the reading of the kit
+       by ``test_changed_constant_changes_the_result`` and
+       ``test_device_sigma_matches_run`` in tests/test_mismatch.py.
+       The limit of error plus three sigma in the design loop, step 3, not
+       built yet.
        Prediction study, step 4, not built yet.
        vout_error_mc sign-off, step 6, not built yet.
    * - O4, L5
@@ -177,7 +208,11 @@ yet and its status. Where a status quotes a figure it names the run.
        the dc bench.
      - The case holds. ``make window`` on the hand-sized LDO reads vout
        65.7 mV above vref at fs, 125 C, 1.5 V, 10 uA, against 9.5 mV at ff,
-       125 C (doc/ldo_hand_design.rst, section 3). fs is not a locked corner
+       125 C (doc/ldo_hand_design.rst, section 3). dcop.py predicts
+       67.1 mV there from the fs 125 C tables, held to the ngspice op within
+       2 mV by ``test_matches_ngspice`` in tests/test_dcop.py, so the tables
+       can name the leakage-limiting corner (doc/predictors.rst, section 2).
+       fs is not a locked corner
        and the hand design is not changed for it. The crossing and the
        leakage-limiting corner from the tables are not built yet (steps 3
        and 6), listed in signoff/pending.

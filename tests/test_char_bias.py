@@ -147,11 +147,15 @@ def test_wide_finger_table_matches_direct_op(tmp_path, capsys):
         assert abs(error) < 2.0, f"{name} differs by {error:+.2f} %"
 
 
-def test_wide_finger_current_differs_from_the_grid_width():
-    narrow = tt_table("pfet_01v8_lvt").at_bias(*WIDE_BIAS)["id_w"]
+@pytest.mark.parametrize("vgs", [WIDE_BIAS[1], 0.07])
+def test_wide_finger_current_differs_from_the_grid_width(vgs, capsys):
+    bias = (WIDE_BIAS[0], vgs, *WIDE_BIAS[2:])
+    narrow = tt_table("pfet_01v8_lvt").at_bias(*bias)["id_w"]
     wide = lookup.table("pfet_01v8_lvt", "tt", 27.0, folder=ROOT_TABLES,
-                        width_um=8.0).at_bias(*WIDE_BIAS)["id_w"]
-    # per-width current at 1 um is 1.87 times that at 8 um here
+                        width_um=8.0).at_bias(*bias)["id_w"]
+    with capsys.disabled():
+        print(f"\npfet_01v8_lvt tt 27 C at L, VGS, VDS, VBS = {bias}: "
+              f"{narrow:.4g} A/um in 1 um fingers, {wide:.4g} A/um in 8 um fingers")
     assert narrow / wide > 1.5, f"{narrow:.4g} against {wide:.4g} A/um"
 
 

@@ -13,12 +13,11 @@ table's finger width, as ngspice reports them (BSIM4 transcapacitances cgs
 and cgd are negative; overlap and junction capacitances are apart).
 
 The kit's models are binned in width as well as length, and current per
-width is not constant: at tt, 27 C, L = 1.5 um, |VGS| = 0.57 V and
-|VDS| = 0.35 V, pfet_01v8_lvt carries 465 nA per um at W = 1 um against
-249 nA per um at W = 8 um, and 1.27 pA against 0.16 pA per um at
-|VGS| = 0.07 V (one ngspice op of the three widths, characterisation page,
-section on finger width).  So a table holds one finger width, FINGER_WIDTH_UM
-for the grid, and each finger width that a design names gets a table of its
+width is not constant: pfet_01v8_lvt at tt, 27 C, L = 1.5 um carries about
+half as much current per um in 8 um fingers as in 1 um fingers in moderate
+inversion, and a seventh in weak inversion (characterisation page, section
+on finger width).  So a table holds one finger width, FINGER_WIDTH_UM for
+the grid, and each finger width that a design names gets a table of its
 own, FLAVOUR_CORNER_TEMP_wWIDTH.npz.
 """
 

@@ -1,0 +1,278 @@
+# ---------------------------------------------------------------------------
+# test_probe.py    parsers and double-injection formula of the probe
+# ---------------------------------------------------------------------------
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+from namsa import lti, netlist, probe
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+DESIGN_PATH = ROOT / "designs/ldo/design.yaml"
+
+VECTORS = ["v(vout)", "i(vddp)", "@m.xp.xmser.msky130_fd_pr__pfet_01v8_lvt[gm]"]
+
+
+def value_log(lines=None, begin=True, end=True, before=(), after=(), done=True):
+    if lines is None:
+        lines = [f"{vector} = {1.5e-3 * (k + 1):e}" for k, vector in enumerate(VECTORS)]
+    text = ["Circuit: * lti probe, tt_1mA", "Doing analysis at TEMP = 27.000000"]
+    text += list(before)
+    text += ["PROBE-BEGIN"] if begin else []
+    text += list(lines)
+    text += ["PROBE-END"] if end else []
+    text += list(after)
+    text += ["PROBE-DONE"] if done else []
+    return "\n".join(text) + "\n"
+
+
+# ---------------------------------------------------------------------------
+# parse_values
+# ---------------------------------------------------------------------------
+
+def test_good_block_parses():
+    values = probe.parse_values(value_log(), VECTORS)
+    assert values == {vector: pytest.approx(1.5e-3 * (k + 1))
+                      for k, vector in enumerate(VECTORS)}
+
+
+def test_good_block_of_every_design_vector_parses():
+    vectors = probe.printed_vectors(netlist.load_design(DESIGN_PATH))
+    lines = [f"{vector} = -2.5e-06" for vector in vectors]
+    values = probe.parse_values(value_log(lines), vectors)
+    assert len(values) == len(vectors) and set(values.values()) == {-2.5e-06}
+
+
+def test_upper_case_vector_name_is_read_in_lower_case():
+    lines = ["V(VOUT) = 1.0", "i(vddp) = 2.0", f"{VECTORS[2]} = 3.0"]
+    assert probe.parse_values(value_log(lines), VECTORS)["v(vout)"] == 1.0
+
+
+@pytest.mark.parametrize("where", ["before", "inside", "after"])
+def test_ngspice_error_line_fails(where):
+    error = "Error: no such vector @m.xp.xmser.msky130_fd_pr__pfet_01v8_lvt[gm]"
+    if where == "inside":
+        lines = [f"{vector} = 1.0" for vector in VECTORS[:2]] + [error]
+        text = value_log(lines)
+    else:
+        text = value_log(**{where: [error]})
+    with pytest.raises(probe.ProbeError, match="ngspice reported"):
+        probe.parse_values(text, VECTORS)
+
+
+def test_missing_vector_fails():
+    lines = [f"{vector} = 1.0" for vector in VECTORS[:-1]]
+    with pytest.raises(probe.ProbeError, match="missing vector"):
+        probe.parse_values(value_log(lines), VECTORS)
+
+
+def test_repeated_vector_fails():
+    lines = [f"{vector} = 1.0" for vector in VECTORS] + ["v(vout) = 1.0"]
+    with pytest.raises(probe.ProbeError, match="repeated vector 'v\\(vout\\)'"):
+        probe.parse_values(value_log(lines), VECTORS)
+
+
+def test_unexpected_vector_fails():
+    lines = [f"{vector} = 1.0" for vector in VECTORS] + ["v(gp) = 0.4"]
+    with pytest.raises(probe.ProbeError, match="unexpected"):
+        probe.parse_values(value_log(lines), VECTORS)
+
+
+def test_log_cut_inside_block_fails():
+    with pytest.raises(probe.ProbeError, match="missing or unterminated"):
+        probe.parse_values(value_log(end=False, done=False), VECTORS)
+
+
+def test_block_running_into_later_output_fails():
+    with pytest.raises(probe.ProbeError, match="cannot parse 'PROBE-DONE'"):
+        probe.parse_values(value_log(end=False), VECTORS)
+
+
+def test_missing_block_fails():
+    with pytest.raises(probe.ProbeError, match="missing or unterminated"):
+        probe.parse_values(value_log(lines=[], begin=False, end=False), VECTORS)
+
+
+def test_empty_block_fails():
+    with pytest.raises(probe.ProbeError, match="missing vector"):
+        probe.parse_values(value_log(lines=[]), VECTORS)
+
+
+@pytest.mark.parametrize("line", ["stray text", "v(vout) = nan", "v(vout) = 1.0e-0x",
+                                  "v(vout) = 1.2.3", "v(vout) =", "v(vout) = --1.0",
+                                  "v(vout) = 1.0 V"])
+def test_unparsable_line_fails(line):
+    lines = [line] + [f"{vector} = 1.0" for vector in VECTORS[1:]]
+    with pytest.raises(probe.ProbeError, match="cannot parse"):
+        probe.parse_values(value_log(lines), VECTORS)
+
+
+# ---------------------------------------------------------------------------
+# parse_wrdata
+# ---------------------------------------------------------------------------
+
+def wrdata_text(rows):
+    return "\n".join(" ".join(f"{value:.8e}" if isinstance(value, float) else str(value)
+                              for value in row) for row in rows) + "\n"
+
+
+def two_vector_rows():
+    return [[1.0, 0.5, -0.1, 1.0, 2.0, 0.0],
+            [10.0, 0.4, -0.2, 10.0, 2.0, 0.5],
+            [100.0, 0.1, -0.3, 100.0, 1.0, 1.0]]
+
+
+def test_good_wrdata_parses():
+    frequencies, (first, second) = probe.parse_wrdata(wrdata_text(two_vector_rows()), 2)
+    assert list(frequencies) == [1.0, 10.0, 100.0]
+    assert np.allclose(first, [0.5 - 0.1j, 0.4 - 0.2j, 0.1 - 0.3j])
+    assert np.allclose(second, [2.0, 2.0 + 0.5j, 1.0 + 1.0j])
+
+
+def test_blank_lines_are_passed_over():
+    text = "\n" + wrdata_text(two_vector_rows()).replace("\n", "\n\n")
+    frequencies, _ = probe.parse_wrdata(text, 2)
+    assert len(frequencies) == 3
+
+
+@pytest.mark.parametrize("drop, add", [(1, 0), (0, 1)])
+def test_wrong_column_count_fails(drop, add):
+    rows = two_vector_rows()
+    rows[1] = rows[1][:len(rows[1]) - drop] + [0.0] * add
+    with pytest.raises(probe.ProbeError, match=f"line 2: {6 - drop + add} columns, expected 6"):
+        probe.parse_wrdata(wrdata_text(rows), 2)
+
+
+@pytest.mark.parametrize("field", ["abc", "1.0e-0x", "1,5"])
+def test_non_number_fails(field):
+    rows = two_vector_rows()
+    rows[2][4] = field
+    with pytest.raises(probe.ProbeError, match="line 3: cannot parse"):
+        probe.parse_wrdata(wrdata_text(rows), 2)
+
+
+@pytest.mark.parametrize("count", [0, 1])
+def test_fewer_than_two_points_fails(count):
+    with pytest.raises(probe.ProbeError, match="fewer than two points"):
+        probe.parse_wrdata(wrdata_text(two_vector_rows()[:count]), 2)
+
+
+def test_two_points_accepted():
+    frequencies, _ = probe.parse_wrdata(wrdata_text(two_vector_rows()[:2]), 2)
+    assert len(frequencies) == 2
+
+
+@pytest.mark.parametrize("field", ["nan", "inf", "-inf"])
+def test_value_not_finite_fails(field):
+    rows = two_vector_rows()
+    rows[1][2] = field
+    with pytest.raises(probe.ProbeError, match="not finite"):
+        probe.parse_wrdata(wrdata_text(rows), 2)
+
+
+def test_unequal_frequency_scales_fail():
+    rows = two_vector_rows()
+    rows[2][3] = 100.0 * (1 + 1e-6)
+    with pytest.raises(probe.ProbeError, match="one frequency scale"):
+        probe.parse_wrdata(wrdata_text(rows), 2)
+
+
+def test_frequency_scales_equal_to_rounding_accepted():
+    rows = two_vector_rows()
+    rows[2][3] = 100.0 * (1 + 1e-12)
+    frequencies, _ = probe.parse_wrdata(wrdata_text(rows), 2)
+    assert frequencies[-1] == 100.0
+
+
+@pytest.mark.parametrize("scale", [[1.0, 10.0, 10.0], [1.0, 100.0, 10.0], [100.0, 10.0, 1.0],
+                                   [0.0, 10.0, 100.0], [-1.0, 10.0, 100.0]])
+def test_frequency_not_positive_and_increasing_fails(scale):
+    rows = two_vector_rows()
+    for row, frequency in zip(rows, scale):
+        row[0] = row[3] = frequency
+    with pytest.raises(probe.ProbeError, match="strictly increasing"):
+        probe.parse_wrdata(wrdata_text(rows), 2)
+
+
+# ---------------------------------------------------------------------------
+# ProbeResult.psrr_db
+# ---------------------------------------------------------------------------
+
+def probe_result(frequencies, supply_gain):
+    frequencies = np.asarray(frequencies, dtype=float)
+    ones = np.ones(len(frequencies), dtype=complex)
+    return probe.ProbeResult(probe.CONDITIONS[0], None, frequencies, ones, ones,
+                             np.asarray(supply_gain, dtype=complex))
+
+
+def test_psrr_at_grid_point_and_between():
+    # gain -40 dB at 10 Hz and -20 dB at 100 Hz, so -30 dB at their log middle
+    result = probe_result([10.0, 100.0], [0.01, 0.1j])
+    assert result.psrr_db(10.0) == pytest.approx(40.0)
+    assert result.psrr_db(100.0) == pytest.approx(20.0)
+    assert result.psrr_db(math.sqrt(1000.0)) == pytest.approx(30.0)
+
+
+@pytest.mark.parametrize("frequency", [10.0 * (1 - 1e-9), 100.0 * (1 + 1e-9), 0.0, -50.0,
+                                       float("nan"), float("inf")])
+def test_psrr_outside_grid_refused(frequency):
+    result = probe_result([10.0, 100.0], [0.01, 0.1])
+    with pytest.raises(probe.ProbeError, match="outside the ac grid"):
+        result.psrr_db(frequency)
+
+
+def test_psrr_with_dead_supply_path_refused():
+    result = probe_result([10.0, 100.0, 1000.0], [0.01, 0.0, 0.1])
+    with pytest.raises(probe.ProbeError, match="does not respond"):
+        result.psrr_db(10.0)
+
+
+# ---------------------------------------------------------------------------
+# Double injection on synthetic numbers
+# ---------------------------------------------------------------------------
+# The return side is a source of -A v_x behind an impedance z_y and the
+# forward side an impedance z_x to ground, so the loop gain with the
+# forward side's load on the return side is T = A z_x / (z_x + z_y).
+
+def injection_runs(gain, z_x, z_y):
+    """(v_x, v_y) with 1 V from x to y, and (i_x, i_y) with 1 A into the junction."""
+    # voltage run: the current through z_x comes from the return side
+    v_x = 1.0 / (1.0 + gain + z_y / z_x)
+    v_y = v_x - 1.0
+    # current run: both sides at v, each current flowing into its side
+    v = 1.0 / (1.0 / z_x + (1.0 + gain) / z_y)
+    return v_x, v_y, v / z_x, v * (1.0 + gain) / z_y
+
+
+CASES = [
+    (1000.0, 1.0e4, 1.0e4),
+    (1.0, 1.0e4, 1.0e4),
+    (50.0 * np.exp(-1j * math.radians(100.0)), 2.0e3 - 5.0e3j, 30.0 + 80.0j),
+    (0.8 * np.exp(-1j * math.radians(130.0)), 1.0e6 / 1j, 10.0),
+    (20.0, 10.0, 1.0e6),
+]
+
+
+@pytest.mark.parametrize("gain, z_x, z_y", CASES)
+def test_double_injection_gives_known_loop_gain(gain, z_x, z_y):
+    v_x, v_y, i_x, i_y = injection_runs(gain, z_x, z_y)
+    assert i_x + i_y == pytest.approx(1.0)
+    expected = gain * z_x / (z_x + z_y)
+    found = lti.double_injection(v_x, v_y, i_x, i_y)
+    assert complex(found) == pytest.approx(expected, rel=1e-9)
+
+
+def test_double_injection_over_arrays():
+    runs = [injection_runs(*case) for case in CASES]
+    found = lti.double_injection(*zip(*runs))
+    expected = [gain * z_x / (z_x + z_y) for gain, z_x, z_y in CASES]
+    assert np.allclose(found, expected, rtol=1e-9, atol=0)
+
+
+def test_double_injection_reduces_to_voltage_ratio_for_ideal_sides():
+    # a gate on x and a stiff source on y: i_x vanishes beside i_y
+    v_x, v_y, i_x, i_y = injection_runs(200.0, 1.0e15, 1.0e-3)
+    assert complex(lti.double_injection(v_x, v_y, i_x, i_y)) == pytest.approx(-v_y / v_x,
+                                                                              rel=1e-9)

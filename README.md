@@ -21,9 +21,15 @@ hand-written) drawn with them; the LDO passes DRC, LVS and extraction in
 signoff, and its specification rows have no benches yet. Step 2 is the
 gm/ID characterisation: `namsa tables` builds one table per flavour, corner
 and temperature from the kit's models, and namsa.char.lookup reads them by
-L, V*, VDS and VBS. Everything not met or not built stands in
-signoff/pending, which CI prints. The hand design and its operating window
-are in doc/ldo_hand_design.rst, the tables in doc/characterisation.rst.
+L, V*, VDS and VBS, with a table of its own for each finger width that a
+design names. Of step 3 it holds the predictors that the design loop will
+use, each held to ngspice on the hand-sized LDO: the spec loader
+(`namsa spec`), the closed-loop operating point (namsa/dcop.py), the
+small-signal engine (namsa/lti.py) and the amplifier's offset sigma
+(namsa/mismatch.py). The design loop itself is not built yet. Everything not
+met or not built stands in signoff/pending, which CI prints. The hand design
+and its operating window are in doc/ldo_hand_design.rst, the tables in
+doc/characterisation.rst and the predictors in doc/predictors.rst.
 
 ## 2. Tools
 
@@ -58,11 +64,15 @@ Further targets:
     make primitives   # one GDS per layout primitive, build/gds/prim_*.gds
     make window       # window probe of the hand-sized LDO, build/window/window.csv
     make netlist      # renew the committed cells/ldo.spice from design.yaml
+    namsa spec specs/ldo.yaml             # check a spec YAML, print it normalised
+    python3 -m namsa.probe                # lti.py against an ngspice stability probe
+    python3 -m namsa.mismatch predict     # offset sigma of the amplifier, per device
+    python3 -m namsa.mismatch run --samples 40 --seed 1 --out FILE   # Monte Carlo of the cell
     signoff run signoff/primitives.toml
     signoff run signoff/ldo.toml
 
 `namsa tables` takes `--flavours`, `--corners`, `--temps`,
-`--condition CORNER:TEMP` and `--lengths`; a table is rebuilt when the kit's
+`--condition CORNER:TEMP`, `--lengths` and `--widths`; a table is rebuilt when the kit's
 model files, the ngspice version or the grid change. Parallel ngspice runs
 never exceed the cores the process may use, or NAMSA_JOBS if that is fewer.
 
@@ -71,7 +81,8 @@ both sign-off configurations whole and prints signoff/pending.
 
 ## 4. Tree
 
-    namsa/          Python package (char/, layout/, netlist.py, window.py, cli.py)
+    namsa/          Python package (char/, layout/, netlist.py, window.py, spec.py,
+                    dcop.py, lti.py, mismatch.py, probe.py, cli.py)
     designs/ldo/    design.yaml of the LDO
     cells/          block netlists and primitive schematics
     benches/        ngspice decks
