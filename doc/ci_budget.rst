@@ -17,8 +17,10 @@ measured on a fresh clone, as each step of the plan lands.
 2. Measured run
 ===============
 
-The run below was made on a fresh clone of the tree of plan steps 1 and 2,
-held to two cores, with an empty HOME::
+The run below was made on 2026-12-24 on a fresh clone of the tree with the
+predictors of plan step 3 (commit "Closed-loop operating point, small-signal
+engine and amplifier offset, each held to ngspice"), held to two cores, with
+an empty HOME::
 
     d=$(mktemp -d) && git clone -q . $d/c && cd $d/c && \
         CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run
@@ -30,23 +32,26 @@ table below gives them as the run printed them.
 stage                       seconds      minutes    work
 ==========================  ===========  =========  ==================================================
 tools                       0            0.0        tool and kit presence
-tables                      103          1.7        pip set-up and ``make tables``, 20 ngspice runs, 2 at once
-test                        152          2.5        ``make test``, 220 tests
-build                       2            0.0        ``make ldo primitives``
-window                      20           0.3        ``make window``, 6 ngspice runs, 2 at once
-signoff-primitives          6            0.1        ``signoff run signoff/primitives.toml``
-signoff-ldo                 25           0.4        ``signoff run signoff/ldo.toml``
-total                       308          5.1
+tables                      103          1.7        pip set-up and ``make tables``, 25 ngspice runs, 2 at once
+test                        203          3.4        ``make test``, 805 tests
+build                       1            0.0        ``make ldo primitives``
+window                      17           0.3        ``make window``, 6 ngspice runs, 2 at once
+signoff-primitives          8            0.1        ``signoff run signoff/primitives.toml``
+signoff-ldo                 20           0.3        ``signoff run signoff/ldo.toml``
+total                       352          5.9
 ==========================  ===========  =========  ==================================================
 
-The table build printed "20 runs in 95 s", 8 to 11 s a run. The tables
-took 243 MB of disk in build/tables. The run ended with SIGNOFF PASS for
-the primitives and SIGNOFF OPEN for the LDO. The clone had no locked
-specification beside it, so signoff's lock check was not applicable in this
-measurement. In CI it runs and takes under a second.
+The table build printed "25 runs in 95 s". Five of the runs are the
+8 um finger tables of pfet_01v8_lvt that the hand-sized LDO names
+(Characterisation, section 6.4). The tables took 369 MB of disk in
+build/tables. The run ended with SIGNOFF PASS for the primitives and
+SIGNOFF OPEN for the LDO. The clone had no locked specification beside it,
+so signoff's lock check was not applicable in this measurement. In CI it
+runs and takes under a second.
 
-An earlier run of the step-1 tree alone, by the same command, took 82 s:
-tests 40 s, window 18 s, primitives 6 s and LDO sign-off 17 s.
+Earlier runs by the same command took 308 s for the tree of plan steps 1
+and 2 (tables 103 s, 20 runs, and tests 152 s) and 82 s for the step-1 tree
+alone.
 
 3. What is not measured yet
 ===========================

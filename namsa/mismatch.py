@@ -21,7 +21,6 @@ itself for a high loop gain T.
 
 import argparse
 import ast
-import csv
 import dataclasses
 import hashlib
 import math
@@ -452,14 +451,7 @@ def offset_text(offset):
 AMPLIFIER = [name for side in SIDES for name in side]
 
 
-def cell_models(cell):
-    """Model of each instance of a cell netlist, by lower-case instance name."""
-    models = {}
-    for line in pathlib.Path(cell).read_text().splitlines():
-        fields = line.split()
-        if len(fields) > 5 and fields[0].lower().startswith("xm"):
-            models[fields[0].lower()] = fields[5].lower()
-    return models
+cell_models = netlist.cell_models
 
 
 def device_vector(models, name, quantity):
@@ -497,35 +489,9 @@ echo MISMATCH-END
 """
 
 
-VALUE_LINE = re.compile(rf"^(\S+)\s+=\s+({NUMBER})$")
-
-
 def parse_log(text, vectors):
-    """Return {vector: float} from the value block of a log, or raise."""
-    values = {}
-    inside = seen_end = False
-    for number, line in enumerate(text.splitlines(), 1):
-        stripped = line.strip()
-        if stripped == "MISMATCH-BEGIN":
-            inside = True
-            continue
-        if stripped == "MISMATCH-END":
-            inside, seen_end = False, True
-            continue
-        if not inside or not stripped:
-            continue
-        match = VALUE_LINE.match(stripped)
-        if not match or match.group(1).lower() not in vectors:
-            raise MismatchError(f"log line {number}: cannot parse {stripped!r}")
-        values[match.group(1).lower()] = float(match.group(2))
-    if not seen_end:
-        raise MismatchError("log has no value block")
-    missing = [vector for vector in vectors if vector not in values]
-    if missing:
-        raise MismatchError(f"log is missing {missing[0]}")
-    return values
-
-
+    """Return {vector: float} from the value block of a log, or raise MismatchError."""
+    return runner.value_block(text, vectors, "MISMATCH", MismatchError)
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------

@@ -236,6 +236,16 @@ def instance_line(instance):
             f"mult={params['nf']} m={params['nf']}")
 
 
+def cell_models(cell):
+    """Model of each transistor instance of a cell netlist, by lower-case instance name."""
+    models = {}
+    for line in pathlib.Path(cell).read_text().splitlines():
+        fields = line.split()
+        if len(fields) > 5 and fields[0].lower().startswith("xm"):
+            models[fields[0].lower()] = fields[5].lower()
+    return models
+
+
 # ---------------------------------------------------------------------------
 # Writer
 # ---------------------------------------------------------------------------

@@ -25,13 +25,12 @@ cgb = cgg + cgso + cgdo + cgbo - cgs - cgd (lumped), with cdb = capbd.
 import argparse
 import dataclasses
 import pathlib
-import re
 import sys
 
 import numpy as np
 
 from namsa import dcop, lti, netlist, runner
-from namsa.runner import ERROR_LINE, NUMBER, RunError
+from namsa.runner import RunError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
@@ -207,40 +206,9 @@ echo PROBE-DONE
 # Parsers
 # ---------------------------------------------------------------------------
 
-VALUE_LINE = re.compile(rf"^(\S+)\s+=\s+({NUMBER})$")
-
-
 def parse_values(text, vectors):
     """Return {vector: float} from the PROBE block of a log, or raise ProbeError."""
-    values = {}
-    inside = seen_end = False
-    for number, line in enumerate(text.splitlines(), 1):
-        stripped = line.strip()
-        if ERROR_LINE.search(stripped):
-            raise ProbeError(f"line {number}: ngspice reported {stripped!r}")
-        if stripped == "PROBE-BEGIN":
-            inside = True
-            continue
-        if stripped == "PROBE-END":
-            inside, seen_end = False, True
-            continue
-        if not inside or not stripped:
-            continue
-        match = VALUE_LINE.match(stripped)
-        if not match:
-            raise ProbeError(f"line {number}: cannot parse {stripped!r}")
-        name = match.group(1).lower()
-        if name not in vectors or name in values:
-            raise ProbeError(f"line {number}: unexpected or repeated vector {name!r}")
-        values[name] = float(match.group(2))
-    if not seen_end:
-        raise ProbeError("value block is missing or unterminated")
-    missing = [vector for vector in vectors if vector not in values]
-    if missing:
-        raise ProbeError(f"missing vector {missing[0]!r}")
-    return values
-
-
+    return runner.value_block(text, vectors, "PROBE", ProbeError)
 def parse_wrdata(text, count):
     """Frequencies and `count` complex vectors from ngspice wrdata columns."""
     rows = []

@@ -48,6 +48,47 @@ def check_log(text, end_mark=None):
         raise RunError("log has no end mark, the control block did not finish")
 
 
+VALUE_LINE = re.compile(rf"^(\S+)\s+=\s+({NUMBER})$")
+
+
+def value_block(text, vectors, mark, error=RunError):
+    """{vector: float} printed between MARK-BEGIN and MARK-END lines of a log.
+
+    Every named vector must be printed once inside the block, and nothing
+    else; an ngspice error line anywhere, a line that is not `name = number`,
+    or a block that is missing or unterminated raises `error`.
+    """
+    values = {}
+    inside = seen_end = False
+    for number, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        if ERROR_LINE.search(stripped):
+            raise error(f"line {number}: ngspice reported {stripped!r}")
+        if stripped == f"{mark}-BEGIN":
+            inside = True
+            continue
+        if stripped == f"{mark}-END":
+            inside, seen_end = False, True
+            continue
+        if not inside or not stripped:
+            continue
+        match = VALUE_LINE.match(stripped)
+        if not match:
+            raise error(f"line {number}: cannot parse {stripped!r}")
+        name, value = match.group(1).lower(), float(match.group(2))
+        if name not in vectors:
+            raise error(f"line {number}: unexpected vector {name!r}")
+        if name in values:
+            raise error(f"line {number}: vector {name!r} printed twice")
+        values[name] = value
+    if not seen_end:
+        raise error("value block is missing or unterminated")
+    missing = [vector for vector in vectors if vector not in values]
+    if missing:
+        raise error(f"missing vector {missing[0]!r}")
+    return values
+
+
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------

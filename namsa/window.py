@@ -5,11 +5,10 @@
 import argparse
 import csv
 import pathlib
-import re
 import sys
 
-from namsa import runner
-from namsa.runner import ERROR_LINE, NUMBER, RunError
+from namsa import netlist, runner
+from namsa.runner import RunError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
@@ -56,14 +55,7 @@ def device_vector(instance, model, quantity):
     return f"@m.xldo.{instance}.m{model}[{quantity}]"
 
 
-def cell_models(cell):
-    """Model of each transistor instance of a cell netlist, by instance name."""
-    models = {}
-    for line in pathlib.Path(cell).read_text().splitlines():
-        fields = line.split()
-        if len(fields) > 5 and fields[0].lower().startswith("xm"):
-            models[fields[0].lower()] = fields[5].lower()
-    return models
+cell_models = netlist.cell_models
 
 
 def saturation_devices(models=None):
@@ -133,48 +125,13 @@ echo WINDOW-END
 # Log parser
 # ---------------------------------------------------------------------------
 
-VALUE_LINE = re.compile(rf"^(\S+)\s+=\s+({NUMBER})$")
-
-
 class ProbeError(RunError):
     pass
 
 
 def parse_log(text, vectors):
     """Return {vector: float} from an ngspice log, or raise ProbeError."""
-    values = {}
-    inside = False
-    seen_end = False
-    for number, line in enumerate(text.splitlines(), 1):
-        stripped = line.strip()
-        if ERROR_LINE.search(stripped):
-            raise ProbeError(f"line {number}: ngspice reported {stripped!r}")
-        if stripped == "WINDOW-BEGIN":
-            inside = True
-            continue
-        if stripped == "WINDOW-END":
-            inside = False
-            seen_end = True
-            continue
-        if not inside or not stripped:
-            continue
-        match = VALUE_LINE.match(stripped)
-        if not match:
-            raise ProbeError(f"line {number}: cannot parse {stripped!r}")
-        name, value = match.group(1).lower(), float(match.group(2))
-        if name not in vectors:
-            raise ProbeError(f"line {number}: unexpected vector {name!r}")
-        if name in values:
-            raise ProbeError(f"line {number}: vector {name!r} printed twice")
-        values[name] = value
-    if not seen_end:
-        raise ProbeError("value block is missing or unterminated")
-    missing = [vector for vector in vectors if vector not in values]
-    if missing:
-        raise ProbeError(f"missing vector {missing[0]!r}")
-    return values
-
-
+    return runner.value_block(text, vectors, "WINDOW", ProbeError)
 # ---------------------------------------------------------------------------
 # Figures per condition
 # ---------------------------------------------------------------------------

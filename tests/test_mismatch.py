@@ -661,7 +661,7 @@ def test_vectors_name_the_amplifier():
 
 
 def test_missing_block_refused():
-    with pytest.raises(MismatchError, match="no value block"):
+    with pytest.raises(MismatchError, match="value block is missing or unterminated"):
         mismatch.parse_log(good_log(begin=False, end=False), VECTORS)
 
 
@@ -670,7 +670,7 @@ def test_log_without_end_refused():
         mismatch.parse_log(good_log(end=False), VECTORS)
     # a log cut off just after its values
     text = good_log(end=False).replace("Note: Simulation executed from .control section\n", "")
-    with pytest.raises(MismatchError, match="no value block"):
+    with pytest.raises(MismatchError, match="value block is missing or unterminated"):
         mismatch.parse_log(text, VECTORS)
 
 
@@ -685,10 +685,13 @@ def test_missing_vector_refused(skip):
         mismatch.parse_log(good_log(skip=skip), VECTORS)
 
 
-@pytest.mark.parametrize("line", ["stray text", "v(vout) = 1.2.3", "v(vout) = nan",
-                                  "v(vout) =", "v(gp) = 1.0"])
-def test_unparsable_line_refused(line):
-    with pytest.raises(MismatchError, match="cannot parse"):
+@pytest.mark.parametrize("line, message", [("stray text", "cannot parse"),
+                                           ("v(vout) = 1.2.3", "cannot parse"),
+                                           ("v(vout) = nan", "cannot parse"),
+                                           ("v(vout) =", "cannot parse"),
+                                           ("v(gp) = 1.0", "unexpected vector")])
+def test_unparsable_line_refused(line, message):
+    with pytest.raises(MismatchError, match=message):
         mismatch.parse_log(good_log(extra=[line]), VECTORS)
 
 

@@ -70,7 +70,7 @@ def test_missing_vector_fails():
 
 def test_repeated_vector_fails():
     lines = [f"{vector} = 1.0" for vector in VECTORS] + ["v(vout) = 1.0"]
-    with pytest.raises(probe.ProbeError, match="repeated vector 'v\\(vout\\)'"):
+    with pytest.raises(probe.ProbeError, match="vector 'v\\(vout\\)' printed twice"):
         probe.parse_values(value_log(lines), VECTORS)
 
 

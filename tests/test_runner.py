@@ -70,3 +70,30 @@ def test_workers_bounded_by_cores(monkeypatch):
 
 def test_parallel_keeps_order():
     assert runner.run_parallel(lambda x: x * x, [3, 1, 2], jobs=2) == [9, 1, 4]
+
+
+# ---------------------------------------------------------------------------
+# Value blocks
+# ---------------------------------------------------------------------------
+
+class BlockError(ValueError):
+    pass
+
+
+def test_value_block_reads_its_own_marks_only():
+    text = "A-BEGIN\nv(x) = 1.5\nA-END\nB-BEGIN\nv(x) = 2.5\nB-END\n"
+    assert runner.value_block(text, ["v(x)"], "A") == {"v(x)": 1.5}
+    assert runner.value_block(text, ["v(x)"], "B") == {"v(x)": 2.5}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("A-BEGIN\nv(x) = 1.5\n", "missing or unterminated"),
+    ("A-BEGIN\nA-END\n", "missing vector 'v\\(x\\)'"),
+    ("A-BEGIN\nv(x) = 1.5\nv(x) = 1.5\nA-END\n", "printed twice"),
+    ("A-BEGIN\nv(y) = 1.5\nA-END\n", "unexpected vector"),
+    ("A-BEGIN\nv(x) = one\nA-END\n", "cannot parse"),
+    ("Error: no such vector\nA-BEGIN\nv(x) = 1.5\nA-END\n", "ngspice reported"),
+])
+def test_value_block_faults_raise_the_callers_error(text, message):
+    with pytest.raises(BlockError, match=message):
+        runner.value_block(text, ["v(x)"], "A", BlockError)
