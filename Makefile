@@ -1,10 +1,11 @@
 # ---------------------------------------------------------------------------
 # Makefile    namsa build, layout and test targets
 # ---------------------------------------------------------------------------
+SHELL  := /bin/bash
 PYTHON ?= python3
 DESIGN := designs/ldo/design.yaml
 
-.PHONY: all setup ldo netlist primitives window tables figures test signoff clean
+.PHONY: all setup ldo netlist size resize primitives window tables figures test signoff clean
 
 all: ldo primitives
 
@@ -30,6 +31,25 @@ build/cells/ldo.spice: $(DESIGN) namsa/netlist.py
 	$(PYTHON) -m namsa.netlist $(DESIGN) $@
 build/gds/ldo.gds: $(DESIGN) namsa/netlist.py $(wildcard namsa/layout/*.py)
 	$(PYTHON) -m namsa.layout.ldo $(DESIGN) $@
+
+# ---------------------------------------------------------------------------
+# Sizing
+# ---------------------------------------------------------------------------
+# `namsa size` exits 3 when no candidate meets every row and still writes the
+# best one, so 3 is a finished run here; `make resize` sizes again into build/
+# and fails unless the result equals the committed design and netlist
+SPEC := specs/ldo.yaml
+
+size: build/.setup
+	status=0; $(PYTHON) -m namsa.cli size $(SPEC) || status=$$?; \
+	test $$status -eq 0 -o $$status -eq 3
+
+resize: build/.setup
+	status=0; $(PYTHON) -m namsa.cli size $(SPEC) --design build/size/design.yaml \
+	    --cell build/size/ldo.spice || status=$$?; \
+	test $$status -eq 0 -o $$status -eq 3
+	diff build/size/design.yaml $(DESIGN)
+	tail -n +2 build/size/ldo.spice | diff - <(tail -n +2 cells/ldo.spice)
 
 # ---------------------------------------------------------------------------
 # Primitive test cells

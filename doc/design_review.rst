@@ -142,7 +142,15 @@ section 2, in the review's order.
        together within explicit budget lines. design.yaml records the phase
        margin with the bank cut to a quarter. A design that survives the
        bank fault is listed with that prediction and is not changed.
-     - Joint search of compensation, bank and bleed, step 3, not built yet.
+     - namsa/blocks/ldo.py searches cc and the bank (one unit or more)
+       within cdecap after the bleed that closes the window, and design.yaml
+       records the phase margin with the bank cut to a quarter
+       (doc/ldo_sizing.rst, sections 1 and 3). The budget lines are checked
+       by ``test_bleed_budget_line``, ``test_search_tail_budget_line`` and
+       ``test_compensation_bank_budget_line`` in tests/test_size.py. The
+       kept design has a bank of one unit and survives the bank fault, which
+       signoff/pending records. rz is not searched yet, since the layout has
+       no resistor (signoff/pending).
        Bank fault, step 6, not built yet.
    * - L2
      - high
@@ -160,7 +168,11 @@ section 2, in the review's order.
        flavour's grid starts at its own minimum length. A length one step
        below the minimum is refused before ngspice runs, checked by
        tests/test_char_build.py.
-       Drive-limiting corner from the tables, step 3, not built yet.
+       The design loop takes the drive- and leakage-limiting corners from
+       the tables, checked in either order of the spec's corners by
+       ``test_drive_corner_is_the_least_current_in_either_order`` and
+       ``test_leak_corner_is_the_greatest_current_in_either_order`` in
+       tests/test_size.py.
    * - L4
      - high
      - A class-AB control biased by stacked diodes needs more headroom at
@@ -180,7 +192,11 @@ section 2, in the review's order.
        minutes are measured on a fresh clone.
      - CI minutes measured on a fresh clone under ``taskset -c 0,1``,
        recorded in doc/ci_budget.rst.
-       Candidate count, step 3, not built yet.
+       The design loop counts every candidate it evaluates against a bound
+       of 20,000 and records the count in design.yaml (5,256 for the kept
+       design); ``test_record_names_the_candidate_bound`` and
+       ``test_one_candidate_bound_accepted`` in tests/test_size.py check the
+       bound. Its 412 s on one core stand in doc/ci_budget.rst.
        Study's run count, step 4, not built yet.
 
 ===============================
@@ -212,10 +228,15 @@ yet and its status. Where a status quotes a figure it names the run.
        67.1 mV there from the fs 125 C tables, held to the ngspice op within
        2 mV by ``test_matches_ngspice`` in tests/test_dcop.py, so the tables
        can name the leakage-limiting corner (doc/predictors.rst, section 2).
-       fs is not a locked corner
-       and the hand design is not changed for it. The crossing and the
-       leakage-limiting corner from the tables are not built yet (steps 3
-       and 6), listed in signoff/pending.
+       fs is not a locked corner, and the design loop sizes the bleed at
+       the spec's leakage-limiting corner (ff 125 C). At fs 125 C the
+       window needs a 51 to 57 uA bleed against the 20 uA budget
+       (doc/ldo_sizing.rst, section 4), and ``make window`` reads vout
+       271 mV high there for the sized LDO. The design loop takes the
+       leakage-limiting corner from the tables among the spec's corners, and
+       picks fs when the spec names it
+       (``test_leak_corner_follows_fs_when_named`` in tests/test_size.py).
+       The crossing is not built yet (step 6), listed in signoff/pending.
    * - S2
      - The crossings run only a dc bench, which no resistor or capacitor
        spread can change, so they never test phase margin or start-up there.
@@ -244,7 +265,12 @@ yet and its status. Where a status quotes a figure it names the run.
        the best candidate has no defined ranking.
      - Candidates are ranked by binding rows met, then stretch rows met, then
        least current. Only rows recorded as out of reach are excluded.
-     - not built yet (step 3), listed in signoff/pending
+     - The design loop ranks candidates by binding rows met, then stretch
+       rows met, then least current (``better`` in namsa/blocks/ldo.py,
+       checked in both orders by ``test_better_keeps_lesser_current`` and
+       ``test_better_ranks_rows_before_current`` in tests/test_size.py).
+       Excluding rows recorded as out of reach is not built yet, listed in
+       signoff/pending.
 
 =========================
 4. What was not examined

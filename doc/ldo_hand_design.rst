@@ -13,9 +13,12 @@ The cell ``ldo`` is a PMOS-pass regulator with a five-transistor error
 amplifier, a light-load sink mirrored from ibias, a Miller capacitor and an
 on-chip MIM load bank. Its ports in subcircuit order are vdd, vss, vref, ibias,
 fb and vout. The benches join fb to vout and push iref = 1 uA into ibias from
-an ideal source outside the cell. The sizes come from designs/ldo/design.yaml
+an ideal source outside the cell. The sizes came from designs/ldo/design.yaml
 and the netlist from ``python3 -m namsa.netlist designs/ldo/design.yaml
-cells/ldo.spice``.
+cells/ldo.spice``. ``namsa size`` has since replaced both (LDO sizing), and
+the hand-sized table is kept as tests/cases/ldo_hand/design.yaml with its
+netlist tests/cases/ldo_hand/ldo.spice. ``python3 -m namsa.window --cell
+tests/cases/ldo_hand/ldo.spice`` repeats the window runs of this page on it.
 
 The devices are listed below with the size of each one.
 

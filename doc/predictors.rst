@@ -10,10 +10,12 @@ Predictors
 =========
 
 The design loop of the plan (section 6.6) will trust three predictors, and
-this page holds each of them to ngspice on the hand-sized LDO of
-designs/ldo/design.yaml (cells/ldo.spice) before any search uses it. All
-three read the characterisation tables of doc/characterisation.rst and run
-no ngspice themselves.
+this page holds each of them to ngspice on the hand-sized LDO of plan
+step 1 before any search uses it. That design is kept as
+tests/cases/ldo_hand/design.yaml with its netlist
+tests/cases/ldo_hand/ldo.spice, since ``namsa size`` has replaced
+designs/ldo/design.yaml. All three predictors read the characterisation
+tables of doc/characterisation.rst and run no ngspice themselves.
 
 The modules and what each returns are listed below.
 
@@ -44,15 +46,17 @@ vout, are 10 or more. The second gain catches a state in which the tail
 path keeps the loop gain up while vout no longer follows vref, for example
 sf -40 C, 1.0 V, 5 mA, where the loop gain is 19.6 and vout is 0.624 V.
 
-The ngspice references are ``make window`` (namsa/window.py) for the dc
-state, ``python3 -m namsa.probe`` (namsa/probe.py) for the small signal and
-``python3 -m namsa.mismatch run`` for the Monte Carlo run.
+The ngspice references are the window probe of namsa/window.py for the dc
+state, namsa/probe.py for the small signal and ``python3 -m namsa.mismatch
+run`` for the Monte Carlo run. Each takes the hand-sized case by its
+``--cell`` (and ``--design``) option.
 
 2. Operating point
 ==================
 
-tests/test_dcop.py runs an ngspice ``op`` of cells/ldo.spice at each window
-condition of ``make window`` and solves the same condition with dcop.py.
+tests/test_dcop.py runs an ngspice ``op`` of tests/cases/ldo_hand/ldo.spice
+at each window condition of namsa/window.py and solves the same condition
+with dcop.py.
 The issue's bounds are 2 mV on vout, 20 mV on the pass gate and 10 % on
 the tail current. The table below gives both values (dcop.py first) from
 the run ``python3 -m pytest -q tests/test_dcop.py`` on 2026-12-24.
@@ -84,8 +88,9 @@ one with fb on vout and vdd driven for PSRR, one with a double-injection
 probe between fb and vout (Tian's method) and one with an inductor and
 capacitor breaking the loop. lti.py is evaluated at the tables' operating
 point from dcop.py (pred) and at ngspice's own operating point (lti). The
-table below is the output of ``python3 -m namsa.probe --jobs 6`` on
-2026-12-24, phase margins in degrees, unity-gain frequencies in MHz and
+table below is the output of ``python3 -m namsa.probe --jobs 6 --design
+tests/cases/ldo_hand/design.yaml --cell tests/cases/ldo_hand/ldo.spice`` on
+2026-12-24, run while that design stood in designs/ldo, phase margins in degrees, unity-gain frequencies in MHz and
 PSRR at 1 kHz in dB.
 
 =========  =======  ======  ======  ======  =========  =========  =========  ==========  ==========  ========
@@ -133,8 +138,9 @@ read from the kit's models_global.spice: 3.356 mV um for nfet_01v8 and
 10.89 mV um for pfet_01v8_lvt. mismatch.py evaluates each flavour's delvto
 expression from models_fet.spice at the device's geometry, which for
 nfet_01v8 also scales the draw by width and length factors. The
-prediction of ``python3 -m namsa.mismatch predict`` (gm from an ngspice op)
-is given in the table below.
+prediction of ``python3 -m namsa.mismatch predict --design
+tests/cases/ldo_hand/design.yaml --cell tests/cases/ldo_hand/ldo.spice`` (gm
+from an ngspice op) is given in the table below.
 
 ========  ==============  ========  ===========  ========  ===========
 device    model           area um2  sigma vt mV  gm ratio  referred mV
@@ -153,7 +159,7 @@ The offset sigma is 2.935 mV, and the same with gm from dcop.py's tables.
 tests/cases/ldo_mismatch_tt.csv holds a 40-sample run at tt_mm 27 C,
 1.35 V, 1 mA with fb on vout, seeds 1 to 40, made by
 ``python3 -m namsa.mismatch run --samples 40 --seed 1 --out
-tests/cases/ldo_mismatch_tt.csv``. Its vout sigma is 2.359 mV, so the
+tests/cases/ldo_mismatch_tt.csv --cell tests/cases/ldo_hand/ldo.spice``. Its vout sigma is 2.359 mV, so the
 prediction is 24.4 % above it, inside the 25 % bound of
 ``test_table_prediction_within_25_percent_of_run`` in
 tests/test_mismatch.py by a small margin. The sample sigma of each
@@ -206,7 +212,7 @@ netgen's set-up for the kit deletes mult before it compares.
 -----------------------------
 
 The large-signal figures of the hand-sized LDO, from ``python3 -m
-namsa.dcop`` on 2026-12-24, miss the specification at some corners. The
+namsa.dcop tests/cases/ldo_hand/design.yaml`` on 2026-12-24, miss the specification at some corners. The
 load regulation is 10.44 mV at sf -40 C, 1.2 V and 13.79 to 15.05 mV at
 ff 125 C against the 5 mV limit, and the dropout is 202.3 and 202.8 mV at
 sf -40 C, 1.35 and 1.5 V, against 200 mV. At fs 125 C the output error is

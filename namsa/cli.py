@@ -5,8 +5,11 @@
 
   tables    build the characterisation tables of the plan, section 6.2
   spec      check a spec YAML and print it normalised, section 6.1
+  size      size the LDO from a spec YAML, section 6.6
 
-Exit status 0 on success, 1 on a failed run, 2 on a bad argument.
+Exit status 0 on success, 1 on a failed run, 2 on a bad argument, and 3
+when `namsa size` finds no design that meets every row (it still writes
+the best candidate).
 """
 
 import argparse
@@ -18,6 +21,7 @@ from namsa.runner import RunError
 
 BAD_ARGUMENT  = 2
 FAILED_RUN    = 1
+NO_DESIGN     = 3
 
 
 class ArgumentError(Exception):
@@ -110,6 +114,32 @@ def check_spec(args):
     sys.stdout.write(spec.text(normalised, args.file))
 
 
+def size(args):
+    from namsa.blocks import ldo
+    try:
+        normalised = spec.load(args.file)
+    except spec.SpecError as error:
+        raise ArgumentError(str(error)) from None
+    if args.candidates < 1:
+        raise ArgumentError(f"--candidates must be at least 1, got {args.candidates}")
+    try:
+        found = ldo.search(normalised, candidates_max=args.candidates)
+    except ldo.SizeError as error:
+        raise ArgumentError(f"{args.file}: {error}") from None
+    record, rows = ldo.design_record(found.best, found, normalised, args.file)
+    ldo.write(record, args.file, args.design, args.cell)
+    for row in rows.values():
+        print(row.text())
+    print(f"candidates {found.count}" + (" (bound reached)" if found.stopped else ""))
+    if not record["met"]:
+        failing = ", ".join(name for name, row in rows.items() if row.binding and not row.met)
+        print(f"namsa: no design meets every row; wrote the best candidate to {args.design} "
+              f"with failing rows {failing}", file=sys.stderr)
+        return NO_DESIGN
+    print(f"namsa: wrote {args.design} and {args.cell}")
+    return 0
+
+
 def parser():
     top = Parser(prog="namsa", description="analog block sizing on SKY130")
     commands = top.add_subparsers(dest="command", required=True, parser_class=Parser)
@@ -136,20 +166,27 @@ def parser():
     check = commands.add_parser("spec", help="check a spec YAML and print it normalised")
     check.add_argument("file", metavar="FILE", help="spec YAML, e.g. specs/ldo.yaml")
     check.set_defaults(function=check_spec)
+    sizing = commands.add_parser("size", help="size the LDO from a spec YAML")
+    sizing.add_argument("file", metavar="FILE", help="spec YAML, e.g. specs/ldo.yaml")
+    sizing.add_argument("--design", default="designs/ldo/design.yaml")
+    sizing.add_argument("--cell", default="cells/ldo.spice")
+    sizing.add_argument("--candidates", type=int, default=20000,
+                        help="bound on the candidates evaluated")
+    sizing.set_defaults(function=size)
     return top
 
 
 def main(argv=None):
     try:
         args = parser().parse_args(argv)
-        args.function(args)
+        status = args.function(args)
     except ArgumentError as error:
         print(f"namsa: {error}", file=sys.stderr)
         return BAD_ARGUMENT
     except (RunError, OSError) as error:
         print(f"namsa: {error}", file=sys.stderr)
         return FAILED_RUN
-    return 0
+    return status or 0
 
 
 if __name__ == "__main__":

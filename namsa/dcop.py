@@ -191,8 +191,14 @@ def cell_devices(design):
 class _Cell:
     """The cell's devices and tables at one corner and temperature."""
 
-    def __init__(self, design, corner, temp_c):
+    def __init__(self, design, corner, temp_c, scale=None):
         self.devices = cell_devices(design)
+        # a width factor per instance, for a planted fault such as a 3:2 mirror leg
+        for name, factor in (scale or {}).items():
+            matches = [device for device in self.devices if device.name == name]
+            if len(matches) != 1 or not factor > 0:
+                raise ValueError(f"scale: no instance {name} or factor {factor!r} not positive")
+            matches[0].w_um *= factor
         # one table per flavour and finger width, since current per width
         # depends on the finger width (characterisation page)
         self.tables = {}
@@ -244,7 +250,7 @@ class _Cell:
             lengths = np.broadcast_to(self.lengths[members], gate.shape)
             with np.errstate(invalid="ignore"):
                 values = table.at_bias(lengths.ravel(), clipped_gate.ravel(),
-                                       drain.ravel(), body.ravel())
+                                       drain.ravel(), body.ravel(), names=("id_w",))
             current = values["id_w"].reshape(gate.shape)
             # below the grid's VGS the current falls by a decade per 100 mV, a
             # smooth stand-in that only the solver's path ever visits
@@ -439,16 +445,17 @@ def _check_pass_carries(cell, corner, temp_c, vin, iload):
 
 
 def dc_state(design, corner, temp_c, vdd, iload, vref=VREF_V, iref=IREF_A, vin=None,
-             start=None):
+             start=None, scale=None):
     """The circuit's dc state, OperatingPoint, without the regulation check.
 
     Raises NoSolution only where no dc state exists, a load beyond what the
-    pass carries with its gate and vout at vss.
+    pass carries with its gate and vout at vss.  `scale` multiplies the width
+    of named instances, as a planted fault does.
     """
     design = _design(design)
     vin = vdd if vin is None else vin
     _check_inputs(corner, temp_c, vdd, iload, vref, iref, vin)
-    cell = _Cell(design, corner, temp_c)
+    cell = _Cell(design, corner, temp_c, scale)
     return _dc_state(cell, corner, temp_c, vdd, iload, vref, iref, vin, start)
 
 
@@ -538,11 +545,21 @@ def _leaving(problem, voltages, shape):
     return leaving
 
 
-def solve(design, corner, temp_c, vdd, iload, vref=VREF_V, iref=IREF_A, vin=None):
-    """The closed-loop operating point; NoSolution where the loop does not regulate."""
-    op = dc_state(design, corner, temp_c, vdd, iload, vref, iref, vin)
+def solve(design, corner, temp_c, vdd, iload, vref=VREF_V, iref=IREF_A, vin=None,
+          start=None, scale=None):
+    """The closed-loop operating point; NoSolution where the loop does not regulate.
+
+    `start` (voltages of UNKNOWNS) seeds the solver, for example with the
+    state of the previous point of a sweep.
+    """
+    op = dc_state(design, corner, temp_c, vdd, iload, vref, iref, vin, start, scale)
     judge(op)
     return op
+
+
+def state_vector(op):
+    """Voltages of UNKNOWNS at an operating point, a start for the next solve."""
+    return [op.nodes[name] for name in UNKNOWNS]
 
 
 def judge(op):

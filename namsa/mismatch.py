@@ -22,6 +22,7 @@ itself for a high loop gain T.
 import argparse
 import ast
 import dataclasses
+import functools
 import hashlib
 import math
 import pathlib
@@ -176,6 +177,23 @@ class Expression:
 
 
 # ---------------------------------------------------------------------------
+# Kit file text
+# ---------------------------------------------------------------------------
+# The design loop asks for the same kit files many times, so their lines are
+# kept, keyed by path, size and modification time so that an edit is seen.
+
+def _lines(path):
+    path = pathlib.Path(path)
+    stat = path.stat()
+    return _cached_lines(str(path), stat.st_size, stat.st_mtime_ns)
+
+
+@functools.lru_cache(maxsize=16)
+def _cached_lines(path, size, mtime_ns):
+    return tuple(pathlib.Path(path).read_text(errors="replace").splitlines())
+
+
+# ---------------------------------------------------------------------------
 # Global file, matching constants
 # ---------------------------------------------------------------------------
 
@@ -188,7 +206,7 @@ def read_global(path):
     if not path.is_file():
         raise MismatchError(f"no global model file at {path}")
     definitions = {}
-    for line in path.read_text().splitlines():
+    for line in _lines(path):
         match = PARAMETER.match(line.strip())
         if match:
             definitions[match.group(1).lower()] = match.group(2)
@@ -224,7 +242,7 @@ def subcircuit(fet_path, model):
         raise MismatchError(f"no fet model file at {fet_path}")
     statements = []
     inside = False
-    for line in fet_path.read_text().splitlines():
+    for line in _lines(fet_path):
         stripped = line.strip()
         fields = stripped.lower().split()
         if not inside:
@@ -289,7 +307,7 @@ def section_switches(library=None, section=None):
     if not library.is_file():
         raise MismatchError(f"no model library at {library}")
     values, inside, found = {}, False, False
-    for line in library.read_text(errors="replace").splitlines():
+    for line in _lines(library):
         fields = line.split()
         if fields[:1] == [".lib"] and len(fields) == 2 and fields[1].lower() == section:
             inside = found = True

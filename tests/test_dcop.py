@@ -14,8 +14,9 @@ from namsa import dcop, netlist, runner, window
 from namsa.char import lookup
 
 ROOT   = pathlib.Path(__file__).resolve().parents[1]
-DESIGN = ROOT / "designs/ldo/design.yaml"
-CELL   = ROOT / "cells/ldo.spice"
+# the hand-sized LDO of plan step 1, on which the issue holds dcop.py to ngspice
+DESIGN = ROOT / "tests/cases/ldo_hand/design.yaml"
+CELL   = ROOT / "tests/cases/ldo_hand/ldo.spice"
 
 # limits of the issue against ngspice op
 VOUT_LIMIT_V   = 0.002
@@ -69,7 +70,7 @@ def spice_rows(tmp_path_factory):
 
 
 def test_cell_is_the_design_netlist(design):
-    assert CELL.read_text() == netlist.ldo_text(design)
+    assert CELL.read_text() == netlist.ldo_text(design, "tests/cases/ldo_hand/design.yaml")
 
 
 @pytest.mark.parametrize("name", LOCKED + UNLOCKED)

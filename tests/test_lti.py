@@ -11,7 +11,8 @@ import pytest
 from namsa import dcop, lti, netlist, probe
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-DESIGN_PATH = ROOT / "designs/ldo/design.yaml"
+# the hand-sized LDO of plan step 1, on which the issue holds lti.py to ngspice
+DESIGN_PATH = ROOT / "tests/cases/ldo_hand/design.yaml"
 
 # limits of the issue, lti at the dcop operating point against ngspice
 PM_LIMIT_DEG        = 3.0

@@ -16,8 +16,11 @@ from namsa.mismatch import MismatchError
 ROOT     = mismatch.ROOT
 RUN_FILE = ROOT / "tests/cases/ldo_mismatch_tt.csv"
 RUN_OUT  = "tests/cases/ldo_mismatch_tt.csv"
-CELL     = ROOT / mismatch.CELL
-DESIGN   = ROOT / "designs/ldo/design.yaml"
+# the hand-sized LDO of plan step 1, on which the issue holds mismatch.py to ngspice
+HAND_CELL   = "tests/cases/ldo_hand/ldo.spice"
+HAND_DESIGN = "tests/cases/ldo_hand/design.yaml"
+CELL     = ROOT / HAND_CELL
+DESIGN   = ROOT / HAND_DESIGN
 
 # condition of the committed run, as the issue names it
 CORNER   = "tt"
@@ -157,8 +160,8 @@ def test_missing_device_refused(design, table_point):
 
 def test_run_cell_is_the_hand_sized_ldo(design, committed):
     header, _ = committed
-    assert header["cell"] == mismatch.CELL
-    assert CELL.read_text() == netlist.ldo_text(design)
+    assert header["cell"] == HAND_CELL
+    assert CELL.read_text() == netlist.ldo_text(design, HAND_DESIGN)
     assert header["cell_sha256"] == mismatch.cell_hash(CELL)
 
 

@@ -10,7 +10,7 @@ import pytest
 from namsa import lti, netlist, probe
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-DESIGN_PATH = ROOT / "designs/ldo/design.yaml"
+DESIGN_PATH = ROOT / "tests/cases/ldo_hand/design.yaml"
 
 VECTORS = ["v(vout)", "i(vddp)", "@m.xp.xmser.msky130_fd_pr__pfet_01v8_lvt[gm]"]
 

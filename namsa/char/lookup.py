@@ -354,7 +354,7 @@ class Table:
     # Values at a bias
     # -----------------------------------------------------------------------
 
-    def at_bias(self, l_um, vgs, vds, vbs=0.0):
+    def at_bias(self, l_um, vgs, vds, vbs=0.0, names=None):
         """Values at a terminal bias (V, magnitudes), per um of width.
 
         The operating-point solver needs the current at given terminal
@@ -364,7 +364,8 @@ class Table:
         inversion and with the body bias, and linearly elsewhere (near
         VDS = 0); capacitances and vth go linearly.  L must be a grid
         length.  Returns id_w, gm_w, gds_w, gmbs_w, the capacitances of
-        `query`, vth and the model's saturation voltage vdsat.
+        `query`, vth and the model's saturation voltage vdsat, or only
+        those that `names` lists.
         """
         scalar = all(np.ndim(value) == 0 for value in (l_um, vgs, vds, vbs))
         l_um, vgs, vds, vbs = (np.ravel(value).astype(float) for value in
@@ -380,7 +381,13 @@ class Table:
         body_low, body_high, body_share = bracket(self.vbs_axis, vbs)
         drain_low, drain_high, drain_share = bracket(full_vds, vds)
         result = {}
-        for name, values in self._bias_values().items():
+        stored = self._bias_values()
+        if names is not None:
+            unknown = [name for name in names if name not in stored]
+            if unknown:
+                raise ValueError(f"no quantity {unknown[0]!r} at a bias")
+            stored = {name: stored[name] for name in names}
+        for name, values in stored.items():
             geometric = name in GEOMETRIC
             by_drain = []
             for drain in (drain_low, drain_high):

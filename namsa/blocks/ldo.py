@@ -1,0 +1,830 @@
+# ---------------------------------------------------------------------------
+# ldo.py    least-current design loop of the LDO
+# ---------------------------------------------------------------------------
+"""The regulator's design loop of the plan, section 6.6.
+
+The loop re-derives the generator report's meet_spec, dsn_fet and dsn_amp
+(its Appendix D) and extends them to the window, every corner and load,
+large-signal error, mismatch and the compensation network.
+
+  1. Window.  For each pass length, the pass fingers are the fewest that
+     keep the pass gate at or above the amplifier's lowest output at the
+     drive-limiting corner, lowest supply and largest load.  The bleed is
+     the least that keeps the gate at or below the amplifier's highest
+     output at the leakage-limiting corner, highest supply and least load.
+     Both corners are read from the tables.
+  2. Amplifier.  The five amplifier devices are sized for one V* from the
+     tt tables at their own lengths: the mirror for iref, the tail at the
+     mirror's finger count plus two fingers a step with the mirror's finger
+     width and length, and the input pair and the load for half the tail
+     current.  Every finger count is even.
+  3. Figures.  dcop.py gives the dc state and large-signal figures at every
+     corner, supply and load, mismatch.py the offset sigma, lti.py the phase
+     margin, unity-gain frequency and PSRR.
+  4. Compensation.  cc on a grid of square plates, then the load bank from
+     one unit up to what cdecap leaves, and then two more tail fingers at a
+     time while the current stays within iamp_max.
+  5. A compensation candidate is rejected at its first failing condition,
+     and every candidate evaluated is counted, up to CANDIDATES_MAX.
+  6. The candidate that meets every row with the least amplifier current is
+     kept.  If none does, the best is kept: most binding rows met, then most
+     stretch rows met, then least current.
+
+A nulling resistor rz is not searched yet: the netlist and the layout have
+no resistor, so every candidate has rz = 0.
+"""
+
+import dataclasses
+import itertools
+import math
+import pathlib
+
+import numpy as np
+import yaml
+
+from namsa import dcop, lti, mismatch, netlist
+from namsa.char import lookup
+
+# ---------------------------------------------------------------------------
+# Search grid
+# ---------------------------------------------------------------------------
+# finger width of each device in um, as w_dict times wm_dict; every width
+# here must have its tables (namsa tables builds the ones designs name)
+FINGERS_UM = {"ser": 8.0, "amp_in": 1.0, "amp_load": 8.0, "amp_tail": 1.0,
+              "amp_mir": 1.0, "bleed": 1.0}
+VSTARS_V          = (0.10, 0.15, 0.20)
+CC_SIDES_UM       = (10.0, 15.0, 20.0, 30.0, 40.0, 60.0)
+BANK_UNITS        = (1, 2, 4, 8, 12, 16)
+# margin of the pass gate inside the amplifier's output range at both ends
+# of the window, V
+WINDOW_MARGINS_V  = (0.0, 0.02, 0.04)
+WINDOW_ROUNDS     = 4
+UNIT_SIDE_UM      = 25.0
+SER_FINGERS_MAX   = 2000
+CANDIDATES_MAX    = 20000
+SWEEP_POINTS      = 5
+PSRR_HZ           = 1.0e3
+MC_SIGMAS         = 3.0
+DROPOUT_FALL_V    = 0.010
+DROPOUT_TOLERANCE = 0.5e-3
+
+# A row counts as met in the search only where its prediction clears the
+# limit by the bound to which the predictor was held to ngspice (Predictors,
+# sections 2 and 3): 3 deg of phase margin, 10 % of unity-gain frequency and
+# 2 mV of output error.  The limits themselves are the specification's.
+PM_GUARD_DEG      = 3.0
+UGF_GUARD         = 1.10
+ERROR_GUARD_V     = 0.002
+
+# reference biases of the corner choice, V
+DRIVE_VSG_DROP_V  = 0.4
+LEAK_VSG_V        = 0.1
+
+BINDING = ("amp_range", "amp_current", "vout_error", "load_regulation", "dropout",
+           "phase_margin", "loop_ugf", "vout_error_mc")
+STRETCH = ("psrr_1k",)
+
+
+class SizeError(ValueError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Candidates
+# ---------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Amplifier:
+    vstar:    float
+    l_in:     float       # um
+    l_load:   float
+    l_tail:   float       # tail, mirror and bleed
+    nf_in:    int
+    nf_load:  int
+    nf_mir:   int
+    nf_tail:  int
+
+
+@dataclasses.dataclass(frozen=True)
+class Candidate:
+    l_ser:       float    # um
+    nf_ser:      int
+    amp:         Amplifier
+    nf_bleed:    int      # 0 for no bleed
+    cc_side_um:  float
+    bank_units:  int
+
+    def tail_current(self, iref):
+        return iref * self.amp.nf_tail / self.amp.nf_mir
+
+    def bleed_current(self, iref):
+        return iref * self.nf_bleed / self.amp.nf_mir
+
+
+def _width(finger_um):
+    """w_dict (m) and wm_dict of a finger width, wm 2 above 4 um."""
+    if finger_um > 4.0:
+        return round(finger_um / 2 * 1e-6, 12), 2
+    return round(finger_um * 1e-6, 12), 1
+
+
+def design_of(candidate, spec):
+    """Design mapping of a candidate, in the form of designs/ldo/design.yaml."""
+    amp = candidate.amp
+    kinds = {"ser": "p", "amp_in": "n", "amp_load": "p", "amp_tail": "n", "amp_mir": "n",
+             "bleed": "n"}
+    lengths = {"ser": candidate.l_ser, "amp_in": amp.l_in, "amp_load": amp.l_load,
+               "amp_tail": amp.l_tail, "amp_mir": amp.l_tail, "bleed": amp.l_tail}
+    fingers = {"ser": candidate.nf_ser, "amp_in": amp.nf_in, "amp_load": amp.nf_load,
+               "amp_tail": amp.nf_tail, "amp_mir": amp.nf_mir, "bleed": candidate.nf_bleed}
+    keys = [key for key in kinds if key != "bleed" or candidate.nf_bleed > 0]
+    design = {name: {} for name in ("type_dict", "th_dict", "l_dict", "w_dict", "wm_dict",
+                                    "nf_dict")}
+    for key in keys:
+        width, multiple = _width(FINGERS_UM[key])
+        design["type_dict"][key] = kinds[key]
+        design["th_dict"][key] = spec["th_dict"][key]
+        design["l_dict"][key] = round(lengths[key] * 1e-6, 12)
+        design["w_dict"][key] = width
+        design["wm_dict"][key] = multiple
+        design["nf_dict"][key] = int(fingers[key])
+    unit = netlist.mim_capacitance(UNIT_SIDE_UM, UNIT_SIDE_UM)
+    cc = netlist.mim_capacitance(candidate.cc_side_um, candidate.cc_side_um)
+    design["cap_dict"] = {"cdecap_amp": float(f"{cc:.4g}"),
+                          "cdecap_load": float(f"{unit * candidate.bank_units:.4g}")}
+    design["mim"] = {"unit_w": UNIT_SIDE_UM * 1e-6, "unit_l": UNIT_SIDE_UM * 1e-6,
+                     "cload_units": int(candidate.bank_units),
+                     "cc_w": candidate.cc_side_um * 1e-6, "cc_l": candidate.cc_side_um * 1e-6}
+    if candidate.nf_bleed > 0:
+        design["bleed"] = {"form": "mirror"}
+    netlist.check_design(design)
+    return design
+
+
+# ---------------------------------------------------------------------------
+# Conditions and corners
+# ---------------------------------------------------------------------------
+
+def corners(spec):
+    return list(zip(spec["corners"], spec["temps"]))
+
+
+def ac_loads(spec):
+    """Loads of the phase margin row: both ends of the sweep and its middle point."""
+    loads = sweep_loads(spec)
+    return (loads[0], loads[len(loads) // 2], loads[-1])
+
+
+def sweep_loads(spec):
+    """Load sweep of the dc rows, log-spaced between the spec's load ends."""
+    low, high = spec["iload"]
+    return tuple(float(f"{value:.6g}") for value in
+                 np.logspace(math.log10(low), math.log10(high), SWEEP_POINTS))
+
+
+def _pass_current(spec, corner, temp_c, l_ser, vsg, vsd):
+    table = lookup.table(_flavour(spec, "ser"), corner, temp_c, width_um=FINGERS_UM["ser"])
+    return table.at_bias(l_ser, vsg, vsd, 0.0)["id_w"]
+
+
+def _flavour(spec, key):
+    kind = {"ser": spec["ser_type"], "amp_in": "n", "amp_load": "p", "amp_tail": "n",
+            "amp_mir": "n", "bleed": "n"}[key]
+    return netlist.device_model({"type_dict": {key: kind}, "th_dict": spec["th_dict"]},
+                                key).removeprefix("sky130_fd_pr__")
+
+
+def drive_corner(spec, l_ser):
+    """The corner whose pass carries least at the lowest supply, from the tables."""
+    vdd = min(spec["vdd"])
+    currents = [(_pass_current(spec, corner, temp_c, l_ser, vdd - DRIVE_VSG_DROP_V,
+                               vdd - spec["vout"]), index)
+                for index, (corner, temp_c) in enumerate(corners(spec))]
+    return corners(spec)[min(currents)[1]]
+
+
+def leak_corner(spec, l_ser):
+    """The corner whose pass carries most near off at the highest supply, from the tables."""
+    vdd = max(spec["vdd"])
+    currents = [(-_pass_current(spec, corner, temp_c, l_ser, LEAK_VSG_V, vdd - spec["vout"]),
+                 index) for index, (corner, temp_c) in enumerate(corners(spec))]
+    return corners(spec)[min(currents)[1]]
+
+
+# ---------------------------------------------------------------------------
+# Amplifier sizing
+# ---------------------------------------------------------------------------
+
+def _even_fingers(current, per_finger):
+    """Even finger count, at least 2, nearest to carrying the current."""
+    count = current / per_finger
+    return max(2, 2 * int(round(count / 2)))
+
+
+def _per_finger(spec, key, l_um, vstar, vds):
+    table = lookup.table(_flavour(spec, key), "tt", 27.0, width_um=FINGERS_UM[key])
+    low, high = table.vstar_range(l_um, vds)
+    vstar = min(max(vstar, low), high)
+    return table.query(l_um, vstar, vds)["id_w"] * FINGERS_UM[key]
+
+
+def size_amplifier(spec, vstar, l_in, l_load, l_tail, extra=0):
+    """The five amplifier devices at one V*, the tail `extra` pairs of fingers above the mirror."""
+    iref = spec["iref"]
+    nf_mir = _even_fingers(iref, _per_finger(spec, "amp_mir", l_tail, vstar, 0.5))
+    nf_tail = nf_mir + 2 * extra
+    half = iref * nf_tail / nf_mir / 2
+    nf_in = _even_fingers(half, _per_finger(spec, "amp_in", l_in, vstar, 0.5))
+    nf_load = _even_fingers(half, _per_finger(spec, "amp_load", l_load, vstar, 0.3))
+    return Amplifier(vstar, l_in, l_load, l_tail, nf_in, nf_load, nf_mir, nf_tail)
+
+
+# ---------------------------------------------------------------------------
+# Window
+# ---------------------------------------------------------------------------
+
+def _state(design, corner, temp_c, vdd, iload, spec):
+    try:
+        return dcop.dc_state(design, corner, temp_c, vdd, iload, spec["vout"], spec["iref"])
+    except (dcop.NoSolution, dcop.ConvergenceError):
+        return None
+
+
+def _least_even(low, high, meets):
+    """Least even n in [low, high] with meets(n), meets rising in n; None if none."""
+    if low % 2:
+        low += 1
+    if high < low or not meets(high):
+        return None
+    while high - low > 2:
+        middle = low + 2 * ((high - low) // 4)
+        middle = middle if middle > low else low + 2
+        if meets(middle):
+            high = middle
+        else:
+            low = middle
+    return low if meets(low) else high
+
+
+def window_pass(spec, l_ser, amp, drive, margin=0.0, nf_bleed=0):
+    """Fewest pass fingers with the gate `margin` above the amplifier's lowest output.
+
+    The bleed of `nf_bleed` fingers loads vout beside the load.
+    """
+    corner, temp_c = drive
+    vdd, iload = min(spec["vdd"]), max(spec["iload"])
+
+    def meets(fingers):
+        candidate = Candidate(l_ser, fingers, amp, nf_bleed, CC_SIDES_UM[0], 1)
+        op = _state(design_of(candidate, spec), corner, temp_c, vdd, iload, spec)
+        return op is not None and op.nodes["gp"] >= op.amp_range[0] + margin
+
+    return _least_even(2, SER_FINGERS_MAX, meets)
+
+
+def window_bleed(spec, l_ser, nf_ser, amp, leak, margin=0.0):
+    """Least bleed fingers with the gate `margin` below the amplifier's highest output."""
+    corner, temp_c = leak
+    vdd, iload = max(spec["vdd"]), min(spec["iload"])
+    budget = spec["iamp_max"] / spec["iref"] - amp.nf_tail / amp.nf_mir
+    most = 2 * int(math.floor(budget * amp.nf_mir / 2 + 1e-9))
+    if most < 0:
+        return None
+
+    def meets(fingers):
+        candidate = Candidate(l_ser, nf_ser, amp, fingers, CC_SIDES_UM[0], 1)
+        op = _state(design_of(candidate, spec), corner, temp_c, vdd, iload, spec)
+        return op is not None and op.nodes["gp"] <= op.amp_range[1] - margin
+
+    return _least_even(0, most, meets)
+
+
+# ---------------------------------------------------------------------------
+# Rows
+# ---------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Row:
+    name:       str
+    value:      float | None   # worst figure, None where a condition had no state
+    limit:      float
+    sense:      str            # "max" or "min"
+    met:        bool           # against target
+    condition:  str
+    binding:    bool = True
+    target:     float | None = None   # limit with the search's guard, the limit if None
+
+    def text(self):
+        figure = "none" if self.value is None else f"{self.value:.6g}"
+        state = "met" if self.met else "FAILS"
+        guard = "" if self.target in (None, self.limit) else f" (search {self.target:g})"
+        return (f"{self.name:<16} {figure:>12} {self.sense} {self.limit:g}{guard}  {state}  "
+                f"{self.condition}")
+
+
+def _worse(sense, value, worst):
+    if worst is None:
+        return True
+    return value > worst if sense == "max" else value < worst
+
+
+class _Tracker:
+    """Worst value of a row over conditions, in any order."""
+
+    def __init__(self, name, limit, sense, binding=True, target=None):
+        self.name, self.limit, self.sense, self.binding = name, limit, sense, binding
+        self.target = limit if target is None else target
+        self.worst, self.where, self.missing = None, "", None
+
+    def add(self, value, where):
+        if self.missing is None and _worse(self.sense, value, self.worst):
+            self.worst, self.where = value, where
+
+    def fail(self, where):
+        if self.missing is None:
+            self.missing = where
+
+    def row(self):
+        if self.missing is not None:
+            return Row(self.name, None, self.limit, self.sense, False,
+                       f"no regulated state at {self.missing}", self.binding, self.target)
+        if self.worst is None:
+            return Row(self.name, None, self.limit, self.sense, False, "not evaluated",
+                       self.binding, self.target)
+        met = self.worst <= self.target if self.sense == "max" else self.worst >= self.target
+        return Row(self.name, self.worst, self.limit, self.sense, met, self.where, self.binding,
+                   self.target)
+
+
+def _label(corner, temp_c, vdd, iload=None):
+    text = f"{corner} {temp_c:g} C {vdd:g} V"
+    return text if iload is None else f"{text} {iload * 1e6:g} uA"
+
+
+def dc_rows(design, spec, scale=None):
+    """amp_range, amp_current, vout_error, load_regulation and dropout rows, and the ops.
+
+    `scale` multiplies the width of named instances, as a planted fault does.
+    """
+    vref, iref = spec["vout"], spec["iref"]
+    trackers = {
+        "amp_range":       _Tracker("amp_range", 0.0, "min"),
+        "amp_current":     _Tracker("amp_current", spec["iamp_max"], "max"),
+        "vout_error":      _Tracker("vout_error", spec["err"] * vref, "max",
+                                    target=spec["err"] * vref - ERROR_GUARD_V),
+        "load_regulation": _Tracker("load_regulation", spec["loadreg"], "max"),
+        "dropout":         _Tracker("dropout", spec["dropout"], "max"),
+    }
+    loads = sweep_loads(spec)
+    ops = {}
+    for (corner, temp_c), vdd in itertools.product(corners(spec), spec["vdd"]):
+        vouts, start = {}, None
+        for load in loads:
+            where = _label(corner, temp_c, vdd, load)
+            try:
+                op = dcop.solve(design, corner, temp_c, vdd, load, vref, iref, start=start,
+                                scale=scale)
+                start = dcop.state_vector(op)
+            except (dcop.NoSolution, dcop.ConvergenceError):
+                for name in ("amp_range", "amp_current", "vout_error", "load_regulation"):
+                    trackers[name].fail(where)
+                continue
+            ops[(corner, temp_c, vdd, load)] = op
+            vouts[load] = op.nodes["vout"]
+            low, high = op.amp_range
+            trackers["amp_range"].add(min(op.nodes["gp"] - low, high - op.nodes["gp"]), where)
+            trackers["amp_current"].add(op.iq, where)
+            trackers["vout_error"].add(abs(op.nodes["vout"] - vref), where)
+        if loads[0] in vouts and loads[-1] in vouts:
+            trackers["load_regulation"].add(abs(vouts[loads[0]] - vouts[loads[-1]]),
+                                            _label(corner, temp_c, vdd))
+    for corner, temp_c in corners(spec):
+        vdd = max(spec["vdd"])
+        where = _label(corner, temp_c, vdd, max(spec["iload"]))
+        figure = dropout_figure(design, spec, corner, temp_c, vdd)
+        if figure is None:
+            trackers["dropout"].fail(where)
+        else:
+            trackers["dropout"].add(figure, where)
+    return {name: tracker.row() for name, tracker in trackers.items()}, ops
+
+
+def dropout_figure(design, spec, corner, temp_c, vdd):
+    """vin - vout where vout has fallen 10 mV below its value at vdd, by bisection."""
+    iload, vref, iref = max(spec["iload"]), spec["vout"], spec["iref"]
+    nominal = _state(design, corner, temp_c, vdd, iload, spec)
+    if nominal is None:
+        return None
+    target = nominal.nodes["vout"] - DROPOUT_FALL_V
+    # vout stays below vin, so a supply at the target vout brackets the crossing
+    high, low = vdd, target
+    while high - low > DROPOUT_TOLERANCE:
+        middle = 0.5 * (high + low)
+        try:
+            op = dcop.dc_state(design, corner, temp_c, vdd, iload, vref, iref, vin=middle)
+        except (dcop.NoSolution, dcop.ConvergenceError):
+            low = middle
+            continue
+        if op.nodes["vout"] >= target:
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (high + low) - target
+
+
+def ac_rows(design, spec, ops, order=None):
+    """phase_margin, loop_ugf and psrr_1k rows; stops at the first failing condition.
+
+    `order` is a list of op keys tried first, and the failing key is moved to
+    its front, so that the next candidate meets its hardest condition first.
+    """
+    margin = _Tracker("phase_margin", spec["pm"], "min", target=spec["pm"] + PM_GUARD_DEG)
+    ugf = _Tracker("loop_ugf", spec["ugf"], "min", target=spec["ugf"] * UGF_GUARD)
+    psrr = _Tracker("psrr_1k", spec["psrr"], "min", binding=False)
+    keys = [key for key in ops if key[3] in ac_loads(spec)]
+    if order:
+        keys = [key for key in order if key in keys] + [key for key in keys if key not in order]
+    heavy = sweep_loads(spec)[-1]
+    for key in keys:
+        corner, temp_c, vdd, load = key
+        where = _label(corner, temp_c, vdd, load)
+        found = lti.ldo_stability(ops[key], design, _AC_GRID)
+        if not found.crossed:
+            margin.fail(where)
+            _front(order, key)
+            break
+        margin.add(found.phase_margin_deg, where)
+        if load == heavy:
+            ugf.add(found.ugf_hz, where)
+        if load in (sweep_loads(spec)[0], heavy):
+            psrr.add(lti.ldo_psrr_db(ops[key], design, PSRR_HZ), where)
+        if found.phase_margin_deg < margin.target or (load == heavy and found.ugf_hz < ugf.target):
+            _front(order, key)
+            break
+    return {"phase_margin": margin.row(), "loop_ugf": ugf.row(), "psrr_1k": psrr.row()}
+
+
+_AC_GRID = lti.log_grid(1.0, 1.0e9, 10)
+
+
+def _front(order, key):
+    if order is None:
+        return
+    if key in order:
+        order.remove(key)
+    order.insert(0, key)
+
+
+def mc_row(design, spec, rows_dc, ops):
+    """vout_error_mc: worst output error plus three sigma of offset, at tt."""
+    heavy = max(spec["iload"])
+    tt = [key for key in ops if key[0] == "tt" and key[3] == heavy]
+    if not tt or rows_dc["vout_error"].value is None:
+        return Row("vout_error_mc", None, spec["err"] * spec["vout"], "max", False,
+                   "no tt state or no output error", True), None
+    sigma = mismatch.offset_sigma(design, ops[tt[0]].devices).sigma
+    value = rows_dc["vout_error"].value + MC_SIGMAS * sigma
+    limit = spec["err"] * spec["vout"]
+    return Row("vout_error_mc", value, limit, "max", value <= limit,
+               f"worst output error {rows_dc['vout_error'].value * 1e3:.2f} mV plus "
+               f"{MC_SIGMAS:g} sigma of {sigma * 1e3:.3f} mV"), sigma
+
+
+# ---------------------------------------------------------------------------
+# Ranking
+# ---------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Result:
+    candidate:  Candidate
+    design:     dict
+    rows:       dict
+    current:    float          # largest supply current beyond the load, A
+    sigma:      float | None
+
+    @property
+    def met(self):
+        return all(row.met for row in self.rows.values() if row.binding)
+
+    def key(self):
+        binding = sum(row.met for row in self.rows.values() if row.binding)
+        stretch = sum(row.met for row in self.rows.values() if not row.binding)
+        return (-binding, -stretch, self.current)
+
+
+def better(first, second):
+    """The better of two results: more binding rows, more stretch rows, less current.
+
+    A tie keeps the first.
+    """
+    if first is None:
+        return second
+    if second is None:
+        return first
+    return second if second.key() < first.key() else first
+
+
+# ---------------------------------------------------------------------------
+# Search
+# ---------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Search:
+    best:       Result | None
+    count:      int
+    stopped:    bool               # the candidate bound was reached
+    corners:    dict               # pass length -> (drive corner, leakage corner)
+    bound:      int = CANDIDATES_MAX
+
+
+def amplifier_grid(spec):
+    """(V*, l_in, l_load, l_tail) in search order, lengths in um."""
+    lengths = {key: [round(value * 1e6, 6) for value in spec["l_dict"][key]]
+               for key in ("amp_in", "amp_load", "amp_tail")}
+    return list(itertools.product(VSTARS_V, lengths["amp_in"], lengths["amp_load"],
+                                  lengths["amp_tail"]))
+
+
+def compensation_grid(spec):
+    """(cc side um, bank units) within the MIM budget cdecap."""
+    unit = netlist.mim_capacitance(UNIT_SIDE_UM, UNIT_SIDE_UM)
+    pairs = []
+    for side in CC_SIDES_UM:
+        cc = netlist.mim_capacitance(side, side)
+        units = int(math.floor((spec["cdecap"] - cc) / unit + 1e-9))
+        pairs += [(side, count) for count in BANK_UNITS if count <= units]
+    return pairs
+
+
+def search(spec, candidates_max=CANDIDATES_MAX, log=None):
+    """The least-current design meeting every row, or the best one; see the module."""
+    iref = spec["iref"]
+    count, best, found = 0, None, {}
+    order = []
+    stopped = False
+    compensation = compensation_grid(spec)
+    if not compensation:
+        raise SizeError(f"cdecap {spec['cdecap']:g} F holds no cc with one load unit")
+    for l_ser in [round(value * 1e6, 6) for value in spec["l_dict"]["ser"]]:
+        drive, leak = drive_corner(spec, l_ser), leak_corner(spec, l_ser)
+        found[l_ser] = (drive, leak)
+        for (vstar, l_in, l_load, l_tail), margin in itertools.product(amplifier_grid(spec),
+                                                                       WINDOW_MARGINS_V):
+            for extra in itertools.count():
+                amp = size_amplifier(spec, vstar, l_in, l_load, l_tail, extra)
+                tail = amp.nf_tail / amp.nf_mir * iref
+                # budget line: the tail alone within iamp_max
+                if tail > spec["iamp_max"] * (1 + 1e-9):
+                    break
+                # more tail cannot undercut a kept design that meets every row
+                if best is not None and best.met and tail >= best.current:
+                    break
+                if count >= candidates_max:
+                    stopped = True
+                    break
+                count += 1
+                nf_ser, nf_bleed, failed = close_window(spec, l_ser, amp, drive, leak, margin)
+                # more tail leaves less of iamp_max for the bleed
+                if failed == "leakage":
+                    break
+                if failed:
+                    continue
+                chosen, stopped, count = _compensate(
+                    spec, Candidate(l_ser, nf_ser, amp, nf_bleed, *compensation[0]),
+                    compensation, best, order, count, candidates_max)
+                if log and chosen is not None:
+                    log(chosen)
+                best = better(best, chosen)
+                if stopped:
+                    break
+            if stopped:
+                break
+        if stopped:
+            break
+    if best is None:
+        best = _fallback(spec, compensation, found)
+        count += 1
+    return Search(best, count, stopped, found, candidates_max)
+
+
+def _fallback(spec, compensation, found):
+    """A candidate for a spec whose window or budget no candidate passes.
+
+    It takes the first amplifier of the grid with the tail on the mirror,
+    the most pass fingers the search allows, no bleed and the first
+    compensation, so that its rows can be written and marked.
+    """
+    vstar, l_in, l_load, l_tail = amplifier_grid(spec)[0]
+    amp = size_amplifier(spec, vstar, l_in, l_load, l_tail, 0)
+    l_ser = min(found) if found else round(spec["l_dict"]["ser"][0] * 1e6, 6)
+    base = Candidate(l_ser, SER_FINGERS_MAX, amp, 0, *compensation[0])
+    design = design_of(base, spec)
+    rows, ops = dc_rows(design, spec)
+    current = math.inf if rows["amp_current"].value is None else rows["amp_current"].value
+    mc, sigma = mc_row(design, spec, rows, ops)
+    ac = ac_rows(design, spec, ops)
+    return Result(base, design, {**rows, **ac, "vout_error_mc": mc}, current, sigma)
+
+
+def close_window(spec, l_ser, amp, drive, leak, margin=0.0):
+    """Pass and bleed fingers that close both ends of the window, and the end that failed.
+
+    Returns (nf_ser, nf_bleed, None), or (None, None, END) where END is
+    "drive" or "leakage".  The bleed loads vout at the drive end too, so the
+    pass is sized again with it, and the bleed again for the new pass, until
+    neither moves.
+    """
+    nf_bleed = 0
+    for _ in range(WINDOW_ROUNDS):
+        nf_ser = window_pass(spec, l_ser, amp, drive, margin, nf_bleed)
+        if nf_ser is None:
+            return None, None, "drive"
+        bleed = window_bleed(spec, l_ser, nf_ser, amp, leak, margin)
+        if bleed is None:
+            return None, None, "leakage"
+        if bleed == nf_bleed:
+            return nf_ser, nf_bleed, None
+        nf_bleed = bleed
+    return None, None, "drive"
+
+
+def _compensate(spec, base, compensation, best, order, count, candidates_max):
+    """Best compensation of one sized candidate, or None where it cannot beat `best`."""
+    design = design_of(base, spec)
+    rows, ops = dc_rows(design, spec)
+    current = rows["amp_current"].value
+    current = math.inf if current is None else current
+    met = sum(row.met for row in rows.values())
+    # the ac rows and the mismatch row add three binding rows at most
+    if best is not None:
+        best_met = -best.key()[0]
+        if met + 3 < best_met or (best.met and current >= best.current):
+            return None, False, count
+    mc, sigma = mc_row(design, spec, rows, ops)
+    chosen = None
+    for side, units in compensation:
+        if count >= candidates_max:
+            return chosen, True, count
+        count += 1
+        candidate = dataclasses.replace(base, cc_side_um=side, bank_units=units)
+        trial = design_of(candidate, spec)
+        ac = ac_rows(trial, spec, ops, order)
+        result = Result(candidate, trial, {**rows, **ac, "vout_error_mc": mc}, current, sigma)
+        chosen = better(chosen, result)
+        if result.met:
+            break
+    return chosen, False, count
+
+
+# ---------------------------------------------------------------------------
+# Figures of the kept design
+# ---------------------------------------------------------------------------
+
+def figures(design, spec):
+    """Every row at every condition, without early stops, for design.yaml."""
+    rows, ops = dc_rows(design, spec)
+    table = {}
+    loads = sweep_loads(spec)
+    heavy, light = loads[-1], loads[0]
+    margin = _Tracker("phase_margin", spec["pm"], "min", target=spec["pm"] + PM_GUARD_DEG)
+    ugf = _Tracker("loop_ugf", spec["ugf"], "min", target=spec["ugf"] * UGF_GUARD)
+    psrr = _Tracker("psrr_1k", spec["psrr"], "min", binding=False)
+    for (corner, temp_c), vdd in itertools.product(corners(spec), spec["vdd"]):
+        name = f"{corner}_{temp_c:g}C_{vdd:g}V"
+        entry = {}
+        vouts = [ops[(corner, temp_c, vdd, load)].nodes["vout"] for load in loads
+                 if (corner, temp_c, vdd, load) in ops]
+        if len(vouts) == len(loads):
+            entry["err_mv"] = round(max(abs(v - spec["vout"]) for v in vouts) * 1e3, 3)
+            entry["loadreg_mv"] = round(abs(vouts[0] - vouts[-1]) * 1e3, 3)
+            entry["iq_ua"] = round(max(ops[(corner, temp_c, vdd, load)].iq
+                                       for load in loads) * 1e6, 3)
+        else:
+            entry["dc"] = "no regulated state at some load"
+        for load in ac_loads(spec):
+            key = (corner, temp_c, vdd, load)
+            where = _label(corner, temp_c, vdd, load)
+            if key not in ops:
+                margin.fail(where)
+                continue
+            found = lti.ldo_stability(ops[key], design, _AC_GRID)
+            if not found.crossed:
+                margin.fail(where)
+                entry[f"pm_deg_{load * 1e6:g}ua"] = None
+                continue
+            margin.add(found.phase_margin_deg, where)
+            entry[f"pm_deg_{load * 1e6:g}ua"] = round(found.phase_margin_deg, 2)
+            if load == heavy:
+                ugf.add(found.ugf_hz, where)
+                entry["ugf_mhz"] = round(found.ugf_hz / 1e6, 4)
+            if load in (light, heavy):
+                value = lti.ldo_psrr_db(ops[key], design, PSRR_HZ)
+                psrr.add(value, where)
+                entry[f"psrr_db_{load * 1e6:g}ua"] = round(value, 2)
+        if vdd == max(spec["vdd"]):
+            figure = dropout_figure(design, spec, corner, temp_c, vdd)
+            entry["dropout_mv"] = None if figure is None else round(figure * 1e3, 2)
+        table[name] = entry
+    mc, sigma = mc_row(design, spec, rows, ops)
+    rows.update({"phase_margin": margin.row(), "loop_ugf": ugf.row(), "psrr_1k": psrr.row(),
+                 "vout_error_mc": mc})
+    return rows, table, sigma, ops
+
+
+def fault_figures(candidate, spec):
+    """Predicted figures of the three planted sizing faults of the plan, section 6.12."""
+    quarter = dataclasses.replace(candidate, bank_units=max(1, round(candidate.bank_units / 4)))
+    design = design_of(quarter, spec)
+    rows, ops = dc_rows(design, spec)
+    margins = []
+    for key, op in ops.items():
+        if key[3] in ac_loads(spec):
+            found = lti.ldo_stability(op, design, _AC_GRID)
+            margins.append(found.phase_margin_deg if found.crossed else -math.inf)
+    half = dataclasses.replace(candidate, nf_ser=max(2, 2 * (candidate.nf_ser // 4)))
+    half_design = design_of(half, spec)
+    drops = [dropout_figure(half_design, spec, corner, temp_c, max(spec["vdd"]))
+             for corner, temp_c in corners(spec)]
+    legs, _ = dc_rows(design_of(candidate, spec), spec, scale={"XMld_o": 1.5})
+    return {
+        "bank_quarter": {"bank_units": quarter.bank_units,
+                         "phase_margin_deg": None if not margins else round(min(margins), 2)},
+        "pass_half_width": {"nf_ser": half.nf_ser,
+                            "dropout_mv": None if None in drops
+                            else round(max(drops) * 1e3, 2)},
+        "load_leg_3to2": {"vout_error_mv": None if legs["vout_error"].value is None
+                          else round(legs["vout_error"].value * 1e3, 3)},
+    }
+
+
+def _row_record(row):
+    target = row.limit if row.target is None else row.target
+    if row.value is None:
+        within = False
+    else:
+        within = row.value <= row.limit if row.sense == "max" else row.value >= row.limit
+    return {"value": None if row.value is None else float(f"{row.value:.6g}"),
+            "limit": row.limit, "search_target": float(f"{target:.6g}"), "sense": row.sense,
+            "met": bool(row.met), "within_limit": bool(within),
+            "binding": bool(row.binding), "condition": row.condition}
+
+
+def design_record(result, search_result, spec, spec_path):
+    """design.yaml contents of the kept candidate."""
+    candidate, design = result.candidate, dict(result.design)
+    rows, table, sigma, ops = figures(design, spec)
+    heavy = max(spec["iload"])
+    tt = [op for key, op in ops.items() if key[0] == "tt" and key[3] == heavy]
+    op_dict = {}
+    if tt:
+        for name, device in tt[0].devices.items():
+            op_dict[name] = {"vgs": round(device.vgs, 4), "vds": round(device.vds, 4),
+                             "id": float(f"{device.id:.4g}"), "gm": float(f"{device.gm:.4g}"),
+                             "margin": round(device.margin, 4)}
+    met = all(row.met for row in rows.values() if row.binding)
+    record = {
+        "generator": f"namsa size {spec_path}",
+        "met": bool(met),
+        "op_dict": op_dict,
+        "vstar": candidate.amp.vstar,
+        **{key: design[key] for key in ("type_dict", "th_dict", "l_dict", "w_dict",
+                                        "wm_dict", "nf_dict", "cap_dict", "mim")},
+        "rz": 0.0,
+    }
+    if "bleed" in design:
+        record["bleed"] = {"form": design["bleed"]["form"],
+                           "current": float(f"{candidate.bleed_current(spec['iref']):.4g}")}
+    record.update({
+        "rows": {name: _row_record(row) for name, row in rows.items()},
+        "figures": table,
+        "offset_sigma": None if sigma is None else float(f"{sigma:.4g}"),
+        "faults": fault_figures(candidate, spec),
+        "candidates": search_result.count,
+        "candidates_max": search_result.bound,
+        "window": {f"{l_ser:g}um": {"drive": f"{drive[0]} {drive[1]:g} C",
+                                    "leakage": f"{leak[0]} {leak[1]:g} C"}
+                   for l_ser, (drive, leak) in search_result.corners.items()},
+    })
+    return record, rows
+
+
+# ---------------------------------------------------------------------------
+# Writing
+# ---------------------------------------------------------------------------
+
+def yaml_text(record, spec_path):
+    lines = [f"# generated by namsa size from {spec_path}; do not edit",
+             "# ---------------------------------------------------------------------------",
+             "# design.yaml    sized LDO device table and its predicted figures",
+             "# ---------------------------------------------------------------------------",
+             "# SI units, metres and farads, as the hand-sized table before it.  rows hold",
+             "# each row's worst predicted figure, figures every condition's."]
+    body = yaml.safe_dump(record, sort_keys=False, default_flow_style=False, width=100)
+    return "\n".join(lines) + "\n" + body
+
+
+def write(record, spec_path, design_path, cell_path):
+    design_path, cell_path = pathlib.Path(design_path), pathlib.Path(cell_path)
+    design_path.parent.mkdir(parents=True, exist_ok=True)
+    design_path.write_text(yaml_text(record, spec_path))
+    netlist.write_ldo(netlist.load_design(design_path), cell_path, str(design_path))

@@ -26,8 +26,12 @@ design names. Of step 3 it holds the predictors that the design loop will
 use, each held to ngspice on the hand-sized LDO: the spec loader
 (`namsa spec`), the closed-loop operating point (namsa/dcop.py), the
 small-signal engine (namsa/lti.py) and the amplifier's offset sigma
-(namsa/mismatch.py). The design loop itself is not built yet. Everything not
-met or not built stands in signoff/pending, which CI prints. The hand design
+(namsa/mismatch.py). `namsa size specs/ldo.yaml` (namsa/blocks/ldo.py) is
+the least-current design loop over the window, and designs/ldo/design.yaml
+and cells/ldo.spice are its output; no candidate meets every row of the
+specification, so they hold the best one with its failing rows marked
+(doc/ldo_sizing.rst). Everything not met or not built stands in
+signoff/pending, which CI prints. The hand design
 and its operating window are in doc/ldo_hand_design.rst, the tables in
 doc/characterisation.rst and the predictors in doc/predictors.rst.
 
@@ -54,7 +58,7 @@ failed stands in signoff/pending.
 Each command does its own set-up on a fresh machine (it installs the
 package and its Python dependencies with pip).
 
-    make ldo      # main job: cells/ldo.spice and build/gds/ldo.gds from design.yaml
+    make ldo      # main job: build/cells/ldo.spice and build/gds/ldo.gds from design.yaml
     make test     # the tests
 
 Further targets:
@@ -64,6 +68,8 @@ Further targets:
     make primitives   # one GDS per layout primitive, build/gds/prim_*.gds
     make window       # window probe of the hand-sized LDO, build/window/window.csv
     make netlist      # renew the committed cells/ldo.spice from design.yaml
+    make size         # namsa size specs/ldo.yaml: designs/ldo/design.yaml and cells/ldo.spice
+    make resize       # size again into build/size and fail unless it equals the committed design
     namsa spec specs/ldo.yaml             # check a spec YAML, print it normalised
     python3 -m namsa.probe                # lti.py against an ngspice stability probe
     python3 -m namsa.mismatch predict     # offset sigma of the amplifier, per device
@@ -76,12 +82,16 @@ Further targets:
 model files, the ngspice version or the grid change. Parallel ngspice runs
 never exceed the cores the process may use, or NAMSA_JOBS if that is fewer.
 
-CI (`.ci/run`) builds the tables, runs the tests, builds the layouts, runs
-both sign-off configurations whole and prints signoff/pending.
+`namsa size` exits 0 when its design meets every row, 3 when no candidate
+does (it still writes the best one), 2 on a bad spec and 1 on a failed run.
+
+CI (`.ci/run`) builds the tables, runs the tests, sizes the LDO again and
+compares it with the committed design, builds the layouts, runs both
+sign-off configurations whole and prints signoff/pending.
 
 ## 4. Tree
 
-    namsa/          Python package (char/, layout/, netlist.py, window.py, spec.py,
+    namsa/          Python package (char/, layout/, blocks/, netlist.py, window.py, spec.py,
                     dcop.py, lti.py, mismatch.py, probe.py, cli.py)
     designs/ldo/    design.yaml of the LDO
     cells/          block netlists and primitive schematics
