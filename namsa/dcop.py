@@ -283,19 +283,7 @@ class _Problem:
     def residuals(self, states):
         """Current leaving each unknown net, A, shape (points, 5)."""
         states = np.atleast_2d(states)
-        currents = self.cell.currents(self.voltages(states))
-        leaving = np.zeros(states.shape)
-        position = {name: k for k, name in enumerate(UNKNOWNS)}
-        position["fb"] = position["vout"]
-        for index, device in enumerate(self.cell.devices):
-            drain, source = device.nets["d"], device.nets["s"]
-            if drain in position:
-                leaving[:, position[drain]] += currents[:, index]
-            if source in position:
-                leaving[:, position[source]] -= currents[:, index]
-        leaving[:, position["ibias"]] -= self.iref
-        leaving[:, position["vout"]] += self.iload
-        return leaving
+        return _leaving(self, self.voltages(states), states.shape, fb_on_vout=True)
 
     def scales(self, state):
         """Current scale of each net, A, for a weighted residual norm."""
@@ -530,10 +518,13 @@ def _open_loop_gains(problem, state):
     return -gains[0], gains[1]
 
 
-def _leaving(problem, voltages, shape):
+def _leaving(problem, voltages, shape, fb_on_vout=False):
+    """Current leaving each unknown net; with fb_on_vout, fb's devices count at vout."""
     currents = problem.cell.currents(voltages)
     leaving = np.zeros(shape)
     position = {name: k for k, name in enumerate(UNKNOWNS)}
+    if fb_on_vout:
+        position["fb"] = position["vout"]
     for index, device in enumerate(problem.cell.devices):
         drain, source = device.nets["d"], device.nets["s"]
         if drain in position:

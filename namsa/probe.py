@@ -68,29 +68,7 @@ class ProbeError(RunError):
 # ---------------------------------------------------------------------------
 # Operating point of the run
 # ---------------------------------------------------------------------------
-# fields and units follow dcop.DeviceOP and dcop.OperatingPoint
-
-@dataclasses.dataclass
-class SpiceDevice:
-    name: str
-    flavour: str
-    nets: dict
-    l_um: float
-    w_um: float
-    vgs: float
-    vds: float
-    vbs: float
-    id: float
-    vdsat: float
-    margin: float
-    gm: float
-    gds: float
-    gmbs: float
-    cgs: float
-    cgd: float
-    cgb: float
-    cdb: float
-
+# devices are dcop.DeviceOP; the point's fields follow dcop.OperatingPoint
 
 @dataclasses.dataclass
 class SpicePoint:
@@ -249,7 +227,7 @@ def spice_point(values, design, condition):
         cgd = value("cgdo") - value("cgd")
         cgb = value("cgg") + value("cgso") + value("cgdo") + value("cgbo") - cgs - cgd
         params = instance["params"]
-        devices[instance["name"]] = SpiceDevice(
+        devices[instance["name"]] = dcop.DeviceOP(
             name=instance["name"],
             flavour=instance["model"].removeprefix("sky130_fd_pr__"),
             nets=dict(instance["nets"]),
