@@ -37,7 +37,7 @@ import sys
 import numpy as np
 import yaml
 
-from namsa import netlist
+from namsa import netlist, report
 from namsa.char import grid, lookup
 
 # ---------------------------------------------------------------------------
@@ -616,16 +616,20 @@ def _pairs(pairs, what):
     return pairs
 
 
-def error_over_loads(design, corner, temp_c, vdd, loads=DEFAULT_LOADS_A, vref=VREF_V,
-                     iref=IREF_A):
-    """Worst |vout - vref| over a load sweep, and the load that set it."""
+def _load_sweep(design, corner, temp_c, vdd, loads, vref, iref):
+    """(load, operating point) at each load of a sweep; NoSolution at the first that fails."""
     design = _design(design)
     if len(loads) == 0:
         raise ValueError("loads: the sweep holds no load")
-    errors = []
-    for load in loads:
-        op = solve(design, corner, temp_c, vdd, load, vref, iref)
-        errors.append((float(load), op.nodes["vout"] - vref))
+    return [(float(load), solve(design, corner, temp_c, vdd, load, vref, iref))
+            for load in loads]
+
+
+def error_over_loads(design, corner, temp_c, vdd, loads=DEFAULT_LOADS_A, vref=VREF_V,
+                     iref=IREF_A):
+    """Worst |vout - vref| over a load sweep, and the load that set it."""
+    errors = [(load, op.nodes["vout"] - vref) for load, op
+              in _load_sweep(design, corner, temp_c, vdd, loads, vref, iref)]
     load, error = worst_error(errors)
     return {"error": error, "magnitude": abs(error), "iload": load,
             "errors": sorted(errors),
@@ -736,13 +740,8 @@ def largest_iq(iqs):
 def amp_current(design, corner, temp_c, vdd, loads=DEFAULT_LOADS_A, vref=VREF_V,
                 iref=IREF_A):
     """Largest supply current beyond the load over a load sweep, and its load."""
-    design = _design(design)
-    if len(loads) == 0:
-        raise ValueError("loads: the sweep holds no load")
-    iqs = []
-    for load in loads:
-        op = solve(design, corner, temp_c, vdd, load, vref, iref)
-        iqs.append((float(load), op.iq))
+    iqs = [(load, op.iq) for load, op
+           in _load_sweep(design, corner, temp_c, vdd, loads, vref, iref)]
     load, iq = largest_iq(iqs)
     return {"iq": iq, "iload": load, "iqs": sorted(iqs),
             "condition": _condition(corner, temp_c, vdd, iload=load)}
@@ -795,9 +794,7 @@ def main(argv=None):
     except (OSError, ValueError, ConvergenceError) as error:
         print(f"dcop: {error}", file=sys.stderr)
         return 1
-    widths = [max(len(row[k]) for row in rows) for k in range(len(header))]
-    for row in rows:
-        print("  ".join(cell.rjust(width) for cell, width in zip(row, widths)))
+    print(report.aligned(rows))
     print("none by X: no regulated state at that condition, which fails by X")
     return 0
 

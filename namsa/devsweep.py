@@ -11,7 +11,7 @@ import re
 import sys
 
 from namsa.netlist import MIN_LENGTH_UM
-from namsa import runner
+from namsa import report, runner
 from namsa.runner import ERROR_LINE, NUMBER, RunError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -292,9 +292,7 @@ PASS_COLUMNS = [
 def columns_text(columns, rows):
     cells = [[title for title, _, _ in columns]]
     cells += [[form.format(row[key]) for _, key, form in columns] for row in rows]
-    widths = [max(len(line[k]) for line in cells) for k in range(len(columns))]
-    return "\n".join("  ".join(text.rjust(width) for text, width in zip(line, widths))
-                     for line in cells)
+    return report.aligned(cells)
 
 
 # ---------------------------------------------------------------------------

@@ -476,7 +476,7 @@ def device_vector(models, name, quantity):
     instance = name.lower()
     if instance not in models:
         raise MismatchError(f"cell has no instance {name}")
-    return f"@m.xldo.{instance}.m{models[instance]}[{quantity}]"
+    return netlist.kit_vector(f"xldo.{instance}", models[instance], quantity)
 
 
 def deck_text(cell, library, seed=None, prints=()):

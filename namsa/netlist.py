@@ -236,6 +236,15 @@ def instance_line(instance):
             f"mult={params['nf']} m={params['nf']}")
 
 
+def kit_vector(path, model, quantity):
+    """ngspice vector of a quantity of the transistor inside a kit device.
+
+    `path` is the instance path down to the kit subcircuit, such as
+    xldo.xmin_d; the kit names its transistor m<model> inside it.
+    """
+    return f"@m.{path}.m{model}[{quantity}]"
+
+
 def cell_models(cell):
     """Model of each transistor instance of a cell netlist, by lower-case instance name."""
     models = {}

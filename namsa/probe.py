@@ -29,7 +29,7 @@ import sys
 
 import numpy as np
 
-from namsa import dcop, lti, netlist, runner
+from namsa import dcop, lti, netlist, report, runner
 from namsa.runner import RunError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -112,7 +112,7 @@ def transistors(design):
 
 
 def device_vector(instance, quantity):
-    return f"@m.xp.{instance['name'].lower()}.m{instance['model']}[{quantity}]"
+    return netlist.kit_vector(f"xp.{instance['name'].lower()}", instance["model"], quantity)
 
 
 def printed_vectors(design):
@@ -331,9 +331,7 @@ def table_text(rows):
                       _figure(row["lc"], "ugf_hz", 1e-6),
                       f"{row['psrr_pred']:.2f}", f"{row['psrr_lti']:.2f}",
                       f"{row['psrr_ac']:.2f}"))
-    widths = [max(len(line[k]) for line in lines) for k in range(len(header))]
-    return "\n".join("  ".join(text.rjust(width) for text, width in zip(line, widths))
-                     for line in lines)
+    return report.aligned(lines)
 
 
 def main(argv=None):

@@ -7,7 +7,7 @@ import csv
 import pathlib
 import sys
 
-from namsa import netlist, runner
+from namsa import netlist, report, runner
 from namsa.runner import RunError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -52,7 +52,7 @@ DEFAULT_MODELS["xmbleed"] = "sky130_fd_pr__nfet_01v8"
 
 
 def device_vector(instance, model, quantity):
-    return f"@m.xldo.{instance}.m{model}[{quantity}]"
+    return netlist.kit_vector(f"xldo.{instance}", model, quantity)
 
 
 cell_models = netlist.cell_models
@@ -217,9 +217,7 @@ def _cell_text(column, value):
 def table_text(rows):
     cells = [COLUMNS] + [[_cell_text(column, row[column]) for column in COLUMNS]
                        for row in rows]
-    widths = [max(len(line[k]) for line in cells) for k in range(len(COLUMNS))]
-    return "\n".join("  ".join(text.rjust(width) for text, width in zip(line, widths))
-                     for line in cells)
+    return report.aligned(cells)
 
 
 def summary_text(rows):

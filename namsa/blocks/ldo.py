@@ -43,6 +43,7 @@ import numpy as np
 import yaml
 
 from namsa import dcop, lti, mismatch, netlist
+from namsa import spec as specs
 from namsa.char import lookup
 
 # ---------------------------------------------------------------------------
@@ -131,8 +132,7 @@ def _width(finger_um):
 def design_of(candidate, spec):
     """Design mapping of a candidate, in the form of designs/ldo/design.yaml."""
     amp = candidate.amp
-    kinds = {"ser": "p", "amp_in": "n", "amp_load": "p", "amp_tail": "n", "amp_mir": "n",
-             "bleed": "n"}
+    kinds = dict(specs.DEVICE_TYPES, ser=spec["ser_type"])
     lengths = {"ser": candidate.l_ser, "amp_in": amp.l_in, "amp_load": amp.l_load,
                "amp_tail": amp.l_tail, "amp_mir": amp.l_tail, "bleed": amp.l_tail}
     fingers = {"ser": candidate.nf_ser, "amp_in": amp.nf_in, "amp_load": amp.nf_load,
@@ -188,10 +188,7 @@ def _pass_current(spec, corner, temp_c, l_ser, vsg, vsd):
 
 
 def _flavour(spec, key):
-    kind = {"ser": spec["ser_type"], "amp_in": "n", "amp_load": "p", "amp_tail": "n",
-            "amp_mir": "n", "bleed": "n"}[key]
-    return netlist.device_model({"type_dict": {key: kind}, "th_dict": spec["th_dict"]},
-                                key).removeprefix("sky130_fd_pr__")
+    return specs.flavours(spec)[key]
 
 
 def drive_corner(spec, l_ser):
@@ -222,9 +219,9 @@ def _even_fingers(current, per_finger):
 
 
 def _per_finger(spec, key, l_um, vstar, vds):
+    # a V* outside the table's range is refused, never moved, so that the
+    # five devices share the V* the search names
     table = lookup.table(_flavour(spec, key), "tt", 27.0, width_um=FINGERS_UM[key])
-    low, high = table.vstar_range(l_um, vds)
-    vstar = min(max(vstar, low), high)
     return table.query(l_um, vstar, vds)["id_w"] * FINGERS_UM[key]
 
 
@@ -441,7 +438,8 @@ def ac_rows(design, spec, ops, order=None):
     margin = _Tracker("phase_margin", spec["pm"], "min", target=spec["pm"] + PM_GUARD_DEG)
     ugf = _Tracker("loop_ugf", spec["ugf"], "min", target=spec["ugf"] * UGF_GUARD)
     psrr = _Tracker("psrr_1k", spec["psrr"], "min", binding=False)
-    keys = [key for key in ops if key[3] in ac_loads(spec)]
+    loads = ac_loads(spec)
+    keys = [key for key in ops if key[3] in loads]
     if order:
         keys = [key for key in order if key in keys] + [key for key in keys if key not in order]
     heavy = sweep_loads(spec)[-1]
@@ -731,14 +729,17 @@ def figures(design, spec):
     return rows, table, sigma, ops
 
 
-def fault_figures(candidate, spec):
-    """Predicted figures of the three planted sizing faults of the plan, section 6.12."""
+def fault_figures(candidate, spec, ops):
+    """Predicted figures of the three planted sizing faults of the plan, section 6.12.
+
+    `ops` are the kept design's dc states, which a smaller bank leaves as they are.
+    """
     quarter = dataclasses.replace(candidate, bank_units=max(1, round(candidate.bank_units / 4)))
     design = design_of(quarter, spec)
-    rows, ops = dc_rows(design, spec)
+    loads = ac_loads(spec)
     margins = []
     for key, op in ops.items():
-        if key[3] in ac_loads(spec):
+        if key[3] in loads:
             found = lti.ldo_stability(op, design, _AC_GRID)
             margins.append(found.phase_margin_deg if found.crossed else -math.inf)
     half = dataclasses.replace(candidate, nf_ser=max(2, 2 * (candidate.nf_ser // 4)))
@@ -798,7 +799,7 @@ def design_record(result, search_result, spec, spec_path):
         "rows": {name: _row_record(row) for name, row in rows.items()},
         "figures": table,
         "offset_sigma": None if sigma is None else float(f"{sigma:.4g}"),
-        "faults": fault_figures(candidate, spec),
+        "faults": fault_figures(candidate, spec, ops),
         "candidates": search_result.count,
         "candidates_max": search_result.bound,
         "window": {f"{l_ser:g}um": {"drive": f"{drive[0]} {drive[1]:g} C",

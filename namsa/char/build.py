@@ -28,7 +28,7 @@ import zlib
 
 import numpy as np
 
-from namsa import runner
+from namsa import netlist, runner
 from namsa.char import grid
 from namsa.runner import RunError
 
@@ -123,7 +123,7 @@ class TableRun:
                 len(self.axes.vgs_points))
 
     def vector(self, index, quantity):
-        return f"@m.x{index}.m{self.model}[{quantity}]"
+        return netlist.kit_vector(f"x{index}", self.model, quantity)
 
 
 def check_condition(flavour, corner):

@@ -222,6 +222,13 @@ class Table:
             value = values[above][0]
             raise ValueError(f"{axis} = {value:g} {unit} is above the grid's {high:g} {unit}")
 
+    def _refuse_point(self, l_um, vds, vbs, vds_axis):
+        """Refuse a length off the grid and a VDS or VBS outside it."""
+        self._refuse("l", l_um, (self.lengths[0], self.lengths[-1]), "um")
+        self._refuse_length(l_um)
+        self._refuse("vds", vds, (vds_axis[0], vds_axis[-1]), "V")
+        self._refuse("vbs", vbs, (self.vbs_axis[0], self.vbs_axis[-1]), "V")
+
     def _refuse_length(self, l_um):
         nearest = np.abs(l_um[:, None] - self.lengths[None, :]).min(axis=1)
         off = nearest > 1e-6
@@ -239,13 +246,8 @@ class Table:
 
         Arguments broadcast together; a scalar query returns floats.
         """
-        scalar = all(np.ndim(value) == 0 for value in (l_um, vstar, vds, vbs))
-        l_um, vstar, vds, vbs = (np.ravel(value).astype(float) for value in
-                                 np.broadcast_arrays(l_um, vstar, vds, vbs))
-        self._refuse("l", l_um, (self.lengths[0], self.lengths[-1]), "um")
-        self._refuse_length(l_um)
-        self._refuse("vds", vds, (self.vds_axis[0], self.vds_axis[-1]), "V")
-        self._refuse("vbs", vbs, (self.vbs_axis[0], self.vbs_axis[-1]), "V")
+        scalar, (l_um, vstar, vds, vbs) = _broadcast(l_um, vstar, vds, vbs)
+        self._refuse_point(l_um, vds, vbs, self.vds_axis)
         if not (vstar > 0).all():
             raise ValueError(f"vstar = {np.min(vstar):g} V is not positive")
         curve, weight = self._corners(l_um, vds, vbs)
@@ -342,10 +344,7 @@ class Table:
     def vstar_range(self, l_um, vds, vbs=0.0):
         """Least and largest V* that a lookup at this L, VDS and VBS accepts."""
         l_um, vds, vbs = (np.array([float(value)]) for value in (l_um, vds, vbs))
-        self._refuse("l", l_um, (self.lengths[0], self.lengths[-1]), "um")
-        self._refuse_length(l_um)
-        self._refuse("vds", vds, (self.vds_axis[0], self.vds_axis[-1]), "V")
-        self._refuse("vbs", vbs, (self.vbs_axis[0], self.vbs_axis[-1]), "V")
+        self._refuse_point(l_um, vds, vbs, self.vds_axis)
         curve, _ = self._corners(l_um, vds, vbs)
         return float(self._least[curve].max()), float(self._greatest[curve].min())
 
@@ -367,13 +366,11 @@ class Table:
         `query`, vth and the model's saturation voltage vdsat, or only
         those that `names` lists.
         """
-        scalar = all(np.ndim(value) == 0 for value in (l_um, vgs, vds, vbs))
-        l_um, vgs, vds, vbs = (np.ravel(value).astype(float) for value in
-                               np.broadcast_arrays(l_um, vgs, vds, vbs))
+        scalar, (l_um, vgs, vds, vbs) = _broadcast(l_um, vgs, vds, vbs)
+        full_vds = self._full_vds()
         self._refuse("l", l_um, (self.lengths[0], self.lengths[-1]), "um")
         self._refuse_length(l_um)
         self._refuse("vgs", vgs, (self.vgs_axis[0], self.vgs_axis[-1]), "V")
-        full_vds = self._full_vds()
         self._refuse("vds", vds, (full_vds[0], full_vds[-1]), "V")
         self._refuse("vbs", vbs, (self.vbs_axis[0], self.vbs_axis[-1]), "V")
         length = np.abs(l_um[:, None] - self.lengths[None, :]).argmin(axis=1)
@@ -427,6 +424,12 @@ class Table:
 # ---------------------------------------------------------------------------
 # Curve helpers
 # ---------------------------------------------------------------------------
+
+def _broadcast(*values):
+    """Whether all arguments are scalars, and them as flat float arrays of one shape."""
+    scalar = all(np.ndim(value) == 0 for value in values)
+    return scalar, [np.ravel(value).astype(float) for value in np.broadcast_arrays(*values)]
+
 
 def monotonic_points(vstar):
     """Points of each curve whose V* is below that of every later point.
