@@ -81,7 +81,7 @@ def loop_margins(circuit, refine=True):
 
 
 def textbook_margin(gain, pole1_hz, pole2_hz):
-    """Crossing and phase margin of A0 / ((1 + s/p1)(1 + s/p2)), by hand."""
+    """Crossing and phase margin of A0 / ((1 + s/p1)(1 + s/p2)) in closed form."""
     p1, p2 = 2 * math.pi * pole1_hz, 2 * math.pi * pole2_hz
     # (1 + u/p1^2)(1 + u/p2^2) = A0^2 with u = w^2
     a = 1.0 / (p1 * p1 * p2 * p2)
@@ -144,7 +144,7 @@ def test_single_pole_margin_is_90_deg():
 
 
 # ---------------------------------------------------------------------------
-# MNA basics by hand
+# MNA basics against closed-form values
 # ---------------------------------------------------------------------------
 
 @pytest.mark.parametrize("upper, lower", [(1.0e3, 3.0e3), (3.0e3, 1.0e3)])
