@@ -5,7 +5,8 @@ SHELL  := /bin/bash
 PYTHON ?= python3
 DESIGN := designs/ldo/design.yaml
 
-.PHONY: all setup ldo netlist size resize primitives window tables figures test signoff clean
+.PHONY: all setup ldo netlist size resize primitives window tables figures test signoff clean \
+        study study-update study-mismatch
 
 all: ldo primitives
 
@@ -50,6 +51,31 @@ resize: build/.setup
 	test $$status -eq 0 -o $$status -eq 3
 	diff build/size/design.yaml $(DESIGN)
 	tail -n +2 build/size/ldo.spice | diff - <(tail -n +2 cells/ldo.spice)
+
+# ---------------------------------------------------------------------------
+# Prediction study
+# ---------------------------------------------------------------------------
+# `make study` sizes the cases of tests/cases/study again, runs the benches
+# on each netlist and fails unless signoff/pending lists exactly the misses
+# and doc/study.rst equals the report of the run; `make study-update` writes
+# both.  `make study-mismatch` renews the committed 40-sample runs from the
+# netlists that `make study` leaves in build/study.
+STUDY_CASES := $(basename $(notdir $(wildcard tests/cases/study/*.yaml)))
+
+study: build/.setup
+	$(PYTHON) -m namsa.cli study
+
+study-update: build/.setup
+	$(PYTHON) -m namsa.cli study --update
+
+study-mismatch: build/.setup
+	for case in $(STUDY_CASES); do \
+	    $(PYTHON) -m namsa.mismatch run --samples 40 --seed 1 \
+	        --spec tests/cases/study/$$case.yaml --cell build/study/$$case/ldo.spice \
+	        --out tests/cases/study/$$case.mismatch.csv --build build/mismatch/$$case || exit 1; \
+	done
+	$(PYTHON) -m namsa.mismatch run --samples 40 --seed 1 --spec specs/ldo.yaml \
+	    --cell cells/ldo.spice --out tests/cases/study/ldo.mismatch.csv --build build/mismatch/ldo
 
 # ---------------------------------------------------------------------------
 # Primitive test cells

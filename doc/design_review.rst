@@ -58,7 +58,15 @@ section 2, in the review's order.
        ``test_lti_at_table_point_matches_ngspice`` and
        ``test_lti_at_ngspice_point_matches_ngspice`` in tests/test_lti.py
        (doc/predictors.rst, section 3).
-       Loop bench, step 4, not built yet.
+       The loop bench benches/loop.sp places Tian's probe between fb and
+       vout, and ``signoff run signoff/ldo.toml`` runs it on the extracted
+       cell for the phase_margin and loop_ugf rows (LDO benches, section 4).
+       tests/test_benches.py holds it to a two-pole cell of known margin and
+       crossing (``test_loop_two_pole_margins_in_load_order``) and checks
+       its refusals of positive feedback and of a loop without a crossing
+       (``test_loop_refuses``). The prediction study holds lti.py to the
+       bench within 8 deg at every case and corner (Prediction study,
+       section 3).
        Open-wire fault, step 5, not built yet.
    * - O2, L1, B1
      - high
@@ -87,8 +95,11 @@ section 2, in the review's order.
        ``test_load_beyond_pass_has_no_state``). The tables hold each finger
        width a design names, without which dcop.py missed the window at
        ff 125 C (doc/characterisation.rst, section 6.4).
-       The design loop, step 3, not built yet.
-       Sign-off benches, steps 4 and 6, not built yet.
+       The design loop (``namsa size``) sizes the pass and the bleed for the
+       window first (doc/ldo_sizing.rst, section 1).
+       The benches of every row run on the extracted cell in ``signoff run
+       signoff/ldo.toml`` (LDO benches, section 4), where vout_error and
+       load_regulation are unmet at ff 125 C and stand in signoff/pending.
    * - O3
      - high
      - The single linearisation of the loop gain passed a tt, 1 mA candidate
@@ -106,7 +117,19 @@ section 2, in the review's order.
        ``test_error_over_loads_ignores_order`` and
        ``test_amp_current_is_largest_iq_of_sweep``, and holds the solved vout
        to ngspice within 2 mV by ``test_matches_ngspice``.
-       Prediction study, step 4, not built yet.
+       The prediction study (``namsa study``, run by CI as ``make study``)
+       compares dcop.py's output error with the dc bench within 2 mV and
+       its load regulation with the settled levels of the settle bench's
+       load steps within 25 % or 0.5 mV, for every case at four corners
+       (Prediction study, sections 1 and 3). Each miss stands in
+       signoff/pending as ``study:CASE:FIGURE``. tests/test_study.py checks
+       both bounds just inside and just outside
+       (``test_bound_just_inside_and_just_outside``), that the settled tran
+       figure is the one compared
+       (``test_load_regulation_is_held_to_the_settled_tran_figure``), and
+       that an unlisted miss and a listed row that no longer misses each
+       fail (``test_unlisted_miss_fails``,
+       ``test_listed_row_that_no_longer_misses_fails``).
    * - O4, B4
      - high
      - The search drove the amplifier devices to minimum area, and mismatch
@@ -122,10 +145,15 @@ section 2, in the review's order.
        2.359 mV, doc/predictors.rst, section 4), and the reading of the kit
        by ``test_changed_constant_changes_the_result`` and
        ``test_device_sigma_matches_run`` in tests/test_mismatch.py.
-       The limit of error plus three sigma in the design loop, step 3, not
-       built yet.
-       Prediction study, step 4, not built yet.
-       vout_error_mc sign-off, step 6, not built yet.
+       The design loop's vout_error_mc row takes the worst output error plus
+       three sigma (``mc_row`` in namsa/blocks/ldo.py).
+       The prediction study compares mismatch.py's sigma with a committed
+       40-sample run of each case's netlist within 25 % (Prediction study,
+       section 3), and case mim_3p misses by 25.03 %, listed in
+       signoff/pending.
+       ``signoff run signoff/ldo.toml`` runs the dc bench on 40 mismatch
+       samples of the extracted cell for vout_error_mc (LDO benches,
+       section 4).
    * - O4, L5
      - medium
      - The planted mirror fault scaled only the tail current. That moves the
@@ -197,7 +225,10 @@ section 2, in the review's order.
        design); ``test_record_names_the_candidate_bound`` and
        ``test_one_candidate_bound_accepted`` in tests/test_size.py check the
        bound. Its 412 s on one core stand in doc/ci_budget.rst.
-       Study's run count, step 4, not built yet.
+       The study merges the benches into one ngspice run per case and
+       corner, 52 runs for its 13 cases (Prediction study, section 1), and
+       each bench loops over its loads inside one run (LDO benches,
+       section 1).
 
 ===============================
 3. Cases of the second review
@@ -279,6 +310,7 @@ yet and its status. Where a status quotes a figure it names the run.
 The review did not examine the layout generator, the router, extraction
 parasitics beyond their count, the LEF, Verilog-A and xschem views, PSRR, the
 load step, start-up overshoot, disk and memory use, or whether each issue fits
-in three hours (Design review of the plan, section 3). Start-up is to be
-covered by the startup bench of namsa architecture, section 3.3, which comes
-with step 4 and is not built yet. The second review ran no simulation.
+in three hours (Design review of the plan, section 3). Start-up is covered
+by the startup bench of namsa architecture, section 3.3 (benches/startup.sp),
+which the prediction study runs for every case at four corners (Prediction
+study, section 4). The second review ran no simulation.

@@ -6,6 +6,7 @@
   tables    build the characterisation tables of the plan, section 6.2
   spec      check a spec YAML and print it normalised, section 6.1
   size      size the LDO from a spec YAML, section 6.6
+  study     predicted against simulated figures over the cases, section 6.11
 
 Exit status 0 on success, 1 on a failed run, 2 on a bad argument, and 3
 when `namsa size` finds no design that meets every row (it still writes
@@ -116,18 +117,15 @@ def check_spec(args):
 
 def size(args):
     from namsa.blocks import ldo
-    try:
-        normalised = spec.load(args.file)
-    except spec.SpecError as error:
-        raise ArgumentError(str(error)) from None
     if args.candidates < 1:
         raise ArgumentError(f"--candidates must be at least 1, got {args.candidates}")
     try:
-        found = ldo.search(normalised, candidates_max=args.candidates)
+        _, found, record, rows = ldo.size(args.file, args.design, args.cell,
+                                          candidates_max=args.candidates)
+    except spec.SpecError as error:
+        raise ArgumentError(str(error)) from None
     except ldo.SizeError as error:
         raise ArgumentError(f"{args.file}: {error}") from None
-    record, rows = ldo.design_record(found.best, found, normalised, args.file)
-    ldo.write(record, args.file, args.design, args.cell)
     for row in rows.values():
         print(row.text())
     print(f"candidates {found.count}" + (" (bound reached)" if found.stopped else ""))
@@ -138,6 +136,17 @@ def size(args):
         return NO_DESIGN
     print(f"namsa: wrote {args.design} and {args.cell}")
     return 0
+
+
+def study(args):
+    from namsa import study as studies
+    if args.jobs is not None and args.jobs < 1:
+        raise ArgumentError(f"--jobs must be at least 1, got {args.jobs}")
+    try:
+        return studies.command(update=args.update, jobs=args.jobs)
+    except (studies.StudyError, spec.SpecError, ValueError) as error:
+        print(f"namsa: study: {error}", file=sys.stderr)
+        return FAILED_RUN
 
 
 def parser():
@@ -173,6 +182,12 @@ def parser():
     sizing.add_argument("--candidates", type=int, default=20000,
                         help="bound on the candidates evaluated")
     sizing.set_defaults(function=size)
+    studying = commands.add_parser("study", help="hold the predictors to ngspice over the cases")
+    studying.add_argument("--update", action="store_true",
+                          help="write doc/study.rst and the study rows of signoff/pending")
+    studying.add_argument("--jobs", type=int, default=None,
+                          help="parallel sizings and ngspice runs, at most the cores")
+    studying.set_defaults(function=study)
     return top
 
 

@@ -17,11 +17,18 @@ other active sw_mm_ term is refused rather than modelled in part.
 With fb joined to vout the amplifier is a unity-gain follower, so the vout
 error equals the input-referred offset times T/(1+T), which is the offset
 itself for a high loop gain T.
+
+A run is made at tt_mm and 27 C, at the vdd, load, vref and ibias of a
+Condition.  The defaults are those of the first committed run, and a spec
+gives the middle of its vdd pair, its largest iload, its vout and its iref.
+The run file's header states the condition, and read_run refuses a header
+whose condition line does not parse.
 """
 
 import argparse
 import ast
 import dataclasses
+import decimal
 import functools
 import hashlib
 import math
@@ -31,7 +38,7 @@ import statistics
 import sys
 import time
 
-from namsa import netlist, runner
+from namsa import netlist, runner, spec
 from namsa.runner import NUMBER, RunError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -68,6 +75,95 @@ CELL       = "cells/ldo.spice"
 
 class MismatchError(ValueError):
     pass
+
+
+# ---------------------------------------------------------------------------
+# Run condition
+# ---------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Condition:
+    """Supply, load, reference and bias current of a run, in V and A."""
+    vdd:   float
+    load:  float
+    vref:  float
+    iref:  float
+
+    def __post_init__(self):
+        for field in dataclasses.fields(self):
+            value = getattr(self, field.name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                    or not math.isfinite(value) or value <= 0:
+                raise MismatchError(f"{field.name} must be a positive finite number, "
+                                    f"got {value!r}")
+
+
+DEFAULT_CONDITION = Condition(VDD_V, LOAD_A, VREF_V, IREF_A)
+
+
+def spec_condition(normalised):
+    """Middle vdd, largest iload, vout and iref of a normalised spec."""
+    low, high = normalised["vdd"]
+    return Condition((low + high) / 2, normalised["iload"][1],
+                     normalised["vout"], normalised["iref"])
+
+
+def spec_file_condition(path):
+    """Condition of a spec YAML, read through namsa.spec.load."""
+    try:
+        return spec_condition(spec.load(path))
+    except spec.SpecError as error:
+        raise MismatchError(str(error)) from None
+
+
+# ---------------------------------------------------------------------------
+# Condition line of a run file header
+# ---------------------------------------------------------------------------
+# Currents are written in mA and uA by exact decimal scaling, so that the
+# line parses back to the same floats and still reads 1 mA for 1.0e-3 A.
+
+CONDITION_LINE = re.compile(rf"{CORNER}_mm {TEMP_C} C, vdd ({NUMBER}) V, "
+                            rf"load ({NUMBER}) mA, vref ({NUMBER}) V, "
+                            rf"ibias ({NUMBER}) uA, fb joined to vout")
+MILLI = 3
+MICRO = 6
+
+
+def _scaled_text(value, exponent):
+    figure = decimal.Decimal(repr(value)).scaleb(exponent).normalize()
+    return format(figure, "f")
+
+
+def _scaled_value(text, exponent):
+    return float(decimal.Decimal(text).scaleb(-exponent))
+
+
+def run_condition(condition=DEFAULT_CONDITION):
+    """Condition line of a run file header."""
+    return (f"{CORNER}_mm {TEMP_C} C, vdd {condition.vdd!r} V, "
+            f"load {_scaled_text(condition.load, MILLI)} mA, vref {condition.vref!r} V, "
+            f"ibias {_scaled_text(condition.iref, MICRO)} uA, fb joined to vout")
+
+
+def parse_condition(text, where="run file"):
+    """Condition of a header's condition line, or MismatchError."""
+    match = CONDITION_LINE.fullmatch(text.strip())
+    if not match:
+        raise MismatchError(f"{where}: condition {text!r} is not of the form "
+                            f"{run_condition()!r}")
+    vdd, load, vref, iref = match.groups()
+    try:
+        return Condition(float(vdd), _scaled_value(load, MILLI), float(vref),
+                         _scaled_value(iref, MICRO))
+    except MismatchError as error:
+        raise MismatchError(f"{where}: condition {error}") from None
+
+
+def header_condition(header, where="run file"):
+    """Condition of a run file header as read_run returns it."""
+    if "condition" not in header:
+        raise MismatchError(f"{where}: header has no condition")
+    return parse_condition(header["condition"], where)
 
 
 # ---------------------------------------------------------------------------
@@ -479,19 +575,20 @@ def device_vector(models, name, quantity):
     return netlist.kit_vector(f"xldo.{instance}", models[instance], quantity)
 
 
-def deck_text(cell, library, seed=None, prints=()):
+def deck_text(cell, library, seed=None, prints=(), condition=DEFAULT_CONDITION):
     seed_line = f".option seed={seed}\n" if seed is not None else ""
     lines = "\n".join(f"print {vector}" for vector in prints)
-    return f"""* ldo mismatch, {library} {TEMP_C} C {VDD_V} V {LOAD_A:g} A
+    vdd, load, vref, iref = (condition.vdd, condition.load, condition.vref, condition.iref)
+    return f"""* ldo mismatch, {library} {TEMP_C} C {vdd} V {load:g} A
 {seed_line}.lib {runner.kit_library()} {library}
 .include {cell}
 .temp {TEMP_C}
 .option noinit
 
-Vdd   vdd   0      {VDD_V}
-Vref  vref  0      {VREF_V}
-Ibias 0     ibias  {IREF_A}
-Iload vout  0      {LOAD_A}
+Vdd   vdd   0      {vdd}
+Vref  vref  0      {vref}
+Ibias 0     ibias  {iref}
+Iload vout  0      {load}
 * fb joined to vout outside the cell
 XLDO  vdd 0 vref ibias vout vout ldo
 
@@ -518,11 +615,11 @@ def sample_vectors(models):
     return ["v(vout)"] + [device_vector(models, name, "delvto") for name in AMPLIFIER]
 
 
-def run_sample(seed, cell, build):
+def run_sample(seed, cell, build, condition=DEFAULT_CONDITION):
     """vout and the amplifier's threshold shifts of one mismatch sample."""
     models = cell_models(cell)
     vectors = sample_vectors(models)
-    text = deck_text(cell, f"{CORNER}_mm", seed, vectors)
+    text = deck_text(cell, f"{CORNER}_mm", seed, vectors, condition)
     log = runner.run_deck(pathlib.Path(build) / f"seed_{seed}", "sample.sp", text,
                           end_mark="MISMATCH-END")
     values = parse_log(log, vectors)
@@ -531,23 +628,25 @@ def run_sample(seed, cell, build):
                for name, vector in zip(AMPLIFIER, vectors[1:])}}
 
 
-def nominal_point(cell, build):
+def nominal_point(cell, build, condition=DEFAULT_CONDITION):
     """vout and the amplifier's gm at tt with mismatch off."""
     models = cell_models(cell)
     vectors = ["v(vout)"] + [device_vector(models, name, "gm") for name in AMPLIFIER]
     log = runner.run_deck(pathlib.Path(build) / "nominal", "nominal.sp",
-                          deck_text(cell, CORNER, None, vectors), end_mark="MISMATCH-END")
+                          deck_text(cell, CORNER, None, vectors, condition),
+                          end_mark="MISMATCH-END")
     values = parse_log(log, vectors)
     devices = {name: DeviceGm(name, models[name.lower()], values[vector])
                for name, vector in zip(AMPLIFIER, vectors[1:])}
     return values["v(vout)"], devices
 
 
-def run_samples(seeds, cell, build, jobs=None):
+def run_samples(seeds, cell, build, jobs=None, condition=DEFAULT_CONDITION):
     """One ngspice run per seed, at most the cores (runner.workers) at once."""
     if jobs is not None and (isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1):
         raise MismatchError(f"jobs must be a positive integer, got {jobs!r}")
-    return runner.run_parallel(lambda seed: run_sample(seed, cell, build), seeds, jobs=jobs)
+    return runner.run_parallel(lambda seed: run_sample(seed, cell, build, condition),
+                               seeds, jobs=jobs)
 
 
 # ---------------------------------------------------------------------------
@@ -653,6 +752,7 @@ def read_run(path):
     if not re.fullmatch(NUMBER, header["nominal_vout_v"]):
         raise MismatchError(f"{path.name}: nominal_vout_v {header['nominal_vout_v']!r} "
                             f"is not a number")
+    parse_condition(header["condition"], path.name)
     return header, rows
 
 
@@ -660,13 +760,31 @@ def read_run(path):
 # Command line
 # ---------------------------------------------------------------------------
 
-def run_condition():
-    """Condition line of a run file header."""
-    return (f"{CORNER}_mm {TEMP_C} C, vdd {VDD_V} V, load {LOAD_A * 1e3:g} mA, "
-            f"vref {VREF_V} V, ibias {IREF_A * 1e6:g} uA, fb joined to vout")
+CONDITION_OPTIONS = ("vdd", "load", "vref", "iref")
+
+
+def condition_of(args):
+    """Condition named by --spec or by the four value options."""
+    given = [name for name in CONDITION_OPTIONS if getattr(args, name) is not None]
+    if args.spec is not None:
+        if given:
+            raise MismatchError(f"--spec gives the condition, --{given[0]} cannot be "
+                                f"given with it")
+        return spec_file_condition(ROOT / args.spec)
+    values = {name: getattr(args, name) for name in given}
+    return dataclasses.replace(DEFAULT_CONDITION, **values)
+
+
+def condition_options(args):
+    """Condition options of a command line, as given."""
+    if args.spec is not None:
+        return f" --spec {args.spec}"
+    return "".join(f" --{name} {getattr(args, name)!r}" for name in CONDITION_OPTIONS
+                   if getattr(args, name) is not None)
 
 
 def command_run(args):
+    condition = condition_of(args)
     cell = (ROOT / args.cell).resolve()
     build = (ROOT / args.build).resolve()
     if not cell.is_file():
@@ -674,22 +792,23 @@ def command_run(args):
     if args.samples < 2:
         raise MismatchError(f"--samples must be at least 2, got {args.samples}")
     start = time.monotonic()
-    nominal_vout, _ = nominal_point(cell, build)
+    nominal_vout, _ = nominal_point(cell, build, condition)
     seeds = list(range(args.seed, args.seed + args.samples))
-    rows = run_samples(seeds, cell, build, jobs=args.jobs)
+    rows = run_samples(seeds, cell, build, jobs=args.jobs, condition=condition)
     elapsed = time.monotonic() - start
     command = (f"python3 -m namsa.mismatch run --samples {args.samples} --seed {args.seed} "
-               f"--out {args.out}" + (f" --cell {args.cell}" if args.cell != CELL else ""))
+               f"--out {args.out}" + (f" --cell {args.cell}" if args.cell != CELL else "")
+               + condition_options(args))
     header = {
         "command":         command,
         "cell":            args.cell,
         "cell_sha256":     cell_hash(cell),
-        "condition":       run_condition(),
+        "condition":       run_condition(condition),
         "samples":         str(args.samples),
         "nominal_vout_v":  f"{nominal_vout:.10e}",
     }
     write_run(ROOT / args.out, rows, header)
-    summary = summarize(rows)
+    summary = summarize(rows, condition.vref)
     print(f"samples              {summary.samples}")
     print(f"nominal vout         {nominal_vout:.6f} V")
     print(f"sample mean          {summary.mean:.6f} V")
@@ -701,9 +820,11 @@ def command_run(args):
 
 
 def command_predict(args):
+    condition = condition_of(args)
     cell = (ROOT / args.cell).resolve()
     design = netlist.load_design(ROOT / args.design)
-    _, devices = nominal_point(cell, (ROOT / args.build).resolve())
+    _, devices = nominal_point(cell, (ROOT / args.build).resolve(), condition)
+    print(f"condition  {run_condition(condition)}")
     print(offset_text(offset_sigma(design, devices)))
     return 0
 
@@ -718,6 +839,19 @@ def command_constants(args):
     return 0
 
 
+def add_condition(command):
+    command.add_argument("--spec", default=None,
+                         help="spec YAML giving the four values below")
+    command.add_argument("--vdd", type=float, default=None,
+                         help=f"supply in V (default {VDD_V!r})")
+    command.add_argument("--load", type=float, default=None,
+                         help=f"load current in A (default {LOAD_A!r})")
+    command.add_argument("--vref", type=float, default=None,
+                         help=f"reference in V (default {VREF_V!r})")
+    command.add_argument("--iref", type=float, default=None,
+                         help=f"ibias current in A (default {IREF_A!r})")
+
+
 def build_parser():
     parser = argparse.ArgumentParser(prog="python3 -m namsa.mismatch",
                                      description="amplifier offset of the LDO")
@@ -730,10 +864,12 @@ def build_parser():
     run.add_argument("--build", default="build/mismatch")
     run.add_argument("--jobs", type=int, default=None,
                      help="parallel ngspice runs, at most the cores (default all of them)")
+    add_condition(run)
     predict = commands.add_parser("predict", help="Pelgrom sigma with gm from an ngspice op")
     predict.add_argument("--design", default="designs/ldo/design.yaml")
     predict.add_argument("--cell", default=CELL)
     predict.add_argument("--build", default="build/mismatch")
+    add_condition(predict)
     commands.add_parser("constants", help="matching constants as parsed from the kit")
     return parser
 

@@ -94,15 +94,17 @@ def value_block(text, vectors, mark, error=RunError):
 # ---------------------------------------------------------------------------
 
 
-def run_deck(folder, deck_name, text, outputs=(), end_mark=None, timeout=TIMEOUT_S):
+def run_deck(folder, deck_name, text, outputs=(), end_mark=None, timeout=TIMEOUT_S,
+             init=("set num_threads=1",)):
     """Write and run one deck in its folder; return the log text.
 
-    Files named in `outputs` are removed first, so that a stale one cannot
-    stand in for a run that wrote nothing.
+    `init` holds the lines of the run's .spiceinit.  Files named in
+    `outputs` are removed first, so that a stale one cannot stand in for a
+    run that wrote nothing.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / ".spiceinit").write_text("".join(f"{line}\n" for line in init))
     (folder / deck_name).write_text(text)
     for name in outputs:
         (folder / name).unlink(missing_ok=True)

@@ -2,6 +2,7 @@
 # test_mismatch.py    checks of the amplifier offset prediction
 # ---------------------------------------------------------------------------
 
+import dataclasses
 import math
 import re
 import shlex
@@ -176,6 +177,8 @@ def test_run_header_command_and_samples(committed):
     assert args.samples == int(header["samples"]) == len(rows) == SAMPLES
     assert [row["seed"] for row in rows] == list(range(args.seed, args.seed + args.samples))
     assert header["condition"] == mismatch.run_condition()
+    assert mismatch.condition_of(args) == mismatch.parse_condition(header["condition"]) \
+        == mismatch.DEFAULT_CONDITION
 
 
 def test_run_condition_is_the_issue_condition():
@@ -563,6 +566,12 @@ RUN_FAULTS = {
     "samples not a number": ("# samples          3", "# samples          three",
                              "names three samples"),
     "nominal garbled":      ("9.9743675340e-01", "0.99x", "nominal_vout_v '0.99x'"),
+    "condition unit":       ("load 1 mA", "load 1 A", "condition .* is not of the form"),
+    "condition cut":        (", fb joined to vout", "", "condition .* is not of the form"),
+    "condition corner":     ("# condition        tt_mm", "# condition        ss_mm",
+                             "condition .* is not of the form"),
+    "condition zero vdd":   ("vdd 1.35 V", "vdd 0.0 V", "vdd must be a positive"),
+    "condition no value":   ("ibias 1 uA", "ibias  uA", "condition .* is not of the form"),
 }
 
 
@@ -574,6 +583,181 @@ def test_faulty_run_file_refused(run_file, fault):
     run_file.write_text(text.replace(old, new))
     with pytest.raises(MismatchError, match=message):
         mismatch.read_run(run_file)
+
+
+# ---------------------------------------------------------------------------
+# Run condition
+# ---------------------------------------------------------------------------
+
+STUDY          = ROOT / "tests/cases/study"
+RELAXED        = "tests/cases/ldo_relaxed.yaml"
+RUN_ARGUMENTS  = ["run", "--samples", "2", "--seed", "1", "--out", "unused.csv"]
+# an odd condition, every value unlike the default
+ODD            = mismatch.Condition(vdd=1.5, load=2.0e-3, vref=0.9, iref=0.5e-6)
+
+
+def deck_sources(deck):
+    """Value of each source line of a deck, by source name."""
+    names = ("Vdd", "Vref", "Ibias", "Iload")
+    return {fields[0]: float(fields[-1]) for fields in map(str.split, deck.splitlines())
+            if fields and fields[0] in names}
+
+
+def test_condition_reaches_the_deck():
+    for library, seed in (("tt_mm", 7), ("tt", None)):
+        deck = mismatch.deck_text(CELL, library, seed, VECTORS, ODD)
+        assert deck_sources(deck) == {"Vdd": 1.5, "Vref": 0.9, "Ibias": 0.5e-6,
+                                      "Iload": 2.0e-3}
+    default = mismatch.deck_text(CELL, "tt", None, VECTORS)
+    assert deck_sources(default) == {"Vdd": VDD_V, "Vref": 1.0, "Ibias": 1.0e-6,
+                                     "Iload": LOAD_A}
+
+
+def relaxed_copy(tmp_path):
+    """ldo_relaxed.yaml with vdd, vout, iload and iref moved off the default."""
+    text = (ROOT / RELAXED).read_text()
+    for old, new in (("vdd:       [1.2, 1.5]", "vdd:       [1.2, 1.6]"),
+                     ("vout:      1.0", "vout:      0.9"),
+                     ("iload:     [10.0e-6, 1.0e-3]", "iload:     [10.0e-6, 2.0e-3]"),
+                     ("iref:      1.0e-6", "iref:      0.5e-6")):
+        assert text.count(old) == 1
+        text = text.replace(old, new)
+    path = tmp_path / "spec.yaml"
+    path.write_text(text)
+    return path
+
+
+def test_spec_gives_the_condition(tmp_path):
+    path = relaxed_copy(tmp_path)
+    condition = mismatch.spec_file_condition(path)
+    assert dataclasses.astuple(condition) == pytest.approx((1.4, 2.0e-3, 0.9, 0.5e-6),
+                                                           rel=1e-12)
+    args = mismatch.build_parser().parse_args(RUN_ARGUMENTS + ["--spec", str(path)])
+    assert mismatch.condition_of(args) == condition
+    # the committed relaxed spec sits at the default condition
+    assert mismatch.spec_file_condition(ROOT / RELAXED) == mismatch.DEFAULT_CONDITION
+
+
+def test_values_given_one_by_one():
+    args = mismatch.build_parser().parse_args(RUN_ARGUMENTS + ["--load", "2.0e-3"])
+    assert mismatch.condition_of(args) == mismatch.Condition(VDD_V, 2.0e-3, 1.0, 1.0e-6)
+
+
+def test_written_options_reproduce_the_condition(tmp_path):
+    parser = mismatch.build_parser()
+    for options in (["--vdd", "1.5", "--load", "2e-3", "--vref", "0.9", "--iref", "5e-7"],
+                    ["--spec", str(relaxed_copy(tmp_path))], []):
+        args = parser.parse_args(RUN_ARGUMENTS + options)
+        again = parser.parse_args(RUN_ARGUMENTS + shlex.split(mismatch.condition_options(args)))
+        assert mismatch.condition_of(again) == mismatch.condition_of(args)
+
+
+def test_spec_with_a_value_refused(capsys):
+    argv = RUN_ARGUMENTS + ["--spec", RELAXED, "--load", "1e-3"]
+    with pytest.raises(MismatchError, match="--load cannot be given with it"):
+        mismatch.condition_of(mismatch.build_parser().parse_args(argv))
+    assert mismatch.main(argv) == 1
+    assert capsys.readouterr().err.count("\n") == 1
+
+
+@pytest.mark.parametrize("name, text", [("vdd", "0"), ("load", "-1e-3"), ("vref", "nan"),
+                                        ("iref", "inf"), ("iref", "-0.0")])
+def test_bad_value_refused(tmp_path, capsys, name, text):
+    with pytest.raises(MismatchError, match=f"{name} must be a positive finite number"):
+        dataclasses.replace(mismatch.DEFAULT_CONDITION, **{name: float(text)})
+    out = tmp_path / "run.csv"
+    argv = ["run", "--samples", "2", "--seed", "1", "--out", str(out), f"--{name}={text}"]
+    assert mismatch.main(argv) == 1
+    assert capsys.readouterr().err.count("\n") == 1
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("value", [True, "1.35", None])
+def test_value_of_wrong_type_refused(value):
+    with pytest.raises(MismatchError, match="vdd must be a positive finite number"):
+        dataclasses.replace(mismatch.DEFAULT_CONDITION, vdd=value)
+
+
+@pytest.mark.parametrize("condition", [
+    mismatch.DEFAULT_CONDITION,
+    ODD,
+    mismatch.Condition(1.35, 0.5e-3, 1.0, 2.0e-6),
+    mismatch.Condition(1.234567891, 1.2345678912e-3, 0.987654321, 3.3333333333e-7),
+])
+def test_condition_round_trips_through_the_run_file(tmp_path, condition):
+    path = tmp_path / "run.csv"
+    mismatch.write_run(path, run_rows(), dict(run_header(),
+                                              condition=mismatch.run_condition(condition)))
+    header, _ = mismatch.read_run(path)
+    assert mismatch.header_condition(header) == condition
+
+
+def test_default_condition_line_is_unchanged():
+    assert mismatch.run_condition() == ("tt_mm 27 C, vdd 1.35 V, load 1 mA, vref 1.0 V, "
+                                        "ibias 1 uA, fb joined to vout")
+
+
+@pytest.mark.parametrize("line", [
+    "",
+    "tt_mm 27 C, vdd 1.35 V, load 1 mA, vref 1.0 V, ibias 1 uA",
+    "tt_mm 27 C, vdd 1.35 V, load 1 mA, vref 1.0 V, ibias 1 uA, fb joined to vout, extra",
+    "tt_mm 27 C, vdd 1.35 V, load 1 mA, vref 1.0 V, ibias 1 nA, fb joined to vout",
+    "tt_mm 27 C, vdd nan V, load 1 mA, vref 1.0 V, ibias 1 uA, fb joined to vout",
+    "tt_mm 27 C, vdd 1.35 V, vref 1.0 V, load 1 mA, ibias 1 uA, fb joined to vout",
+    "tt_mm 27 C, vdd -1.35 V, load 1 mA, vref 1.0 V, ibias 1 uA, fb joined to vout",
+    "tt_mm 27 C, vdd 1.35 V, load 0 mA, vref 1.0 V, ibias 1 uA, fb joined to vout",
+])
+def test_garbled_condition_line_refused(line):
+    with pytest.raises(MismatchError, match="condition"):
+        mismatch.parse_condition(line)
+    with pytest.raises(MismatchError, match="condition"):
+        mismatch.header_condition(dict(run_header(), condition=line))
+
+
+def test_header_without_condition_refused():
+    header = run_header()
+    del header["condition"]
+    with pytest.raises(MismatchError, match="header has no condition"):
+        mismatch.header_condition(header)
+
+
+# ---------------------------------------------------------------------------
+# Committed runs of the prediction study
+# ---------------------------------------------------------------------------
+# The cells of the study cases are build products, so their sha256 is checked
+# by the study, which regenerates them, and not here.
+
+STUDY_CASES = sorted(path.stem for path in STUDY.glob("*.yaml"))
+
+
+def study_run(case):
+    """Spec and cell of one study run, specs/ldo.yaml with the committed cell last."""
+    if case == "ldo":
+        return "specs/ldo.yaml", "cells/ldo.spice"
+    return f"tests/cases/study/{case}.yaml", f"build/study/{case}/ldo.spice"
+
+
+def test_each_study_case_has_a_run():
+    # the plan asks for at least eight cases beside specs/ldo.yaml
+    assert len(STUDY_CASES) >= 8
+    runs = sorted(path.name for path in STUDY.glob("*.mismatch.csv"))
+    assert runs == sorted(f"{case}.mismatch.csv" for case in STUDY_CASES + ["ldo"])
+
+
+@pytest.mark.parametrize("case", STUDY_CASES + ["ldo"])
+def test_study_run_header_names_its_spec(case):
+    spec_path, cell = study_run(case)
+    header, rows = mismatch.read_run(STUDY / f"{case}.mismatch.csv")
+    argv = shlex.split(header["command"])
+    assert argv[:3] == ["python3", "-m", "namsa.mismatch"]
+    args = mismatch.build_parser().parse_args(argv[3:])
+    assert (args.command, args.spec, args.cell, args.out) \
+        == ("run", spec_path, cell, f"tests/cases/study/{case}.mismatch.csv")
+    assert header["cell"] == cell
+    assert args.samples == int(header["samples"]) == len(rows) == SAMPLES
+    assert [row["seed"] for row in rows] == list(range(1, 1 + SAMPLES))
+    condition = mismatch.parse_condition(header["condition"])
+    assert condition == mismatch.condition_of(args) == mismatch.spec_file_condition(ROOT / spec_path)
 
 
 # ---------------------------------------------------------------------------

@@ -824,8 +824,25 @@ def yaml_text(record, spec_path):
     return "\n".join(lines) + "\n" + body
 
 
-def write(record, spec_path, design_path, cell_path):
+def write(record, spec_path, design_path, cell_path, source=None):
+    """design.yaml and its netlist; `source` names the design in the netlist's first line."""
     design_path, cell_path = pathlib.Path(design_path), pathlib.Path(cell_path)
     design_path.parent.mkdir(parents=True, exist_ok=True)
     design_path.write_text(yaml_text(record, spec_path))
-    netlist.write_ldo(netlist.load_design(design_path), cell_path, str(design_path))
+    netlist.write_ldo(netlist.load_design(design_path), cell_path,
+                      str(design_path) if source is None else source)
+
+
+def size(spec_path, design_path, cell_path, candidates_max=CANDIDATES_MAX, root=None):
+    """namsa size: search, record and write one spec's design.
+
+    Paths are taken from `root` where it is given, and the files name the
+    spec and the design by the paths as given.  Returns the spec, the
+    search, the record and its rows; raises specs.SpecError and SizeError.
+    """
+    base = pathlib.Path(root) if root is not None else pathlib.Path()
+    spec = specs.load(base / spec_path)
+    found = search(spec, candidates_max=candidates_max)
+    record, rows = design_record(found.best, found, spec, str(spec_path))
+    write(record, str(spec_path), base / design_path, base / cell_path, str(design_path))
+    return spec, found, record, rows

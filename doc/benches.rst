@@ -1,0 +1,138 @@
+.. ---------------------------------------------------------------------------
+.. benches.rst    the LDO's benches, their checks and signed figures
+.. ---------------------------------------------------------------------------
+
+###########
+LDO benches
+###########
+
+1. Benches
+==========
+
+Each row of the LDO specification is measured by a plain ngspice deck in
+benches/, which ``signoff run signoff/ldo.toml`` runs on the RC-extracted
+cell at every corner and supply of the row. A deck instantiates the cell
+``ldo`` once, feeds it from ``{vdd}``, supplies vref and ibias from ideal
+sources outside the cell, loops over its loads inside one run and prints
+each figure as ``name = number``. fb is joined to vout in every deck but
+loop. The table below lists the benches (namsa architecture, section 6.10).
+
+========  ===================================================  ============================  ==================
+bench     analysis inside one run                              figures                       rows
+========  ===================================================  ============================  ==================
+loop      Tian's double-injection probe between fb and vout,   pm_deg at 10 uA, 100 uA and   phase_margin,
+          two ac runs a load, 1 Hz to 1 GHz, 10 points a       1 mA, ugf_mhz at 1 mA         loop_ugf
+          decade
+dc        dc sweep of the load, 10 uA to 1 mA in 10 steps      err_mv, loadreg_mv, iq_ua     vout_error,
+                                                                                             vout_error_mc,
+                                                                                             load_regulation,
+                                                                                             amp_current
+dropout   vin stepped down from {vdd} in 20 mV, five halvings  dropout_mv                    dropout
+          of the step that crosses, 1 mA
+psrr      one ac point at psrr_hz (1 kHz) a load               psrr_db at 10 uA and 1 mA     psrr_1k
+step      tran, load from 0.1 to 1 mA in 10 ns, 5 us after     undershoot_mv                 undershoot
+area      command (benches/area.py) on the extracted netlist   gate_area_um2                 gate_area
+========  ===================================================  ============================  ==================
+
+Two more benches serve the prediction study (Prediction study, section 1)
+and no row. settle steps the load from 10 uA to 1 mA and back and prints
+the load regulation of the settled levels (settled_loadreg_mv). startup
+ramps vdd from 0 to {vdd} in 10 us with a resistive load of each load end
+and prints the overshoot (overshoot_mv) and the time to settle within
+10 mV (settle_us), as namsa architecture, section 3.3 asks.
+
+2. Conventions
+==============
+
+Each deck's ``.param`` line holds the specification's conditions, vref
+1.0 V, ibias 1 uA and the loads of the rows. The study writes a case's own
+values there, through namsa/bench.py, which builds the deck as signoff does
+(the kit's corner, ``.temp``, ``{vdd}`` and the cell in front of it) and
+runs it with the kit's ngspice settings (``ngbehavior=hsa``). Element and
+node names carry a suffix per bench, so that the study merges every bench
+into one ngspice run per case and corner, and a merge refuses two decks
+that share a name.
+
+A bench that cannot measure its figure refuses it. It prints a line
+``BENCH: error: REASON`` and ends the run with exit status 1, so that no
+figure is printed for it. The refusals are listed below.
+
+========  =========================================================================
+bench     refusal
+========  =========================================================================
+loop      loop gain not above 1 at 1 Hz, loop phase beyond 90 deg there (positive
+          feedback), or no fall of the gain through 1 below 1 GHz
+dc        a sweep that does not end at the largest load
+dropout   vout does not fall 10 mV before vin reaches vref - 0.1 V
+step      the least vout lies in the last 10 % of the run while vout still moves
+          there by more than 1 % of the undershoot
+settle    vout moves by more than 50 uV over the last 10 us of a load level
+startup   vout moves by more than 1 mV over the last 10 us, or never leaves
+          10 mV of its final value
+area      a fet without W or L, a value that is no number, a W or L below
+          0.01 um, no transistor, or no netlist
+========  =========================================================================
+
+Every operating point starts from ``.nodeset v(vout)=vref``. In HSPICE
+compatibility every point of a dc sweep is a whole operating point, and on
+the RC-extracted cell the point took gmin stepping of about 6 s without
+the guess and 0.7 s with it, at tt 27 C 1.35 V 100 uA, to the same vout
+within 11 uV. The dc bench of signoff's first run, without the guess and
+with 20 steps, took 170 s a run.
+
+3. Checks against hand values
+=============================
+
+tests/test_benches.py runs each bench on a small cell of ideal elements in
+tests/cases/bench whose figure is known in closed form, and holds the
+bench to it tightly enough to catch a factor of 2 or a swapped sense. The
+values below are those that ``python3 -m pytest -q -s tests/test_benches.py``
+printed on 2026-12-24.
+
+=============================  ==============================================  ==================  ==================
+test cell                      hand value                                      hand                bench
+=============================  ==============================================  ==================  ==================
+loop_two_pole                  two poles of 1 kHz and 0.2 MHz plus 0.8 MHz     25.791, 29.686,     25.900, 29.716,
+                               a mA of load, gain 1000: phase margin at 10 uA, 51.900 deg          51.901 deg
+                               100 uA and 1 mA
+loop_two_pole                  unity-gain frequency at 1 mA                    0.786151 MHz        0.785847 MHz
+regulator                      err, loadreg, iq to 1 mA                        5.00122, 1.98051,   5.00122, 1.98051,
+                                                                               25.0                25.0
+regulator                      err, loadreg, iq to 2 mA (values of the run)    7.00439, 3.98367,   7.00439, 3.98367,
+                                                                               45.0                45.0
+regulator                      dropout, 150 ohm at 1 mA and the 1 mV rounding  150.025 mV          150.025 mV
+psrr_highpass                  rejection at 1 kHz, 10 uA and 1 mA              42.924, 36.990 dB   42.924, 36.990 dB
+psrr_highpass                  rejection at 10 kHz through psrr_hz             39.957, 34.023 dB   39.957, 34.023 dB
+step_dip                       undershoot of a known droop and dip             19.7103 mV          19.7094 mV
+startup_rc                     settling time of a clamped ramp and a low pass  27.1787 us          27.1784 us
+startup_bump                   overshoot at 10 uA and 1 mA                     43.113, 89.140 mV   43.114, 89.141 mV
+startup_bump                   settling time at 10 uA and 1 mA                 24.609, 31.490 us   24.609, 31.490 us
+=============================  ==============================================  ==================  ==================
+
+The same file checks each refusal on a cell made to trigger it (positive
+feedback, no crossing, a low loop gain, an output that never falls, an
+output still falling at the end of a step or a ramp), the area command on a
+hand netlist of 94.3 um2 and on broken ones, the parser on figures printed
+too few or too many times, as nan or garbled, and the merge on shared
+names. It also runs each row's bench on the schematic cells/ldo.spice at
+tt 27 C 1.35 V and counts the values it prints against the conditions that
+the row's ``about`` names in the specification.
+
+4. Figures after extraction
+===========================
+
+The table below gives each row's worst figure of ``signoff run
+signoff/ldo.toml`` on 2026-12-24 on the RC-extracted cell of the sized LDO,
+over the four locked corners and the row's supplies. signoff printed
+SIGNOFF OPEN for it, with every unmet row in signoff/pending.
+
+FIGURES-AFTER-EXTRACTION
+
+5. Run time
+===========
+
+signoff runs each bench once per corner and supply of its rows, 77 runs
+for the LDO, and the 40 mismatch samples of vout_error_mc are 40 runs of
+the dc bench. The RC-extracted cell holds 82,112 resistors, of which about
+24,500 exceed 1 Mohm in the well and tap meshes of vdd and vss, and ngspice
+takes about 7 s to read it. RUN-TIME

@@ -30,7 +30,12 @@ small-signal engine (namsa/lti.py) and the amplifier's offset sigma
 the least-current design loop over the window, and designs/ldo/design.yaml
 and cells/ldo.spice are its output; no candidate meets every row of the
 specification, so they hold the best one with its failing rows marked
-(doc/ldo_sizing.rst). Everything not met or not built stands in
+(doc/ldo_sizing.rst). Of step 4 it holds the benches of every regulator
+row (benches/, plain ngspice decks that signoff runs on the RC-extracted
+cell, doc/benches.rst) and the prediction study (`namsa study`,
+doc/study.rst), which sizes each specification of tests/cases/study,
+simulates its netlist with the same benches at four corners and holds the
+predictors to the simulation. Everything not met or not built stands in
 signoff/pending, which CI prints. The hand design
 and its operating window are in doc/ldo_hand_design.rst, the tables in
 doc/characterisation.rst and the predictors in doc/predictors.rst.
@@ -70,6 +75,9 @@ Further targets:
     make netlist      # renew the committed cells/ldo.spice from design.yaml
     make size         # namsa size specs/ldo.yaml: designs/ldo/design.yaml and cells/ldo.spice
     make resize       # size again into build/size and fail unless it equals the committed design
+    make study        # the prediction study; fails unless signoff/pending lists its misses
+    make study-update # write doc/study.rst and the study rows of signoff/pending
+    make study-mismatch   # renew the committed 40-sample runs of the study's cases
     namsa spec specs/ldo.yaml             # check a spec YAML, print it normalised
     python3 -m namsa.probe                # lti.py against an ngspice stability probe
     python3 -m namsa.mismatch predict     # offset sigma of the amplifier, per device
@@ -85,17 +93,21 @@ never exceed the cores the process may use, or NAMSA_JOBS if that is fewer.
 `namsa size` exits 0 when its design meets every row, 3 when no candidate
 does (it still writes the best one), 2 on a bad spec and 1 on a failed run.
 
+`namsa study` exits 0 when signoff/pending lists exactly the misses of the
+run and doc/study.rst equals the run's report, and 1 otherwise.
+
 CI (`.ci/run`) builds the tables, runs the tests, sizes the LDO again and
-compares it with the committed design, builds the layouts, runs both
-sign-off configurations whole and prints signoff/pending.
+compares it with the committed design, runs the prediction study, builds
+the layouts, runs both sign-off configurations whole and prints
+signoff/pending.
 
 ## 4. Tree
 
     namsa/          Python package (char/, layout/, blocks/, netlist.py, window.py, spec.py,
-                    dcop.py, lti.py, mismatch.py, probe.py, cli.py)
+                    dcop.py, lti.py, mismatch.py, probe.py, bench.py, study.py, cli.py)
     designs/ldo/    design.yaml of the LDO
     cells/          block netlists and primitive schematics
-    benches/        ngspice decks
+    benches/        ngspice decks of the rows and the study, and the area command
     signoff/        configurations, the locked limits, pending
     doc/            design pages, review table, CI budget
-    tests/          pytest, with cases/, fixtures/ and faults/
+    tests/          pytest, with cases/ (test inputs written here)

@@ -50,3 +50,78 @@ margin and unity-gain frequency rows and one length per device, so that some
 candidates of the design loop meet every row. tests/test_size.py uses it for
 the brute-force check of least current on a small grid; no candidate meets
 every row of specs/ldo.yaml.
+
+## 5. study/*.mismatch.csv
+
+Committed 40-sample Monte Carlo runs of the prediction study, one for each
+specification in study/*.yaml and one for specs/ldo.yaml. The study compares
+each run with the offset sigma that namsa/mismatch.py predicts at tt. A run
+is made at its specification's own condition, tt_mm at 27 C with vdd at the
+middle of the spec's vdd pair, the largest iload as the load, vout as vref,
+iref as ibias and fb joined to vout, over seeds 1 to 40. The table below
+gives the condition that each run's header records.
+
+| run | spec | cell | vdd | load | vref | ibias |
+|-----|------|------|-----|------|------|-------|
+| heavy_load.mismatch.csv | study/heavy_load.yaml | build/study/heavy_load/ldo.spice | 1.35 V | 2 mA | 1.0 V | 1 uA |
+| iref_2u.mismatch.csv | study/iref_2u.yaml | build/study/iref_2u/ldo.spice | 1.35 V | 1 mA | 1.0 V | 2 uA |
+| iref_half.mismatch.csv | study/iref_half.yaml | build/study/iref_half/ldo.spice | 1.35 V | 1 mA | 1.0 V | 0.5 uA |
+| light_load.mismatch.csv | study/light_load.yaml | build/study/light_load/ldo.spice | 1.35 V | 0.5 mA | 1.0 V | 1 uA |
+| long_pass.mismatch.csv | study/long_pass.yaml | build/study/long_pass/ldo.spice | 1.35 V | 1 mA | 1.0 V | 1 uA |
+| mid_pass.mismatch.csv | study/mid_pass.yaml | build/study/mid_pass/ldo.spice | 1.35 V | 1 mA | 1.0 V | 1 uA |
+| mim_3p.mismatch.csv | study/mim_3p.yaml | build/study/mim_3p/ldo.spice | 1.35 V | 1 mA | 1.0 V | 1 uA |
+| pm_60.mismatch.csv | study/pm_60.yaml | build/study/pm_60/ldo.spice | 1.35 V | 1 mA | 1.0 V | 1 uA |
+| short_pass.mismatch.csv | study/short_pass.yaml | build/study/short_pass/ldo.spice | 1.35 V | 1 mA | 1.0 V | 1 uA |
+| four_corner.mismatch.csv | study/four_corner.yaml | build/study/four_corner/ldo.spice | 1.35 V | 1 mA | 1.0 V | 1 uA |
+| four_corner_heavy.mismatch.csv | study/four_corner_heavy.yaml | build/study/four_corner_heavy/ldo.spice | 1.35 V | 1.5 mA | 1.0 V | 1 uA |
+| four_corner_long.mismatch.csv | study/four_corner_long.yaml | build/study/four_corner_long/ldo.spice | 1.35 V | 1 mA | 1.0 V | 1 uA |
+| ldo.mismatch.csv | specs/ldo.yaml | cells/ldo.spice | 1.35 V | 1 mA | 1.0 V | 1 uA |
+
+The run of a study case CASE was made from the repository root, with the
+netlist that `namsa size` wrote for the case, by
+
+    python3 -m namsa.mismatch run --samples 40 --seed 1 --spec tests/cases/study/CASE.yaml --cell build/study/CASE/ldo.spice --out tests/cases/study/CASE.mismatch.csv --jobs 2 --build build/mismatch/CASE
+
+and the run of specs/ldo.yaml, with the committed cell, by
+
+    python3 -m namsa.mismatch run --samples 40 --seed 1 --spec specs/ldo.yaml --cell cells/ldo.spice --out tests/cases/study/ldo.mismatch.csv --jobs 2 --build build/mismatch/ldo
+
+The command in each header leaves out --jobs and --build, since neither
+changes a result. Each header also records the cell's sha256. The netlists
+under build/study are build products and are not committed, so a run whose
+netlist no longer has the recorded sha256 is refused rather than compared,
+and the command above renews it.
+
+Divided by its device's threshold sigma, each threshold shift of a seed is
+the same in all thirteen files, since the draws depend on the seed and the
+netlist's devices only and every cell holds the same devices in the same
+order. The thirteen comparisons therefore rest on one set of 40 draws.
+
+## 7. study/*.yaml
+
+The regulator specifications of the prediction study (the plan, section
+6.11), each written here with its reason on its first line, which the
+study's report quotes. `namsa study` sizes each one again into build/study
+and simulates its netlist at tt 27 C, ss and sf -40 C and ff 125 C. All
+take the relaxed rows of ldo_relaxed.yaml and change one key or the
+lengths, as the table below lists.
+
+| case | change | sizing corners |
+|------|--------|----------------|
+| light_load | iload 5 uA to 0.5 mA | tt, ss, ff |
+| heavy_load | iload 20 uA to 2 mA | tt, ss, ff |
+| iref_2u | iref 2 uA | tt, ss, ff |
+| iref_half | iref 0.5 uA | tt, ss, ff |
+| pm_60 | pm 60 deg | tt, ss, ff |
+| mim_3p | cdecap 3 pF, pm 55 deg | tt, ss, ff |
+| short_pass | pass 0.5 um, amplifier 1 um | tt, ss, ff |
+| long_pass | pass 2 um, inputs 4 um, the rest 2 um | tt, ss, ff |
+| mid_pass | pass 1.5 um, inputs 2 um, the rest 4 um | tt, ss, ff |
+| four_corner | as mid_pass | tt, ss, sf, ff |
+| four_corner_heavy | as four_corner, iload 15 uA to 1.5 mA | tt, ss, sf, ff |
+| four_corner_long | as four_corner, pass 2 um, the rest 4 um | tt, ss, sf, ff |
+
+The first nine keep the relaxed case's three corners and the last three
+add sf. The study simulates every case at sf, and the first nine do not
+regulate there at their largest load. Those misses stand in
+signoff/pending and the cases stay.
