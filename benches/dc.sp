@@ -1,17 +1,22 @@
 * dc.sp    LDO load sweep: output error, load regulation, supply current
 * ---------------------------------------------------------------------------
-* fb is joined to vout.  The load sweeps from iload_lo to iload_hi in 10
-* equal steps inside one run, and the deck prints
+* fb is joined to vout.  The load sweeps over five values spaced evenly in
+* log from iload_lo to iload_hi (10, 31.6, 100, 316 and 1000 uA for the
+* rows, the loads of the design loop's dc rows), each an operating point
+* inside one run, and the deck prints
 *   err_mv      largest |vout - vref| over the sweep
 *   loadreg_mv  |vout(iload_lo) - vout(iload_hi)|
 *   iq_ua       largest supply current beyond the load current over the sweep
 * signoff supplies the models, the cell and {vdd}.  The .param line holds
 * the specification's conditions; the study writes a case's values there.
 *
-* .nodeset starts each operating point at vout = vref.  signoff's ngspice runs
-* in HSPICE compatibility, where every dc point is a full operating point,
-* and on the RC-extracted cell such a point took gmin stepping (about 6 s)
-* without the guess and 0.7 s with it; the solution is the same.
+* .nodeset starts each operating point at vout = vref, with the amplifier's
+* mirror node x a diode drop below vdd and its tail 0.7 V below vref.
+* signoff's ngspice runs in HSPICE compatibility, where every dc point is a
+* whole operating point.  On the RC-extracted cell, one mismatch sample of
+* the dc bench took 95 s, eight of its points in gmin stepping, with a
+* guess for vout alone, and 15 s, none in gmin stepping, with x and tail
+* guessed too, to the same err_mv within 2 uV.
 
 .param vref=1.0 iref=1u iload_lo=10u iload_hi=1m
 .csparam vref={vref}
@@ -27,22 +32,50 @@ Ib_dc    0        ib_dc    {iref}
 Vm_dc    vout_dc  load_dc  0
 Il_dc    load_dc  0        {iload_lo}
 Xdc      vdd_dc 0 vref_dc ib_dc vout_dc vout_dc ldo
-.nodeset v(vout_dc)={vref}
+.nodeset v(vout_dc)={vref} v(xdc.x)={vdd - 0.35} v(xdc.tail)={vref - 0.7}
 
 .control
+* state, kept in the constant plot across operating points
+setplot const
+let dc_ratio = (iload_hi / iload_lo) ^ 0.25
+let dc_load = iload_lo
+let dc_point = 0
+let dc_vout = 0
+let dc_supply = 0
+let dc_err = 0
+let dc_iq = 0
+let dc_first = 0
+let dc_load_v = 0
 * load sweep
-let dc_step = (iload_hi - iload_lo) / 10
-dc Il_dc $&iload_lo $&iload_hi $&dc_step
-let dc_last = length(v(vout_dc)) - 1
+while dc_point < 5
+  alter il_dc $&dc_load
+  op
+  let dc_vout = v(vout_dc)
+  let dc_load_v = i(vm_dc)
+  let dc_supply = -i(vdd_dc) - dc_load_v
+  if dc_point = 0
+    let dc_first = dc_vout
+    let dc_err = abs(dc_vout - vref)
+    let dc_iq = dc_supply
+  end
+  if abs(dc_vout - vref) > dc_err
+    let dc_err = abs(dc_vout - vref)
+  end
+  if dc_supply > dc_iq
+    let dc_iq = dc_supply
+  end
+  let dc_point = dc_point + 1
+  let dc_load = dc_load * dc_ratio
+end
 * the sweep must end at iload_hi, or loadreg_mv would span less
-if abs(i(vm_dc)[dc_last] - iload_hi) > 1e-6 * iload_hi
+if abs(dc_load_v - iload_hi) > 1e-6 * iload_hi
   echo "dc: error: the load sweep does not end at iload_hi"
   quit 1
 end
 * figures
-let err_mv = 1e3 * vecmax(abs(v(vout_dc) - vref))
-let loadreg_mv = 1e3 * abs(v(vout_dc)[0] - v(vout_dc)[dc_last])
-let iq_ua = 1e6 * vecmax(-i(vdd_dc) - i(vm_dc))
+let err_mv = 1e3 * dc_err
+let loadreg_mv = 1e3 * abs(dc_first - dc_vout)
+let iq_ua = 1e6 * dc_iq
 print err_mv
 print loadreg_mv
 print iq_ua

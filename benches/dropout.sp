@@ -1,21 +1,25 @@
 * dropout.sp    LDO dropout voltage at the largest load
 * ---------------------------------------------------------------------------
 * fb is joined to vout and the load is iload_hi.  vin (the cell's vdd) is
-* stepped down from {vdd} in 20 mV steps, each an operating point, to the
+* stepped down from {vdd} in 50 mV steps, each an operating point, to the
 * first step where vout has fallen 10 mV below its value at vin = {vdd}.
-* Five halvings of that last step and a linear interpolation between the
+* Six halvings of that last step and a linear interpolation between the
 * two points that bracket the fall give
 *   dropout_mv  vin - vout where vout has fallen 10 mV below its value at
 *               vin = {vdd}
 * A sweep in which vout never falls 10 mV above vref - 0.1 V ends the run
 * with exit status 1.
 *
-* .nodeset starts each operating point at vout = vref.  signoff's ngspice runs
-* in HSPICE compatibility, where every dc point is a full operating point,
-* and on the RC-extracted cell such a point took gmin stepping (about 6 s)
-* without the guess and 0.7 s with it; the solution is the same.  The steps
-* and halvings keep vout near vref, where the guess holds, and a sweep in
-* 5 mV steps down to vref - 0.1 V took 430 s a run in signoff there.
+* .nodeset starts each operating point at vout = vref, with the amplifier's
+* mirror node x a diode drop below vdd and its tail 0.7 V below vref.
+* signoff's ngspice runs in HSPICE compatibility, where every dc point is a
+* whole operating point.  On the RC-extracted cell, one mismatch sample of
+* the dc bench took 95 s, eight of its points in gmin stepping, with a
+* guess for vout alone, and 15 s, none in gmin stepping, with x and tail
+* guessed too, to the same err_mv within 2 uV.  The steps and halvings take
+* about 13 points where a sweep in 5 mV steps down to vref - 0.1 V took
+* 120.  In signoff, four runs at once, such a sweep took 430 s a run, and
+* 20 mV steps with five halvings 96 to 147 s.
 
 .param vref=1.0 iref=1u iload_hi=1m
 .csparam vin_top={vdd}
@@ -29,7 +33,7 @@ Vref_do  vref_do  0        {vref}
 Ib_do    0        ib_do    {iref}
 Il_do    vout_do  0        {iload_hi}
 Xdo      vin_do 0 vref_do ib_do vout_do vout_do ldo
-.nodeset v(vout_do)={vref}
+.nodeset v(vout_do)={vref} v(xdo.x)={vdd - 0.35} v(xdo.tail)={vref - 0.7}
 
 .control
 * state, kept in the constant plot across operating points, which a bench
@@ -48,9 +52,13 @@ let do_middle_v = 0
 op
 let do_high_v = v(vout_do)
 let do_target = do_high_v - 0.010
-* 20 mV steps down to the first point below the target
-while do_low > vin_bottom
-  let do_low = do_high - 20m
+* 50 mV steps down to the first point below the target, the last step cut
+* at vin_bottom
+while do_high > vin_bottom + 1u
+  let do_low = do_high - 50m
+  if do_low < vin_bottom
+    let do_low = vin_bottom
+  end
   alter vin_do $&do_low
   op
   let do_low_v = v(vout_do)
@@ -65,8 +73,8 @@ if do_found = 0
   echo "dropout: error: vout does not fall 10 mV within the sweep"
   quit 1
 end
-* five halvings of the bracket
-while do_halving < 5
+* six halvings of the bracket
+while do_halving < 6
   let do_middle = (do_high + do_low) / 2
   alter vin_do $&do_middle
   op

@@ -14,10 +14,13 @@
 * there lies beyond 90 deg (positive feedback), or whose gain never falls
 * through 1 ends the run with exit status 1 and no figure.
 *
-* .nodeset starts each operating point at vout = vref.  signoff's ngspice runs
-* in HSPICE compatibility, where every dc point is a full operating point,
-* and on the RC-extracted cell such a point took gmin stepping (about 6 s)
-* without the guess and 0.7 s with it; the solution is the same.
+* .nodeset starts each operating point at vout = vref, with the amplifier's
+* mirror node x a diode drop below vdd and its tail 0.7 V below vref.
+* signoff's ngspice runs in HSPICE compatibility, where every dc point is a
+* whole operating point.  On the RC-extracted cell, one mismatch sample of
+* the dc bench took 95 s, eight of its points in gmin stepping, with a
+* guess for vout alone, and 15 s, none in gmin stepping, with x and tail
+* guessed too, to the same err_mv within 2 uV.
 
 .param vref=1.0 iref=1u iload_lo=10u iload_mid=100u iload_hi=1m
 .csparam iload_lo={iload_lo}
@@ -34,7 +37,7 @@ Il_lp    vout_lp  0        {iload_lo}
 Xlp      vdd_lp 0 vref_lp ib_lp fb_lp vout_lp ldo
 Vpr_lp   fb_lp    vout_lp  dc 0 ac 1
 Ipr_lp   0        fb_lp    dc 0 ac 0
-.nodeset v(vout_lp)={vref} v(fb_lp)={vref}
+.nodeset v(vout_lp)={vref} v(fb_lp)={vref} v(xlp.x)={vdd - 0.35} v(xlp.tail)={vref - 0.7}
 
 .control
 * load count, kept in the constant plot across the ac runs

@@ -4,10 +4,13 @@
 * of iload_lo and iload_hi one ac run at psrr_hz gives
 *   psrr_db     -20 log10 |v(vout) / v(vdd)|, in load order
 *
-* .nodeset starts each operating point at vout = vref.  signoff's ngspice runs
-* in HSPICE compatibility, where every dc point is a full operating point,
-* and on the RC-extracted cell such a point took gmin stepping (about 6 s)
-* without the guess and 0.7 s with it; the solution is the same.
+* .nodeset starts each operating point at vout = vref, with the amplifier's
+* mirror node x a diode drop below vdd and its tail 0.7 V below vref.
+* signoff's ngspice runs in HSPICE compatibility, where every dc point is a
+* whole operating point.  On the RC-extracted cell, one mismatch sample of
+* the dc bench took 95 s, eight of its points in gmin stepping, with a
+* guess for vout alone, and 15 s, none in gmin stepping, with x and tail
+* guessed too, to the same err_mv within 2 uV.
 
 .param vref=1.0 iref=1u iload_lo=10u iload_hi=1m psrr_hz=1k
 .csparam iload_lo={iload_lo}
@@ -22,7 +25,7 @@ Vref_ps  vref_ps  0        {vref}
 Ib_ps    0        ib_ps    {iref}
 Il_ps    vout_ps  0        {iload_lo}
 Xps      vdd_ps 0 vref_ps ib_ps vout_ps vout_ps ldo
-.nodeset v(vout_ps)={vref}
+.nodeset v(vout_ps)={vref} v(xps.x)={vdd - 0.35} v(xps.tail)={vref - 0.7}
 
 .control
 foreach ps_load $&iload_lo $&iload_hi

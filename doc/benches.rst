@@ -23,11 +23,11 @@ bench     analysis inside one run                              figures          
 loop      Tian's double-injection probe between fb and vout,   pm_deg at 10 uA, 100 uA and   phase_margin,
           two ac runs a load, 1 Hz to 1 GHz, 10 points a       1 mA, ugf_mhz at 1 mA         loop_ugf
           decade
-dc        dc sweep of the load, 10 uA to 1 mA in 10 steps      err_mv, loadreg_mv, iq_ua     vout_error,
-                                                                                             vout_error_mc,
+dc        load at 10, 31.6, 100, 316 and 1000 uA, an           err_mv, loadreg_mv, iq_ua     vout_error,
+          operating point each                                                               vout_error_mc,
                                                                                              load_regulation,
                                                                                              amp_current
-dropout   vin stepped down from {vdd} in 20 mV, five halvings  dropout_mv                    dropout
+dropout   vin stepped down from {vdd} in 50 mV, six halvings   dropout_mv                    dropout
           of the step that crosses, 1 mA
 psrr      one ac point at psrr_hz (1 kHz) a load               psrr_db at 10 uA and 1 mA     psrr_1k
 step      tran, load from 0.1 to 1 mA in 10 ns, 5 us after     undershoot_mv                 undershoot
@@ -73,12 +73,22 @@ area      a fet without W or L, a value that is no number, a W or L below
           0.01 um, no transistor, or no netlist
 ========  =========================================================================
 
-Every operating point starts from ``.nodeset v(vout)=vref``. In HSPICE
-compatibility every point of a dc sweep is a whole operating point, and on
-the RC-extracted cell the point took gmin stepping of about 6 s without
-the guess and 0.7 s with it, at tt 27 C 1.35 V 100 uA, to the same vout
-within 11 uV. The dc bench of signoff's first run, without the guess and
-with 20 steps, took 170 s a run.
+Every operating point starts from a ``.nodeset`` guess, vout at vref, the
+amplifier's mirror node x a diode drop (0.35 V) below vdd and its tail
+0.7 V below vref, so each bench names the cell's inner nets x and tail. In
+HSPICE compatibility every point of a dc sweep is a whole operating point.
+On the RC-extracted cell one point, at tt 27 C 1.35 V, 100 uA, took gmin
+stepping of about 6 s with no guess and 0.7 s with the guess for vout, to
+the same vout within 11 uV, and one mismatch sample of the dc bench took
+95 s with the guess for vout alone and 15 s with x and tail guessed too, to
+the same err_mv within 2 uV. In signoff's first run, with no guess and a
+sweep of 20 steps, a dc run took 112 s on average, four at once.
+
+signoff/ldo.toml sets ``reltol=1e-4``, tenfold tighter than ngspice's
+default, and namsa/bench.py does the same. With the default, the dc bench
+read 18.72 mV of load regulation at ff 125 C 1.5 V on the extracted cell
+where a sweep with other points read 19.10 mV, and with 1e-4 it read
+19.11 mV.
 
 3. Checks against hand values
 =============================
@@ -126,13 +136,44 @@ signoff/ldo.toml`` on 2026-12-24 on the RC-extracted cell of the sized LDO,
 over the four locked corners and the row's supplies. signoff printed
 SIGNOFF OPEN for it, with every unmet row in signoff/pending.
 
-FIGURES-AFTER-EXTRACTION
+=================  =========  ===========  ===========================  =======================
+row                limit      worst        condition                    verdict
+=================  =========  ===========  ===========================  =======================
+phase_margin       55 deg     57.89 deg    tt 27 C 1.5 V, 10 uA         met
+loop_ugf           1 MHz      0.2276 MHz   ff 125 C 1.2 V, 1 mA         unmet, pending
+vout_error         10 mV      14.75 mV     ff 125 C 1.2 V               unmet, pending
+vout_error_mc      10 mV      8.476 mV     tt 27 C 1.35 V, sample 6     met
+dropout            200 mV     198.46 mV    sf -40 C 1.5 V, 1 mA         met
+load_regulation    5 mV       19.10 mV     ff 125 C 1.5 V               unmet, pending
+amp_current        20 uA      11.95 uA     sf -40 C 1.5 V               met
+psrr_1k            40 dB      13.65 dB     sf -40 C 1.2 V, 1 mA         stretch, unmet, pending
+undershoot         100 mV     1372 mV      ff 125 C 1.5 V               stretch, unmet, pending
+gate_area          756.6 um2  8272 um2     every corner                 stretch, unmet, pending
+=================  =========  ===========  ===========================  =======================
+
+The figures follow the design loop's predictions for the sized LDO
+(LDO sizing, section 2): 14.88 mV of output error and 19.43 mV of load
+regulation at ff 125 C, 0.249 MHz of unity-gain frequency there and
+195.2 mV of dropout at sf -40 C. The same dropout deck gives 194.91 mV on
+the schematic cells/ldo.spice at sf -40 C 1.5 V (``bench.run`` of
+namsa/bench.py on 2026-12-24), so extraction adds about 3.5 mV and leaves
+the row 1.5 mV inside its limit. The load step takes vout below ground at
+ff 125 C, since the 1.27 pF bank and a loop of 0.23 to 0.47 MHz cannot hold
+0.9 mA in 10 ns. The gate area is the sum
+that the area command reads from the extracted netlist, 5712 um2 of it the
+pass, which the plan expects unmet (namsa architecture, section 2).
 
 5. Run time
 ===========
 
 signoff runs each bench once per corner and supply of its rows, 77 runs
 for the LDO, and the 40 mismatch samples of vout_error_mc are 40 runs of
-the dc bench. The RC-extracted cell holds 82,112 resistors, of which about
-24,500 exceed 1 Mohm in the well and tap meshes of vdd and vss, and ngspice
-takes about 7 s to read it. RUN-TIME
+the dc bench. The RC-extracted cell holds 82,112 resistors, of which 24,541
+exceed 1 Mohm, all but 124 of them on the vdd and vss nets, and ngspice
+takes about 7 s to read it. The run of section 4 took 15 min 45 s of wall time
+held to four cores, four ngspice runs at once, while the prediction study
+ran on the other cores. The sums of the runs' own times were 424 s for 8
+loop runs, 2,179 s for 48 dc runs, 474 s for 4 dropout runs, 119 s for 8
+psrr runs and 383 s for 8 step runs. A dc run alone on an idle core took
+13 s, 7 s of it reading the netlist. CI budget gives the minutes on two
+cores.

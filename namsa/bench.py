@@ -47,10 +47,6 @@ FIGURES = {
 }
 BENCHES = tuple(FIGURES)
 
-# the deck's parameters; the specification's conditions are each deck's defaults
-PARAMETERS = ("vref", "iref", "iload_lo", "iload_mid", "iload_hi", "psrr_hz",
-              "istep_lo", "istep_hi")
-
 END_MARK = "BENCH-DONE"
 BENCH_END = "BENCH-END-"
 REFUSAL = re.compile(r"^(\w+): error: ")
@@ -230,7 +226,7 @@ def deck_text(benches, cell, corner, temp_c, vdd, values=None, folder=BENCH_FOLD
             f".lib {library} {corner}",
             f".include {pathlib.Path(cell).resolve()}",
             f".temp {temp_c:g}",
-            ".option klu noinit",
+            ".option klu noinit reltol=1e-4",
             f".param vdd={_value_text(vdd)}"]
     return "\n".join(head + merge(decks, values)) + "\n"
 

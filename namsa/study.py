@@ -564,11 +564,11 @@ plan, section 6.11, which the table below lists.
 ================  ===================================  ==================================  ==============
 figure            predicted by                         simulated by                        bound
 ================  ===================================  ==================================  ==============
-amp_current       dcop.py, largest over 5 loads        dc bench iq_ua, 21 loads            25 %
+amp_current       dcop.py, largest over 5 loads        dc bench iq_ua, the same 5 loads    25 %
 phase_margin      lti.py at 3 loads                    loop bench pm_deg (Tian's probe)    8 deg
 psrr              lti.py at 2 loads, psrr_fbw          psrr bench psrr_db                  3 dB
 load_regulation   dcop.py between the load ends        settle bench, settled tran levels   25 % or 0.5 mV
-vout_error        dcop.py, largest over 5 loads        dc bench err_mv, 21 loads           2 mV
+vout_error        dcop.py, largest over 5 loads        dc bench err_mv, the same 5 loads   2 mV
 offset_sigma      mismatch.py at tt, largest load      committed 40-sample run             25 %
 ================  ===================================  ==================================  ==============
 

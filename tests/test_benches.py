@@ -6,9 +6,10 @@
 Each hand cell of tests/cases/bench/ is an `ldo` subcircuit of ideal
 sources, resistors and capacitors whose figure follows in closed form.
 The limits are tight enough that a factor of 2, a swapped sense or a
-swapped load order fails.  The schematic tests run each bench of a
-specification row on cells/ldo.spice and count its printed values against
-the loads that the row's `about` names.
+swapped load order fails.  Each refusal of a bench also runs on a case
+just inside and a case just past its limit.  The schematic tests run each
+bench of a specification row on cells/ldo.spice and count its printed
+values against the loads that the row's `about` names.
 """
 
 import math
@@ -45,7 +46,7 @@ ISTEP_HI    = 1e-3
 PSRR_HZ     = 1e3
 
 # bench timing, as the decks set it
-DC_STEPS        = 10
+DC_POINTS       = 5                     # spaced evenly in log
 STEP_EDGE_S     = 10e-9
 STEP_AFTER_S    = 5e-6
 RAMP_S          = 10e-6
@@ -133,9 +134,24 @@ def stub_kit(tmp_path, monkeypatch):
     return library
 
 
-def run_hand(tmp_path, benches, cell, values=None):
-    return bench.run(tmp_path / "run", benches, CASES / f"{cell}.spice", CORNER, TEMP_C, VDD,
-                     values)
+def run_hand(tmp_path, benches, cell, values=None, defaults=None):
+    """Run benches on a hand cell, or on a copy of it with other .param defaults."""
+    path = CASES / f"{cell}.spice"
+    if defaults:
+        path = cell_copy(tmp_path, cell, defaults)
+    return bench.run(tmp_path / "run", benches, path, CORNER, TEMP_C, VDD, values)
+
+
+def cell_copy(tmp_path, cell, defaults):
+    """A copy of a hand cell in tmp_path, each `.param name=value` line given a new value."""
+    text = (CASES / f"{cell}.spice").read_text()
+    for name, value in defaults.items():
+        text, count = re.subn(rf"^\.param {name}=\S+$", f".param {name}={value:.9g}", text,
+                              flags=re.MULTILINE)
+        assert count == 1, f"{cell}.spice does not hold one .param line of {name}"
+    path = tmp_path / f"{cell}.spice"
+    path.write_text(text)
+    return path
 
 
 def smooth_min(first, second, rounding=ROUNDING_V):
@@ -144,7 +160,7 @@ def smooth_min(first, second, rounding=ROUNDING_V):
 
 
 def sweep_loads(low, high):
-    return [low + k * (high - low) / DC_STEPS for k in range(DC_STEPS + 1)]
+    return [low * (high / low) ** (k / (DC_POINTS - 1)) for k in range(DC_POINTS)]
 
 
 def printed_values(log, figure):
@@ -747,3 +763,400 @@ def test_refusal_is_the_one_error_line_of_a_bench(lines, expected):
 def test_finished_benches_in_order():
     log = "x\nBENCH-END-loop\ny = 1\nBENCH-END-dc\n"
     assert bench.finished(log) == ["loop", "dc"]
+
+
+# ---------------------------------------------------------------------------
+# Refusal limits, a case on each side
+# ---------------------------------------------------------------------------
+# each deck's refusal limit, as its header states it
+SETTLE_SWING_V      = 50e-6
+STARTUP_SWING_V     = 1e-3
+STEP_SWING_SHARE    = 0.01
+LOOP_PHASE_DEG      = 90.0
+LOOP_LOWEST_HZ      = 1.0
+LOOP_HIGHEST_HZ     = 1e9
+DROPOUT_BOTTOM_V    = VREF - 0.1
+
+# bench windows
+SETTLE_RISE_S       = (1e-6, 2e-6)          # load edge to iload_hi
+SETTLE_FALL_S       = (101e-6, 102e-6)      # load edge back to iload_lo
+SETTLE_HEAVY_S      = (91e-6, 101e-6)       # last 10 us of iload_hi
+SETTLE_LIGHT_S      = (191e-6, 201e-6)      # last 10 us of iload_lo
+STARTUP_WINDOW_S    = (190e-6, 200e-6)
+STEP_BEGIN_S        = 0.2e-6
+STEP_END_S          = STEP_BEGIN_S + STEP_AFTER_S
+STEP_TAIL_S         = STEP_END_S - 0.1 * STEP_AFTER_S
+
+# settle_tail: vref - 2 ohm I - depth (I - Ilp), Ilp through a 20 us low pass
+TAIL_DROOP          = 2.0
+TAIL_TAU_S          = 20e-6
+TAIL_DEPTHS         = (9.0, 13.5)           # ohm, inside and past the limit
+
+# startup_tail: (1 - share) m + share lp, lp through a 40 us low pass
+LAG_TAU_S           = 40e-6
+LAG_SHARES          = (0.4, 0.6)
+
+# step_sag: vref - 10 ohm I - sag Ilp, Ilp through a 2 us low pass
+SAG_DROOP           = 10.0
+SAG_TAU_S           = 2e-6
+SAG_DEPTHS          = (5.0, 9.7)            # ohm
+
+# loop_edge: gain / (1 + s/p1) / (1 + s/p2)
+EDGE_GAIN           = 1000.0
+EDGE_POLE1_HZ       = (0.19, 0.0125)        # phase at 1 Hz inside and past 90 deg
+EDGE_POLE2_HZ       = 10.0
+EDGE_LOW_GAINS      = (1.06, 0.94)          # gain at 1 Hz above and below 1
+EDGE_LOW_POLE1_HZ   = 1e3
+EDGE_LOW_POLE2_HZ   = 1e6
+
+# dropout_edge: smooth lesser of vref - 200 mV and vin - headroom
+EDGE_SETPOINT_V     = VREF - 0.2
+EDGE_HEADROOMS_V    = (0.115, 0.105, 0.095)
+DROPOUT_STEP_V      = 50e-3
+
+# area: W or L about the bench's least size
+AREA_SIZES_UM       = (0.011, 0.009)
+AREA_FLOOR_LINE     = "W=8 L=1.5"
+
+# Compare the transient benches' swings with the closed form to 2 %, since
+# ngspice's meas reads a window from its first time point inside it, which
+# lies 0.1 us in for settle and startup and 2 ns in for step on these runs.
+SAMPLE_LIMIT        = 0.02
+
+
+def measured(tmp_path, name):
+    """A value that the bench's meas line `name = number ...` printed to the run's log."""
+    log = (tmp_path / "run" / "ngspice.log").read_text()
+    values = [float(match.group(1)) for line in log.splitlines()
+              if (match := re.match(rf"{name}\s+=\s+(\S+)", line.strip()))]
+    assert values, f"the log has no meas line of {name}"
+    return values
+
+
+def lag_share(tau, edge):
+    """(I - Ilp) / dI at the end of a linear load edge, Ilp the load through a low pass."""
+    return tau / edge * (1.0 - math.exp(-edge / tau))
+
+
+def decay_mean(start, window, tau):
+    """Mean of exp(-(t - start) / tau) over a window."""
+    low, high = window
+    return tau / (high - low) * (math.exp(-(low - start) / tau) - math.exp(-(high - start) / tau))
+
+
+# ---------------------------------------------------------------------------
+# Settle, 50 uV over the last 10 us of a level
+# ---------------------------------------------------------------------------
+
+def tail_lag(time):
+    """I - Ilp of settle_tail in A after both load edges, each of 1 us."""
+    step = ILOAD_HI - ILOAD_LO
+    share = lag_share(TAIL_TAU_S, SETTLE_RISE_S[1] - SETTLE_RISE_S[0])
+    lag = math.exp(-(time - SETTLE_RISE_S[1]) / TAIL_TAU_S)
+    if time >= SETTLE_FALL_S[1]:
+        lag -= math.exp(-(time - SETTLE_FALL_S[1]) / TAIL_TAU_S)
+    return step * share * lag
+
+
+def tail_swing(depth, window):
+    # the lag decays without a turn inside each window
+    return depth * abs(tail_lag(window[0]) - tail_lag(window[1]))
+
+
+def tail_loadreg_mv(depth):
+    """|vout(iload_lo) - vout(iload_hi)| of settle_tail, each the mean of its window."""
+    step = ILOAD_HI - ILOAD_LO
+    share = lag_share(TAIL_TAU_S, SETTLE_RISE_S[1] - SETTLE_RISE_S[0])
+    heavy = decay_mean(SETTLE_RISE_S[1], SETTLE_HEAVY_S, TAIL_TAU_S)
+    light = decay_mean(SETTLE_RISE_S[1], SETTLE_LIGHT_S, TAIL_TAU_S) \
+        - decay_mean(SETTLE_FALL_S[1], SETTLE_LIGHT_S, TAIL_TAU_S)
+    return 1e3 * step * (TAIL_DROOP + depth * share * (heavy - light))
+
+
+@pytest.mark.ngspice
+def test_settle_tail_just_inside_50_uv(tmp_path, stub_kit):
+    depth = TAIL_DEPTHS[0]
+    swings = [tail_swing(depth, window) for window in (SETTLE_HEAVY_S, SETTLE_LIGHT_S)]
+    assert 0.7 * SETTLE_SWING_V < max(swings) < 0.9 * SETTLE_SWING_V
+    found = run_hand(tmp_path, ["settle"], "settle_tail", defaults={"depth": depth})
+    heavy, light = measured(tmp_path, "se_heavy_pp"), measured(tmp_path, "se_light_pp")
+    print(f"settle depth {depth:g} ohm: swings {swings} V, bench {heavy + light} V; "
+          f"{found['settled_loadreg_mv']} mV, hand {tail_loadreg_mv(depth):.6g}")
+    assert heavy + light == [pytest.approx(swing, rel=SAMPLE_LIMIT) for swing in swings]
+    assert found["settled_loadreg_mv"] == [pytest.approx(tail_loadreg_mv(depth),
+                                                         rel=TRAN_LIMIT)]
+
+
+@pytest.mark.ngspice
+def test_settle_tail_just_past_50_uv(tmp_path, stub_kit):
+    depth = TAIL_DEPTHS[1]
+    swing = tail_swing(depth, SETTLE_HEAVY_S)
+    assert 1.1 * SETTLE_SWING_V < swing < 1.3 * SETTLE_SWING_V
+    with pytest.raises(bench.BenchError, match="settle: error: vout has not settled at "
+                                               "iload_hi") as refusal:
+        run_hand(tmp_path, ["settle"], "settle_tail", defaults={"depth": depth})
+    heavy = measured(tmp_path, "se_heavy_pp")
+    print(f"settle depth {depth:g} ohm: swing {swing:.6g} V, bench {heavy} V, {refusal.value}")
+    assert heavy == [pytest.approx(swing, rel=SAMPLE_LIMIT)]
+
+
+# ---------------------------------------------------------------------------
+# Start-up, 1 mV over the last 10 us of the run
+# ---------------------------------------------------------------------------
+
+def lag_startup(share):
+    """(swing, overshoot_mv, settle_us) of startup_tail over the bench's last 10 us.
+
+    m rises at S = vdd / 10 us to vref at t1 = vref / S, and lp lags it
+    by S tau (1 - exp(-t1/tau)) there, a lag that decays with tau after t1.
+    vout = vref - share lag rises without a turn, so its most is at 200 us.
+    """
+    slope = VDD / RAMP_S
+    reach_s = VREF / slope
+    tail = share * slope * LAG_TAU_S * (1.0 - math.exp(-reach_s / LAG_TAU_S))
+    at_start, at_end = (math.exp(-(time - reach_s) / LAG_TAU_S) for time in STARTUP_WINDOW_S)
+    below = tail * decay_mean(reach_s, STARTUP_WINDOW_S, LAG_TAU_S)
+    overshoot_mv = 1e3 * (below - tail * at_end)
+    settle_us = 1e6 * (reach_s + LAG_TAU_S * math.log(tail / (SETTLE_BAND_V + below)))
+    return tail * (at_start - at_end), overshoot_mv, settle_us
+
+
+@pytest.mark.ngspice
+def test_startup_tail_just_inside_1_mv(tmp_path, stub_kit):
+    share = LAG_SHARES[0]
+    swing, overshoot_mv, settle_us = lag_startup(share)
+    assert 0.7 * STARTUP_SWING_V < swing < 0.9 * STARTUP_SWING_V
+    found = run_hand(tmp_path, ["startup"], "startup_tail", defaults={"share": share})
+    swings = measured(tmp_path, "su_final_pp")
+    print(f"startup share {share:g}: swing {swing:.6g} V, bench {swings} V; {found}, "
+          f"hand overshoot {overshoot_mv:.6g} mV, settle {settle_us:.6g} us")
+    assert swings == [pytest.approx(swing, rel=SAMPLE_LIMIT)] * 2
+    # compare the 0.4 mV overshoot in mV, since the late window start moves it 1 %
+    assert found["overshoot_mv"] == [pytest.approx(overshoot_mv, abs=ZERO_LIMIT_MV)] * 2
+    assert found["settle_us"] == [pytest.approx(settle_us, rel=TRAN_LIMIT)] * 2
+
+
+@pytest.mark.ngspice
+def test_startup_tail_just_past_1_mv(tmp_path, stub_kit):
+    share = LAG_SHARES[1]
+    swing = lag_startup(share)[0]
+    assert 1.1 * STARTUP_SWING_V < swing < 1.3 * STARTUP_SWING_V
+    with pytest.raises(bench.BenchError, match="startup: error: vout has not settled 200 us "
+                                               "after the ramp began") as refusal:
+        run_hand(tmp_path, ["startup"], "startup_tail", defaults={"share": share})
+    swings = measured(tmp_path, "su_final_pp")
+    print(f"startup share {share:g}: swing {swing:.6g} V, bench {swings} V, {refusal.value}")
+    assert swings == [pytest.approx(swing, rel=SAMPLE_LIMIT)]
+
+
+# ---------------------------------------------------------------------------
+# Load step, a tail of 1 % of the undershoot
+# ---------------------------------------------------------------------------
+
+def sag_step(sag):
+    """(undershoot_mv, tail swing in V) of step_sag, vout falling to the end of the run.
+
+    Ilp trails I by dI g exp(-(t - tr)/tau) after the edge that ends at tr,
+    g the share of lag_share at the edge's end.
+    """
+    step = ISTEP_HI - ISTEP_LO
+    edge_end = STEP_BEGIN_S + STEP_EDGE_S
+    lag = step * lag_share(SAG_TAU_S, STEP_EDGE_S)
+    at_tail, at_end = (math.exp(-(time - edge_end) / SAG_TAU_S)
+                       for time in (STEP_TAIL_S, STEP_END_S))
+    undershoot_mv = 1e3 * (SAG_DROOP * step + sag * (step - lag * at_end))
+    return undershoot_mv, sag * lag * (at_tail - at_end)
+
+
+@pytest.mark.ngspice
+def test_step_sag_just_inside_1_percent(tmp_path, stub_kit):
+    sag = SAG_DEPTHS[0]
+    undershoot_mv, swing = sag_step(sag)
+    share = swing / (1e-3 * undershoot_mv)
+    assert 0.7 * STEP_SWING_SHARE < share < 0.9 * STEP_SWING_SHARE
+    found = run_hand(tmp_path, ["step"], "step_sag", defaults={"sag": sag})
+    least, tail_least = measured(tmp_path, "st_least"), measured(tmp_path, "st_tail_least")
+    bench_swing = measured(tmp_path, "st_tail_swing")
+    print(f"step sag {sag:g} ohm: tail {share:.4%} of {undershoot_mv:.6g} mV, bench swing "
+          f"{bench_swing} V; {found}")
+    # the least vout is at the run's end, so only the 1 % test lets the figure through
+    assert least == tail_least
+    assert bench_swing == [pytest.approx(swing, rel=SAMPLE_LIMIT)]
+    assert found["undershoot_mv"] == [pytest.approx(undershoot_mv, rel=TRAN_LIMIT)]
+
+
+@pytest.mark.ngspice
+def test_step_sag_just_past_1_percent(tmp_path, stub_kit):
+    sag = SAG_DEPTHS[1]
+    undershoot_mv, swing = sag_step(sag)
+    share = swing / (1e-3 * undershoot_mv)
+    assert 1.1 * STEP_SWING_SHARE < share < 1.3 * STEP_SWING_SHARE
+    with pytest.raises(bench.BenchError, match="step: error: vout is still falling at the "
+                                               "end of the run") as refusal:
+        run_hand(tmp_path, ["step"], "step_sag", defaults={"sag": sag})
+    bench_swing = measured(tmp_path, "st_tail_swing")
+    print(f"step sag {sag:g} ohm: tail {share:.4%} of {undershoot_mv:.6g} mV, bench swing "
+          f"{bench_swing} V, {refusal.value}")
+    assert measured(tmp_path, "st_least") == measured(tmp_path, "st_tail_least")
+    assert bench_swing == [pytest.approx(swing, rel=SAMPLE_LIMIT)]
+
+
+# ---------------------------------------------------------------------------
+# Loop, phase and gain at 1 Hz
+# ---------------------------------------------------------------------------
+
+def edge_phase_deg(pole1_hz, pole2_hz, frequency=LOOP_LOWEST_HZ):
+    return -math.degrees(math.atan(frequency / pole1_hz) + math.atan(frequency / pole2_hz))
+
+
+def edge_gain_db(gain, pole1_hz, pole2_hz, frequency=LOOP_LOWEST_HZ):
+    return 20.0 * math.log10(gain / math.hypot(1.0, frequency / pole1_hz)
+                             / math.hypot(1.0, frequency / pole2_hz))
+
+
+@pytest.mark.ngspice
+def test_loop_phase_just_inside_90_deg(tmp_path, stub_kit):
+    pole1 = EDGE_POLE1_HZ[0]
+    phase = edge_phase_deg(pole1, EDGE_POLE2_HZ)
+    assert -LOOP_PHASE_DEG < phase < -0.9 * LOOP_PHASE_DEG
+    ugf_hz, margin_deg = two_pole_crossing(EDGE_GAIN, pole1, EDGE_POLE2_HZ)
+    found = run_hand(tmp_path, ["loop"], "loop_edge", defaults={"pole1": pole1})
+    print(f"loop pole1 {pole1:g} Hz: phase {phase:.4g} deg at 1 Hz; {found}, "
+          f"hand pm {margin_deg:.6g} deg, ugf {ugf_hz / 1e6:.6g} MHz")
+    assert found["pm_deg"] == [pytest.approx(margin_deg, abs=PM_LIMIT_DEG)] * 3
+    assert found["ugf_mhz"] == [pytest.approx(ugf_hz / 1e6, rel=UGF_LIMIT)]
+
+
+@pytest.mark.ngspice
+def test_loop_phase_just_past_90_deg(tmp_path, stub_kit):
+    pole1 = EDGE_POLE1_HZ[1]
+    phase = edge_phase_deg(pole1, EDGE_POLE2_HZ)
+    assert -1.1 * LOOP_PHASE_DEG < phase < -LOOP_PHASE_DEG
+    # gain above 1 at 1 Hz and a fall through 1 in the sweep, so only the phase refuses
+    assert edge_gain_db(EDGE_GAIN, pole1, EDGE_POLE2_HZ) > 0
+    assert two_pole_crossing(EDGE_GAIN, pole1, EDGE_POLE2_HZ)[0] < LOOP_HIGHEST_HZ
+    with pytest.raises(bench.BenchError, match="loop: error: the loop phase lies beyond "
+                                               "90 deg at the lowest frequency") as refusal:
+        run_hand(tmp_path, ["loop"], "loop_edge", defaults={"pole1": pole1})
+    print(f"loop pole1 {pole1:g} Hz: phase {phase:.4g} deg at 1 Hz, {refusal.value}")
+
+
+@pytest.mark.ngspice
+def test_loop_gain_just_above_1(tmp_path, stub_kit):
+    gain = EDGE_LOW_GAINS[0]
+    level_db = edge_gain_db(gain, EDGE_LOW_POLE1_HZ, EDGE_LOW_POLE2_HZ)
+    assert 0 < level_db < 1.0
+    ugf_hz, margin_deg = two_pole_crossing(gain, EDGE_LOW_POLE1_HZ, EDGE_LOW_POLE2_HZ)
+    found = run_hand(tmp_path, ["loop"], "loop_edge",
+                     defaults={"gain": gain, "pole1": EDGE_LOW_POLE1_HZ,
+                               "pole2": EDGE_LOW_POLE2_HZ})
+    print(f"loop gain {gain:g}: {level_db:.4g} dB at 1 Hz; {found}, "
+          f"hand pm {margin_deg:.6g} deg, ugf {ugf_hz / 1e6:.6g} MHz")
+    assert found["pm_deg"] == [pytest.approx(margin_deg, abs=PM_LIMIT_DEG)] * 3
+    assert found["ugf_mhz"] == [pytest.approx(ugf_hz / 1e6, rel=UGF_LIMIT)]
+
+
+@pytest.mark.ngspice
+def test_loop_gain_just_below_1(tmp_path, stub_kit):
+    gain = EDGE_LOW_GAINS[1]
+    level_db = edge_gain_db(gain, EDGE_LOW_POLE1_HZ, EDGE_LOW_POLE2_HZ)
+    assert -1.0 < level_db < 0
+    with pytest.raises(bench.BenchError, match="loop: error: the loop gain is not above 1 "
+                                               "at the lowest frequency") as refusal:
+        run_hand(tmp_path, ["loop"], "loop_edge",
+                 defaults={"gain": gain, "pole1": EDGE_LOW_POLE1_HZ,
+                           "pole2": EDGE_LOW_POLE2_HZ})
+    print(f"loop gain {gain:g}: {level_db:.4g} dB at 1 Hz, {refusal.value}")
+
+
+# ---------------------------------------------------------------------------
+# Dropout, a fall of 10 mV about vin = vref - 0.1 V
+# ---------------------------------------------------------------------------
+
+def edge_dropout(headroom):
+    """(vin, dropout_mv) where dropout_edge's vout has fallen 10 mV below its value at vdd.
+
+    As in regulator_dropout_mv, smooth_min(a, b) = t gives b = t + r^2 / (4 (a - t)),
+    and vin = b + headroom.
+    """
+    target = smooth_min(EDGE_SETPOINT_V, VDD - headroom) - DROPOUT_FALL_V
+    vin = target + ROUNDING_V ** 2 / (4.0 * (EDGE_SETPOINT_V - target)) + headroom
+    return vin, 1e3 * (vin - target)
+
+
+def dropout_last_step_v():
+    """Least vin of the dropout sweep: its last step is cut at the bottom."""
+    vin = VDD
+    while vin > DROPOUT_BOTTOM_V + 1e-6:
+        vin = max(vin - DROPOUT_STEP_V, DROPOUT_BOTTOM_V)
+    return vin
+
+
+@pytest.mark.ngspice
+def test_dropout_fall_just_above_the_sweep_bottom(tmp_path, stub_kit):
+    headroom = EDGE_HEADROOMS_V[0]
+    vin, dropout_mv = edge_dropout(headroom)
+    assert DROPOUT_BOTTOM_V < vin < DROPOUT_BOTTOM_V + 0.01
+    found = run_hand(tmp_path, ["dropout"], "dropout_edge", defaults={"headroom": headroom})
+    print(f"dropout headroom {headroom:g} V: fall at vin {vin:.6g} V; {found}, "
+          f"hand {dropout_mv:.6g} mV")
+    assert found["dropout_mv"] == [pytest.approx(dropout_mv, abs=DROPOUT_LIMIT_MV)]
+
+
+@pytest.mark.ngspice
+def test_dropout_fall_just_below_the_sweep_bottom(tmp_path, stub_kit):
+    headroom = EDGE_HEADROOMS_V[1]
+    vin, dropout_mv = edge_dropout(headroom)
+    assert DROPOUT_BOTTOM_V - 0.01 < vin < DROPOUT_BOTTOM_V
+    print(f"dropout headroom {headroom:g} V: fall at vin {vin:.6g} V, hand {dropout_mv:.6g} mV")
+    with pytest.raises(bench.BenchError, match="dropout: error: vout does not fall 10 mV "
+                                               "within the sweep"):
+        print(run_hand(tmp_path, ["dropout"], "dropout_edge", defaults={"headroom": headroom}))
+
+
+@pytest.mark.ngspice
+def test_dropout_fall_below_the_sweeps_last_step(tmp_path, stub_kit):
+    # the last step is cut at vref - 0.1 V, so a fall below it is refused
+    headroom = EDGE_HEADROOMS_V[2]
+    vin, _ = edge_dropout(headroom)
+    assert vin < dropout_last_step_v() == pytest.approx(DROPOUT_BOTTOM_V)
+    with pytest.raises(bench.BenchError, match="dropout: error: vout does not fall 10 mV "
+                                               "within the sweep") as refusal:
+        run_hand(tmp_path, ["dropout"], "dropout_edge", defaults={"headroom": headroom})
+    print(f"dropout headroom {headroom:g} V: fall at vin {vin:.6g} V, last step "
+          f"{dropout_last_step_v():.6g} V, {refusal.value}")
+
+
+# ---------------------------------------------------------------------------
+# Gate area, W and L about 0.01 um
+# ---------------------------------------------------------------------------
+
+def sized_netlist(tmp_path, key, size):
+    """area_netlist with XMser's W or L, 8 um or 1.5 um, set to `size` um."""
+    text = AREA_NETLIST.read_text()
+    assert text.count(AREA_FLOOR_LINE) == 1
+    width, length = (size, 1.5) if key == "W" else (8, size)
+    path = tmp_path / f"{key}_{size:g}.spice"
+    path.write_text(text.replace(AREA_FLOOR_LINE, f"W={width:g} L={length:g}"))
+    # XMser repeats 4 times and holds 48 um2 of the hand area
+    return path, AREA_HAND_UM2 - 8 * 1.5 * 4 + width * length * 4
+
+
+@pytest.mark.parametrize("key", ["W", "L"])
+def test_area_size_just_above_0_01_um(tmp_path, key):
+    path, area = sized_netlist(tmp_path, key, AREA_SIZES_UM[0])
+    result = run_area(path)
+    print(f"area {key} {AREA_SIZES_UM[0]:g} um: {result.stdout.strip()}, hand {area:.6g} um2")
+    assert result.returncode == 0, result.stderr
+    assert printed_values(result.stdout, "gate_area_um2") == [pytest.approx(area, rel=1e-6)]
+
+
+@pytest.mark.parametrize("key", ["W", "L"])
+def test_area_size_just_below_0_01_um(tmp_path, key):
+    path, _ = sized_netlist(tmp_path, key, AREA_SIZES_UM[1])
+    result = run_area(path)
+    print(f"area {key} {AREA_SIZES_UM[1]:g} um: {result.stderr.strip()}")
+    assert result.returncode == 1
+    assert "gate_area_um2" not in result.stdout
+    assert f"{key} {AREA_SIZES_UM[1]:g} um" in result.stderr
+    assert "is below 0.01 um" in result.stderr

@@ -16,4 +16,8 @@ C1       n1       vss      159.15494u
 * output buffer
 E3       a3       vss      n1       vss      1
 Rout     a3       vout     1
+
+* the amplifier's nodes x and tail, which the benches' .nodeset names
+Rx       x        vss      1e9
+Rtail    tail     vss      1e9
 .ends ldo

@@ -22,4 +22,8 @@ C2       n2       vss      159.15494n
 * output buffer
 E3       a3       vss      n2       vss      1
 Rout     a3       vout     1
+
+* the amplifier's nodes x and tail, which the benches' .nodeset names
+Rx       x        vss      1e9
+Rtail    tail     vss      1e9
 .ends ldo

@@ -18,4 +18,8 @@ Rhp      h        vss      1k
 Bout     a        vss      V = v(vref,vss) + v(h,vss) * (0.01 - 10 * i(E1))
 E1       b        vss      a        vss      1
 Rout     b        vout     2
+
+* the amplifier's nodes x and tail, which the benches' .nodeset names
+Rx       x        vss      1e9
+Rtail    tail     vss      1e9
 .ends ldo

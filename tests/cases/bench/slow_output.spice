@@ -15,4 +15,8 @@ Bmin     a        vss      V = 0.5 * (v(vdd,vss) + v(vref,vss) - sqrt((v(vdd,vss
 * Thevenin output
 Rout     a        vout     10
 Cout     vout     vss      10u
+
+* the amplifier's nodes x and tail, which the benches' .nodeset names
+Rx       x        vss      1e9
+Rtail    tail     vss      1e9
 .ends ldo

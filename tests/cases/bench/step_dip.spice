@@ -21,4 +21,8 @@ Eout     vout     vss      a        vss      1
 * a matrix entry at vout for the benches' .nodeset, which KLU needs
 * there; it draws 1 pA at 1 V
 Rhold    vout     vss      1e12
+
+* the amplifier's nodes x and tail, which the benches' .nodeset names
+Rx       x        vss      1e9
+Rtail    tail     vss      1e9
 .ends ldo

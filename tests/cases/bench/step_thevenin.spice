@@ -12,4 +12,8 @@ Rbias    ibias    vss      100k
 E1       a        vss      vref     vss      1
 Rout     a        vout     10
 Cout     vout     vss      20n
+
+* the amplifier's nodes x and tail, which the benches' .nodeset names
+Rx       x        vss      1e9
+Rtail    tail     vss      1e9
 .ends ldo

@@ -97,6 +97,72 @@ the same in all thirteen files, since the draws depend on the seed and the
 netlist's devices only and every cell holds the same devices in the same
 order. The thirteen comparisons therefore rest on one set of 40 draws.
 
+## 6. bench/*.spice
+
+The hand cells of tests/test_benches.py, each an `ldo` subcircuit (ports
+`vdd vss vref ibias fb vout`) of ideal sources, resistors and capacitors,
+whose figures follow in closed form. I is the load current. A cell whose
+vout is driven by an E source holds `Rhold vout vss 1e12`, because the
+benches' .nodeset needs a matrix entry at vout under KLU. The table below
+lists the cells that give a bench its figure or its refusal far past the
+limit.
+
+| cell | benches | circuit |
+|------|---------|---------|
+| regulator.spice | dc, dropout, settle | smooth lesser of vref - 3 mV - 2 ohm I and vdd - 150 ohm I, supply current 5 uA + 1.02 I |
+| supply_return.spice | dc, dropout | vref behind 2 ohm, supply current I - 5 uA, a vout that never falls |
+| loop_two_pole.spice | loop | gain 1000, poles at 1 kHz and at 200 kHz + 800 kHz per mA |
+| loop_positive.spice | loop | gain -1000, poles at 1 kHz and 1 MHz |
+| loop_no_crossing.spice | loop | gain 1000, one pole at 100 MHz |
+| loop_low_gain.spice | loop | gain 0.5, one pole at 1 kHz |
+| psrr_highpass.spice | psrr | vref plus the supply through a 1 kHz high pass times 0.01 + 10 per A |
+| step_dip.spice | step | vref - 2 ohm I - 20 ohm of I less its 1 us low pass |
+| step_thevenin.spice | step | vref behind 10 ohm with 20 nF |
+| startup_rc.spice | startup | lesser of vdd and vref through a 5 us low pass |
+| startup_bump.spice | startup | lesser of vdd and vref plus the supply through a 10 us high pass times 0.05 + 50 per A |
+| slow_output.spice | dc, step, settle, startup | lesser of vdd and vref behind 10 ohm with 10 uF |
+| area_netlist.spice | area | netlist of 94.3 um2 of gate area |
+
+The cells below each hold a `.param` default inside the subcircuit, and a
+test writes a copy of the cell with another value to put the case on
+either side of a bench's refusal limit. The table below lists them with
+their defaults.
+
+| cell | bench | circuit | parameter |
+|------|-------|---------|-----------|
+| settle_tail.spice | settle | vref - 2 ohm I - depth of I less its 20 us low pass | depth, 9 ohm |
+| startup_tail.spice | startup | (1 - share) m + share lp, m the lesser of vdd and vref, lp m through a 40 us low pass | share, 0.4 |
+| step_sag.spice | step | vref - 10 ohm I - sag of I through a 2 us low pass | sag, 5 ohm |
+| loop_edge.spice | loop | gain / (1 + s/p1) / (1 + s/p2) | gain 1000, pole1 0.19 Hz, pole2 10 Hz |
+| dropout_edge.spice | dropout | smooth lesser of vref - 200 mV and vdd - headroom | headroom, 0.115 V |
+
+The table below gives the two values of each case and the quantity that
+the bench compares with its limit, as the tests compute it in closed form.
+area_netlist.spice serves the area case, with the W or the L of XMser
+(8 um by 1.5 um) changed.
+
+| bench | limit | parameter | inside | past the limit |
+|-------|-------|-----------|--------|----------------|
+| settle | 50 uV over the last 10 us of a level | depth | 9 ohm, 39.9 uV | 13.5 ohm, 59.9 uV |
+| startup | 1 mV over the last 10 us of the run | share | 0.4, 0.841 mV | 0.6, 1.261 mV |
+| step | least vout in the last 10 % with a tail of 1 % of the undershoot | sag | 5 ohm, 0.80 % of 13.13 mV | 9.7 ohm, 1.20 % of 17.01 mV |
+| loop | loop phase of 90 deg at 1 Hz | pole1 | 0.19 Hz, -84.95 deg | 0.0125 Hz, -94.99 deg |
+| loop | loop gain of 1 at 1 Hz, poles at 1 kHz and 1 MHz | gain | 1.06, 0.51 dB | 0.94, -0.54 dB |
+| dropout | a 10 mV fall above vin = vref - 0.1 V | headroom | 0.115 V, fall at 0.905 V | 0.105 V, fall at 0.895 V |
+| area | W or L of 0.01 um | W or L of XMser | 0.011 um | 0.009 um |
+
+ngspice's meas reads a window from its first time point inside it, so in
+the runs of `python3 -m pytest -q tests/test_benches.py` the transient
+benches measured swings up to 1.3 % below the closed form, 39.4 and
+59.1 uV for settle and 0.831 and 1.247 mV for startup. Each case stays on
+its side of the limit.
+
+The dropout sweep cuts its last step at vref - 0.1 V. A first form of the
+bench stepped on while its last step was above that, so that its last step
+was 0.89 V and it measured the case past the limit (dropout_mv = 105.025)
+where it had to refuse it. A third headroom, 0.095 V, puts the fall at
+0.885 V, and that case is refused too.
+
 ## 7. study/*.yaml
 
 The regulator specifications of the prediction study (the plan, section
