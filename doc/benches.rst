@@ -132,22 +132,23 @@ the row's ``about`` names in the specification.
 ===========================
 
 The table below gives each row's worst figure of ``signoff run
-signoff/ldo.toml`` on 2026-12-24 on the RC-extracted cell of the sized LDO,
-over the four locked corners and the row's supplies. signoff printed
-SIGNOFF OPEN for it, with every unmet row in signoff/pending.
+signoff/ldo.toml`` in the clean-clone CI run of 2026-12-24 on the commit
+"Faster operating points in the benches", on the RC-extracted cell of the
+sized LDO, over the four locked corners and the row's supplies. signoff
+printed SIGNOFF OPEN for it, with every unmet row in signoff/pending.
 
 =================  =========  ===========  ===========================  =======================
 row                limit      worst        condition                    verdict
 =================  =========  ===========  ===========================  =======================
-phase_margin       55 deg     57.89 deg    tt 27 C 1.5 V, 10 uA         met
+phase_margin       55 deg     57.87 deg    tt 27 C 1.5 V, 10 uA         met
 loop_ugf           1 MHz      0.2276 MHz   ff 125 C 1.2 V, 1 mA         unmet, pending
-vout_error         10 mV      14.75 mV     ff 125 C 1.2 V               unmet, pending
-vout_error_mc      10 mV      8.476 mV     tt 27 C 1.35 V, sample 6     met
-dropout            200 mV     198.46 mV    sf -40 C 1.5 V, 1 mA         met
-load_regulation    5 mV       19.10 mV     ff 125 C 1.5 V               unmet, pending
+vout_error         10 mV      14.76 mV     ff 125 C 1.2 V               unmet, pending
+vout_error_mc      10 mV      8.478 mV     tt 27 C 1.35 V, sample 6     met
+dropout            200 mV     198.35 mV    sf -40 C 1.5 V, 1 mA         met
+load_regulation    5 mV       19.11 mV     ff 125 C 1.5 V               unmet, pending
 amp_current        20 uA      11.95 uA     sf -40 C 1.5 V               met
 psrr_1k            40 dB      13.65 dB     sf -40 C 1.2 V, 1 mA         stretch, unmet, pending
-undershoot         100 mV     1372 mV      ff 125 C 1.5 V               stretch, unmet, pending
+undershoot         100 mV     1370 mV      ff 125 C 1.5 V               stretch, unmet, pending
 gate_area          756.6 um2  8272 um2     every corner                 stretch, unmet, pending
 =================  =========  ===========  ===========================  =======================
 
@@ -156,8 +157,8 @@ The figures follow the design loop's predictions for the sized LDO
 regulation at ff 125 C, 0.249 MHz of unity-gain frequency there and
 195.2 mV of dropout at sf -40 C. The same dropout deck gives 194.91 mV on
 the schematic cells/ldo.spice at sf -40 C 1.5 V (``bench.run`` of
-namsa/bench.py on 2026-12-24), so extraction adds about 3.5 mV and leaves
-the row 1.5 mV inside its limit. The load step takes vout below ground at
+namsa/bench.py on 2026-12-24), so extraction adds about 3.4 mV and leaves
+the row 1.65 mV inside its limit. The load step takes vout below ground at
 ff 125 C, since the 1.27 pF bank and a loop of 0.23 to 0.47 MHz cannot hold
 0.9 mA in 10 ns. The gate area is the sum
 that the area command reads from the extracted netlist, 5712 um2 of it the
@@ -170,10 +171,9 @@ signoff runs each bench once per corner and supply of its rows, 77 runs
 for the LDO, and the 40 mismatch samples of vout_error_mc are 40 runs of
 the dc bench. The RC-extracted cell holds 82,112 resistors, of which 24,541
 exceed 1 Mohm, all but 124 of them on the vdd and vss nets, and ngspice
-takes about 7 s to read it. The run of section 4 took 15 min 45 s of wall time
-held to four cores, four ngspice runs at once, while the prediction study
-ran on the other cores. The sums of the runs' own times were 424 s for 8
-loop runs, 2,179 s for 48 dc runs, 474 s for 4 dropout runs, 119 s for 8
-psrr runs and 383 s for 8 step runs. A dc run alone on an idle core took
-13 s, 7 s of it reading the netlist. CI budget gives the minutes on two
-cores.
+takes about 7 s to read it. In the CI run of section 4, held to two cores,
+the spec check took 945 s of wall time. The sums of the runs' own times,
+read from the time stamps of each run's deck and log in
+build/signoff/ldo/spec, were 456 s for 8 loop runs, 666 s for 48 dc runs,
+205 s for 4 dropout runs, 100 s for 8 psrr runs and 382 s for 8 step runs.
+A dc run took 7.7 to 43 s. CI budget gives the minutes of every stage.

@@ -17,10 +17,9 @@ measured on a fresh clone, as each step of the plan lands.
 2. Measured run
 ===============
 
-The run below was made on 2026-12-24 on a fresh clone of the tree with the
-design loop of plan step 3 (commit "Least-current design loop over the
-window (namsa size); the committed LDO is its output"), held to two cores,
-with an empty HOME::
+The run below was made on 2026-12-24 on a fresh clone of the commit
+"Faster operating points in the benches", which holds the LDO's benches and
+the prediction study, held to two cores, with an empty HOME::
 
     d=$(mktemp -d) && git clone -q . $d/c && cd $d/c && \
         CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run
@@ -32,27 +31,38 @@ table below gives them as the run printed them.
 stage                       seconds      minutes    work
 ==========================  ===========  =========  ==================================================
 tools                       0            0.0        tool and kit presence
-tables                      84           1.4        pip set-up and ``make tables``, 25 ngspice runs, 2 at once
-test                        220          3.7        ``make test``, 874 tests
-resize                      353          5.9        ``make resize``, one ``namsa size`` and the comparison
+tables                      86           1.4        pip set-up and ``make tables``, 25 ngspice runs, 2 at once
+test                        215          3.6        ``make test``, 1062 tests
+resize                      275          4.6        ``make resize``, one ``namsa size`` and the comparison
+study                       304          5.1        ``make study``, 12 sizings and 43 ngspice runs, 2 at once
 build                       1            0.0        ``make ldo primitives``
-window                      12           0.2        ``make window``, 6 ngspice runs, 2 at once
-signoff-primitives          5            0.1        ``signoff run signoff/primitives.toml``
-signoff-ldo                 23           0.4        ``signoff run signoff/ldo.toml``
-total                       698          11.6
+window                      16           0.3        ``make window``, 6 ngspice runs, 2 at once
+signoff-primitives          8            0.1        ``signoff run signoff/primitives.toml``
+signoff-ldo                 946          15.8       ``signoff run signoff/ldo.toml``, extraction and 77 bench runs
+total                       1851         30.9
 ==========================  ===========  =========  ==================================================
 
-The table build printed "25 runs in 79 s". Five of the runs are the 8 um
-finger tables of pfet_01v8_lvt that the LDO names (Characterisation,
-section 6.4). The tables took 369 MB of disk in build/tables. The resized
-design equalled the committed one. The run ended with SIGNOFF PASS for the
-primitives and SIGNOFF OPEN for the LDO. The clone had no locked
+The run ended with SIGNOFF PASS for the primitives and SIGNOFF OPEN for
+the LDO, with the rows listed in signoff/pending. The clone had no locked
 specification beside it, so signoff's lock check was not applicable in this
-measurement. In CI it runs and takes under a second.
+measurement. In CI it runs and takes under a second. Other ngspice and
+Python runs used four further cores of the machine during the second half
+of the run, so the stages shared its memory bandwidth and disk.
 
-Earlier runs by the same command took 352 s with the predictors alone
-(tables 103 s, tests 203 s), 308 s for the tree of plan steps 1 and 2
-(tables 103 s, 20 runs, and tests 152 s) and 82 s for the step-1 tree alone.
+Within signoff-ldo, the spec check took 945 s. Its benches run on the
+RC-extracted cell, which ngspice takes about 7 s to read. The benches use
+KLU, reltol 1e-4 and ngbehavior hsa, and name guesses for the amplifier's
+inner nets in .nodeset lines, without which an operating point of the
+extracted cell took gmin stepping (LDO benches, section 2). The sums of the bench runs' own times were 456 s for the
+8 loop runs, 666 s for the 48 dc runs (8 corner runs and 40 mismatch
+samples), 205 s for 4 dropout runs, 100 s for 8 psrr runs and 382 s for 8
+step runs.
+
+An earlier run by the same command on the commit "Benches of every
+regulator row", with slower decks and the machine's other cores busy with
+a sign-off run, took 3095 s (signoff-ldo 1887 s). Before the benches, the
+tree of the design loop took 698 s (signoff-ldo 23 s), the predictors alone
+352 s and the tree of plan steps 1 and 2 308 s.
 
 3. Sizing benchmark
 ===================
@@ -71,9 +81,7 @@ search once more in ``make resize``.
 4. What is not measured yet
 ===========================
 
-The LDO's sign-off runs DRC, LVS, extraction and the rebuilt netlist only,
-since no bench of its rows exists. The plan's largest items are still to
-come. They are the study (at
-most 52 runs, step 4), the LDO's benches (about 77 runs) and faults (about
-52 runs and an extraction a copy, step 6), and the buffer (about 72 runs,
-step 8). Each step measures its stage again and adds it here.
+The plan's items still to come are the LDO's faults (about 52 runs and an
+extraction a copy, step 6) and the buffer (about 72 runs, step 8). Each
+step measures its stage again and adds it here. At 30.9 minutes the run
+above leaves 29 minutes of the budget for them.
