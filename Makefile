@@ -37,7 +37,8 @@ build/gds/ldo.gds: $(DESIGN) namsa/netlist.py $(wildcard namsa/layout/*.py)
 # Sizing
 # ---------------------------------------------------------------------------
 # `namsa size` exits 3 when no candidate meets every row and still writes the
-# best one, so 3 is a finished run here; `make resize` sizes again into build/
+# best one, so 3 is a finished run here, while 4, a search stopped at its
+# candidate bound, fails; `make resize` sizes again into build/
 # and fails unless the result equals the committed design and netlist
 SPEC := specs/ldo.yaml
 

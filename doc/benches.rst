@@ -132,48 +132,70 @@ the row's ``about`` names in the specification.
 ===========================
 
 The table below gives each row's worst figure of ``signoff run
-signoff/ldo.toml`` in the clean-clone CI run of 2026-12-24 on the commit
-"Faster operating points in the benches", on the RC-extracted cell of the
-sized LDO, over the four locked corners and the row's supplies. signoff
-printed SIGNOFF OPEN for it, with every unmet row in signoff/pending.
+signoff/ldo.toml`` on 2026-12-24 in the work tree of the design that the
+shortfall ranking kept (LDO sizing, section 2), on its RC-extracted cell,
+over the four locked corners and the row's supplies. The run was held to
+four cores and printed SIGNOFF FAIL, since signoff/pending did not yet list
+phase margin and dropout. A second run with both listed, held to six
+cores, gave the same figures and SIGNOFF OPEN.
 
 =================  =========  ===========  ===========================  =======================
 row                limit      worst        condition                    verdict
 =================  =========  ===========  ===========================  =======================
-phase_margin       55 deg     57.87 deg    tt 27 C 1.5 V, 10 uA         met
-loop_ugf           1 MHz      0.2276 MHz   ff 125 C 1.2 V, 1 mA         unmet, pending
-vout_error         10 mV      14.76 mV     ff 125 C 1.2 V               unmet, pending
-vout_error_mc      10 mV      8.478 mV     tt 27 C 1.35 V, sample 6     met
-dropout            200 mV     198.35 mV    sf -40 C 1.5 V, 1 mA         met
-load_regulation    5 mV       19.11 mV     ff 125 C 1.5 V               unmet, pending
-amp_current        20 uA      11.95 uA     sf -40 C 1.5 V               met
-psrr_1k            40 dB      13.65 dB     sf -40 C 1.2 V, 1 mA         stretch, unmet, pending
-undershoot         100 mV     1370 mV      ff 125 C 1.5 V               stretch, unmet, pending
-gate_area          756.6 um2  8272 um2     every corner                 stretch, unmet, pending
+phase_margin       55 deg     51.08 deg    tt 27 C 1.5 V, 10 uA         unmet, pending
+loop_ugf           1 MHz      0.8807 MHz   ff 125 C 1.2 V, 1 mA         unmet, pending
+vout_error         10 mV      13.90 mV     ff 125 C 1.2 V               unmet, pending
+vout_error_mc      10 mV      5.917 mV     tt 27 C 1.35 V, sample 17    met
+dropout            200 mV     202.17 mV    sf -40 C 1.5 V, 1 mA         unmet, pending
+load_regulation    5 mV       18.23 mV     ff 125 C 1.5 V               unmet, pending
+amp_current        20 uA      18.06 uA     ff 125 C 1.5 V               met
+psrr_1k            40 dB      12.18 dB     sf -40 C 1.2 V, 1 mA         stretch, unmet, pending
+undershoot         100 mV     1422 mV      ff 125 C 1.5 V               stretch, unmet, pending
+gate_area          756.6 um2  9016 um2     every corner                 stretch, unmet, pending
 =================  =========  ===========  ===========================  =======================
 
-The figures follow the design loop's predictions for the sized LDO
-(LDO sizing, section 2): 14.88 mV of output error and 19.43 mV of load
-regulation at ff 125 C, 0.249 MHz of unity-gain frequency there and
-195.2 mV of dropout at sf -40 C. The same dropout deck gives 194.91 mV on
-the schematic cells/ldo.spice at sf -40 C 1.5 V (``bench.run`` of
-namsa/bench.py on 2026-12-24), so extraction adds about 3.4 mV and leaves
-the row 1.65 mV inside its limit. The load step takes vout below ground at
-ff 125 C, since the 1.27 pF bank and a loop of 0.23 to 0.47 MHz cannot hold
-0.9 mA in 10 ns. The gate area is the sum
-that the area command reads from the extracted netlist, 5712 um2 of it the
-pass, which the plan expects unmet (namsa architecture, section 2).
+The design loop predicted 14.00 mV of output error and 18.80 mV of load
+regulation at ff 125 C, 1.026 MHz of unity-gain frequency there, 55.16 deg
+of phase margin at tt 27 C, 1.5 V, 10 uA and 197.14 mV of dropout at
+sf -40 C. Phase margin falls 4.1 deg below its prediction after extraction,
+more than the 3 deg guard. On the schematic the stability probe reads
+53.75 deg at tt 27 C, 1.35 V, 10 uA against 55.42 deg predicted (``python3
+-m namsa.probe --jobs 4`` on 2026-12-24), so extraction takes about
+2.4 deg more. The dropout deck gives 196.24 mV on the schematic at
+sf -40 C 1.5 V (Predictors, section 5), so extraction adds about 5.9 mV and
+takes the row 2.17 mV past its limit. The Monte Carlo row reads 5.917 mV
+against 7.679 mV predicted, the prediction being three sigma above a
+40-sample worst (Predictors, section 4).
+
+The design kept before the shortfall ranking (tail 1 uA, pass 476 fingers
+at 1.5 um, cc 30 um) gave, in the clean-clone CI run of 2026-12-24 on the
+commit "Faster operating points in the benches", 57.87 deg of phase
+margin, 0.2276 MHz of unity-gain frequency, 14.76 mV of output error,
+8.478 mV in the Monte Carlo row, 198.35 mV of dropout, 19.11 mV of load
+regulation, 11.95 uA of amplifier current, 13.65 dB of PSRR, 1370 mV of
+undershoot and 8272 um2 of gate area. The kept design thus loses phase
+margin and dropout, which that design met, and comes within 12 % of the
+unity-gain frequency, which that design missed by 77 %.
+
+The load step takes vout below ground at ff 125 C, since the 1.27 pF bank
+and a loop of 0.88 to 1.96 MHz cannot hold 0.9 mA in 10 ns. The gate area
+is the sum that the area command reads from the extracted netlist, 2608 um2
+of it the pass and 5632 um2 the two amplifier loads. The plan expects the
+row unmet (namsa architecture, section 2).
 
 5. Run time
 ===========
 
 signoff runs each bench once per corner and supply of its rows, 77 runs
 for the LDO, and the 40 mismatch samples of vout_error_mc are 40 runs of
-the dc bench. The RC-extracted cell holds 82,112 resistors, of which 24,541
-exceed 1 Mohm, all but 124 of them on the vdd and vss nets, and ngspice
-takes about 7 s to read it. In the CI run of section 4, held to two cores,
-the spec check took 945 s of wall time. The sums of the runs' own times,
-read from the time stamps of each run's deck and log in
-build/signoff/ldo/spec, were 456 s for 8 loop runs, 666 s for 48 dc runs,
-205 s for 4 dropout runs, 100 s for 8 psrr runs and 382 s for 8 step runs.
-A dc run took 7.7 to 43 s. CI budget gives the minutes of every stage.
+the dc bench. The RC-extracted cell of the design kept before the
+shortfall ranking held 82,112 resistors, of which 24,541 exceed 1 Mohm,
+all but 124 of them on the vdd and vss nets, and ngspice takes about 7 s
+to read it. In the clean-clone CI run of that design on the commit "Faster
+operating points in the benches", held to two cores, the spec check took
+945 s of wall time. The sums of the runs' own times, read from the time
+stamps of each run's deck and log in build/signoff/ldo/spec, were 456 s
+for 8 loop runs, 666 s for 48 dc runs, 205 s for 4 dropout runs, 100 s for
+8 psrr runs and 382 s for 8 step runs. A dc run took 7.7 to 43 s. The run
+of section 4, held to four cores, took 866 s for the spec check. CI budget
+gives the minutes of every stage.

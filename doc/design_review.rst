@@ -23,8 +23,9 @@ the review states in its section 1, no limit of the specification was eased
 and the sf corner at -40 C and 1.2 V was added to the locked corners.
 
 Section 3 adds the four cases of a second review of the plan (the project's
-issue "Cases from a second review of the plan"), and section 4 lists what
-neither review examined.
+issue "Cases from a second review of the plan"), section 4 the findings of
+the review of the plan's revision (Design review of the plan, section 4),
+and section 5 lists what the first two reviews did not examine.
 
 ===========
 2. Findings
@@ -145,8 +146,10 @@ section 2, in the review's order.
        2.359 mV, doc/predictors.rst, section 4), and the reading of the kit
        by ``test_changed_constant_changes_the_result`` and
        ``test_device_sigma_matches_run`` in tests/test_mismatch.py.
-       The design loop's vout_error_mc row takes the worst output error plus
-       three sigma (``mc_row`` in namsa/blocks/ldo.py).
+       The design loop's vout_error_mc row takes, at tt and the middle
+       supply, the largest over the load sweep of the output error plus
+       three sigma (``mc_row`` in namsa/blocks/ldo.py, finding R4 of
+       section 4).
        The prediction study compares mismatch.py's sigma with a committed
        40-sample run of each case's netlist within 25 % (Prediction study,
        section 3), and case mim_3p misses by 25.03 %, listed in
@@ -221,10 +224,12 @@ section 2, in the review's order.
      - CI minutes measured on a fresh clone under ``taskset -c 0,1``,
        recorded in doc/ci_budget.rst.
        The design loop counts every candidate it evaluates against a bound
-       of 20,000 and records the count in design.yaml (5,256 for the kept
-       design); ``test_record_names_the_candidate_bound`` and
-       ``test_one_candidate_bound_accepted`` in tests/test_size.py check the
-       bound. Its 412 s on one core stand in doc/ci_budget.rst.
+       of 20,000 and records the count in design.yaml (2,421 for the kept
+       design). ``test_record_names_the_candidate_bound`` in
+       tests/test_size.py checks the recorded bound, and
+       ``test_search_that_reaches_its_bound_exits_apart`` in
+       tests/test_ranking.py a search that reaches it (exit status 4). Its
+       602 s on one core stand in LDO sizing, section 6.
        The study merges the benches into one ngspice run per case and
        corner, 52 runs for its 13 cases (Prediction study, section 1), and
        each bench loops over its loads inside one run (LDO benches,
@@ -296,15 +301,100 @@ yet and its status. Where a status quotes a figure it names the run.
        the best candidate has no defined ranking.
      - Candidates are ranked by binding rows met, then stretch rows met, then
        least current. Only rows recorded as out of reach are excluded.
-     - The design loop ranks candidates by binding rows met, then stretch
-       rows met, then least current (``better`` in namsa/blocks/ldo.py,
-       checked in both orders by ``test_better_keeps_lesser_current`` and
-       ``test_better_ranks_rows_before_current`` in tests/test_size.py).
+     - The design loop ranks candidates by their binding rows' shortfalls
+       sorted worst first, then stretch rows met, then least current, as
+       the revised plan sets (finding R2 of section 4). ``better`` and
+       ``rank_key`` in namsa/blocks/ldo.py are checked in both orders by
+       ``test_better_keeps_lesser_current`` and
+       ``test_better_ranks_rows_before_current`` in tests/test_size.py and
+       ``test_ranking_of_the_candidate_set`` in tests/test_ranking.py.
        Excluding rows recorded as out of reach is not built yet, listed in
        signoff/pending.
 
+=============================================
+4. Findings of the review of the revision
+=============================================
+
+Design review of the plan, section 4, reviewed the plan once more after its
+revision with the first sized regulator. The table below lists its findings
+R1 to R5 with what covers each in the repository today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 28 29
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - high
+     - The search dropped a candidate at its first failing condition, so
+       its other rows were never computed, and when no candidate met every
+       row the order of checks decided which design was kept.
+     - Until some candidate meets every row, each candidate past a first
+       screen is evaluated at every condition (plan, section 6.6 step 5).
+     - ``ac_rows`` with ``full`` in namsa/blocks/ldo.py, used by
+       ``_compensate`` until a kept design meets every row.
+       ``test_ac_rows_full_evaluates_every_condition`` in
+       tests/test_ranking.py counts the conditions evaluated in both modes.
+       A search that reaches its candidate bound exits with status 4
+       (``test_search_that_reaches_its_bound_exits_apart``), and ``make
+       resize`` fails on it.
+   * - R2
+     - medium
+     - Ranking by rows met kept a design that misses only phase margin at
+       30 deg over one that misses error by 4 % and load regulation by 6 %.
+     - Rank by relative shortfalls sorted worst first, each rounded to its
+       predictor's bound, then stretch rows, then current (step 6).
+     - ``shortfall`` and ``rank_key`` in namsa/blocks/ldo.py.
+       ``test_ranking_of_the_candidate_set`` in tests/test_ranking.py ranks
+       the candidate set tests/cases/ranking/candidates.yaml in both
+       orders, including the finding's own pair, and
+       ``test_shortfall_steps_of_the_bound`` holds the steps at their
+       edges. The kept design changed with this ranking (LDO sizing,
+       section 2).
+   * - R3
+     - medium
+     - A guard of limit less bound, switching to half the limit below the
+       bound, searched a 2.1 mV limit at 0.1 mV and a 1.9 mV limit at
+       0.95 mV.
+     - Target = max(limit - bound, limit / 2), continuous and never past
+       zero, and a row at limit / 2 is reported as unconfirmed (step 6).
+     - ``guarded_target`` in namsa/blocks/ldo.py, checked by
+       ``test_guarded_target``, ``test_guarded_target_is_continuous`` and
+       ``test_error_limit_below_twice_the_guard_is_unconfirmed`` (err 1e-3
+       at vout 1.0 V searched at 0.5 mV) in tests/test_ranking.py. Each
+       guard has a case just inside and just outside its target
+       (``test_error_guard_edge``, ``test_phase_margin_guard_edge``,
+       ``test_ugf_guard_edge``). design.yaml records ``unconfirmed`` for
+       every row.
+   * - R4
+     - high
+     - The output-error budget added systematic error, load regulation and
+       three sigma at every condition, and at tt it rejected the design that
+       passes the 40-sample row.
+     - The rows are stated as the specification judges them, with no
+       separate load-regulation term.
+     - ``mc_row`` in namsa/blocks/ldo.py predicts vout_error_mc at tt 27 C
+       and the middle supply as the largest over the load sweep of the
+       error plus three sigma (``test_mc_row_is_judged_at_tt_middle_supply``
+       in tests/test_ranking.py). The prediction is compared once with a
+       40-sample run of the kept design over the same loads in Predictors,
+       section 4.
+   * - R5
+     - medium
+     - The bleed variants ran on the 1 uA-tail design, and a row left
+       pending for ff alone stops gating the corners where it is met.
+     - Step 4c works on the step-4b design, judges attempts by the step-6
+       ranking and keeps no change that loses a row the base meets.
+     - Not built. The project's issue "The ff, 125 C window: load
+       regulation and output error" (plan step 4c) brings it, and
+       signoff/pending holds the unmet rows.
+
 =========================
-4. What was not examined
+5. What was not examined
 =========================
 
 The review did not examine the layout generator, the router, extraction

@@ -29,7 +29,8 @@ namsa/dcop.py          the closed-loop dc state with vout an unknown and fb on
                        and from vref. From it the large-signal figures:
                        output error over a load sweep, load regulation
                        between 10 uA and 1 mA, dropout from a supply sweep,
-                       amplifier, bleed and supply currents.
+                       the tail, mirror and bleed currents, and iq, the
+                       supply current beyond the load (tail plus bleed).
 namsa/lti.py           modified nodal analysis in complex arithmetic on a log
                        grid: loop gain with the loop broken between fb and
                        vout, unity-gain frequency and phase margin, PSRR from
@@ -54,6 +55,9 @@ run`` for the Monte Carlo run. Each takes the hand-sized case by its
 2. Operating point
 ==================
 
+2.1 Node voltages and currents
+------------------------------
+
 tests/test_dcop.py runs an ngspice ``op`` of tests/cases/ldo_hand/ldo.spice
 at each window condition of namsa/window.py and solves the same condition
 with dcop.py.
@@ -76,6 +80,104 @@ The largest vout difference is 1.41 mV, at fs 125 C, where the output-side
 amplifier load is in triode (margin -63 mV in both). fs 125 C is not a
 locked corner, and the test holds it to the same bounds. Elsewhere vout
 agrees within 0.26 mV and the gate within 0.18 mV.
+
+2.2 Saturation margins and amplifier range
+------------------------------------------
+
+dcop.py gives each transistor's saturation margin as its drain-source
+voltage less the saturation voltage vdsat of the tables. It gives the
+amplifier's output range as the gate voltages at which XMin_o and XMld_o
+reach the edge of saturation. The lowest end is the tail voltage plus the
+vdsat of XMin_o, and the highest end is vdd less the vdsat of XMld_o.
+
+namsa/margins.py holds both to an ngspice ``op`` of the committed design,
+designs/ldo/design.yaml with its netlist cells/ldo.spice, whose pass has
+326 fingers at L 1 um. The deck closes the loop as the dc bench does, with
+the bench's options, its nodesets and the kit's ngspice settings. It reads
+``[vds]`` and ``[vdsat]`` of each transistor's inner BSIM4 model and forms
+the two ends of the range from ngspice's values in the same way. The three
+conditions are the nominal one (tt 27 C, 1.35 V, 1 mA), the drive end (sf
+-40 C, 1.2 V, 1 mA) and the leakage end (ff 125 C, 1.5 V, 10 uA), each
+with vref 1.0 V and ibias 1 uA.
+
+The table below gives each margin and saturation voltage in mV from the
+run ``taskset -c 0,1 python3 -m namsa.margins`` on 2026-12-24. The last
+column is the table's vdsat read at ngspice's own bias, which takes the
+difference in operating point out of the comparison.
+
+=========  =======  ===========  ==============  ==========  =============  ================
+condition  device   margin dcop  margin ngspice  vdsat dcop  vdsat ngspice  vdsat table at
+                                                                            ngspice bias
+=========  =======  ===========  ==============  ==========  =============  ================
+tt_1mA     XMser    226.3        226.3           126.7       126.5          126.6
+tt_1mA     XMin_d   602.9        603.7           71.6        70.7           71.6
+tt_1mA     XMin_o   371.8        372.8           73.0        72.0           72.9
+tt_1mA     XMld_d   296.7        296.7           40.8        40.8           40.8
+tt_1mA     XMld_o   526.5        526.3           40.8        40.8           40.8
+tt_1mA     XMtail   264.7        265.1           73.3        73.1           73.2
+tt_1mA     XMmir    513.4        513.5           73.3        73.1           73.2
+tt_1mA     XMbleed  923.6        923.9           73.3        73.1           73.2
+sf_1mA     XMser    110.4        110.1           98.1        98.0           98.1
+sf_1mA     XMin_d   208.4        208.7           58.1        57.6           58.1
+sf_1mA     XMin_o   0.0          0.5             61.7        61.0           61.6
+sf_1mA     XMld_d   587.1        587.1           31.0        31.0           31.0
+sf_1mA     XMld_o   791.9        791.8           31.0        31.0           31.0
+sf_1mA     XMtail   255.9        256.3           59.4        59.3           59.3
+sf_1mA     XMmir    539.6        539.7           59.4        59.3           59.3
+sf_1mA     XMbleed  932.1        932.4           59.4        59.3           59.3
+ff_10uA    XMser    434.6        435.1           60.3        60.2           60.3
+ff_10uA    XMin_d   918.1        920.2           90.8        88.9           90.6
+ff_10uA    XMin_o   934.4        935.7           88.7        87.1           88.7
+ff_10uA    XMld_d   14.3         14.1            55.4        55.4           55.4
+ff_10uA    XMld_o   0.1          0.4             55.4        55.4           55.4
+ff_10uA    XMtail   330.7        330.8           90.7        90.6           90.2
+ff_10uA    XMmir    412.4        411.4           90.7        90.6           90.2
+ff_10uA    XMbleed  914.4        914.1           90.7        90.6           90.2
+=========  =======  ===========  ==============  ==========  =============  ================
+
+The margins agree within 2.1 mV. Both sides read the same quantity. The
+tables store BSIM4's own vdsat of the kit's inner transistor
+(Characterisation, section 2), and ngspice reports it positive for both
+polarities, as dcop.py assumes when it subtracts it with no sign. At
+ngspice's own bias the table's vdsat is within 1.9 % of ngspice's, and at
+dcop.py's state within 2.1 %. The largest differences, in margin and in
+vdsat, are at the input pair at ff 125 C, whose body sits 0.42 V below its
+source, between the table's body-bias points of -0.3 and -0.6 V. Because
+both sides read one model quantity, this comparison does not test how well
+vdsat marks the edge of saturation, for example for the amplifier loads,
+whose vdsat is 31 to 55 mV.
+
+The next table gives the gate voltage, the two ends of the amplifier's
+range and the pass's margin from the same run, dcop.py first.
+
+=========  ===============  ===============  ===============  ===============  ===============  ===============
+condition  gate V           lowest V         highest V        gate above       highest above    pass margin mV
+                                                              lowest mV        gate mV
+=========  ===============  ===============  ===============  ===============  ===============  ===============
+tt_1mA     0.7827 / 0.7829  0.4109 / 0.4101  1.3092 / 1.3092  371.78 / 372.79  526.48 / 526.35  226.3 / 226.3
+sf_1mA     0.3771 / 0.3771  0.3770 / 0.3766  1.1690 / 1.1690  0.01 / 0.52      791.92 / 791.85  110.4 / 110.1
+ff_10uA    1.4445 / 1.4442  0.5101 / 0.5084  1.4446 / 1.4446  934.37 / 935.77  0.09 / 0.40      434.6 / 435.1
+=========  ===============  ===============  ===============  ===============  ===============  ===============
+
+At the drive end the gate sits 0.01 mV (dcop.py) and 0.52 mV (ngspice)
+above the lowest end, so XMin_o is at the edge of saturation in both. At
+the leakage end the gate sits 0.09 and 0.40 mV below the highest end, with
+XMld_o at its edge and XMld_d 14 mV inside it. The pass of this design is
+saturated at all three conditions in both, by 110.1 mV or more, and its
+smallest margin is at the drive end. The amp_range row takes only the
+gate's distance from the two ends and holds no margin of the pass, so the
+pass's margin stands beside it here.
+
+tests/test_margins.py holds the margins and the range ends to 3 mV, and
+each vdsat of dcop.py and of the table at ngspice's bias to 5 %. A factor
+of 2 on any vdsat, or on any margin above 6 mV, exceeds these bounds. The
+test also checks that the gate lies nearer the same end of the range in
+both at each condition, and that the pass's margin has the same sign in
+both. The margins of XMin_o at the drive end and XMld_o at the leakage end
+are below 1 mV, where no bound can tell a swapped sign from agreement.
+Those two rest on the gate and the range end, each held to 3 mV. The run
+``taskset -c 0,1 python3 -m pytest -q tests/test_margins.py`` on
+2026-12-24 passed its 19 tests.
 
 3. Small signal
 ===============
@@ -183,10 +285,139 @@ the spread of a 40-sample sigma (about 11 % for one standard error), with
 a correlation of +0.27 between two of the draws in this run. The fit was
 made once on the committed file and is not part of the tests.
 
-5. Special cases
+4.3 The Monte Carlo row
+-----------------------
+
+The design loop predicts the vout_error_mc row as the specification judges
+it, at tt 27 C and the middle supply of 1.35 V. At each load of the sweep
+it adds three sigma of offset at that load's state to ``|vout - vref|``,
+and the row takes the largest (``mc_row`` in namsa/blocks/ldo.py). No
+separate load-regulation term is added, since the spread of the sweep
+already holds it. designs/ldo/design.yaml records the row of the committed
+design as 7.679 mV at tt 27 C, 1.35 V, 1 mA, an output error of 3.07 mV
+plus three sigma of 1.537 mV.
+
+The prediction at each load was made on 2026-12-24 by ``dcop.solve`` at
+``('tt', 27.0, 1.35, load, 1.0, 1e-6)`` and
+``mismatch.offset_sigma(design, op.devices).sigma``, with the design read
+by ``netlist.load_design('designs/ldo/design.yaml')``. The run beside it
+is 40 mismatch samples of cells/ldo.spice at tt_mm 27 C and 1.35 V with fb
+on vout, seeds 1 to 40, at each of the dc bench's five loads, made on
+2026-12-24 by the command below with LOAD 1e-5, 3.1622776601683795e-05,
+1e-4, 3.1622776601683794e-04 and 1e-3 A for K 1 to 5. The run files are
+not kept in the repository. ::
+
+    taskset -c 0,1 python3 -m namsa.mismatch run --samples 40 --seed 1 \
+        --vdd 1.35 --load LOAD --cell cells/ldo.spice \
+        --out build/mismatch_loads_new/load_K.csv --jobs 2 \
+        --build build/mismatch_loads_new/runs_K
+
+The table below gives both in mV at each load, with each error as
+vout - vref and its sign. The predicted figure is the error's magnitude
+plus three predicted sigma. The run's nominal error is that of its tt
+point with mismatch off, and its worst sample is named by seed.
+
+=======  =========  =========  ============  =========  =========  ========  =============
+load uA  predicted  predicted  predicted     run        run mean   run       run worst
+         error      sigma      figure        nominal    error      sigma     (seed)
+                                             error
+=======  =========  =========  ============  =========  =========  ========  =============
+10.0     -0.016     1.537      4.627         -0.015     +0.108     1.377     +3.431 (18)
+31.6     -0.475     1.537      5.086         -0.461     -0.339     1.377     +2.987 (18)
+100      -1.155     1.537      5.766         -1.133     -1.011     1.377     -3.342 (28)
+316      -2.008     1.537      6.619         -1.976     -1.855     1.377     -4.186 (28)
+1000     -3.068     1.537      7.679         -3.023     -2.902     1.377     -5.233 (28)
+=======  =========  =========  ============  =========  =========  ========  =============
+
+The predicted row figure is 7.679 mV at 1 mA, and the run's worst over
+all five loads and 40 samples is 5.233 mV below vref, at seed 28 and
+1 mA. The prediction is 2.45 mV above the run. The predicted sigma is
+11.6 % above the run's sigma at every load, and the predicted error is
+within 0.05 mV of the run's nominal error. The larger part of the gap is
+the three sigma itself. The worst of 40 draws from a normal distribution
+lies on average about 2.2 sigma from the mean, below the three sigma of
+the row, so the prediction is the conservative side of a 40-sample run.
+In this run the worst sample at 1 mA lay 2.331 mV below the run's mean,
+1.69 times the run's sigma.
+
+The runner drew the same threshold shifts for a seed at all five loads, so
+the run's mean lies 0.12 mV above its nominal at each load. At 10 uA the
+run's mean is positive and the predicted error negative. The two differ by
+0.12 mV, less than the 0.218 mV standard error of a 40-sample mean, and
+the run's nominal error there has the predicted sign. From 31.6 uA up the
+predicted error, the run's nominal and the run's mean are all negative, so
+a swapped sign would show in the table. A factor of 2 would show too,
+since it would put the predicted sigma at 0.77 or 3.07 mV against the
+run's 1.377 mV, and the predicted error at 1 mA at 1.53 or 6.14 mV against
+the run's nominal of 3.023 mV.
+
+The runner runs ngspice with its default behaviour, while the benches and
+signoff set ``ngbehavior=hsa`` (LDO benches, section 2). The 40 sample
+decks of the 1 mA run, run again on 2026-12-24 with the dc bench's options
+(klu, reltol 1e-4) and its ngspice settings, drew different threshold
+shifts from the runner's at every seed. Their vout sigma was 1.465 mV and
+their worst error 5.280 mV below vref, at seed 6. Seeds 1 and 2 run with
+``ngbehavior=hsa`` alone drew the same shifts as with the bench's full
+settings, and with the bench's options alone the runner's own, so the
+setting makes the difference. The runner's draws are therefore not
+signoff's samples, and a seed of this run does not name signoff's sample
+of the same number, which is in any case drawn on the extracted cell (LDO
+benches, section 4).
+
+5. Dropout
+==========
+
+5.1 Method
+----------
+
+dcop.py's ``dropout`` gives the figure of the specification's dropout row,
+and the design loop takes the row from it. vin is swept down from vdd at
+1 mA, and the dropout is vin - vout where vout has fallen 10 mV below its
+value at vin = vdd. The state at vdd must be a regulated one. vin first
+falls in steps of 50 mV, each point solved from the state of the point
+above it, to the first point below the target. Bisection then halves that
+step to 0.5 mV or less, each point again starting from the state of the
+upper end, and the crossing is interpolated linearly between the two
+ends. The last step stops at vin equal to the target, since vout stays
+below vin, and a sweep in which vout has not fallen by then fails. A point
+at which the pass cannot carry the load even with its gate and vout at
+vss has no dc state and counts as fallen. A solver failure ends the run.
+
+``test_dropout_matches_a_fine_sweep`` in tests/test_dcop.py holds the
+figure within 0.1 mV of 5 mV steps bisected to 1 uV. The 5 mV sweep that
+the method replaces took 65 points at the condition of section 5.2 on the
+design then committed, in a run made once during this change and not kept.
+
+5.2 Against the dropout bench
+-----------------------------
+
+The dropout bench (LDO benches, section 1) steps vin down in 50 mV, halves
+the crossing step six times and interpolates linearly. It ran on the
+schematic of the committed design, cells/ldo.spice, and dcop.py solved
+designs/ldo/design.yaml, both at sf -40 C, vdd 1.5 V, 1 mA, vref 1.0 V and
+ibias 1 uA. The predicted figure is from the run ``taskset -c 0,1 python3
+-c "from namsa import dcop; print(dcop.dropout('designs/ldo/design.yaml',
+'sf', -40, 1.5, 1e-3))"`` and the simulated one from the run ``taskset -c
+0,1 python3 -c "from namsa import bench;
+print(bench.run('/tmp/dropout_sf_new', ['dropout'], 'cells/ldo.spice',
+'sf', -40, 1.5))"``, both on 2026-12-24. The table below gives both.
+
+=====================  ============  ==============  ==============
+condition              dcop.py mV    bench mV        difference mV
+=====================  ============  ==============  ==============
+sf -40 C 1.5 V 1 mA    197.14        196.24          +0.90
+=====================  ============  ==============  ==============
+
+The prediction is 0.90 mV (0.46 %) above the bench. A factor of 2 in
+either figure would set them about 98 mV apart, and a swapped sense would
+give one of them below zero. In the same run dcop.py put vout at
+0.99733 V with vin at vdd and crossed the target at vin = 1.18447 V after
+15 solved points. The bench prints the dropout alone.
+
+6. Special cases
 ================
 
-5.1 Finger width of the tables
+6.1 Finger width of the tables
 ------------------------------
 
 dcop.py first drew every device from the 1 um tables. In runs of that
@@ -196,7 +427,7 @@ regulated state. The tables now hold each finger width that a design
 names, and each device is drawn from the table of its own finger width
 (doc/characterisation.rst, section 6.4).
 
-5.2 Monte Carlo draw of a repeated device
+6.2 Monte Carlo draw of a repeated device
 -----------------------------------------
 
 The kit divides its threshold mismatch by sqrt(l * w * mult), where mult
@@ -208,13 +439,13 @@ loads, with a vout sigma of 4.08 mV. namsa/netlist.py now writes
 ``mult=N m=N`` on each kit device, as the kit's own xschem symbols do, and
 netgen's set-up for the kit deletes mult before it compares.
 
-5.3 Limits of the predictions
+6.3 Limits of the predictions
 -----------------------------
 
 The large-signal figures of the hand-sized LDO, from ``python3 -m
 namsa.dcop tests/cases/ldo_hand/design.yaml`` on 2026-12-24, miss the specification at some corners. The
 load regulation is 10.44 mV at sf -40 C, 1.2 V and 13.79 to 15.05 mV at
-ff 125 C against the 5 mV limit, and the dropout is 202.3 and 202.8 mV at
+ff 125 C against the 5 mV limit, and the dropout is 202.3 and 202.7 mV at
 sf -40 C, 1.35 and 1.5 V, against 200 mV. At fs 125 C the output error is
 61 to 67 mV, and at 1.2 V there is no regulated state (the gate is 55.6 mV
 above the amplifier's range). These are predictions of the tables. The

@@ -8,9 +8,11 @@
   size      size the LDO from a spec YAML, section 6.6
   study     predicted against simulated figures over the cases, section 6.11
 
-Exit status 0 on success, 1 on a failed run, 2 on a bad argument, and 3
+Exit status 0 on success, 1 on a failed run, 2 on a bad argument, 3
 when `namsa size` finds no design that meets every row (it still writes
-the best candidate).
+the best candidate), and 4 when its search reaches the candidate bound
+before it finishes (it writes the best candidate so far, and the bound
+decides over the rows' verdict).
 """
 
 import argparse
@@ -23,6 +25,7 @@ from namsa.runner import RunError
 BAD_ARGUMENT  = 2
 FAILED_RUN    = 1
 NO_DESIGN     = 3
+SEARCH_BOUND  = 4
 
 
 class ArgumentError(Exception):
@@ -116,6 +119,7 @@ def check_spec(args):
 
 
 def size(args):
+    from namsa import dcop
     from namsa.blocks import ldo
     if args.candidates < 1:
         raise ArgumentError(f"--candidates must be at least 1, got {args.candidates}")
@@ -126,9 +130,19 @@ def size(args):
         raise ArgumentError(str(error)) from None
     except ldo.SizeError as error:
         raise ArgumentError(f"{args.file}: {error}") from None
+    except dcop.ConvergenceError as error:
+        print(f"namsa: {args.file}: dc solver failed: {error}", file=sys.stderr)
+        return FAILED_RUN
+    except ValueError as error:
+        print(f"namsa: {args.file}: {error}", file=sys.stderr)
+        return FAILED_RUN
     for row in rows.values():
         print(row.text())
     print(f"candidates {found.count}" + (" (bound reached)" if found.stopped else ""))
+    if found.stopped:
+        print(f"namsa: the search reached its bound of {found.bound} candidates before it "
+              f"finished; wrote the best candidate so far to {args.design}", file=sys.stderr)
+        return SEARCH_BOUND
     if not record["met"]:
         failing = ", ".join(name for name, row in rows.items() if row.binding and not row.met)
         print(f"namsa: no design meets every row; wrote the best candidate to {args.design} "
@@ -139,12 +153,13 @@ def size(args):
 
 
 def study(args):
+    from namsa import dcop
     from namsa import study as studies
     if args.jobs is not None and args.jobs < 1:
         raise ArgumentError(f"--jobs must be at least 1, got {args.jobs}")
     try:
         return studies.command(update=args.update, jobs=args.jobs)
-    except (studies.StudyError, spec.SpecError, ValueError) as error:
+    except (studies.StudyError, spec.SpecError, ValueError, dcop.ConvergenceError) as error:
         print(f"namsa: study: {error}", file=sys.stderr)
         return FAILED_RUN
 

@@ -24,8 +24,10 @@ dropout sweep needs once the loop has let go.  Where the load is more than
 the pass carries with its gate and vout both at vss, no dc state exists,
 and `dc_state` raises NoSolution with the current it falls short by.
 
-`currents` gives a state's amplifier, bleed and supply currents, and
-`amp_current` the largest supply current beyond the load over a load sweep.
+`currents` gives a state's tail, mirror and bleed currents and iq, the
+supply current beyond the load (tail plus bleed), and `amp_current` the
+largest iq over a load sweep, the amp_current row's figure and the dc
+bench's iq_ua.
 """
 
 import argparse
@@ -49,7 +51,8 @@ LIGHT_LOAD_A        = 10.0e-6
 HEAVY_LOAD_A        = 1.0e-3
 DEFAULT_LOADS_A     = (10e-6, 20e-6, 50e-6, 100e-6, 200e-6, 500e-6, 1e-3)
 DROPOUT_FALL_V      = 0.010
-DROPOUT_STEP_V      = 0.005
+DROPOUT_STEP_V      = 0.050
+DROPOUT_TOLERANCE_V = 0.5e-3
 DROPOUT_POINTS_MAX  = 1000
 
 # A state is regulated while the dc gain to vout through each input of the
@@ -108,7 +111,7 @@ class OperatingPoint:
     nodes: dict            # net -> V: vdd, vss (0), vref, ibias, tail, x, gp, vout, fb
     devices: dict          # instance name -> DeviceOP
     amp_range: tuple       # (lowest, highest) gp the amplifier gives with its devices saturated, V
-    iq: float              # supply current beyond the load, A
+    iq: float              # supply current beyond the load, tail plus bleed, A
     vin: float             # supply applied to the pass source and the amplifier, V
     loop_gain: float       # dc loop gain with fb broken from vout
     reference_gain: float  # dc gain from vref to vout with fb broken from vout
@@ -451,7 +454,11 @@ def _dc_state(cell, corner, temp_c, vdd, iload, vref, iref, vin, start=None):
     _check_table_range(cell, vin, vref, iload)
     _check_pass_carries(cell, corner, temp_c, vin, iload)
     problem = _Problem(cell, float(vin), float(vref), float(iref), float(iload))
-    state = _solve_state(problem, start)
+    try:
+        state = _solve_state(problem, start)
+    except ConvergenceError as error:
+        raise ConvergenceError(f"{error} ({corner} {temp_c:g} C, vin {vin:g} V, "
+                               f"load {iload:g} A)") from None
     return _operating_point(problem, state, corner, temp_c, vdd, iload, vref, iref, vin)
 
 
@@ -652,36 +659,90 @@ def load_regulation(design, corner, temp_c, vdd, light=LIGHT_LOAD_A, heavy=HEAVY
 
 
 def dropout(design, corner, temp_c, vdd, iload=HEAVY_LOAD_A, step=DROPOUT_STEP_V,
-            fall=DROPOUT_FALL_V, vref=VREF_V, iref=IREF_A):
+            fall=DROPOUT_FALL_V, vref=VREF_V, iref=IREF_A, tolerance=DROPOUT_TOLERANCE_V):
     """vin - vout where vout has fallen `fall` below its value at vin = vdd.
 
-    vin is swept down from vdd in `step`, and the crossing is interpolated
-    linearly between the two sweep points around it.
+    The state at vin = vdd must be a regulated one, or NoSolution is raised.
+    vin is then stepped down from vdd in `step` to the first point below
+    the target, and that step is halved down to `tolerance` (dropout_search).
+    Each point starts from the state of the point above it.
     """
     design = _design(design)
-    if not step > 0:
-        raise ValueError(f"step = {step:g} V is not positive")
-    if not fall > 0:
-        raise ValueError(f"fall = {fall:g} V is not positive")
+    for name, value in (("step", step), ("fall", fall), ("tolerance", tolerance)):
+        if not value > 0:
+            raise ValueError(f"{name} = {value:g} V is not positive")
     nominal = solve(design, corner, temp_c, vdd, iload, vref, iref)
     cell = _Cell(design, corner, temp_c)
-    points = [(float(vdd), nominal.nodes["vout"])]
-    state = [nominal.nodes[name] for name in UNKNOWNS]
-    target = nominal.nodes["vout"] - fall
-    while points[-1][1] >= target:
-        vin = vdd - len(points) * step
-        if vin <= 0 or len(points) >= DROPOUT_POINTS_MAX:
+
+    def vout_at(vin, start):
+        op = _dc_state(cell, corner, temp_c, vdd, iload, vref, iref, vin,
+                       start=np.minimum(start, vin))
+        return op.nodes["vout"], state_vector(op)
+
+    figure = dropout_search(vout_at, vdd, nominal.nodes["vout"], state_vector(nominal),
+                            step, fall, tolerance)
+    figure["condition"] = _condition(corner, temp_c, vdd, iload=float(iload))
+    return figure
+
+
+def dropout_search(vout_at, vdd, vout_nominal, state, step=DROPOUT_STEP_V,
+                   fall=DROPOUT_FALL_V, tolerance=DROPOUT_TOLERANCE_V):
+    """Dropout by coarse steps of vin down from vdd, then bisection of the last step.
+
+    `vout_at(vin, start)` gives (vout, state) at a supply, solved from the
+    state `start`, and raises NoSolution where no dc state exists.  The
+    steps stop at the first point where vout is below its value at vdd less
+    `fall`, and the last step is cut at vin equal to that target, since vout
+    stays below vin.  Bisection then narrows the bracket to `tolerance`,
+    each point starting from the upper end's state, and the crossing is
+    interpolated linearly between the bracket's ends.  ValueError where vout
+    never falls.
+    """
+    target = vout_nominal - fall
+    if not target > 0:
+        raise ValueError(f"dropout: the target vout {target:g} V is not positive")
+    high = (float(vdd), vout_nominal, state)
+    points = [(float(vdd), vout_nominal)]
+    low = None
+    # coarse steps, each from the state above it
+    while low is None:
+        if high[0] <= target:
+            raise ValueError(f"dropout: vout never fell {fall * 1e3:g} mV below its value "
+                             f"at {vdd:g} V down to vin = {target:g} V")
+        if len(points) >= DROPOUT_POINTS_MAX:
             raise ValueError(f"dropout: vout never fell {fall * 1e3:g} mV in "
                              f"{len(points)} points of the sweep from {vdd:g} V "
                              f"in {step * 1e3:g} mV steps")
-        op = _dc_state(cell, corner, temp_c, vdd, iload, vref, iref, vin,
-                       start=np.minimum(state, vin))
-        points.append((vin, op.nodes["vout"]))
-        state = [op.nodes[name] for name in UNKNOWNS]
-    figure = dropout_crossing(points, fall)
-    figure.update({"step": float(step), "points": len(points),
-                   "condition": _condition(corner, temp_c, vdd, iload=float(iload))})
+        vin = max(high[0] - step, target)
+        high, low = _dropout_point(vout_at, vin, high, low, target, points)
+    # bisection of the bracket, each point from the upper end's state
+    while high[0] - low[0] > tolerance:
+        high, low = _dropout_point(vout_at, 0.5 * (high[0] + low[0]), high, low, target,
+                                   points)
+    if low[1] is None:
+        # the lower end has no dc state and no vout, so take the bracket's middle
+        crossing = 0.5 * (high[0] + low[0])
+        figure = {"dropout": crossing - target, "vin": crossing, "vout": target,
+                  "vout_nominal": vout_nominal}
+    else:
+        figure = dropout_crossing([(vin, vout) for vin, vout in points if vout is not None],
+                                  fall)
+    figure.update({"step": float(step), "points": len(points)})
     return figure
+
+
+def _dropout_point(vout_at, vin, high, low, target, points):
+    """(high, low) bracket ends after one point; a point without dc state has fallen."""
+    try:
+        vout, state = vout_at(vin, high[2])
+    except NoSolution:
+        # no state even with the pass gate and vout at vss, so vout is below the target
+        points.append((vin, None))
+        return high, (vin, None)
+    points.append((vin, vout))
+    if vout < target:
+        return high, (vin, vout)
+    return (vin, vout, state), low
 
 
 def dropout_crossing(points, fall=DROPOUT_FALL_V):
@@ -717,18 +778,17 @@ def dropout_crossing(points, fall=DROPOUT_FALL_V):
 # ---------------------------------------------------------------------------
 
 def currents(op):
-    """Amplifier, bleed and supply currents of an operating point, A.
+    """Tail, mirror and bleed currents and iq of an operating point, A.
 
-    The amplifier's current is the tail's plus the bias mirror's.  The
-    mirror's current comes in at the ibias port and not from vdd, so iq, the
-    supply current beyond the load, holds the tail and the bleed only.  A
-    cell without XMbleed has a bleed current of zero.
+    iq is the supply current beyond the load, the tail's plus the bleed's,
+    which the dc bench prints as iq_ua and the amp_current row bounds.  The
+    mirror's current comes in at the ibias port and not from vdd, so iq
+    leaves it out.  A cell without XMbleed has a bleed current of zero.
     """
     tail = op.devices["XMtail"].id
     mirror = op.devices["XMmir"].id
     bleed = op.devices["XMbleed"].id if "XMbleed" in op.devices else 0.0
-    return {"tail": tail, "mirror": mirror, "amplifier": tail + mirror,
-            "bleed": bleed, "iq": op.iq}
+    return {"tail": tail, "mirror": mirror, "bleed": bleed, "iq": op.iq}
 
 
 def largest_iq(iqs):
@@ -739,7 +799,7 @@ def largest_iq(iqs):
 
 def amp_current(design, corner, temp_c, vdd, loads=DEFAULT_LOADS_A, vref=VREF_V,
                 iref=IREF_A):
-    """Largest supply current beyond the load over a load sweep, and its load."""
+    """Largest iq over a load sweep and its load, as the dc bench measures iq_ua."""
     iqs = [(load, op.iq) for load, op
            in _load_sweep(design, corner, temp_c, vdd, loads, vref, iref)]
     load, iq = largest_iq(iqs)

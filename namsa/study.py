@@ -183,7 +183,7 @@ def predict(design, spec, corner, temp_c, vdd):
     for load in loads:
         try:
             op = dcop.solve(design, corner, temp_c, vdd, load, vref, iref, start=start)
-        except (dcop.NoSolution, dcop.ConvergenceError) as error:
+        except dcop.NoSolution as error:
             notes.append(f"no regulated state at {load * 1e6:g} uA ({error})")
             continue
         ops[load] = op
@@ -219,7 +219,7 @@ def predicted_sigma(design, spec, condition):
     try:
         op = dcop.solve(design, "tt", 27.0, condition.vdd, condition.load, condition.vref,
                         condition.iref)
-    except (dcop.NoSolution, dcop.ConvergenceError):
+    except dcop.NoSolution:
         return None
     return mismatch.offset_sigma(design, op.devices).sigma * 1e3
 

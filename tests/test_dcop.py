@@ -143,10 +143,125 @@ def test_dropout_sweep_brackets_its_figure(design):
     nominal = dcop.solve(design, corner, temp_c, vdd, load).nodes["vout"]
     assert figure["vout"] == pytest.approx(nominal - dcop.DROPOUT_FALL_V, abs=1e-12)
     assert figure["dropout"] == pytest.approx(figure["vin"] - figure["vout"], abs=1e-12)
-    step = dcop.DROPOUT_STEP_V
-    above = dcop.dc_state(design, corner, temp_c, vdd, load, vin=figure["vin"] + step)
-    below = dcop.dc_state(design, corner, temp_c, vdd, load, vin=figure["vin"] - step)
+    tolerance = dcop.DROPOUT_TOLERANCE_V
+    above = dcop.dc_state(design, corner, temp_c, vdd, load, vin=figure["vin"] + tolerance)
+    below = dcop.dc_state(design, corner, temp_c, vdd, load, vin=figure["vin"] - tolerance)
     assert above.nodes["vout"] > figure["vout"] > below.nodes["vout"]
+
+
+def test_dropout_matches_a_fine_sweep(design):
+    # 5 mV steps bisected to 1 uV against the default steps and tolerance
+    coarse = dcop.dropout(design, "sf", -40, 1.5)
+    fine = dcop.dropout(design, "sf", -40, 1.5, step=0.005, tolerance=1e-6)
+    assert coarse["dropout"] == pytest.approx(fine["dropout"], abs=0.1e-3)
+    assert coarse["points"] < fine["points"]
+
+
+# ---------------------------------------------------------------------------
+# Dropout search on stubs
+# ---------------------------------------------------------------------------
+
+def stub_supply(vout_of, calls=None):
+    """vout_at of dropout_search from vout(vin); the state is (vin, vout)."""
+    def vout_at(vin, start):
+        vout = vout_of(vin)
+        if calls is not None:
+            calls.append((vin, tuple(start), vout))
+        return vout, (vin, vout)
+    return vout_at
+
+
+def search_stub(vout_of, vdd=1.5, calls=None, **options):
+    vout = vout_of(vdd)
+    return dcop.dropout_search(stub_supply(vout_of, calls), vdd, vout, (vdd, vout), **options)
+
+
+def test_dropout_search_finds_a_known_crossing():
+    # vout = min(1.0, vin - 0.2) reaches 0.990 V at vin = 1.19 V
+    figure = search_stub(lambda vin: min(1.0, vin - 0.2))
+    assert figure["dropout"] == pytest.approx(0.200, abs=1e-12)
+    assert figure["vin"] == pytest.approx(1.190, abs=1e-12)
+    # 50 mV steps from 1.5 V to 1.15 V, then 50 mV halved 7 times to 0.39 mV
+    assert figure["points"] == 8 + 7
+
+
+def test_dropout_search_interpolates_a_curved_fall():
+    # vout = 1 - 1 mV exp((1.3 - vin) / 50 mV), a fall that bends at every point
+    def vout_of(vin):
+        return 1.0 - 1e-3 * math.exp((1.3 - vin) / 0.05)
+    figure = search_stub(vout_of, vdd=1.8)
+    target = vout_of(1.8) - 0.010
+    crossing = 1.3 - 0.05 * math.log((1.0 - target) / 1e-3)
+    assert figure["vout"] == pytest.approx(target, abs=1e-15)
+    # linear interpolation inside a 0.39 mV bracket errs by 0.4 uV at most here
+    assert figure["vin"] == pytest.approx(crossing, abs=1e-6)
+
+
+def test_dropout_search_starts_each_point_from_the_upper_end():
+    calls = []
+    search_stub(lambda vin: min(1.0, vin - 0.2), calls=calls)
+    upper = (1.5, 1.0)
+    for vin, start, vout in calls:
+        assert start == upper and vin < upper[0]
+        if vout >= 0.990:
+            upper = (vin, vout)
+
+
+@pytest.mark.parametrize("tolerance, halvings", [(0.0625 / 8, 3), (0.0625 / 8 * (1 - 1e-9), 4)])
+def test_dropout_search_tolerance_line(tolerance, halvings):
+    # binary fractions, so that every supply of the search is exact; the
+    # coarse steps end at 1.1875 V, six points
+    figure = search_stub(lambda vin: min(1.0, vin - 0.2), step=0.0625, tolerance=tolerance)
+    assert figure["points"] == 6 + halvings
+    assert figure["dropout"] == pytest.approx(0.200, abs=1e-12)
+
+
+def test_dropout_search_without_crossing_fails():
+    with pytest.raises(ValueError, match="never fell 10 mV below its value at 1.5 V down to"):
+        search_stub(lambda vin: 1.0)
+
+
+@pytest.mark.parametrize("short, fails", [(1e-9, False), (-1e-9, True)])
+def test_dropout_search_fall_at_the_sweep_bottom(short, fails):
+    # vout falls past the target only at the bottom, vin equal to the target
+    def vout_of(vin):
+        return 0.990 - short if vin <= 0.990 else 1.0
+    if fails:
+        with pytest.raises(ValueError, match="never fell"):
+            search_stub(vout_of)
+    else:
+        assert search_stub(vout_of)["vin"] == pytest.approx(0.990, abs=dcop.DROPOUT_TOLERANCE_V)
+
+
+def test_solver_failure_names_its_condition(design, monkeypatch):
+    def fails(problem, start=None):
+        raise dcop.ConvergenceError("no state found")
+    monkeypatch.setattr(dcop, "_solve_state", fails)
+    with pytest.raises(dcop.ConvergenceError,
+                       match=r"^no state found \(sf -40 C, vin 1.2 V, load 0.001 A\)$"):
+        dcop.dc_state(design, "sf", -40, 1.2, 1e-3)
+
+
+def test_dropout_passes_a_solver_failure_in_the_sweep_on(design, monkeypatch):
+    # a failure below vdd ends the run and is never read as a fall
+    solve_state = dcop._solve_state
+
+    def fails_below_vdd(problem, start=None):
+        if problem.vin < 1.5:
+            raise dcop.ConvergenceError("no state found")
+        return solve_state(problem, start)
+    monkeypatch.setattr(dcop, "_solve_state", fails_below_vdd)
+    with pytest.raises(dcop.ConvergenceError, match="vin 1.45 V"):
+        dcop.dropout(design, "sf", -40, 1.5)
+
+
+def test_dropout_search_counts_a_point_without_state_as_fallen():
+    def vout_at(vin, start):
+        if vin < 1.19:
+            raise dcop.NoSolution("stub: no dc state", 1e-3, "A")
+        return 1.0, (vin, 1.0)
+    figure = dcop.dropout_search(vout_at, 1.5, 1.0, (1.5, 1.0))
+    assert abs(figure["vin"] - 1.19) <= dcop.DROPOUT_TOLERANCE_V
 
 
 @pytest.mark.parametrize("name", ["tt_1mA", "ff_10uA"])
@@ -158,8 +273,9 @@ def test_iq_is_vdd_side_currents_less_load(design, name):
     found = dcop.currents(op)
     assert found["iq"] == op.iq
     assert op.iq == pytest.approx(found["tail"] + found["bleed"], rel=1e-6)
-    assert found["amplifier"] == pytest.approx(found["tail"] + found["mirror"], rel=1e-12)
     assert found["mirror"] == pytest.approx(op.iref, rel=1e-6)
+    # one current figure, iq, as the dc bench's iq_ua
+    assert set(found) == {"tail", "mirror", "bleed", "iq"}
 
 
 def test_amp_current_is_largest_iq_of_sweep(design):
@@ -279,11 +395,13 @@ def test_light_load_not_below_heavy_fails(design, light, heavy):
         dcop.load_regulation(design, "tt", 27, 1.35, light=light, heavy=heavy)
 
 
-@pytest.mark.parametrize("step, fall", [(0.0, 0.01), (-0.005, 0.01), (math.nan, 0.01),
-                                        (0.005, 0.0), (0.005, -0.01), (0.005, math.nan)])
-def test_dropout_step_or_fall_not_positive_fails(design, step, fall):
+@pytest.mark.parametrize("step, fall, tolerance", [
+    (0.0, 0.01, 5e-4), (-0.005, 0.01, 5e-4), (math.nan, 0.01, 5e-4),
+    (0.005, 0.0, 5e-4), (0.005, -0.01, 5e-4), (0.005, math.nan, 5e-4),
+    (0.005, 0.01, 0.0), (0.005, 0.01, -5e-4), (0.005, 0.01, math.nan)])
+def test_dropout_step_fall_or_tolerance_not_positive_fails(design, step, fall, tolerance):
     with pytest.raises(ValueError, match="is not positive"):
-        dcop.dropout(design, "tt", 27, 1.35, step=step, fall=fall)
+        dcop.dropout(design, "tt", 27, 1.35, step=step, fall=fall, tolerance=tolerance)
 
 
 @pytest.mark.parametrize("fall", [0.0, -0.01])
@@ -303,7 +421,7 @@ def test_dropout_crossing_garbled_sweep_fails(points, message):
 
 
 def test_dropout_sweep_past_its_point_count_fails(design, monkeypatch):
-    # the ss 1.5 V, 1 mA sweep takes 81 points to fall 10 mV
+    # the ss 1.5 V, 1 mA sweep takes 9 coarse points to fall 10 mV
     monkeypatch.setattr(dcop, "DROPOUT_POINTS_MAX", 3)
     with pytest.raises(ValueError, match="never fell 10 mV in 3 points"):
         dcop.dropout(design, "ss", -40, 1.5)
@@ -456,6 +574,36 @@ def test_gain_just_below_limit_fails(regulated, field):
     assert caught.value.unit == ""
     assert caught.value.margin == pytest.approx(shortfall, rel=1e-3)
     assert "too little gain with every transistor saturated" in caught.value.condition
+
+
+def _short(state, gate_below=None, margins=None, reverse=False):
+    """A state with gains below the limit, the gate below range and device margins set."""
+    devices = {name: dataclasses.replace(device, margin=(margins or {}).get(name, device.margin))
+               for name, device in state.devices.items()}
+    if reverse:
+        devices = dict(reversed(list(devices.items())))
+    nodes = dict(state.nodes)
+    if gate_below is not None:
+        nodes["gp"] = state.amp_range[0] - gate_below
+    return dataclasses.replace(state, devices=devices, nodes=nodes,
+                               loop_gain=dcop.LOOP_GAIN_MIN / 2)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("gate_below, margins, named, margin", [
+    (None,  {"XMser": -0.050, "XMtail": -0.030}, "the pass leaves saturation", 0.050),
+    (None,  {"XMser": -0.030, "XMtail": -0.050}, "XMtail leaves saturation",   0.050),
+    (0.040, {"XMtail": -0.020},                  "lowest gate drive",          0.040),
+    (0.020, {"XMtail": -0.040},                  "XMtail leaves saturation",   0.040),
+])
+def test_judge_names_the_larger_shortfall(regulated, reverse, gate_below, margins, named,
+                                          margin):
+    state = _short(regulated, gate_below, margins, reverse)
+    with pytest.raises(dcop.NoSolution) as caught:
+        dcop.judge(state)
+    assert named in caught.value.condition
+    assert caught.value.unit == "V"
+    assert caught.value.margin == pytest.approx(margin, abs=1e-12)
 
 
 def test_regulated_window_states_pass_judgement(design):

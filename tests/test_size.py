@@ -290,7 +290,7 @@ def brute_force(spec_data, result):
                 current = rows["amp_current"].value
                 if current >= least:
                     continue
-                mc, _ = ldo.mc_row(design, spec_data, rows, ops)
+                mc, _ = ldo.mc_row(design, spec_data)
                 if not mc.met:
                     continue
                 for side, units in pairs:
@@ -541,13 +541,16 @@ def test_no_design_rows_mark_failures(no_design_run):
     rows = record["rows"]
     assert set(rows) == set(ldo.BINDING) | set(ldo.STRETCH)
     assert rows["amp_current"]["met"] is False
+    # met is judged against the search target, within_limit against the limit
     for name, row in rows.items():
         if row["value"] is None:
-            assert row["met"] is False, name
+            assert row["met"] is False and row["within_limit"] is False, name
         elif row["sense"] == "max":
-            assert row["met"] is (row["value"] <= row["limit"]), name
+            assert row["met"] is (row["value"] <= row["search_target"]), name
+            assert row["within_limit"] is (row["value"] <= row["limit"]), name
         else:
-            assert row["met"] is (row["value"] >= row["limit"]), name
+            assert row["met"] is (row["value"] >= row["search_target"]), name
+            assert row["within_limit"] is (row["value"] >= row["limit"]), name
     failing = [name for name, row in rows.items() if row["binding"] and not row["met"]]
     assert failing
     assert no_design_run.stderr.startswith("namsa: no design meets every row")
@@ -555,6 +558,11 @@ def test_no_design_rows_mark_failures(no_design_run):
 
 
 def test_one_candidate_bound_accepted(one_candidate_run):
+    # the starved spec fails the tail budget line before any candidate is
+    # counted, so the bound of 1 is not reached; test_ranking.py holds a
+    # search that reaches it
+    record = yaml.safe_load(one_candidate_run.design.read_text())
+    assert record["bound_reached"] is False
     assert one_candidate_run.status == cli.NO_DESIGN
     assert one_candidate_run.design.is_file() and one_candidate_run.cell.is_file()
 
@@ -682,3 +690,55 @@ def test_leak_corner_follows_fs_when_named(ldo_spec):
     both = dict(ldo_spec, corners=["ff", "fs"], temps=[125.0, 125.0])
     currents = pass_currents(both, 1.0, ldo.LEAK_VSG_V, max(both["vdd"]) - both["vout"])
     assert ldo.leak_corner(both, 1.0) == max(currents, key=currents.get) == ("fs", 125.0)
+
+
+# ---------------------------------------------------------------------------
+# Solver failures end the run
+# ---------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def window_amp(ldo_spec):
+    return ldo.size_amplifier(ldo_spec, 0.15, 4.0, 2.0, 2.0, 0)
+
+
+def window_figures(spec_data, amp):
+    """window_pass, window_bleed and dropout_figure at their own corners, uncalled."""
+    design = ldo.design_of(ldo.Candidate(1.0, 100, amp, 0, 10.0, 1), spec_data)
+    return {
+        "window_pass":    lambda: ldo.window_pass(spec_data, 1.0, amp, ("sf", -40.0)),
+        "window_bleed":   lambda: ldo.window_bleed(spec_data, 1.0, 100, amp, ("ff", 125.0)),
+        "dropout_figure": lambda: ldo.dropout_figure(design, spec_data, "sf", -40.0, 1.5),
+    }
+
+
+def raising(error):
+    def dc_state(*args, **kwargs):
+        raise error
+    return dc_state
+
+
+@pytest.mark.parametrize("name", ["window_pass", "window_bleed", "dropout_figure"])
+def test_solver_failure_is_not_a_missing_state(ldo_spec, window_amp, monkeypatch, name):
+    monkeypatch.setattr(dcop, "dc_state", raising(dcop.ConvergenceError("stub failure")))
+    with pytest.raises(dcop.ConvergenceError, match="stub failure"):
+        window_figures(ldo_spec, window_amp)[name]()
+
+
+@pytest.mark.parametrize("name", ["window_pass", "window_bleed", "dropout_figure"])
+def test_missing_state_gives_none(ldo_spec, window_amp, monkeypatch, name):
+    monkeypatch.setattr(dcop, "dc_state", raising(dcop.NoSolution("stub condition", 0.01)))
+    assert window_figures(ldo_spec, window_amp)[name]() is None
+
+
+def test_solver_failure_in_size_is_a_failed_run(tmp_path, monkeypatch):
+    def fails(problem, start=None):
+        raise dcop.ConvergenceError("no state found by Newton steps or pseudo-transient "
+                                    "continuation")
+    monkeypatch.setattr(dcop, "_solve_state", fails)
+    run = run_size(LDO, tmp_path)
+    assert run.status == cli.FAILED_RUN
+    lines = run.stderr.splitlines()
+    assert len(lines) == 1, run.stderr
+    assert re.search(r"dc solver failed: no state found .* \(\w+ -?\d+ C, vin [\d.]+ V, "
+                     r"load [\d.e-]+ A\)$", lines[0]), lines[0]
+    assert not run.design.exists() and not run.cell.exists()

@@ -6,7 +6,7 @@ import pathlib
 
 import pytest
 
-from namsa import mismatch, spec, study
+from namsa import dcop, mismatch, spec, study
 from namsa.blocks import ldo
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -337,3 +337,28 @@ def test_missing_run_is_refused(tmp_path):
     case, _ = fake_case(tmp_path)
     sigma, condition, failure = study.simulated_sigma(case, SPEC, tmp_path)
     assert sigma is None and condition is None and failure.startswith("mismatch run")
+
+
+# ---------------------------------------------------------------------------
+# Solver failures
+# ---------------------------------------------------------------------------
+
+def _raise_convergence(*args, **kwargs):
+    raise dcop.ConvergenceError("stub failure")
+
+
+def test_solver_failure_in_a_prediction_is_a_failed_run(monkeypatch):
+    data = spec.load(ROOT / "specs/ldo.yaml")
+    monkeypatch.setattr(dcop, "solve", _raise_convergence)
+    with pytest.raises(dcop.ConvergenceError, match="stub failure"):
+        study.predict({}, data, "tt", 27.0, 1.35)
+    condition = mismatch.spec_condition(data)
+    with pytest.raises(dcop.ConvergenceError, match="stub failure"):
+        study.predicted_sigma({}, data, condition)
+
+
+def test_study_command_turns_a_solver_failure_into_exit_1(monkeypatch, capsys):
+    from namsa import cli
+    monkeypatch.setattr(study, "command", _raise_convergence)
+    assert cli.main(["study"]) == cli.FAILED_RUN
+    assert capsys.readouterr().err.strip() == "namsa: study: stub failure"

@@ -24,11 +24,23 @@ large-signal error, mismatch and the compensation network.
   4. Compensation.  cc on a grid of square plates, then the load bank from
      one unit up to what cdecap leaves, and then two more tail fingers at a
      time while the current stays within iamp_max.
-  5. A compensation candidate is rejected at its first failing condition,
-     and every candidate evaluated is counted, up to CANDIDATES_MAX.
+  5. Until some candidate meets every row, each candidate that passes the
+     first screen (its window closes and its dc rows do not already rank
+     below the best) is evaluated at every condition, so that every row has
+     its worst figure.  Once one meets every row, a later compensation
+     candidate is rejected at its first failing condition.  Every candidate
+     evaluated is counted, up to CANDIDATES_MAX, and a search that reaches
+     the bound says so (Search.stopped).
   6. The candidate that meets every row with the least amplifier current is
-     kept.  If none does, the best is kept: most binding rows met, then most
-     stretch rows met, then least current.
+     kept.  If none does, the best is kept, ranked by its binding rows'
+     shortfalls sorted worst first, each a share of the limit rounded up to
+     its predictor's bound (ROW_BOUNDS), then by stretch rows met, then by
+     least current.  A guarded search target is the larger of the limit
+     less the predictor's bound and half the limit, and a row searched at
+     half its limit is reported as unconfirmed by prediction.
+  7. The Monte Carlo row is predicted as the specification judges it: tt at
+     the middle supply, the largest output error plus three sigma of offset
+     over the load sweep.
 
 A nulling resistor rz is not searched yet: the netlist and the layout have
 no resistor, so every candidate has rz = 0.
@@ -77,6 +89,25 @@ PM_GUARD_DEG      = 3.0
 UGF_GUARD         = 1.10
 ERROR_GUARD_V     = 0.002
 
+# Tested bound of each row's predictor, as (value, unit), "relative" meaning
+# a share of the limit.  Shortfalls are ranked in steps of these bounds.
+# Load regulation, dropout and the Monte Carlo row are built from vout and
+# take its 2 mV bound, amp_current the tail current's 10 % and amp_range the
+# pass gate's 20 mV (Predictors, sections 2 and 3).
+ROW_BOUNDS = {
+    "amp_range":       (0.020, "V"),
+    "amp_current":     (0.10,  "relative"),
+    "vout_error":      (0.002, "V"),
+    "load_regulation": (0.002, "V"),
+    "dropout":         (0.002, "V"),
+    "phase_margin":    (3.0,   "deg"),
+    "loop_ugf":        (0.10,  "relative"),
+    "vout_error_mc":   (0.002, "V"),
+    "psrr_1k":         (2.0,   "dB"),
+}
+# amp_range has a limit of 0 V, so its shortfall is taken relative to 1 V
+ZERO_LIMIT_SCALE  = 1.0
+
 # reference biases of the corner choice, V
 DRIVE_VSG_DROP_V  = 0.4
 LEAK_VSG_V        = 0.1
@@ -84,6 +115,8 @@ LEAK_VSG_V        = 0.1
 BINDING = ("amp_range", "amp_current", "vout_error", "load_regulation", "dropout",
            "phase_margin", "loop_ugf", "vout_error_mc")
 STRETCH = ("psrr_1k",)
+DC_ROWS = ("amp_range", "amp_current", "vout_error", "load_regulation", "dropout")
+AC_ROWS = ("phase_margin", "loop_ugf", "psrr_1k")
 
 
 class SizeError(ValueError):
@@ -241,9 +274,11 @@ def size_amplifier(spec, vstar, l_in, l_load, l_tail, extra=0):
 # ---------------------------------------------------------------------------
 
 def _state(design, corner, temp_c, vdd, iload, spec):
+    # Catch NoSolution alone.  A solver failure says nothing about the
+    # circuit, so it ends the run and never counts as a window that fails.
     try:
         return dcop.dc_state(design, corner, temp_c, vdd, iload, spec["vout"], spec["iref"])
-    except (dcop.NoSolution, dcop.ConvergenceError):
+    except dcop.NoSolution:
         return None
 
 
@@ -251,6 +286,8 @@ def _least_even(low, high, meets):
     """Least even n in [low, high] with meets(n), meets rising in n; None if none."""
     if low % 2:
         low += 1
+    if high % 2:
+        high -= 1
     if high < low or not meets(high):
         return None
     while high - low > 2:
@@ -310,11 +347,14 @@ class Row:
     condition:  str
     binding:    bool = True
     target:     float | None = None   # limit with the search's guard, the limit if None
+    unconfirmed: bool = False         # searched at half its limit
 
     def text(self):
         figure = "none" if self.value is None else f"{self.value:.6g}"
         state = "met" if self.met else "FAILS"
         guard = "" if self.target in (None, self.limit) else f" (search {self.target:g})"
+        if self.unconfirmed:
+            guard += " unconfirmed by prediction"
         return (f"{self.name:<16} {figure:>12} {self.sense} {self.limit:g}{guard}  {state}  "
                 f"{self.condition}")
 
@@ -325,32 +365,72 @@ def _worse(sense, value, worst):
     return value > worst if sense == "max" else value < worst
 
 
+def guarded_target(limit, guard):
+    """Search target of a max row: the limit less the guard, never below half the limit.
+
+    Returns (target, unconfirmed); unconfirmed where the target is half the
+    limit, since the predictor's bound then exceeds what the search keeps.
+    """
+    if not (math.isfinite(limit) and math.isfinite(guard)) or limit <= 0 or guard < 0:
+        raise ValueError(f"guarded_target: limit {limit!r} and guard {guard!r} must be "
+                         f"finite, the limit positive and the guard not negative")
+    if limit - guard <= limit / 2:
+        return limit / 2, True
+    return limit - guard, False
+
+
 class _Tracker:
     """Worst value of a row over conditions, in any order."""
 
-    def __init__(self, name, limit, sense, binding=True, target=None):
+    def __init__(self, name, limit, sense, binding=True, target=None, unconfirmed=False):
         self.name, self.limit, self.sense, self.binding = name, limit, sense, binding
         self.target = limit if target is None else target
+        self.unconfirmed = unconfirmed
         self.worst, self.where, self.missing = None, "", None
 
     def add(self, value, where):
+        # a figure that is not a number fails the row in either order
+        if value is None or not math.isfinite(value):
+            self.fail(where, f"figure {value!r} is not a finite number at {where}")
+            return
         if self.missing is None and _worse(self.sense, value, self.worst):
             self.worst, self.where = value, where
 
-    def fail(self, where):
+    def fail(self, where, reason=None):
         if self.missing is None:
-            self.missing = where
+            self.missing = reason or f"no regulated state at {where}"
+
+    def _row(self, value, met, condition):
+        return Row(self.name, value, self.limit, self.sense, met, condition, self.binding,
+                   self.target, self.unconfirmed)
 
     def row(self):
         if self.missing is not None:
-            return Row(self.name, None, self.limit, self.sense, False,
-                       f"no regulated state at {self.missing}", self.binding, self.target)
+            return self._row(None, False, self.missing)
         if self.worst is None:
-            return Row(self.name, None, self.limit, self.sense, False, "not evaluated",
-                       self.binding, self.target)
+            return self._row(None, False, "not evaluated")
         met = self.worst <= self.target if self.sense == "max" else self.worst >= self.target
-        return Row(self.name, self.worst, self.limit, self.sense, met, self.where, self.binding,
-                   self.target)
+        return self._row(self.worst, met, self.where)
+
+
+def row_trackers(spec):
+    """A tracker of every row with the search's target, in the order of design.yaml."""
+    vref = spec["vout"]
+    error_target, unconfirmed = guarded_target(spec["err"] * vref, ERROR_GUARD_V)
+    return {
+        "amp_range":       _Tracker("amp_range", 0.0, "min"),
+        "amp_current":     _Tracker("amp_current", spec["iamp_max"], "max"),
+        "vout_error":      _Tracker("vout_error", spec["err"] * vref, "max",
+                                    target=error_target, unconfirmed=unconfirmed),
+        "load_regulation": _Tracker("load_regulation", spec["loadreg"], "max"),
+        "dropout":         _Tracker("dropout", spec["dropout"], "max"),
+        "vout_error_mc":   _Tracker("vout_error_mc", spec["err"] * vref, "max"),
+        "phase_margin":    _Tracker("phase_margin", spec["pm"], "min",
+                                    target=spec["pm"] + PM_GUARD_DEG),
+        "loop_ugf":        _Tracker("loop_ugf", spec["ugf"], "min",
+                                    target=spec["ugf"] * UGF_GUARD),
+        "psrr_1k":         _Tracker("psrr_1k", spec["psrr"], "min", binding=False),
+    }
 
 
 def _label(corner, temp_c, vdd, iload=None):
@@ -364,14 +444,8 @@ def dc_rows(design, spec, scale=None):
     `scale` multiplies the width of named instances, as a planted fault does.
     """
     vref, iref = spec["vout"], spec["iref"]
-    trackers = {
-        "amp_range":       _Tracker("amp_range", 0.0, "min"),
-        "amp_current":     _Tracker("amp_current", spec["iamp_max"], "max"),
-        "vout_error":      _Tracker("vout_error", spec["err"] * vref, "max",
-                                    target=spec["err"] * vref - ERROR_GUARD_V),
-        "load_regulation": _Tracker("load_regulation", spec["loadreg"], "max"),
-        "dropout":         _Tracker("dropout", spec["dropout"], "max"),
-    }
+    trackers = {name: tracker for name, tracker in row_trackers(spec).items()
+                 if name in DC_ROWS}
     loads = sweep_loads(spec)
     ops = {}
     for (corner, temp_c), vdd in itertools.product(corners(spec), spec["vdd"]):
@@ -382,7 +456,7 @@ def dc_rows(design, spec, scale=None):
                 op = dcop.solve(design, corner, temp_c, vdd, load, vref, iref, start=start,
                                 scale=scale)
                 start = dcop.state_vector(op)
-            except (dcop.NoSolution, dcop.ConvergenceError):
+            except dcop.NoSolution:
                 for name in ("amp_range", "amp_current", "vout_error", "load_regulation"):
                     trackers[name].fail(where)
                 continue
@@ -407,56 +481,50 @@ def dc_rows(design, spec, scale=None):
 
 
 def dropout_figure(design, spec, corner, temp_c, vdd):
-    """vin - vout where vout has fallen 10 mV below its value at vdd, by bisection."""
-    iload, vref, iref = max(spec["iload"]), spec["vout"], spec["iref"]
-    nominal = _state(design, corner, temp_c, vdd, iload, spec)
-    if nominal is None:
+    """dcop.dropout at the largest load, V; None where vdd has no regulated state."""
+    try:
+        figure = dcop.dropout(design, corner, temp_c, vdd, max(spec["iload"]),
+                              fall=DROPOUT_FALL_V, vref=spec["vout"], iref=spec["iref"],
+                              tolerance=DROPOUT_TOLERANCE)
+    except dcop.NoSolution:
         return None
-    target = nominal.nodes["vout"] - DROPOUT_FALL_V
-    # vout stays below vin, so a supply at the target vout brackets the crossing
-    high, low = vdd, target
-    while high - low > DROPOUT_TOLERANCE:
-        middle = 0.5 * (high + low)
-        try:
-            op = dcop.dc_state(design, corner, temp_c, vdd, iload, vref, iref, vin=middle)
-        except (dcop.NoSolution, dcop.ConvergenceError):
-            low = middle
-            continue
-        if op.nodes["vout"] >= target:
-            high = middle
-        else:
-            low = middle
-    return 0.5 * (high + low) - target
+    return figure["dropout"]
 
 
-def ac_rows(design, spec, ops, order=None):
-    """phase_margin, loop_ugf and psrr_1k rows; stops at the first failing condition.
+def ac_rows(design, spec, ops, order=None, full=True):
+    """phase_margin, loop_ugf and psrr_1k rows at every condition of `ops`.
 
-    `order` is a list of op keys tried first, and the failing key is moved to
-    its front, so that the next candidate meets its hardest condition first.
+    Where `full` is false, the rows stop at the first failing condition, and
+    `order`, a list of op keys tried first, takes the failing key at its
+    front, so that the next candidate meets its hardest condition first.
     """
-    margin = _Tracker("phase_margin", spec["pm"], "min", target=spec["pm"] + PM_GUARD_DEG)
-    ugf = _Tracker("loop_ugf", spec["ugf"], "min", target=spec["ugf"] * UGF_GUARD)
-    psrr = _Tracker("psrr_1k", spec["psrr"], "min", binding=False)
+    trackers = row_trackers(spec)
+    margin, ugf, psrr = (trackers[name] for name in AC_ROWS)
     loads = ac_loads(spec)
     keys = [key for key in ops if key[3] in loads]
     if order:
         keys = [key for key in order if key in keys] + [key for key in keys if key not in order]
-    heavy = sweep_loads(spec)[-1]
+    light, heavy = sweep_loads(spec)[0], sweep_loads(spec)[-1]
     for key in keys:
         corner, temp_c, vdd, load = key
         where = _label(corner, temp_c, vdd, load)
         found = lti.ldo_stability(ops[key], design, _AC_GRID)
         if not found.crossed:
-            margin.fail(where)
+            margin.fail(where, f"no unity-gain crossing at {where}")
+            if load == heavy:
+                ugf.fail(where, f"no unity-gain crossing at {where}")
+            if full:
+                continue
             _front(order, key)
             break
         margin.add(found.phase_margin_deg, where)
         if load == heavy:
             ugf.add(found.ugf_hz, where)
-        if load in (sweep_loads(spec)[0], heavy):
+        if load in (light, heavy):
             psrr.add(lti.ldo_psrr_db(ops[key], design, PSRR_HZ), where)
-        if found.phase_margin_deg < margin.target or (load == heavy and found.ugf_hz < ugf.target):
+        failing = (found.phase_margin_deg < margin.target
+                   or (load == heavy and found.ugf_hz < ugf.target))
+        if failing and not full:
             _front(order, key)
             break
     return {"phase_margin": margin.row(), "loop_ugf": ugf.row(), "psrr_1k": psrr.row()}
@@ -473,19 +541,58 @@ def _front(order, key):
     order.insert(0, key)
 
 
-def mc_row(design, spec, rows_dc, ops):
-    """vout_error_mc: worst output error plus three sigma of offset, at tt."""
-    heavy = max(spec["iload"])
-    tt = [key for key in ops if key[0] == "tt" and key[3] == heavy]
-    if not tt or rows_dc["vout_error"].value is None:
-        return Row("vout_error_mc", None, spec["err"] * spec["vout"], "max", False,
-                   "no tt state or no output error", True), None
-    sigma = mismatch.offset_sigma(design, ops[tt[0]].devices).sigma
-    value = rows_dc["vout_error"].value + MC_SIGMAS * sigma
-    limit = spec["err"] * spec["vout"]
-    return Row("vout_error_mc", value, limit, "max", value <= limit,
-               f"worst output error {rows_dc['vout_error'].value * 1e3:.2f} mV plus "
-               f"{MC_SIGMAS:g} sigma of {sigma * 1e3:.3f} mV"), sigma
+def mc_condition(spec):
+    """(corner, temp_c, vdd) of the Monte Carlo row: tt at the middle supply.
+
+    The specification judges vout_error_mc at the tt corner and its own
+    supply, the middle of the two supply ends, as the mismatch runs do.
+    Raises SizeError where the spec names no tt corner.
+    """
+    temps = [temp_c for corner, temp_c in corners(spec) if corner == "tt"]
+    if not temps:
+        raise SizeError("vout_error_mc is judged at tt, which the spec's corners lack")
+    return "tt", temps[0], mismatch.spec_condition(spec).vdd
+
+
+def worst_mc_figure(points):
+    """The (figure, load, error, sigma) point of largest figure; ties keep the first."""
+    worst = None
+    for point in points:
+        if not all(math.isfinite(value) for value in point):
+            raise ValueError(f"vout_error_mc: point {point!r} is not finite")
+        if worst is None or point[0] > worst[0]:
+            worst = point
+    if worst is None:
+        raise ValueError("vout_error_mc: no load to pick from")
+    return worst
+
+
+def mc_row(design, spec):
+    """vout_error_mc as the specification judges it, and its offset sigma.
+
+    At tt and the middle supply, each load of the sweep gives |vout - vref|
+    plus three sigma of offset at that load's state, and the row takes the
+    largest.  The sweep's own spread holds load regulation, so no separate
+    term is added.
+    """
+    corner, temp_c, vdd = mc_condition(spec)
+    vref, iref = spec["vout"], spec["iref"]
+    tracker = row_trackers(spec)["vout_error_mc"]
+    points, start = [], None
+    for load in sweep_loads(spec):
+        try:
+            op = dcop.solve(design, corner, temp_c, vdd, load, vref, iref, start=start)
+        except dcop.NoSolution:
+            tracker.fail(_label(corner, temp_c, vdd, load))
+            return tracker.row(), None
+        start = dcop.state_vector(op)
+        sigma = mismatch.offset_sigma(design, op.devices).sigma
+        error = abs(op.nodes["vout"] - vref)
+        points.append((error + MC_SIGMAS * sigma, load, error, sigma))
+    figure, load, error, sigma = worst_mc_figure(points)
+    tracker.add(figure, f"{_label(corner, temp_c, vdd, load)}: output error "
+                        f"{error * 1e3:.2f} mV plus {MC_SIGMAS:g} sigma of {sigma * 1e3:.3f} mV")
+    return tracker.row(), sigma
 
 
 # ---------------------------------------------------------------------------
@@ -505,15 +612,43 @@ class Result:
         return all(row.met for row in self.rows.values() if row.binding)
 
     def key(self):
-        binding = sum(row.met for row in self.rows.values() if row.binding)
-        stretch = sum(row.met for row in self.rows.values() if not row.binding)
-        return (-binding, -stretch, self.current)
+        return rank_key(self.rows, self.current)
+
+
+def shortfall(row):
+    """Relative shortfall of a row past its search target, in steps of its bound.
+
+    The shortfall is taken as a share of the limit and rounded up to the
+    next whole step of the row's predictor bound (ROW_BOUNDS), so that two
+    misses within one bound of each other tie and a met row gives 0.  A row
+    without a figure gives infinity.
+    """
+    if row.met:
+        return 0.0
+    if row.value is None or not math.isfinite(row.value):
+        return math.inf
+    bound, unit = ROW_BOUNDS[row.name]
+    scale = abs(row.limit) if row.limit else ZERO_LIMIT_SCALE
+    step = bound * scale if unit == "relative" else bound
+    target = row.limit if row.target is None else row.target
+    past = row.value - target if row.sense == "max" else target - row.value
+    steps = max(1, math.ceil(past / step - 1e-9))
+    return steps * step / scale
+
+
+def rank_key(rows, current):
+    """Ranking key, least best: binding shortfalls worst first, stretch rows, current."""
+    binding = tuple(sorted((shortfall(row) for row in rows.values() if row.binding),
+                           reverse=True))
+    stretch = sum(row.met for row in rows.values() if not row.binding)
+    return (binding, -stretch, current)
 
 
 def better(first, second):
-    """The better of two results: more binding rows, more stretch rows, less current.
+    """The better of two results by rank_key; a tie keeps the first.
 
-    A tie keeps the first.
+    One deep miss loses to two small ones, since the binding shortfalls are
+    compared worst first.
     """
     if first is None:
         return second
@@ -619,7 +754,7 @@ def _fallback(spec, compensation, found):
     design = design_of(base, spec)
     rows, ops = dc_rows(design, spec)
     current = math.inf if rows["amp_current"].value is None else rows["amp_current"].value
-    mc, sigma = mc_row(design, spec, rows, ops)
+    mc, sigma = mc_row(design, spec)
     ac = ac_rows(design, spec, ops)
     return Result(base, design, {**rows, **ac, "vout_error_mc": mc}, current, sigma)
 
@@ -652,13 +787,17 @@ def _compensate(spec, base, compensation, best, order, count, candidates_max):
     rows, ops = dc_rows(design, spec)
     current = rows["amp_current"].value
     current = math.inf if current is None else current
-    met = sum(row.met for row in rows.values())
-    # the ac rows and the mismatch row add three binding rows at most
-    if best is not None:
-        best_met = -best.key()[0]
-        if met + 3 < best_met or (best.met and current >= best.current):
-            return None, False, count
-    mc, sigma = mc_row(design, spec, rows, ops)
+    if best is not None and best.met and current >= best.current:
+        return None, False, count
+    mc, sigma = mc_row(design, spec)
+    rows = {**rows, "vout_error_mc": mc}
+    # first screen: with the ac rows still unset, the dc rows' shortfalls are
+    # the least this candidate can reach, so one already ranked below the best
+    # cannot pass it
+    if best is not None and rank_key(rows, current)[0] > best.key()[0]:
+        return None, False, count
+    # every condition is evaluated until some candidate meets every row
+    full = best is None or not best.met
     chosen = None
     for side, units in compensation:
         if count >= candidates_max:
@@ -666,8 +805,8 @@ def _compensate(spec, base, compensation, best, order, count, candidates_max):
         count += 1
         candidate = dataclasses.replace(base, cc_side_um=side, bank_units=units)
         trial = design_of(candidate, spec)
-        ac = ac_rows(trial, spec, ops, order)
-        result = Result(candidate, trial, {**rows, **ac, "vout_error_mc": mc}, current, sigma)
+        ac = ac_rows(trial, spec, ops, order, full=full)
+        result = Result(candidate, trial, {**rows, **ac}, current, sigma)
         chosen = better(chosen, result)
         if result.met:
             break
@@ -684,9 +823,8 @@ def figures(design, spec):
     table = {}
     loads = sweep_loads(spec)
     heavy, light = loads[-1], loads[0]
-    margin = _Tracker("phase_margin", spec["pm"], "min", target=spec["pm"] + PM_GUARD_DEG)
-    ugf = _Tracker("loop_ugf", spec["ugf"], "min", target=spec["ugf"] * UGF_GUARD)
-    psrr = _Tracker("psrr_1k", spec["psrr"], "min", binding=False)
+    trackers = row_trackers(spec)
+    margin, ugf, psrr = (trackers[name] for name in AC_ROWS)
     for (corner, temp_c), vdd in itertools.product(corners(spec), spec["vdd"]):
         name = f"{corner}_{temp_c:g}C_{vdd:g}V"
         entry = {}
@@ -697,6 +835,12 @@ def figures(design, spec):
             entry["loadreg_mv"] = round(abs(vouts[0] - vouts[-1]) * 1e3, 3)
             entry["iq_ua"] = round(max(ops[(corner, temp_c, vdd, load)].iq
                                        for load in loads) * 1e6, 3)
+            # the pass's saturation margin beside the amplifier's range, since
+            # the pass can leave saturation while the gate stays in range
+            gate, passing = range_and_pass_margin(
+                [ops[(corner, temp_c, vdd, load)] for load in loads])
+            entry["amp_range_mv"] = round(gate * 1e3, 2)
+            entry["pass_margin_mv"] = round(passing * 1e3, 2)
         else:
             entry["dc"] = "no regulated state at some load"
         for load in ac_loads(spec):
@@ -707,7 +851,9 @@ def figures(design, spec):
                 continue
             found = lti.ldo_stability(ops[key], design, _AC_GRID)
             if not found.crossed:
-                margin.fail(where)
+                margin.fail(where, f"no unity-gain crossing at {where}")
+                if load == heavy:
+                    ugf.fail(where, f"no unity-gain crossing at {where}")
                 entry[f"pm_deg_{load * 1e6:g}ua"] = None
                 continue
             margin.add(found.phase_margin_deg, where)
@@ -723,10 +869,25 @@ def figures(design, spec):
             figure = dropout_figure(design, spec, corner, temp_c, vdd)
             entry["dropout_mv"] = None if figure is None else round(figure * 1e3, 2)
         table[name] = entry
-    mc, sigma = mc_row(design, spec, rows, ops)
+    mc, sigma = mc_row(design, spec)
     rows.update({"phase_margin": margin.row(), "loop_ugf": ugf.row(), "psrr_1k": psrr.row(),
                  "vout_error_mc": mc})
     return rows, table, sigma, ops
+
+
+def range_and_pass_margin(states):
+    """Least gate distance inside the amplifier's range and least pass margin, V.
+
+    Each is the least over the states, which may come in any order.
+    """
+    if not states:
+        raise ValueError("range_and_pass_margin: no state")
+    gate = min(min(op.nodes["gp"] - op.amp_range[0], op.amp_range[1] - op.nodes["gp"])
+               for op in states)
+    passing = min(op.devices["XMser"].margin for op in states)
+    if not (math.isfinite(gate) and math.isfinite(passing)):
+        raise ValueError("range_and_pass_margin: a figure is not finite")
+    return gate, passing
 
 
 def fault_figures(candidate, spec, ops):
@@ -767,6 +928,7 @@ def _row_record(row):
     return {"value": None if row.value is None else float(f"{row.value:.6g}"),
             "limit": row.limit, "search_target": float(f"{target:.6g}"), "sense": row.sense,
             "met": bool(row.met), "within_limit": bool(within),
+            "unconfirmed": bool(row.unconfirmed),
             "binding": bool(row.binding), "condition": row.condition}
 
 
@@ -802,6 +964,7 @@ def design_record(result, search_result, spec, spec_path):
         "faults": fault_figures(candidate, spec, ops),
         "candidates": search_result.count,
         "candidates_max": search_result.bound,
+        "bound_reached": bool(search_result.stopped),
         "window": {f"{l_ser:g}um": {"drive": f"{drive[0]} {drive[1]:g} C",
                                     "leakage": f"{leak[0]} {leak[1]:g} C"}
                    for l_ser, (drive, leak) in search_result.corners.items()},

@@ -91,7 +91,10 @@ model files, the ngspice version or the grid change. Parallel ngspice runs
 never exceed the cores the process may use, or NAMSA_JOBS if that is fewer.
 
 `namsa size` exits 0 when its design meets every row, 3 when no candidate
-does (it still writes the best one), 2 on a bad spec and 1 on a failed run.
+does (it still writes the best one), 4 when the search reaches its
+candidate bound before it finishes (it writes the best one so far, and
+`make size` and `make resize` fail), 2 on a bad spec and 1 on a failed run,
+a dc solver failure included.
 
 `namsa study` exits 0 when signoff/pending lists exactly the misses of the
 run and doc/study.rst equals the run's report, and 1 otherwise.
@@ -104,7 +107,8 @@ signoff/pending.
 ## 4. Tree
 
     namsa/          Python package (char/, layout/, blocks/, netlist.py, window.py, spec.py,
-                    dcop.py, lti.py, mismatch.py, probe.py, bench.py, study.py, cli.py)
+                    dcop.py, lti.py, mismatch.py, probe.py, margins.py, bench.py, study.py,
+                    cli.py)
     designs/ldo/    design.yaml of the LDO
     cells/          block netlists and primitive schematics
     benches/        ngspice decks of the rows and the study, and the area command
