@@ -255,11 +255,29 @@ pfet_01v8_lvt   29.48 /V         1.312
 --------------------------
 
 In the pfet_01v8 tables V* rises, falls and rises again over VGS on part
-of the curves. A count over the stored tt 27 C table, made once outside the
-test suite and not kept, found 518 of its 1155 curves so. At L = 0.15 um,
-VBS = -0.6 V and VDS = 0.9 V it peaked at 0.133 V near VGS = 0.46 V and fell
-to 0.123 V at VGS = 0.68 V in that count. A
-curve's monotonic points are those whose V* is below that of every later
+of the curves. The command below counts such curves in the tt 27 C table
+and prints V* of one of them at L = 0.15 um, VBS = -0.6 V and VDS = 0.9 V.
+It is not part of the tests. Its run on 2026-12-24, on the tables of
+build/tables, found 607 of the table's 1344 curves so, and on that curve
+V* fell from 0.133 V at VGS = 0.46 V to 0.123 V at VGS = 0.68 V. ::
+
+    taskset -c 6 python3 -c "
+    import re
+    import numpy as np
+    from namsa.char import lookup
+    table = lookup.table('pfet_01v8', 'tt', 27.0)
+    drawn, slope = table.raw['id'], table.raw['gm']
+    with np.errstate(divide='ignore', invalid='ignore'):
+        vstar = np.where((drawn > 0) & (slope > 0), 2 * drawn / slope, np.nan)
+    curves = vstar.reshape(-1, vstar.shape[-1])
+    steps = [np.diff(curve[np.isfinite(curve)]) for curve in curves]
+    signs = [''.join('u' if step > 0 else 'd' for step in each if step != 0)
+             for each in steps]
+    print(sum(bool(re.search('u+d+u', sign)) for sign in signs), 'of', len(curves))
+    at = table.at_bias(0.15, [0.46, 0.68], 0.9, -0.6, names=['id_w', 'gm_w'])
+    print(2 * at['id_w'] / at['gm_w'])"
+
+A curve's monotonic points are those whose V* is below that of every later
 point. A V* that three VGS values give is thus looked up on the strong
 inversion branch, and a V* inside the stretch left out is refused with a
 ValueError that names the curve and the stretch.
@@ -306,12 +324,12 @@ on 2026-12-24.
 The hand-sized LDO uses 8 um fingers for its pass and its amplifier load.
 The closed-loop operating point of namsa/dcop.py first drew every device
 from the 1 um tables. In runs of that version, made once during this change
-and not kept, it put the pass gate at tt 27 C, 1.35 V, 1 mA at
-0.8218 V against 0.7632 V in the ngspice op of ``make window``. At ff 125 C,
-1.5 V, 10 uA it found no regulated state (vout 1.2525 V) where ngspice reads
-1.0095 V. With a table at each device's own finger width the same solves
-give 0.7630 V and 1.0096 V (Predictors, section 2, holds the same solves
-to ngspice in a kept test).
+and not kept, it put the pass gate at tt 27 C, 1.35 V, 1 mA above the
+ngspice op by more than the 20 mV bound of the operating-point test, and
+at ff 125 C, 1.5 V, 10 uA it found no regulated state. With a table at each
+device's own finger width the same solves give a pass gate of 0.7630 V and
+vout 1.0096 V, against 0.7632 V and 1.0095 V in the ngspice op. These four
+figures are from the run of tests/test_dcop.py in Predictors, section 2.1.
 
 ``test_wide_finger_table_matches_direct_op`` in tests/test_char_bias.py
 holds the 8 um table of pfet_01v8_lvt to a direct op of one 8 um finger at

@@ -11,10 +11,13 @@ Design review findings and coverage
 ========
 
 This document holds the project's table of the findings of the plan's design
-review (Design review of the plan, section 2). The review was held once,
-before any design work, by three reviewers who hunted ordinary operation (O),
-limits, errors and mode changes (L), and budgets (B). A finding raised by more
-than one reviewer takes one row under all its ids.
+review (Design review of the plan, section 2). The review examined the plan
+against its requirements once, before any design work. It covered the whole
+design for failures of three kinds, in ordinary operation (O), in limits,
+errors and mode changes (L), and in budgets (B). Its concrete cases were
+worked with batch ngspice on copies of the probe scripts, up to five
+serious faults of each kind. A finding that falls under more than one kind
+takes one row under all its ids.
 
 Each row gives the failing case, the fix written into the plan (namsa
 architecture) and what covers the fix in the repository today. A part that is
@@ -58,7 +61,7 @@ section 2, in the review's order.
        mode), held to an ngspice double-injection probe at the same place by
        ``test_lti_at_table_point_matches_ngspice`` and
        ``test_lti_at_ngspice_point_matches_ngspice`` in tests/test_lti.py
-       (doc/predictors.rst, section 3).
+       (Predictors, section 3).
        The loop bench benches/loop.sp places Tian's probe between fb and
        vout, and ``signoff run signoff/ldo.toml`` runs it on the extracted
        cell for the phase_margin and loop_ugf rows (LDO benches, section 4).
@@ -80,10 +83,11 @@ section 2, in the review's order.
        the window first, with a light-load bleed counted in amp_current. The
        window is probed at its extreme conditions in step 1. A row that no
        fit meets stays printed unmet with its best figure.
-     - Window probe of the hand-sized LDO by ``make window``
-       (namsa/window.py) at ss -40 C 1.2 V 1 mA, sf -40 C 1.2 V 1 mA,
+     - Window probe of the hand-sized LDO by namsa/window.py (``python3 -m
+       namsa.window --cell tests/cases/ldo_hand/ldo.spice``) at
+       ss -40 C 1.2 V 1 mA, sf -40 C 1.2 V 1 mA,
        ff 125 C 1.5 V 10 uA and tt 27 C 1.35 V at 10 uA and 1 mA, recorded
-       in doc/ldo_hand_design.rst.
+       in "LDO, hand-sized design of step 1", section 3.
        dcop.py solves the closed loop from the tables at any corner, supply
        and load, with each device's saturation margin and the amplifier's
        output range. tests/test_dcop.py holds it to an ngspice op at the
@@ -95,9 +99,9 @@ section 2, in the review's order.
        ``test_tail_held_state_has_no_solution``,
        ``test_load_beyond_pass_has_no_state``). The tables hold each finger
        width a design names, without which dcop.py missed the window at
-       ff 125 C (doc/characterisation.rst, section 6.4).
+       ff 125 C (Characterisation, section 6.4).
        The design loop (``namsa size``) sizes the pass and the bleed for the
-       window first (doc/ldo_sizing.rst, section 1).
+       window first (LDO sizing, section 1).
        The benches of every row run on the extracted cell in ``signoff run
        signoff/ldo.toml`` (LDO benches, section 4), where vout_error and
        load_regulation are unmet at ff 125 C and stand in signoff/pending.
@@ -143,7 +147,7 @@ section 2, in the review's order.
        expression from the kit's model files. Its sigma is held to the
        committed 40-sample run tests/cases/ldo_mismatch_tt.csv within 25 %
        by ``test_table_prediction_within_25_percent_of_run`` (2.935 against
-       2.359 mV, doc/predictors.rst, section 4), and the reading of the kit
+       2.359 mV, Predictors, section 4), and the reading of the kit
        by ``test_changed_constant_changes_the_result`` and
        ``test_device_sigma_matches_run`` in tests/test_mismatch.py.
        The design loop's vout_error_mc row takes, at tt and the middle
@@ -176,7 +180,7 @@ section 2, in the review's order.
      - namsa/blocks/ldo.py searches cc and the bank (one unit or more)
        within cdecap after the bleed that closes the window, and design.yaml
        records the phase margin with the bank cut to a quarter
-       (doc/ldo_sizing.rst, sections 1 and 3). The budget lines are checked
+       (LDO sizing, sections 1 and 3). The budget lines are checked
        by ``test_bleed_budget_line``, ``test_search_tail_budget_line`` and
        ``test_compensation_bank_budget_line`` in tests/test_size.py. The
        kept design has a bank of one unit and survives the bank fault, which
@@ -222,7 +226,7 @@ section 2, in the review's order.
        is bounded by a recorded candidate count with early rejection, and CI
        minutes are measured on a fresh clone.
      - CI minutes measured on a fresh clone under ``taskset -c 0,1``,
-       recorded in doc/ci_budget.rst.
+       recorded in CI budget, section 2.
        The design loop counts every candidate it evaluates against a bound
        of 20,000 and records the count in design.yaml (2,421 for the kept
        design). ``test_record_names_the_candidate_bound`` in
@@ -258,17 +262,18 @@ yet and its status. Where a status quotes a figure it names the run.
      - The leakage-limiting corner is taken from the tables as the
        drive-limiting one is, and fs at 125 C, 1.5 V joins the crossings with
        the dc bench.
-     - The case holds. ``make window`` on the hand-sized LDO reads vout
+     - The case holds. The window probe ``python3 -m namsa.window --cell
+       tests/cases/ldo_hand/ldo.spice`` reads the hand-sized LDO's vout
        65.7 mV above vref at fs, 125 C, 1.5 V, 10 uA, against 9.5 mV at ff,
-       125 C (doc/ldo_hand_design.rst, section 3). dcop.py predicts
+       125 C ("LDO, hand-sized design of step 1", section 3). dcop.py predicts
        67.1 mV there from the fs 125 C tables, held to the ngspice op within
        2 mV by ``test_matches_ngspice`` in tests/test_dcop.py, so the tables
-       can name the leakage-limiting corner (doc/predictors.rst, section 2).
+       can name the leakage-limiting corner (Predictors, section 2).
        fs is not a locked corner, and the design loop sizes the bleed at
        the spec's leakage-limiting corner (ff 125 C). At fs 125 C the
-       window needs a 51 to 57 uA bleed against the 20 uA budget
-       (doc/ldo_sizing.rst, section 4), and ``make window`` reads vout
-       271 mV high there for the sized LDO. The design loop takes the
+       window needs more bleed than the 20 uA budget allows, in a run that
+       was not kept (LDO sizing, section 4), and ``make window`` reads vout
+       228 mV high there for the kept design. The design loop takes the
        leakage-limiting corner from the tables among the spec's corners, and
        picks fs when the spec names it
        (``test_leak_corner_follows_fs_when_named`` in tests/test_size.py).
@@ -278,12 +283,9 @@ yet and its status. Where a status quotes a figure it names the run.
        spread can change, so they never test phase margin or start-up there.
      - The crossings run loop, dc and startup for the LDO, and bufloop and
        track for the buffer.
-     - The hand-sized LDO has no rz. In a planning run outside the
-       repository (L-C loop break between fb and vout, not kept) its phase
-       margin at 10 uA moved by about 3 deg between the capacitor corners at
-       ss, -40 C and at ff, 125 C, and at ss the crossing with low
-       capacitance gave less margin than the locked pairing. The crossings
-       are not built yet (step 6), listed in signoff/pending.
+     - The case was read, not run. Neither the hand-sized LDO nor the kept
+       design has an rz. The crossings are not built yet (step 6), listed in
+       signoff/pending.
    * - S3
      - The load's own capacitance is undefined, and the spec's cload shares
        its name with the bank the engine sizes. Sizing and benches may then
@@ -291,11 +293,9 @@ yet and its status. Where a status quotes a figure it names the run.
      - The load's own capacitance is a range from zero to the spec's largest
        external load. The loop bench sizes for and measures both ends, and
        the bank is named apart from it.
-     - The case holds. In a planning run outside the repository (L-C loop
-       break between fb and vout, not kept) 10 pF outside the cell lowered the
-       hand-sized LDO's phase margin at tt, 27 C, 1.35 V, 10 uA from about
-       62 deg to about 51 deg. The sizing for and the loop bench at both ends
-       are not built yet (steps 3 and 4), listed in signoff/pending.
+     - The case was read, not run. The sizing for and the loop bench at
+       both ends are not built yet (steps 3 and 4), listed in
+       signoff/pending.
    * - S4
      - The search must meet every row, yet one stretch row is never met, and
        the best candidate has no defined ranking.

@@ -77,9 +77,12 @@ with ``within_limit`` judged against the limit. The output error's target
 is the larger of the limit less 2 mV and half the limit, so it never
 passes zero. A row searched at half its limit is marked ``unconfirmed`` in
 design.yaml and "unconfirmed by prediction" in the printed rows. Without
-the guards the search kept a design whose predicted phase margin was
-55.001 deg, which the stability probe of namsa/probe.py read as 53.75 deg
-at tt 27 C, 1.35 V, 10 uA (section 5).
+the guards the search kept a design whose worst predicted phase margin
+over all conditions was 55.001 deg, at sf -40 C, 1.5 V, 10 uA, just above
+the limit. Its prediction at tt 27 C, 1.35 V, 10 uA was 55.42 deg, which
+the stability probe of namsa/probe.py read as 53.75 deg, below the limit.
+The kept design of section 2 gives the same figures, and section 5 gives
+the probe's run.
 
 The shortfall steps of the ranking are listed below. The first three are
 the guards' bounds. Load regulation, dropout and the Monte Carlo row are
@@ -170,11 +173,43 @@ loop_ugf           0.249 MHz       0.9
 vout_error_mc      12.33 mV        0.4
 =================  ==============  =========
 
-The hand-sized LDO of plan step 1, evaluated by the row functions of the
-earlier ranking, met three rows (amp_current, vout_error and
-phase_margin) and failed amp_range by 13.8 mV, load_regulation (15.0 mV),
-dropout (202.7 mV), loop_ugf and vout_error_mc (18.5 mV), the last then
-taken as the worst corner's error plus three sigma.
+The hand-sized LDO of plan step 1 (tests/cases/ldo_hand/design.yaml) was
+evaluated by the same row functions in the run of the command below on
+2026-12-24. It prints each row with its shortfall, then the output error
+and load regulation in mV at ff 125 C and both ends of the supply. ::
+
+    taskset -c 6 python3 -c "
+    from namsa import netlist, spec
+    from namsa.blocks import ldo
+    rows, table = ldo.figures(netlist.load_design('tests/cases/ldo_hand/design.yaml'),
+                              spec.load('specs/ldo.yaml'))[:2]
+    for row in rows.values():
+        print(row.text(), ldo.shortfall(row))
+    for name in ('ff_125C_1.2V', 'ff_125C_1.5V'):
+        print(name, table[name]['err_mv'], table[name]['loadreg_mv'])"
+
+The table below gives each row's worst figure and where it falls, as that
+run printed it, and the row's shortfall step of section 1.
+
+=================  ==============  =================  ===============================  =========
+row                predicted       limit (search)     worst condition                  shortfall
+=================  ==============  =================  ===============================  =========
+amp_range          -13.84 mV       0 mV               sf -40 C 1.2 V 1 mA              0.02
+amp_current        19.67 uA        20 uA              ff 125 C 1.5 V 10 uA             0
+vout_error         9.71 mV         10 mV (8 mV)       sf -40 C 1.2 V 1 mA              0.2
+load_regulation    15.05 mV        5 mV               ff 125 C 1.5 V                   2.4
+dropout            202.7 mV        200 mV             sf -40 C 1.5 V 1 mA              0.02
+phase_margin       61.85 deg       55 deg (58 deg)    tt 27 C 1.5 V 10 uA              0
+loop_ugf           0.234 MHz       1 MHz (1.1 MHz)    ff 125 C 1.2 V 1 mA              0.9
+psrr_1k            12.51 dB        40 dB (stretch)    sf -40 C 1.2 V 1 mA              stretch
+vout_error_mc      11.34 mV        10 mV              tt 27 C 1.35 V 1 mA              0.2
+=================  ==============  =================  ===============================  =========
+
+The hand-sized LDO meets amp_current and phase_margin. Its output error is
+within the 10 mV limit but above the 8 mV search target, so the search
+does not count it as met. The Monte Carlo row, judged at tt 27 C and the
+middle supply, reads 2.54 mV of error plus three sigma of 2.935 mV at
+1 mA.
 
 3. Planted faults
 =================
@@ -208,23 +243,28 @@ the diode-side drain. The recorded attempts are listed below.
 ================================================  ======================================
 attempt                                           best figures at ff 125 C
 ================================================  ======================================
-hand-sized LDO (LDO hand design page)             error 9.71 mV, load regulation 15.05 mV
-search with the window sized without the bleed    error 14.3 mV, load regulation 18.7 mV
-search with the bleed-aware window, no guards     error 14.0 mV, load regulation 18.8 mV
+hand-sized LDO of step 1                          error 9.62 mV, load regulation 15.05 mV
+search with the window sized without the bleed    run not kept
+search with the bleed-aware window, no guards     run not kept
 search with the guards of section 1               error 14.88 mV, load regulation 19.43 mV
 search with the shortfall ranking of section 1    error 14.00 mV, load regulation 18.80 mV
 ================================================  ======================================
 
-The four search runs were made on 2026-12-24. The first two were scratch
-runs of an earlier version of namsa/blocks/ldo.py and are not kept, the
-third kept the design that section 2 compares, and the last is section 2. No design of the search grid met load regulation
-or output error. The rows stay open in signoff/pending with these figures.
+The hand-sized LDO's figures are the ff 125 C lines of the run of the row
+functions in section 2. Its worst output error over all conditions,
+9.71 mV, falls at sf -40 C instead. The four search runs were made on
+2026-12-24. The first two were scratch runs of an earlier version of
+namsa/blocks/ldo.py and were not kept, so their figures are not given. The
+third kept the design that section 2 compares, and its figures are those of
+the row functions there. The last is the run of section 2. No design of the
+search grid met load regulation or output error. The rows stay open in
+signoff/pending with these figures.
 
-At fs 125 C, which is not a spec corner, the leakage is larger still. The
-window of ``close_window`` needs a bleed of 51 uA (1.5 um pass) to 57 uA
-(1 um pass) there, against the 20 uA budget, in a run made once with a
-larger budget and not kept. ``make window`` reads vout 228 mV high at fs
-125 C, 1.5 V, 10 uA for the kept design. The crossing that checks fs at
+At fs 125 C, which is not a spec corner, the leakage is larger still. In a
+run of ``close_window`` with a larger budget, which was not kept, the
+window there needed more bleed than the 20 uA budget for either pass
+length. ``make window`` on 2026-12-24 read vout 228.0 mV high at fs 125 C,
+1.5 V, 10 uA for the kept design. The crossing that checks fs at
 125 C stays open in signoff/pending.
 
 5. Checks against ngspice

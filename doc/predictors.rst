@@ -15,7 +15,7 @@ step 1 before any search uses it. That design is kept as
 tests/cases/ldo_hand/design.yaml with its netlist
 tests/cases/ldo_hand/ldo.spice, since ``namsa size`` has replaced
 designs/ldo/design.yaml. All three predictors read the characterisation
-tables of doc/characterisation.rst and run no ngspice themselves.
+tables of Characterisation and run no ngspice themselves.
 
 The modules and what each returns are listed below.
 
@@ -45,7 +45,13 @@ limit that failed and the margin by which it failed. A state counts as
 regulated while both open-loop dc gains, from fb to vout and from vref to
 vout, are 10 or more. The second gain catches a state in which the tail
 path keeps the loop gain up while vout no longer follows vref, for example
-sf -40 C, 1.0 V, 5 mA, where the loop gain is 19.6 and vout is 0.624 V.
+sf -40 C, 1.0 V, 5 mA, which ``test_tail_held_state_has_no_solution`` in
+tests/test_dcop.py refuses. There ``dcop.dc_state`` of the hand-sized LDO
+gave a loop gain of 19.6, a gain from vref of 0.40 and vout 0.624 V in the
+run ``taskset -c 6 python3 -c "from namsa import dcop, netlist;
+s = dcop.dc_state(netlist.load_design('tests/cases/ldo_hand/design.yaml'),
+'sf', -40, 1.0, 5e-3); print(s.loop_gain, s.reference_gain,
+s.nodes['vout'])"`` on 2026-12-24.
 
 The ngspice references are the window probe of namsa/window.py for the dc
 state, namsa/probe.py for the small signal and ``python3 -m namsa.mismatch
@@ -282,8 +288,21 @@ vout against the four draws of the run gives sensitivities of 0.996,
 0.992, -1.002 and -1.016 for XMin_d, XMld_d, XMin_o and XMld_o, so the gm
 ratio of about 1.08 overstates the loads' weight by about 8 %. The rest is
 the spread of a 40-sample sigma (about 11 % for one standard error), with
-a correlation of +0.27 between two of the draws in this run. The fit was
-made once on the committed file and is not part of the tests.
+a correlation of +0.27 between the draws of XMin_d and XMld_o in this run.
+The fit is not part of the tests. It was made on the committed run file
+on 2026-12-24 by the command below, which prints the four sensitivities
+and the correlations of the draws. ::
+
+    taskset -c 6 python3 -c "
+    import numpy as np
+    from namsa import mismatch
+    header, rows = mismatch.read_run('tests/cases/ldo_mismatch_tt.csv')
+    names = ('xmin_d', 'xmld_d', 'xmin_o', 'xmld_o')
+    draws = np.array([[row[f'delvto_{name}_v'] for name in names] for row in rows])
+    vout = np.array([row['vout_v'] for row in rows])
+    fit = np.linalg.lstsq(np.column_stack([draws, np.ones(len(rows))]), vout, rcond=None)[0]
+    print(np.round(fit[:4], 3))
+    print(np.round(np.corrcoef(draws.T), 2))"
 
 4.3 The Monte Carlo row
 -----------------------
@@ -353,16 +372,15 @@ the run's nominal of 3.023 mV.
 
 The runner runs ngspice with its default behaviour, while the benches and
 signoff set ``ngbehavior=hsa`` (LDO benches, section 2). The 40 sample
-decks of the 1 mA run, run again on 2026-12-24 with the dc bench's options
-(klu, reltol 1e-4) and its ngspice settings, drew different threshold
-shifts from the runner's at every seed. Their vout sigma was 1.465 mV and
-their worst error 5.280 mV below vref, at seed 6. Seeds 1 and 2 run with
-``ngbehavior=hsa`` alone drew the same shifts as with the bench's full
-settings, and with the bench's options alone the runner's own, so the
-setting makes the difference. The runner's draws are therefore not
-signoff's samples, and a seed of this run does not name signoff's sample
-of the same number, which is in any case drawn on the extracted cell (LDO
-benches, section 4).
+decks of the 1 mA run were run again on 2026-12-24 with the dc bench's
+options (klu, reltol 1e-4) and its ngspice settings, in runs that were not
+kept, and drew different threshold shifts from the runner's at every seed.
+Seeds 1 and 2 run with ``ngbehavior=hsa`` alone drew the same shifts as
+with the bench's full settings, and with the bench's options alone the
+runner's own, so the setting makes the difference. The runner's draws are
+therefore not signoff's samples, and a seed of this run does not name
+signoff's sample of the same number, which is in any case drawn on the
+extracted cell (LDO benches, section 4).
 
 5. Dropout
 ==========
@@ -384,9 +402,10 @@ at which the pass cannot carry the load even with its gate and vout at
 vss has no dc state and counts as fallen. A solver failure ends the run.
 
 ``test_dropout_matches_a_fine_sweep`` in tests/test_dcop.py holds the
-figure within 0.1 mV of 5 mV steps bisected to 1 uV. The 5 mV sweep that
-the method replaces took 65 points at the condition of section 5.2 on the
-design then committed, in a run made once during this change and not kept.
+figure within 0.1 mV of 5 mV steps bisected to 1 uV. The method replaces
+a sweep in 5 mV steps, which solved more points at the condition of
+section 5.2 on the design then committed, in a run made once during this
+change and not kept.
 
 5.2 Against the dropout bench
 -----------------------------
@@ -422,10 +441,10 @@ give one of them below zero. In the same run dcop.py put vout at
 
 dcop.py first drew every device from the 1 um tables. In runs of that
 version, made once during this change and not kept, it put the pass gate
-59 mV above ngspice at tt 27 C, 1 mA, and at ff 125 C, 10 uA it found no
-regulated state. The tables now hold each finger width that a design
-names, and each device is drawn from the table of its own finger width
-(doc/characterisation.rst, section 6.4).
+above ngspice's by more than the 20 mV bound of section 2.1 at tt 27 C,
+1 mA, and at ff 125 C, 10 uA it found no regulated state. The tables now
+hold each finger width that a design names, and each device is drawn from
+the table of its own finger width (Characterisation, section 6.4).
 
 6.2 Monte Carlo draw of a repeated device
 -----------------------------------------
@@ -433,9 +452,9 @@ names, and each device is drawn from the table of its own finger width
 The kit divides its threshold mismatch by sqrt(l * w * mult), where mult
 is a parameter of the kit's subcircuit and not the instance's m=. The
 netlist first wrote only m=N, and a 40-sample run of that netlist (seeds
-1 to 40, made once during this change and not kept) drew each
-device as one finger: 2.08 mV for the inputs and 2.62 to 2.71 mV for the
-loads, with a vout sigma of 4.08 mV. namsa/netlist.py now writes
+1 to 40, made once during this change and not kept) drew each device's
+threshold shift as that of a single finger, so that each sigma and the
+sigma of vout came out above the prediction. namsa/netlist.py now writes
 ``mult=N m=N`` on each kit device, as the kit's own xschem symbols do, and
 netgen's set-up for the kit deletes mult before it compares.
 

@@ -24,6 +24,13 @@ cannot be designed.
 The report's specfile_dict and sim_env are not keys here.  th_dict and the
 device types give each device's flavour, and corners and temps replace the
 single simulation environment.
+
+Every key is honoured by the design loop or refused.  psrr_fbw is the
+frequency of the loop's PSRR row.  cload, rsource, load_pole and v_res are
+held at the one value of FIXED that the loop and its benches build, and any
+other value is refused with the reason.  The loop sizes the tail, the
+mirror and the bleed at one length, so l_dict.amp_mir and l_dict.bleed
+must list the lengths of l_dict.amp_tail.
 """
 
 import math
@@ -58,7 +65,7 @@ NUMBERS = {
     "rsource":  ("Ohm",  0.0, True,  None),
     "err":      ("",     0.0, False, None),
     "psrr":     ("dB",   0.0, True,  None),
-    "psrr_fbw": ("Hz",   0.0, True,  None),
+    "psrr_fbw": ("Hz",   0.0, False, None),
     "pm":       ("deg",  0.0, True,  180.0),
     "loadreg":  ("V",    0.0, False, None),
     "v_res":    ("V",    0.0, False, None),
@@ -66,6 +73,18 @@ NUMBERS = {
     "dropout":  ("V",    0.0, False, None),
 }
 CURRENTS = ("iload", "iref", "iamp_max")
+
+# keys held at the one value that the loop builds: value, unit, reason
+FIXED = {
+    "cload":     (0.0,     "F",   "the design loop and its benches take no load "
+                                  "capacitance beside the bank yet"),
+    "rsource":   (0.0,     "Ohm", "the benches drive vdd from an ideal source"),
+    "load_pole": (False,   "",    "the design loop builds only the load_pole false case"),
+    "v_res":     (10.0e-3, "V",   "the design loop searches its own V* grid and takes "
+                                  "no bias step from the spec"),
+}
+# devices sized at the length of amp_tail
+SHARED_LENGTH = ("amp_mir", "bleed")
 
 # ---------------------------------------------------------------------------
 # Devices
@@ -313,9 +332,32 @@ def normalise(data, path):
         raw = data.get(key, value)
         spec[key] = _bounded(path, key, _number(path, key, raw), least, closed, greatest, unit)
     spec["corners"], spec["temps"] = _conditions(path, data)
+    _refuse_unbuilt(path, spec)
     ordered = {key: spec[key] for key in REQUIRED + tuple(OPTIONAL)}
     ordered["defaulted"] = defaulted
     return ordered
+
+
+def _refuse_unbuilt(path, spec):
+    """Refuse a value that the design loop does not build."""
+    for key, (value, unit, reason) in FIXED.items():
+        given = spec[key]
+        if isinstance(value, bool):
+            if given is not value:
+                raise SpecError(path, key, f"{_flow(given)} is refused, only {_flow(value)} "
+                                           f"is accepted because {reason}")
+        elif not math.isclose(given, value, rel_tol=1e-9, abs_tol=0.0):
+            raise SpecError(path, key, f"{given:g} {unit} is refused, only {value:g} {unit} "
+                                       f"is accepted because {reason}")
+    tail = [round(metres * 1e6, 6) for metres in spec["l_dict"]["amp_tail"]]
+    for device in SHARED_LENGTH:
+        lengths = [round(metres * 1e6, 6) for metres in spec["l_dict"][device]]
+        if lengths != tail:
+            raise SpecError(path, f"l_dict.{device}",
+                            f"lengths {', '.join(f'{value:g}' for value in lengths)} um "
+                            f"differ from l_dict.amp_tail's "
+                            f"{', '.join(f'{value:g}' for value in tail)} um, and the design "
+                            f"loop sizes the tail, the mirror and the bleed at one length")
 
 
 def _conditions(path, data):

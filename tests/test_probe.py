@@ -3,11 +3,13 @@
 # ---------------------------------------------------------------------------
 import math
 import pathlib
+import subprocess
 
 import numpy as np
 import pytest
 
-from namsa import lti, netlist, probe
+from namsa import dcop, lti, netlist, probe, runner
+from namsa import spec as specs
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DESIGN_PATH = ROOT / "tests/cases/ldo_hand/design.yaml"
@@ -276,3 +278,178 @@ def test_double_injection_reduces_to_voltage_ratio_for_ideal_sides():
     v_x, v_y, i_x, i_y = injection_runs(200.0, 1.0e15, 1.0e-3)
     assert complex(lti.double_injection(v_x, v_y, i_x, i_y)) == pytest.approx(-v_y / v_x,
                                                                               rel=1e-9)
+
+
+# ---------------------------------------------------------------------------
+# Conditions from a spec
+# ---------------------------------------------------------------------------
+
+SPEC = ROOT / "specs/ldo.yaml"
+CELL_PATH = ROOT / "tests/cases/ldo_hand/ldo.spice"
+
+
+def test_spec_conditions_of_the_committed_spec_are_the_defaults():
+    assert probe.spec_conditions(specs.load(SPEC)) == probe.CONDITIONS
+
+
+def test_spec_corners_and_loads_reach_the_conditions():
+    spec = dict(specs.load(SPEC), iload=[2.0e-5, 2.0e-3], vdd=[1.3, 1.7],
+                corners=["ff", "tt"], temps=[85.0, 27.0])
+    names = [condition[0] for condition in probe.spec_conditions(spec)]
+    assert names == ["ff_85C_20uA", "tt_2mA", "tt_200uA", "tt_20uA"]
+    assert probe.spec_conditions(spec)[0][3:] == (1.7, 2.0e-5)
+    assert {condition[3] for condition in probe.spec_conditions(spec)[1:]} == {1.5}
+
+
+def test_zero_light_load_gives_the_two_load_ends():
+    spec = dict(specs.load(SPEC), iload=[0.0, 1.0e-3], corners=["tt"], temps=[27.0])
+    assert [condition[4] for condition in probe.spec_conditions(spec)] == [1.0e-3, 0.0]
+
+
+def test_spec_values_reach_the_deck():
+    design = netlist.load_design(DESIGN_PATH)
+    deck = probe.deck_text(CELL_PATH, design, probe.CONDITIONS[0], vref=0.9, iref=2.0e-6)
+    sources = {fields[0]: fields[-1] for fields in map(str.split, deck.splitlines())
+               if fields and fields[0] in ("Vref", "Ibp", "Ibt", "Ibl")}
+    assert sources == {"Vref": "0.9", "Ibp": "2e-06", "Ibt": "2e-06", "Ibl": "2e-06"}
+
+
+# ---------------------------------------------------------------------------
+# Command line and conditions without a state
+# ---------------------------------------------------------------------------
+# run_condition is replaced by a result at the tables' tt operating point with
+# a one-pole loop gain, so that no ngspice run is needed
+
+FREQUENCIES = np.logspace(0.0, 9.0, 91)
+
+
+@pytest.fixture(scope="module")
+def table_op():
+    return dcop.solve(netlist.load_design(DESIGN_PATH), "tt", 27, 1.35, 1.0e-3)
+
+
+def probe_args(tmp_path, *more):
+    return ["--design", str(DESIGN_PATH), "--cell", str(CELL_PATH),
+            "--build", str(tmp_path), "--jobs", "1", *more]
+
+
+def fake_runs(monkeypatch, op, failing=(), calls=None):
+    def run(condition, design, cell, build, vref=probe.VREF_V, iref=probe.IREF_A):
+        if calls is not None:
+            calls.append((condition[0], vref, iref))
+        if condition[0] in failing:
+            raise probe.ProbeError(f"{condition[0]}: ngspice exit status 1")
+        loop = 1000.0 / (1.0 + 1j * FREQUENCIES / 1.0e3)
+        return probe.ProbeResult(condition, op, FREQUENCIES, loop, loop,
+                                 np.full(len(FREQUENCIES), 0.01 + 0j))
+    monkeypatch.setattr(probe, "run_condition", run)
+
+
+def rows_by_name(text):
+    return {line.split()[0]: line for line in text.splitlines()[1:]}
+
+
+def test_condition_without_a_state_is_a_row(tmp_path, monkeypatch, capsys, table_op):
+    solve = dcop.solve
+
+    def no_state_at_sf(design, corner, *args, **options):
+        if corner == "sf":
+            raise dcop.NoSolution("the pass cannot carry the load", 0.0123)
+        return solve(design, corner, *args, **options)
+
+    fake_runs(monkeypatch, table_op)
+    monkeypatch.setattr(dcop, "solve", no_state_at_sf)
+    assert probe.main(probe_args(tmp_path)) == 1
+    captured = capsys.readouterr()
+    assert "Traceback" not in captured.err
+    rows = rows_by_name(captured.out)
+    assert list(rows) == [condition[0] for condition in probe.CONDITIONS]
+    fields = rows["sf_1mA"].split()
+    assert fields[1] == fields[5] == fields[9] == "none"
+    assert fields[3] == "90.057"
+    assert "no regulated state in dcop.py, the pass cannot carry the load " \
+           "(fails by 12.3 mV)" in rows["sf_1mA"]
+    assert rows["ss_1mA"].split()[1] != "none" and "dcop.py" not in rows["ss_1mA"]
+    assert "1 of 6 conditions without every figure: sf_1mA" in captured.err
+
+
+@pytest.mark.ngspice
+def test_supply_below_the_window_is_a_row(tmp_path, capsys):
+    # at 1.05 V the pass of the hand design cannot carry 1 mA at sf -40 C
+    text = SPEC.read_text()
+    changes = (("vdd:       [1.2, 1.5]", "vdd:       [1.05, 1.5]"),
+               ("corners:   [tt, ss, sf, ff]", "corners:   [sf]"),
+               ("temps:     [27.0, -40.0, -40.0, 125.0]", "temps:     [-40.0]"))
+    for old, new in changes:
+        assert text.count(old) == 1, f"specs/ldo.yaml no longer holds {old!r}"
+        text = text.replace(old, new)
+    path = tmp_path / "spec.yaml"
+    path.write_text(text)
+    assert probe.main(probe_args(tmp_path / "build", "--spec", str(path))) == 1
+    captured = capsys.readouterr()
+    row = rows_by_name(captured.out)["sf_1mA"]
+    assert row.split()[1] == "none" and row.split()[2] != "none"
+    assert "no regulated state in dcop.py, the pass cannot carry the load" in row
+    assert "1 of 1 conditions without every figure: sf_1mA" in captured.err
+
+
+def test_failed_run_is_a_row(tmp_path, monkeypatch, capsys, table_op):
+    fake_runs(monkeypatch, table_op, failing=("ff_10uA",))
+    assert probe.main(probe_args(tmp_path)) == 1
+    captured = capsys.readouterr()
+    row = rows_by_name(captured.out)["ff_10uA"]
+    assert row.split()[1:12] == ["none"] * 11
+    assert row.endswith("no ngspice result, ff_10uA: ngspice exit status 1")
+    assert "1 of 6 conditions without every figure: ff_10uA" in captured.err
+
+
+def test_every_condition_with_a_state_passes(tmp_path, monkeypatch, capsys, table_op):
+    fake_runs(monkeypatch, table_op)
+    assert probe.main(probe_args(tmp_path)) == 0
+    out = capsys.readouterr().out
+    assert "none" not in out
+    assert all(line == line.rstrip() for line in out.splitlines())
+
+
+def test_spec_conditions_and_values_reach_the_runs(tmp_path, monkeypatch, capsys, table_op):
+    text = SPEC.read_text()
+    old = "corners:   [tt, ss, sf, ff]\ntemps:     [27.0, -40.0, -40.0, 125.0]"
+    assert text.count(old) == 1 and text.count("iref:      1.0e-6\n") == 1
+    path = tmp_path / "spec.yaml"
+    path.write_text(text.replace(old, "corners:   [tt, ss]\ntemps:     [27.0, -40.0]")
+                        .replace("iref:      1.0e-6\n", "iref:      2.0e-6\n"))
+    calls = []
+    fake_runs(monkeypatch, table_op, calls=calls)
+    assert probe.main(probe_args(tmp_path / "build", "--spec", str(path))) == 0
+    assert calls == [(name, 1.0, 2.0e-6) for name in
+                     ("tt_1mA", "tt_100uA", "tt_10uA", "ss_1mA")]
+
+
+@pytest.mark.parametrize("text", ["vdd: [1.2, 1.5\n", "- a list\n", "vdd: [1.2, 1.5]\n"])
+def test_garbled_spec_exits_2(text, tmp_path, capsys):
+    path = tmp_path / "spec.yaml"
+    path.write_text(text)
+    assert probe.main(probe_args(tmp_path, "--spec", str(path))) == 2
+    assert capsys.readouterr().err.startswith(f"probe: {path}: ")
+
+
+def test_missing_spec_exits_2(tmp_path, capsys):
+    assert probe.main(probe_args(tmp_path, "--spec", str(tmp_path / "absent.yaml"))) == 2
+    assert "probe:" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------------------
+# Generated deck
+# ---------------------------------------------------------------------------
+
+def test_written_deck_names_its_generator(tmp_path, monkeypatch):
+    def ngspice(command, **options):
+        return subprocess.CompletedProcess(command, 1, "", "")
+
+    monkeypatch.setattr(runner.subprocess, "run", ngspice)
+    design = netlist.load_design(DESIGN_PATH)
+    with pytest.raises(probe.ProbeError, match="exit status 1"):
+        probe.run_condition(probe.CONDITIONS[0], design, CELL_PATH, tmp_path)
+    lines = (tmp_path / "tt_1mA" / "probe.sp").read_text().splitlines()
+    assert lines[0].startswith("* lti probe")
+    assert lines[1] == "* generated by namsa/probe.py; do not edit"

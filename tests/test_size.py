@@ -14,7 +14,7 @@ import yaml
 
 from namsa import cli, dcop, lti, netlist, spec
 from namsa.blocks import ldo
-from namsa.char import lookup
+from namsa.char import build, lookup
 
 ROOT    = pathlib.Path(__file__).resolve().parents[1]
 LDO     = ROOT / "specs/ldo.yaml"
@@ -742,3 +742,166 @@ def test_solver_failure_in_size_is_a_failed_run(tmp_path, monkeypatch):
     assert re.search(r"dc solver failed: no state found .* \(\w+ -?\d+ C, vin [\d.]+ V, "
                      r"load [\d.e-]+ A\)$", lines[0]), lines[0]
     assert not run.design.exists() and not run.cell.exists()
+
+
+# ---------------------------------------------------------------------------
+# Spec keys honoured or refused
+# ---------------------------------------------------------------------------
+HAND = ROOT / "tests/cases/ldo_hand/design.yaml"
+
+
+def lines_replaced(path, source=LDO, **lines):
+    """A copy of a spec file with whole lines replaced, each found once."""
+    text = source.read_text()
+    for old, new in lines.values():
+        assert text.count(old + "\n") == 1, f"{source.name} has no single line {old!r}"
+        text = text.replace(old + "\n", new + "\n")
+    path.write_text(text)
+    return path
+
+
+@pytest.fixture
+def no_search(monkeypatch):
+    """ldo.search and the table builder, both failing the test if reached."""
+    def reached(*args, **kwargs):
+        pytest.fail("a refused spec reached the search or a table build")
+    monkeypatch.setattr(ldo, "search", reached)
+    monkeypatch.setattr(build, "build_table", reached)
+
+
+def refused_by_size(path, folder, key):
+    """namsa size on a refused spec: exit 2, one line naming the key, nothing written."""
+    run = run_size(path, folder)
+    assert run.status == cli.BAD_ARGUMENT == 2
+    assert run.stdout == ""
+    assert run.stderr.startswith(f"namsa: {path}: {key}: "), run.stderr
+    assert run.stderr.count("\n") == 1, run.stderr
+    assert not run.design.exists() and not run.cell.exists()
+    return run.stderr
+
+
+@pytest.mark.parametrize("key, value", [
+    ("cload",     "1.0e-12"),
+    ("rsource",   "1.0"),
+    ("load_pole", "true"),
+    ("v_res",     "5.0e-3"),
+    ("psrr_fbw",  "0.0"),
+])
+def test_size_refuses_unbuilt_value(tmp_path, no_search, key, value):
+    refused_by_size(spec_with(tmp_path / "ldo.yaml", **{key: value}), tmp_path, key)
+
+
+@pytest.mark.parametrize("device", spec.SHARED_LENGTH)
+def test_size_refuses_unshared_length(tmp_path, no_search, device):
+    line = f"  {device + ':':<10} [2.0e-6, 4.0e-6]"
+    path = lines_replaced(tmp_path / "ldo.yaml", length=(line, f"  {device + ':':<10} [2.0e-6]"))
+    assert "l_dict.amp_tail's 2, 4 um" in refused_by_size(path, tmp_path, f"l_dict.{device}")
+
+
+def test_ldo_spec_evaluates_psrr_at_1khz(ldo_spec):
+    # the committed design's psrr_1k row is evaluated at this frequency
+    assert ldo_spec["psrr_fbw"] == 1.0e3
+
+
+@pytest.fixture(scope="module")
+def hand_state(relaxed):
+    """The hand design and its dc state at tt, 27 C, 1.5 V and the largest load."""
+    design = netlist.load_design(HAND)
+    heavy = ldo.sweep_loads(relaxed)[-1]
+    op = dcop.dc_state(design, "tt", 27.0, 1.5, heavy, relaxed["vout"], relaxed["iref"])
+    return design, {("tt", 27.0, 1.5, heavy): op}
+
+
+def recorded_psrr(monkeypatch):
+    """lti.ldo_psrr_db as it is, with each frequency it is called at kept."""
+    calls, psrr_db = [], lti.ldo_psrr_db
+
+    def recording(op, design, frequency):
+        calls.append(frequency)
+        return psrr_db(op, design, frequency)
+
+    monkeypatch.setattr(lti, "ldo_psrr_db", recording)
+    return calls
+
+
+def test_psrr_row_at_psrr_fbw(relaxed, hand_state, monkeypatch):
+    design, ops = hand_state
+    calls = recorded_psrr(monkeypatch)
+    values = {}
+    for frequency in (1.0e3, 1.0e5):
+        calls.clear()
+        row = ldo.ac_rows(design, dict(relaxed, psrr_fbw=frequency), ops)["psrr_1k"]
+        assert calls == [frequency]
+        values[frequency] = row.value
+    assert values[1.0e3] is not None and values[1.0e5] is not None
+    assert values[1.0e3] != pytest.approx(values[1.0e5], abs=0.1)
+
+
+def test_figures_psrr_at_psrr_fbw(relaxed, hand_state, monkeypatch):
+    design, ops = hand_state
+    spec_data = dict(relaxed, psrr_fbw=2.0e3)
+    unevaluated = ldo.row_trackers(spec_data)["vout_error_mc"].row()
+    monkeypatch.setattr(ldo, "dc_rows", lambda *args, **kwargs: ({}, ops))
+    monkeypatch.setattr(ldo, "dropout_figure", lambda *args, **kwargs: 0.1)
+    monkeypatch.setattr(ldo, "mc_row", lambda *args, **kwargs: (unevaluated, None))
+    expected = lti.ldo_psrr_db(next(iter(ops.values())), design, 2.0e3)
+    calls = recorded_psrr(monkeypatch)
+    rows, table, _, _ = ldo.figures(design, spec_data)
+    assert calls == [2.0e3]
+    assert table["tt_27C_1.5V"]["psrr_db_1000ua"] == round(expected, 2)
+    assert rows["psrr_1k"].value == expected
+
+
+# ---------------------------------------------------------------------------
+# Tables checked before the search
+# ---------------------------------------------------------------------------
+
+def test_missing_length_refused(tmp_path, no_search):
+    assert 0.4 not in ldo._stored_lengths(lookup.TABLES / "nfet_01v8_tt_27.npz")
+    path = lines_replaced(tmp_path / "ldo.yaml",
+                          length=("  amp_in:    [2.0e-6, 4.0e-6]", "  amp_in:    [0.4e-6]"))
+    message = refused_by_size(path, tmp_path, "l_dict.amp_in")
+    assert "amp_in length 0.4 um is missing from table nfet_01v8_tt_27.npz" in message
+    assert ("`namsa tables --flavours nfet_01v8 --condition tt:27 ss:-40 sf:-40 ff:125 "
+            "--lengths 0.4`") in message
+
+
+def test_missing_temperature_refused(tmp_path, no_search):
+    for name in ("pfet_01v8_lvt_tt_85.npz", "pfet_01v8_lvt_tt_85_w8.npz"):
+        assert not (lookup.TABLES / name).exists()
+    path = spec_with(tmp_path / "ldo.yaml", temps="[85.0, -40.0, -40.0, 125.0]")
+    message = refused_by_size(path, tmp_path, "temps")
+    assert "the pfet_01v8_lvt table of ser at tt 85 C" in message
+    assert "`namsa tables --flavours pfet_01v8_lvt --condition tt:85 --widths 8`" in message
+
+
+def test_missing_finger_width_refused(tmp_path, no_search):
+    assert (lookup.TABLES / "pfet_01v8_tt_27.npz").is_file()
+    assert not (lookup.TABLES / "pfet_01v8_tt_27_w8.npz").exists()
+    path = lines_replaced(tmp_path / "ldo.yaml",
+                          flavour=("  ser:       lvt", "  ser:       standard"))
+    message = refused_by_size(path, tmp_path, "th_dict.ser")
+    assert "with 8 um fingers at tt 27 C" in message and "--widths 8`" in message
+
+
+def test_no_tables_refused(ldo_spec, tmp_path):
+    with pytest.raises(spec.SpecError) as caught:
+        ldo.check_tables(ldo_spec, LDO, folder=tmp_path)
+    assert caught.value.key == "temps"
+
+
+def test_garbled_table_fails(ldo_spec, tmp_path):
+    for table in lookup.TABLES.glob("*.npz"):
+        (tmp_path / table.name).symlink_to(table)
+    garbled = tmp_path / "pfet_01v8_lvt_tt_27_w8.npz"
+    garbled.unlink()
+    garbled.write_bytes(b"nokit")
+    with pytest.raises(build.TableError, match="pfet_01v8_lvt_tt_27_w8.npz"):
+        ldo.check_tables(ldo_spec, LDO, folder=tmp_path)
+
+
+@pytest.mark.parametrize("path", [LDO, RELAXED,
+                                  *sorted((ROOT / "tests/cases/study").glob("*.yaml"))],
+                         ids=lambda path: path.name)
+def test_project_specs_have_their_tables(path):
+    assert ldo.check_tables(spec.load(path), path) is None

@@ -9,7 +9,7 @@ import sys
 import pytest
 import yaml
 
-from namsa import spec
+from namsa import cli, spec
 from namsa.char import grid
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -311,6 +311,7 @@ def test_min_above_max(tmp_path, key, value):
     ("err",      0.0),
     ("psrr",     -0.1),
     ("psrr_fbw", -1.0),
+    ("psrr_fbw", 0.0),
     ("pm",       -0.1),
     ("pm",       180.0),
     ("loadreg",  0.0),
@@ -329,11 +330,11 @@ def test_bound_refused(tmp_path, key, value):
     ("rsource",  0.0),
     ("err",      1.0e-6),
     ("psrr",     0.0),
-    ("psrr_fbw", 0.0),
+    ("psrr_fbw", 1.0e-6),
     ("pm",       0.0),
     ("pm",       179.9),
     ("loadreg",  1.0e-6),
-    ("v_res",    1.0e-4),
+    ("v_res",    10.0e-3),
     ("ugf",      0.0),
     ("dropout",  1.0e-3),
 ])
@@ -356,8 +357,13 @@ def test_bound_accepted(tmp_path, key, value):
 def test_length_at_flavour_minimum(tmp_path, device, threshold, least):
     data = ldo_data()
     data["th_dict"][device] = threshold
-    data["l_dict"][device] = [least, 2.0e-6]
+    # the tail, the mirror and the bleed share one length list
+    shared = ("amp_tail", *spec.SHARED_LENGTH)
+    for key in shared if device in shared else (device,):
+        data["l_dict"][key] = [least, 2.0e-6]
     assert spec.load(write(tmp_path, data))["l_dict"][device][0] == least
+    data = ldo_data()
+    data["th_dict"][device] = threshold
     data["l_dict"][device] = [2.0e-6, round(least - 0.01e-6, 12)]
     message = refused(write(tmp_path, data), f"l_dict.{device}")
     assert "below" in message and "minimum" in message
@@ -392,6 +398,65 @@ def test_corner_pair_twice(tmp_path):
 
 def test_temperature_type(tmp_path):
     refused(edited(tmp_path, corners=["tt"], temps=["warm"]), "temps")
+
+
+# ---------------------------------------------------------------------------
+# Keys the design loop builds at one value
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("key, value, reason", [
+    ("cload",     1.0e-15,  "no load capacitance beside the bank"),
+    ("cload",     10.0e-12, "no load capacitance beside the bank"),
+    ("rsource",   1.0e-3,   "ideal source"),
+    ("load_pole", True,     "only the load_pole false case"),
+    ("v_res",     9.99e-3,  "own V* grid"),
+    ("v_res",     10.01e-3, "own V* grid"),
+])
+def test_unbuilt_value_refused(tmp_path, key, value, reason):
+    message = refused(edited(tmp_path, **{key: value}), key)
+    assert "is refused, only" in message and reason in message
+
+
+@pytest.mark.parametrize("key", list(spec.FIXED))
+def test_built_value_accepted(tmp_path, key):
+    value = spec.FIXED[key][0]
+    assert spec.load(edited(tmp_path, **{key: value}))[key] == value
+
+
+@pytest.mark.parametrize("device", spec.SHARED_LENGTH)
+@pytest.mark.parametrize("lengths", [[2.0e-6], [2.0e-6, 4.0e-6, 8.0e-6], [2.0e-6, 3.0e-6]])
+def test_shared_length_refused(tmp_path, device, lengths):
+    data = ldo_data()
+    data["l_dict"][device] = lengths
+    message = refused(write(tmp_path, data), f"l_dict.{device}")
+    assert "l_dict.amp_tail's 2, 4 um" in message and "one length" in message
+
+
+@pytest.mark.parametrize("tail", [[2.0e-6], [2.0e-6, 4.0e-6, 8.0e-6]])
+def test_shared_length_tail_either_side(tmp_path, tail):
+    # amp_mir is checked before bleed, so a changed tail list names it
+    data = ldo_data()
+    data["l_dict"]["amp_tail"] = tail
+    assert "differ from l_dict.amp_tail's" in refused(write(tmp_path, data), "l_dict.amp_mir")
+
+
+@pytest.mark.parametrize("lengths", [[4.0e-6, 2.0e-6], [1.0e-6]])
+def test_shared_length_accepted(tmp_path, lengths):
+    data = ldo_data()
+    for key in ("amp_tail", *spec.SHARED_LENGTH):
+        data["l_dict"][key] = lengths
+    loaded = spec.load(write(tmp_path, data))
+    assert loaded["l_dict"]["amp_mir"] == loaded["l_dict"]["bleed"] == \
+        loaded["l_dict"]["amp_tail"] == sorted(lengths)
+
+
+@pytest.mark.parametrize("path", [LDO, *sorted((ROOT / "tests/cases").glob("*.yaml")),
+                                  *sorted((ROOT / "tests/cases/study").glob("*.yaml"))],
+                         ids=lambda path: path.name)
+def test_project_specs_hold_built_values(path):
+    loaded = spec.load(path)
+    for key, (value, _, _) in spec.FIXED.items():
+        assert loaded[key] == value, key
 
 
 # ---------------------------------------------------------------------------
@@ -436,3 +501,29 @@ def test_cli_length_below_minimum(tmp_path):
     assert result.stderr.startswith(f"namsa: {path}: l_dict.ser: 0.34 um is below pfet_01v8_lvt")
     assert result.stderr.count("\n") == 1
     assert written == []
+
+
+@pytest.mark.parametrize("key, value", [
+    ("cload",     1.0e-12),
+    ("rsource",   1.0),
+    ("load_pole", True),
+    ("v_res",     5.0e-3),
+    ("psrr_fbw",  0.0),
+])
+def test_cli_refuses_unbuilt_value(tmp_path, capsys, key, value):
+    path = edited(tmp_path, **{key: value})
+    assert cli.main(["spec", str(path)]) == cli.BAD_ARGUMENT == 2
+    out, err = capsys.readouterr()
+    assert out == ""
+    assert err.startswith(f"namsa: {path}: {key}: ") and err.count("\n") == 1
+
+
+@pytest.mark.parametrize("device", spec.SHARED_LENGTH)
+def test_cli_refuses_unshared_length(tmp_path, capsys, device):
+    data = ldo_data()
+    data["l_dict"][device] = [2.0e-6]
+    path = write(tmp_path, data)
+    assert cli.main(["spec", str(path)]) == cli.BAD_ARGUMENT
+    out, err = capsys.readouterr()
+    assert out == ""
+    assert err.startswith(f"namsa: {path}: l_dict.{device}: ") and err.count("\n") == 1

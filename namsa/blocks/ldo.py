@@ -20,7 +20,7 @@ large-signal error, mismatch and the compensation network.
      current.  Every finger count is even.
   3. Figures.  dcop.py gives the dc state and large-signal figures at every
      corner, supply and load, mismatch.py the offset sigma, lti.py the phase
-     margin, unity-gain frequency and PSRR.
+     margin, unity-gain frequency and PSRR, the last at the spec's psrr_fbw.
   4. Compensation.  cc on a grid of square plates, then the load bank from
      one unit up to what cdecap leaves, and then two more tail fingers at a
      time while the current stays within iamp_max.
@@ -44,19 +44,26 @@ large-signal error, mismatch and the compensation network.
 
 A nulling resistor rz is not searched yet: the netlist and the layout have
 no resistor, so every candidate has rz = 0.
+
+Before the search, check_tables refuses a spec whose devices lack a table
+at one of its conditions or lengths, so that the sizer starts no
+characterisation run.
 """
 
 import dataclasses
 import itertools
+import json
 import math
 import pathlib
+import zipfile
+import zlib
 
 import numpy as np
 import yaml
 
 from namsa import dcop, lti, mismatch, netlist
 from namsa import spec as specs
-from namsa.char import lookup
+from namsa.char import build, grid, lookup
 
 # ---------------------------------------------------------------------------
 # Search grid
@@ -66,6 +73,9 @@ from namsa.char import lookup
 FINGERS_UM = {"ser": 8.0, "amp_in": 1.0, "amp_load": 8.0, "amp_tail": 1.0,
               "amp_mir": 1.0, "bleed": 1.0}
 VSTARS_V          = (0.10, 0.15, 0.20)
+# devices that size_amplifier reads at one corner and temperature
+SIZING_CONDITION  = ("tt", 27.0)
+SIZED_AMPLIFIER   = ("amp_in", "amp_load", "amp_mir")
 CC_SIDES_UM       = (10.0, 15.0, 20.0, 30.0, 40.0, 60.0)
 BANK_UNITS        = (1, 2, 4, 8, 12, 16)
 # margin of the pass gate inside the amplifier's output range at both ends
@@ -76,7 +86,6 @@ UNIT_SIDE_UM      = 25.0
 SER_FINGERS_MAX   = 2000
 CANDIDATES_MAX    = 20000
 SWEEP_POINTS      = 5
-PSRR_HZ           = 1.0e3
 MC_SIGMAS         = 3.0
 DROPOUT_FALL_V    = 0.010
 DROPOUT_TOLERANCE = 0.5e-3
@@ -242,6 +251,90 @@ def leak_corner(spec, l_ser):
 
 
 # ---------------------------------------------------------------------------
+# Tables
+# ---------------------------------------------------------------------------
+
+def _stored_lengths(path):
+    """Lengths in um of a stored table, read from its header alone."""
+    try:
+        with np.load(path, allow_pickle=False) as data:
+            header = json.loads(str(data["header"]))
+        return [round(float(value), 6) for value in header["lengths_um"]]
+    except (OSError, ValueError, KeyError, TypeError, EOFError, zipfile.BadZipFile,
+            zlib.error):
+        # the full loader raises the TableError that names the fault
+        header = build.load_table(path, check_hash=False).header
+        return [round(float(value), 6) for value in header["lengths_um"]]
+
+
+def _tables_command(flavour, conditions, lengths, width_um):
+    """The namsa tables command that builds a flavour's tables with the given lengths."""
+    words = ["namsa tables --flavours", flavour, "--condition",
+             *(f"{corner}:{temp_c:g}" for corner, temp_c in conditions)]
+    if lengths:
+        words += ["--lengths", *(f"{value:g}" for value in lengths)]
+    if width_um != grid.FINGER_WIDTH_UM:
+        words += ["--widths", f"{width_um:g}"]
+    return " ".join(words)
+
+
+def check_tables(spec, spec_path, folder=None):
+    """Refuse a spec whose devices lack a table at a condition or length.
+
+    lookup.table builds a missing table, which would start a
+    characterisation run inside the sizer, and refuses a length off the
+    table's grid without naming the device.  So each device's table is
+    checked at every condition the search reads, before the search starts.
+    Raises specs.SpecError naming the key and the namsa tables command.
+    """
+    folder = pathlib.Path(lookup.TABLES if folder is None else folder)
+    flavours = specs.flavours(spec)
+    named = grid.named_lengths()
+    for device in specs.DEVICE_TYPES:
+        flavour, width = flavours[device], FINGERS_UM[device]
+        lengths = [round(metres * 1e6, 6) for metres in spec["l_dict"][device]]
+        conditions = corners(spec)
+        if device in SIZED_AMPLIFIER and SIZING_CONDITION not in conditions:
+            conditions.append(SIZING_CONDITION)
+        paths = {pair: folder / grid.table_name(flavour, *pair, width) for pair in conditions}
+
+        # conditions without a table
+        absent = [pair for pair, path in paths.items() if not path.is_file()]
+        if absent:
+            corner, temp_c = absent[0]
+            built = grid.lengths(flavour, grid.flavour_lengths(flavour, named))
+            command = _tables_command(flavour, absent,
+                                      [value for value in lengths if value not in built], width)
+            if width != grid.FINGER_WIDTH_UM and \
+                    (folder / grid.table_name(flavour, corner, temp_c)).is_file():
+                raise specs.SpecError(spec_path, f"th_dict.{device}",
+                                      f"the {flavour} table of {device} with {width:g} um "
+                                      f"fingers at {corner} {temp_c:g} C "
+                                      f"({paths[absent[0]].name}) is missing, and "
+                                      f"`{command}` builds it")
+            raise specs.SpecError(spec_path, "temps",
+                                  f"the {flavour} table of {device} at {corner} {temp_c:g} C "
+                                  f"({paths[absent[0]].name}) is missing, and `{command}` "
+                                  f"builds it")
+
+        # lengths off a table's grid
+        lacking, short = set(), []
+        for pair, path in paths.items():
+            stored = _stored_lengths(path)
+            missed = [value for value in lengths
+                      if all(abs(value - other) > 1e-6 for other in stored)]
+            if missed:
+                lacking.update(missed)
+                short.append(pair)
+        if lacking:
+            command = _tables_command(flavour, short, sorted(lacking), width)
+            text = ", ".join(f"{value:g}" for value in sorted(lacking))
+            raise specs.SpecError(spec_path, f"l_dict.{device}",
+                                  f"{device} length {text} um is missing from table "
+                                  f"{paths[short[0]].name}, and `{command}` builds it")
+
+
+# ---------------------------------------------------------------------------
 # Amplifier sizing
 # ---------------------------------------------------------------------------
 
@@ -254,7 +347,7 @@ def _even_fingers(current, per_finger):
 def _per_finger(spec, key, l_um, vstar, vds):
     # a V* outside the table's range is refused, never moved, so that the
     # five devices share the V* the search names
-    table = lookup.table(_flavour(spec, key), "tt", 27.0, width_um=FINGERS_UM[key])
+    table = lookup.table(_flavour(spec, key), *SIZING_CONDITION, width_um=FINGERS_UM[key])
     return table.query(l_um, vstar, vds)["id_w"] * FINGERS_UM[key]
 
 
@@ -521,7 +614,7 @@ def ac_rows(design, spec, ops, order=None, full=True):
         if load == heavy:
             ugf.add(found.ugf_hz, where)
         if load in (light, heavy):
-            psrr.add(lti.ldo_psrr_db(ops[key], design, PSRR_HZ), where)
+            psrr.add(lti.ldo_psrr_db(ops[key], design, spec["psrr_fbw"]), where)
         failing = (found.phase_margin_deg < margin.target
                    or (load == heavy and found.ugf_hz < ugf.target))
         if failing and not full:
@@ -862,7 +955,7 @@ def figures(design, spec):
                 ugf.add(found.ugf_hz, where)
                 entry["ugf_mhz"] = round(found.ugf_hz / 1e6, 4)
             if load in (light, heavy):
-                value = lti.ldo_psrr_db(ops[key], design, PSRR_HZ)
+                value = lti.ldo_psrr_db(ops[key], design, spec["psrr_fbw"])
                 psrr.add(value, where)
                 entry[f"psrr_db_{load * 1e6:g}ua"] = round(value, 2)
         if vdd == max(spec["vdd"]):
@@ -1005,6 +1098,7 @@ def size(spec_path, design_path, cell_path, candidates_max=CANDIDATES_MAX, root=
     """
     base = pathlib.Path(root) if root is not None else pathlib.Path()
     spec = specs.load(base / spec_path)
+    check_tables(spec, base / spec_path)
     found = search(spec, candidates_max=candidates_max)
     record, rows = design_record(found.best, found, spec, str(spec_path))
     write(record, str(spec_path), base / design_path, base / cell_path, str(design_path))

@@ -8,37 +8,38 @@ Berkeley Analog Generator Low Dropout Series Regulator Generation" (sections
 2.2, 2.3 and Appendix D) and extends it to corners, a load range,
 large-signal error, mismatch, compensation and layout.
 
-The first release holds a PMOS-pass LDO (`ldo`: five-transistor error
-amplifier, MIM load bank), laid out whole and signed off, and a rail-to-rail
-class-AB reference buffer (`abbuf`) simulated over corners. The
+The first release holds a PMOS-pass LDO (`ldo`, a five-transistor error
+amplifier with a MIM load bank), laid out whole and run through sign-off,
+and is to hold a rail-to-rail class-AB reference buffer (`abbuf`). The
+buffer is not built yet, and signoff/pending names it (plan step 8). The
 specification is signoff/ldo.limits.toml and signoff/abbuf.limits.toml.
 
 ## 1. State of this release
 
 This tree holds steps 1 and 2 of the plan. Step 1 is the project skeleton,
-the layout primitives and a hand-sized LDO (designs/ldo/design.yaml,
-hand-written) drawn with them; the LDO passes DRC, LVS and extraction in
-signoff, and its specification rows have no benches yet. Step 2 is the
+the layout primitives and a hand-sized LDO (now
+tests/cases/ldo_hand/design.yaml, hand-written) drawn with them; the LDO
+passes DRC, LVS and extraction in signoff. Step 2 is the
 gm/ID characterisation: `namsa tables` builds one table per flavour, corner
 and temperature from the kit's models, and namsa.char.lookup reads them by
 L, V*, VDS and VBS, with a table of its own for each finger width that a
-design names. Of step 3 it holds the predictors that the design loop will
-use, each held to ngspice on the hand-sized LDO: the spec loader
+design names. Of step 3 it holds the predictors that the design loop
+uses, each held to ngspice on the hand-sized LDO: the spec loader
 (`namsa spec`), the closed-loop operating point (namsa/dcop.py), the
 small-signal engine (namsa/lti.py) and the amplifier's offset sigma
 (namsa/mismatch.py). `namsa size specs/ldo.yaml` (namsa/blocks/ldo.py) is
 the least-current design loop over the window, and designs/ldo/design.yaml
 and cells/ldo.spice are its output; no candidate meets every row of the
 specification, so they hold the best one with its failing rows marked
-(doc/ldo_sizing.rst). Of step 4 it holds the benches of every regulator
+(LDO sizing). Of step 4 it holds the benches of every regulator
 row (benches/, plain ngspice decks that signoff runs on the RC-extracted
-cell, doc/benches.rst) and the prediction study (`namsa study`,
-doc/study.rst), which sizes each specification of tests/cases/study,
+cell, LDO benches) and the prediction study (`namsa study`,
+Prediction study), which sizes each specification of tests/cases/study,
 simulates its netlist with the same benches at four corners and holds the
 predictors to the simulation. Everything not met or not built stands in
-signoff/pending, which CI prints. The hand design
-and its operating window are in doc/ldo_hand_design.rst, the tables in
-doc/characterisation.rst and the predictors in doc/predictors.rst.
+signoff/pending, which CI prints. The hand design and its operating
+window are in "LDO, hand-sized design of step 1", the tables in
+Characterisation and the predictors in Predictors.
 
 ## 2. Tools
 
@@ -69,9 +70,9 @@ package and its Python dependencies with pip).
 Further targets:
 
     make tables       # gm/ID tables, 4 flavours at 5 corners, build/tables/*.npz
-    make figures      # tt tables and the figures of doc/characterisation.rst
+    make figures      # tt tables and the figures of Characterisation, doc/figures/*.png
     make primitives   # one GDS per layout primitive, build/gds/prim_*.gds
-    make window       # window probe of the hand-sized LDO, build/window/window.csv
+    make window       # window probe of cells/ldo.spice, build/window/window.csv
     make netlist      # renew the committed cells/ldo.spice from design.yaml
     make size         # namsa size specs/ldo.yaml: designs/ldo/design.yaml and cells/ldo.spice
     make resize       # size again into build/size and fail unless it equals the committed design
@@ -80,6 +81,8 @@ Further targets:
     make study-mismatch   # renew the committed 40-sample runs of the study's cases
     namsa spec specs/ldo.yaml             # check a spec YAML, print it normalised
     python3 -m namsa.probe                # lti.py against an ngspice stability probe
+    python3 -m namsa.window --spec FILE   # window probe at a spec's conditions
+    python3 -m namsa.margins              # saturation margins of dcop.py against an ngspice op
     python3 -m namsa.mismatch predict     # offset sigma of the amplifier, per device
     python3 -m namsa.mismatch run --samples 40 --seed 1 --out FILE   # Monte Carlo of the cell
     signoff run signoff/primitives.toml
@@ -89,6 +92,19 @@ Further targets:
 `--condition CORNER:TEMP`, `--lengths` and `--widths`; a table is rebuilt when the kit's
 model files, the ngspice version or the grid change. Parallel ngspice runs
 never exceed the cores the process may use, or NAMSA_JOBS if that is fewer.
+
+`python3 -m namsa.probe` and `python3 -m namsa.window` take `--spec FILE` for
+vref, iref, supplies, loads and corners; without it they run the first
+release's conditions. A condition without a regulated state is a row of the
+table with its reason, and the probe then exits 1 after the table. The
+window marks a corner locked only when the spec names it.
+
+A spec key that the design loop cannot honour is refused with exit 2 and
+one line naming the key: a non-zero `cload` or `rsource`, `load_pole` true,
+a `v_res` other than 10 mV, and `l_dict.amp_mir` or `l_dict.bleed` lists
+other than `l_dict.amp_tail`'s. `psrr_fbw` sets the frequency of the PSRR
+row. A length or temperature that the tables lack stops `namsa size` with
+exit 2 and the `namsa tables` command that builds it.
 
 `namsa size` exits 0 when its design meets every row, 3 when no candidate
 does (it still writes the best one), 4 when the search reaches its
