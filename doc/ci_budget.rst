@@ -58,6 +58,19 @@ extracted cell took gmin stepping (LDO benches, section 2). The sums of the benc
 samples), 205 s for 4 dropout runs, 100 s for 8 psrr runs and 382 s for 8
 step runs.
 
+Two later runs by the same command on 2026-12-24 took longer. On the
+commit "Design-loop repairs", whose search evaluates every condition and
+whose kept design is new, the run took 2983 s (tables 83, test 242 with
+1184 tests, resize 706, study 357, build 1, window 11, signoff-primitives
+5, signoff-ldo 1578), with pytest and ngspice runs on four other cores
+during part of it. On the commit "Spec keys honoured or refused", with no
+other runs on the machine, it took 2797 s (tables 81, test 232 with 1297
+tests, resize 638, study 365, build 1, window 12, signoff-primitives 5,
+signoff-ldo 1463), 46.6 minutes of the 60. The new design's dc bench runs
+take gmin stepping on the extracted cell in 47 of the 48 runs of the
+first of these, where the earlier design's took it in 8, so its spec check
+takes longer.
+
 An earlier run by the same command on the commit "Benches of every
 regulator row", with slower decks and the machine's other cores busy with
 a sign-off run, took 3095 s (signoff-ldo 1887 s). Before the benches, the
@@ -83,5 +96,6 @@ search once more in ``make resize``.
 
 The plan's items still to come are the LDO's faults (about 52 runs and an
 extraction a copy, step 6) and the buffer (about 72 runs, step 8). Each
-step measures its stage again and adds it here. At 30.9 minutes the run
-above leaves 29 minutes of the budget for them.
+step measures its stage again and adds it here. The last run of section 2,
+at 46.6 minutes, leaves 13 minutes of the budget for them, so the faults
+and the buffer need faster benches or a shorter search first.
