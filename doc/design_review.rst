@@ -315,9 +315,10 @@ yet and its status. Where a status quotes a figure it names the run.
 4. Findings of the review of the revision
 =============================================
 
-Design review of the plan, section 4, reviewed the plan once more after its
-revision with the first sized regulator. The table below lists its findings
-R1 to R5 with what covers each in the repository today.
+Design review of the plan, section 4, records a review of the plan's
+revision after the first sized regulator (its sections 2.1 and 6.6 steps 5
+to 7), held against the requirements and the whole plan. The table below
+lists its findings R1 to R5 with what covers each in the repository today.
 
 .. list-table::
    :header-rows: 1

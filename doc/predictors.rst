@@ -418,7 +418,7 @@ ibias 1 uA. The predicted figure is from the run ``taskset -c 0,1 python3
 -c "from namsa import dcop; print(dcop.dropout('designs/ldo/design.yaml',
 'sf', -40, 1.5, 1e-3))"`` and the simulated one from the run ``taskset -c
 0,1 python3 -c "from namsa import bench;
-print(bench.run('/tmp/dropout_sf_new', ['dropout'], 'cells/ldo.spice',
+print(bench.run('build/dropout_sf', ['dropout'], 'cells/ldo.spice',
 'sf', -40, 1.5))"``, both on 2026-12-24. The table below gives both.
 
 =====================  ============  ==============  ==============

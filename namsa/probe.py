@@ -36,7 +36,6 @@ import sys
 import numpy as np
 
 from namsa import dcop, lti, netlist, report, runner, window
-from namsa import spec as specs
 from namsa.blocks import ldo
 from namsa.runner import RunError
 
@@ -422,10 +421,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     conditions, vref, iref, psrr_hz = CONDITIONS, VREF_V, IREF_A, PSRR_FREQUENCY_HZ
     if args.spec:
-        try:
-            spec = specs.load(args.spec)
-        except specs.SpecError as error:
-            print(f"probe: {error}", file=sys.stderr)
+        spec = window.load_spec(args.spec, "probe")
+        if spec is None:
             return 2
         conditions = spec_conditions(spec)
         vref, iref, psrr_hz = spec["vout"], spec["iref"], spec["psrr_fbw"]

@@ -339,6 +339,15 @@ def write_csv(rows, path):
             writer.writerow({column: _cell_text(column, row[column]) for column in COLUMNS})
 
 
+def load_spec(path, tool):
+    """The normalised spec of --spec, or None after one line naming its fault."""
+    try:
+        return specs.load(path)
+    except specs.SpecError as error:
+        print(f"{tool}: {error}", file=sys.stderr)
+        return None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m namsa.window",
                                      description="probe the LDO window")
@@ -351,10 +360,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     conditions, vref, iref = CONDITIONS, VREF_V, IREF_A
     if args.spec:
-        try:
-            spec = specs.load(args.spec)
-        except specs.SpecError as error:
-            print(f"window: {error}", file=sys.stderr)
+        spec = load_spec(args.spec, "window")
+        if spec is None:
             return 2
         conditions, vref, iref = spec_conditions(spec), spec["vout"], spec["iref"]
     if args.only:

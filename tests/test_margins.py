@@ -106,9 +106,13 @@ def test_gate_nearer_the_same_end(comparisons, name):
 @pytest.mark.parametrize("name", NAMES)
 def test_pass_margin_same_sign(comparisons, name):
     ser = next(margin for margin in comparisons[name].margins if margin.name == "XMser")
-    # skip a pass on its edge, since its sign is then below the bound
+    # a pass on its edge has a sign below the bound, so both must then lie
+    # within the bound of each other instead
     if abs(ser.margin_spice) <= MARGIN_LIMIT_V:
-        pytest.skip(f"{name}: pass margin {ser.margin_spice * 1e3:.1f} mV is within the bound")
+        assert abs(ser.margin_dcop - ser.margin_spice) <= MARGIN_LIMIT_V, \
+            f"{name}: pass margin dcop {ser.margin_dcop * 1e3:.1f} mV, " \
+            f"ngspice {ser.margin_spice * 1e3:.1f} mV"
+        return
     assert (ser.margin_dcop > 0) == (ser.margin_spice > 0), \
         f"{name}: pass margin dcop {ser.margin_dcop * 1e3:.1f} mV, " \
         f"ngspice {ser.margin_spice * 1e3:.1f} mV"

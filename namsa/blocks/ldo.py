@@ -52,11 +52,8 @@ characterisation run.
 
 import dataclasses
 import itertools
-import json
 import math
 import pathlib
-import zipfile
-import zlib
 
 import numpy as np
 import yaml
@@ -255,16 +252,9 @@ def leak_corner(spec, l_ser):
 # ---------------------------------------------------------------------------
 
 def _stored_lengths(path):
-    """Lengths in um of a stored table, read from its header alone."""
-    try:
-        with np.load(path, allow_pickle=False) as data:
-            header = json.loads(str(data["header"]))
-        return [round(float(value), 6) for value in header["lengths_um"]]
-    except (OSError, ValueError, KeyError, TypeError, EOFError, zipfile.BadZipFile,
-            zlib.error):
-        # the full loader raises the TableError that names the fault
-        header = build.load_table(path, check_hash=False).header
-        return [round(float(value), 6) for value in header["lengths_um"]]
+    """Lengths in um of a stored table; build.load_table raises on a broken one."""
+    header = build.load_table(path, check_hash=False).header
+    return [round(float(value), 6) for value in header["lengths_um"]]
 
 
 def _tables_command(flavour, conditions, lengths, width_um):
