@@ -417,7 +417,7 @@ designs/ldo/design.yaml, both at sf -40 C, vdd 1.5 V, 1 mA, vref 1.0 V and
 ibias 1 uA. The predicted figure is from the run ``taskset -c 0,1 python3
 -c "from namsa import dcop; print(dcop.dropout('designs/ldo/design.yaml',
 'sf', -40, 1.5, 1e-3))"`` and the simulated one from the run ``taskset -c
-0,1 python3 -c "from namsa import bench;
+2,3 python3 -c "from namsa import bench;
 print(bench.run('build/dropout_sf', ['dropout'], 'cells/ldo.spice',
 'sf', -40, 1.5))"``, both on 2026-12-24. The table below gives both.
 

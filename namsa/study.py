@@ -129,6 +129,10 @@ def size_case(case, root=ROOT):
     # the paths stay relative, since the netlist's first line names the
     # design and the committed mismatch runs hold the netlist's sha256
     spec, found, record, rows = ldo.size(case.spec_path, case.design, case.cell, root=root)
+    # a search cut off at its bound has not sized the case, as namsa size's exit 4 says
+    if found.stopped:
+        raise StudyError(f"{case.name}: the search reached its bound of {found.bound} "
+                         f"candidates before it finished")
     return {"met": record["met"], "candidates": found.count, "stopped": found.stopped,
             "failing": [name for name, row in rows.items() if row.binding and not row.met]}
 

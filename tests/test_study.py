@@ -362,3 +362,15 @@ def test_study_command_turns_a_solver_failure_into_exit_1(monkeypatch, capsys):
     monkeypatch.setattr(study, "command", _raise_convergence)
     assert cli.main(["study"]) == cli.FAILED_RUN
     assert capsys.readouterr().err.strip() == "namsa: study: stub failure"
+
+
+@pytest.mark.parametrize("stopped", [False, True])
+def test_case_search_at_its_bound_is_a_failed_run(monkeypatch, stopped):
+    found = ldo.Search(None, 3, stopped, {}, 3)
+    monkeypatch.setattr(ldo, "size", lambda *args, **kwargs: ({}, found, {"met": False}, {}))
+    case = study.Case("stub", "spec.yaml", "design.yaml", "ldo.spice", "stub", True)
+    if stopped:
+        with pytest.raises(study.StudyError, match="reached its bound of 3 candidates"):
+            study.size_case(case)
+    else:
+        assert study.size_case(case)["stopped"] is False
