@@ -14,6 +14,11 @@
 * there lies beyond 90 deg (positive feedback), or whose gain never falls
 * through 1 ends the run with exit status 1 and no figure.
 *
+* cload_ext is an external load capacitance from vout to ground, outside
+* the cell and beside its on-chip bank.  Its default of 0 F leaves every
+* printed figure as it was without the capacitor, since ngspice takes a
+* zero capacitor as an open; the prediction study sets it to a spec's cload.
+*
 * .nodeset starts each operating point at vout = vref, with the amplifier's
 * mirror node x a diode drop below vdd and its tail 0.7 V below vref.
 * signoff's ngspice runs in HSPICE compatibility, where every dc point is a
@@ -22,7 +27,7 @@
 * guess for vout alone, and 15 s, none in gmin stepping, with x and tail
 * guessed too, to the same err_mv within 2 uV.
 
-.param vref=1.0 iref=1u iload_lo=10u iload_mid=100u iload_hi=1m
+.param vref=1.0 iref=1u iload_lo=10u iload_mid=100u iload_hi=1m cload_ext=0
 .csparam iload_lo={iload_lo}
 .csparam iload_mid={iload_mid}
 .csparam iload_hi={iload_hi}
@@ -34,6 +39,7 @@ Vdd_lp   vdd_lp   0        {vdd}
 Vref_lp  vref_lp  0        {vref}
 Ib_lp    0        ib_lp    {iref}
 Il_lp    vout_lp  0        {iload_lo}
+Cext_lp  vout_lp  0        {cload_ext}
 Xlp      vdd_lp 0 vref_lp ib_lp fb_lp vout_lp ldo
 Vpr_lp   fb_lp    vout_lp  dc 0 ac 1
 Ipr_lp   0        fb_lp    dc 0 ac 0

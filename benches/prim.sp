@@ -2,8 +2,9 @@
 * ---------------------------------------------------------------------------
 * Each primitive cell runs beside a kit device of the size its schematic
 * names, at the same bias.  The ratios of cell to kit current (MOS, at
-* |Vgs| = |Vds| = vdd) and of cell to kit capacitance (MIM, 1 MHz) are
-* printed; signoff supplies models, cells and {vdd}.
+* |Vgs| = |Vds| = vdd), of cell to kit capacitance (MIM, 1 MHz) and of
+* cell to kit resistance (poly resistors, 0.1 V across) are printed;
+* signoff supplies models, cells and {vdd}.
 
 * ---------------------------------------------------------------------------
 * Supply
@@ -50,6 +51,20 @@ Xc1 c1 0 0 prim_mim
 Vkc1 kc1 0 dc 0 ac 1
 Xkc1 kc1 0 sky130_fd_pr__cap_mim_m3_1 W=25 L=25 MF=1
 
+* ---------------------------------------------------------------------------
+* P+ poly resistors, 0.1 V across each, r1 and the substrate at ground:
+* res_high_po_0p35 0.35 um by 27 um, res_xhigh_po_0p35 0.35 um by 5.6 um
+* ---------------------------------------------------------------------------
+Vr vr 0 0.1
+Vsr1 vr r1 0
+Xr1 r1 0 0 prim_res_high
+Vkr1 vr kr1 0
+Xkr1 kr1 0 0 sky130_fd_pr__res_high_po_0p35 W=0.35 L=27
+Vsr2 vr r2 0
+Xr2 r2 0 0 prim_res_xhigh
+Vkr2 vr kr2 0
+Xkr2 kr2 0 0 sky130_fd_pr__res_xhigh_po_0p35 W=0.35 L=5.6
+
 .control
 set num_threads=1
 op
@@ -58,6 +73,9 @@ let nfet_lvt_ratio = i(Vsn2) / i(Vkn2)
 let pfet_ratio = i(Vsp1) / i(Vkp1)
 let pfet_lvt_ratio = i(Vsp2) / i(Vkp2)
 print nfet_ratio nfet_lvt_ratio pfet_ratio pfet_lvt_ratio
+let res_high_ratio = i(Vkr1) / i(Vsr1)
+let res_xhigh_ratio = i(Vkr2) / i(Vsr2)
+print res_high_ratio res_xhigh_ratio
 ac lin 1 1e6 1e6
 let mim_ratio = imag(i(Vc1)) / imag(i(Vkc1))
 print mim_ratio

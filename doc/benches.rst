@@ -1,5 +1,5 @@
 .. ---------------------------------------------------------------------------
-.. benches.rst    the LDO's benches, their checks and signed figures
+.. benches.rst    the LDO's benches, primitive bench, checks and figures
 .. ---------------------------------------------------------------------------
 
 ###########
@@ -34,6 +34,28 @@ step      tran, load from 0.1 to 1 mA in 10 ns, 5 us after     undershoot_mv    
 area      command (benches/area.py) on the extracted netlist   gate_area_um2                 gate_area
 ========  ===================================================  ============================  ==================
 
+The loop bench holds an external load capacitor from vout to ground,
+outside the cell and beside its on-chip bank, of value ``cload_ext``, 0 by
+default. ngspice takes a zero capacitor as an open, so with the default
+the bench prints what the deck printed before the capacitor was added. On
+the schematic cells/ldo.spice of commit 2f513db at tt 27 C, 1.35 V, the
+deck with the capacitor and the deck of that commit printed the same log,
+with pm_deg of 53.69647, 70.47689 and 76.08415 deg and ugf_mhz of
+2.080341, in runs of ``bench.run`` on 2026-12-25 made with the command
+below. The prediction study sets ``cload_ext`` to a case's cload and runs
+the loop bench alone for it. specs/ldo.yaml sets cload to 0, so signoff
+runs the bench at 0. ::
+
+    mkdir -p /tmp/loopchk/cell /tmp/loopchk/old
+    git show 2f513db:cells/ldo.spice > /tmp/loopchk/cell/ldo.spice
+    git show 2f513db:benches/loop.sp > /tmp/loopchk/old/loop.sp
+    taskset -c 7 python3 -c "
+    from namsa import bench
+    cell = '/tmp/loopchk/cell/ldo.spice'
+    print(bench.run('/tmp/loopchk/run_new', ['loop'], cell, 'tt', 27.0, 1.35))
+    print(bench.run('/tmp/loopchk/run_old', ['loop'], cell, 'tt', 27.0, 1.35,
+                    bench_folder='/tmp/loopchk/old'))"
+
 Two more benches serve the prediction study (Prediction study, section 1)
 and no row. settle steps the load from 10 uA to 1 mA and back and prints
 the load regulation of the settled levels (settled_loadreg_mv). startup
@@ -45,10 +67,14 @@ and prints the overshoot (overshoot_mv) and the time to settle within
 ==============
 
 Each deck's ``.param`` line holds the specification's conditions, vref
-1.0 V, ibias 1 uA and the loads of the rows. The study writes a case's own
-values there, through namsa/bench.py, which builds the deck as signoff does
-(the kit's corner, ``.temp``, ``{vdd}`` and the cell in front of it) and
-runs it with the kit's ngspice settings (``ngbehavior=hsa``). Element and
+1.0 V, ibias 1 uA and the loads of the rows, and the loop bench's
+``cload_ext``. The study writes a case's own values there, through
+namsa/bench.py, which builds the deck as signoff does (the kit's process
+corner with the passive corner that the specification pairs with it,
+``.temp``, ``{vdd}`` and the cell in front of it) and runs it with the
+kit's ngspice settings (``ngbehavior=hsa``). Characterisation, section 7,
+lists the passive corners, and signoff/ldo.limits.toml names the same
+ones for each locked corner. Element and
 node names carry a suffix per bench, so that the study merges every bench
 into one ngspice run per case and corner, and a merge refuses two decks
 that share a name.
@@ -103,9 +129,14 @@ printed on 2026-12-24.
 test cell                      hand value                                      hand                bench
 =============================  ==============================================  ==================  ==================
 loop_two_pole                  two poles of 1 kHz and 0.2 MHz plus 0.8 MHz     25.791, 29.686,     25.900, 29.716,
-                               a mA of load, gain 1000: phase margin at 10 uA, 51.900 deg          51.901 deg
-                               100 uA and 1 mA
+                               a mA of load, gain 1000: phase margin at        51.900 deg          51.901 deg
+                               10 uA, 100 uA and 1 mA
 loop_two_pole                  unity-gain frequency at 1 mA                    0.786151 MHz        0.785847 MHz
+loop_two_pole, cload_ext       a third pole of 1 MHz, 159.15494 nF on the      4.282, 6.093,       4.329, 6.175,
+159.15494 nF                   1 ohm output: phase margin at 10 uA, 100 uA     21.470 deg          21.531 deg
+                               and 1 mA
+loop_two_pole, cload_ext       unity-gain frequency at 1 mA                    0.682327 MHz        0.680189 MHz
+159.15494 nF
 regulator                      err, loadreg, iq to 1 mA                        5.00122, 1.98051,   5.00122, 1.98051,
                                                                                25.0                25.0
 regulator                      err, loadreg, iq to 2 mA (values of the run)    7.00439, 3.98367,   7.00439, 3.98367,
@@ -118,6 +149,15 @@ startup_rc                     settling time of a clamped ramp and a low pass  2
 startup_bump                   overshoot at 10 uA and 1 mA                     43.113, 89.140 mV   43.114, 89.141 mV
 startup_bump                   settling time at 10 uA and 1 mA                 24.609, 31.490 us   24.609, 31.490 us
 =============================  ==============================================  ==================  ==================
+
+The two rows of ``cload_ext`` are from the run ``taskset -c 7 python3 -m
+pytest -q -s tests/test_benches.py -k "external or loop_two_pole_margins or
+loop_deck_holds"`` on 2026-12-25, which printed the loop_two_pole figures
+above unchanged. ``test_loop_external_capacitance_adds_the_output_pole``
+holds the margins to 1 deg and the crossing to 3 %, and checks that half
+or twice the capacitance, or none, would move every margin by more than
+3 deg. ``test_loop_deck_holds_an_external_capacitor_of_zero_by_default``
+checks the deck's default.
 
 The same file checks each refusal on a cell made to trigger it (positive
 feedback, no crossing, a low loop gain, an output that never falls, an
@@ -132,56 +172,55 @@ the row's ``about`` names in the specification.
 ===========================
 
 The table below gives each row's worst figure of ``signoff run
-signoff/ldo.toml`` on 2026-12-24 in the work tree of the design that the
-shortfall ranking kept (LDO sizing, section 2), on its RC-extracted cell,
-over the four locked corners and the row's supplies. The run was held to
-four cores and printed SIGNOFF FAIL, since signoff/pending did not yet list
-phase margin and dropout. A second run with both listed, held to six
-cores, gave the same figures and SIGNOFF OPEN.
+signoff/ldo.toml`` on 2026-12-25 in the work tree of the design that the
+loop closure kept (LDO sizing, section 2), on its RC-extracted cell, over
+the four locked corners and the row's supplies. The run was held to four
+cores and printed SIGNOFF FAIL only because signoff/pending still listed
+phase margin and unity-gain frequency, which the run met. Both rows were
+then taken off the list.
 
 =================  =========  ===========  ===========================  =======================
 row                limit      worst        condition                    verdict
 =================  =========  ===========  ===========================  =======================
-phase_margin       55 deg     51.08 deg    tt 27 C 1.5 V, 10 uA         unmet, pending
-loop_ugf           1 MHz      0.8807 MHz   ff 125 C 1.2 V, 1 mA         unmet, pending
-vout_error         10 mV      13.90 mV     ff 125 C 1.2 V               unmet, pending
-vout_error_mc      10 mV      5.917 mV     tt 27 C 1.35 V, sample 17    met
-dropout            200 mV     202.17 mV    sf -40 C 1.5 V, 1 mA         unmet, pending
-load_regulation    5 mV       18.23 mV     ff 125 C 1.5 V               unmet, pending
-amp_current        20 uA      18.06 uA     ff 125 C 1.5 V               met
-psrr_1k            40 dB      12.18 dB     sf -40 C 1.2 V, 1 mA         stretch, unmet, pending
-undershoot         100 mV     1422 mV      ff 125 C 1.5 V               stretch, unmet, pending
-gate_area          756.6 um2  9016 um2     every corner                 stretch, unmet, pending
+phase_margin       55 deg     56.96 deg    tt 27 C 1.5 V                met
+loop_ugf           1 MHz      1.104 MHz    ff 125 C 1.2 V, 1 mA         met
+vout_error         10 mV      14.12 mV     ff 125 C 1.2 V               unmet, pending
+vout_error_mc      10 mV      6.661 mV     tt 27 C 1.35 V, sample 19    met
+dropout            200 mV     202.94 mV    sf -40 C 1.5 V, 1 mA         unmet, pending
+load_regulation    5 mV       18.36 mV     ff 125 C 1.5 V               unmet, pending
+amp_current        20 uA      18.64 uA     ff 125 C 1.5 V               met
+psrr_1k            40 dB      12.04 dB     sf -40 C 1.2 V, 1 mA         stretch, unmet, pending
+undershoot         100 mV     1539 mV      ff 125 C 1.5 V               stretch, unmet, pending
+gate_area          756.6 um2  11048 um2    every corner                 stretch, unmet, pending
 =================  =========  ===========  ===========================  =======================
 
-The design loop predicted 14.00 mV of output error and 18.80 mV of load
-regulation at ff 125 C, 1.026 MHz of unity-gain frequency there, 55.16 deg
-of phase margin at tt 27 C, 1.5 V, 10 uA and 197.14 mV of dropout at
-sf -40 C. Phase margin falls 4.1 deg below its prediction after extraction,
-more than the 3 deg guard. On the schematic the stability probe reads
-53.75 deg at tt 27 C, 1.35 V, 10 uA against 55.42 deg predicted (``python3
--m namsa.probe --jobs 4`` on 2026-12-24), so extraction takes about
-2.4 deg more. The dropout deck gives 196.24 mV on the schematic at
-sf -40 C 1.5 V (Predictors, section 5), so extraction adds about 5.9 mV and
-takes the row 2.17 mV past its limit. The Monte Carlo row reads 5.917 mV
-against 7.679 mV predicted, the prediction being three sigma above a
-40-sample worst (Predictors, section 4).
+The design loop predicted 63.36 deg of phase margin at worst (ff 125 C,
+1.5 V, 10 uA), 1.394 MHz of unity-gain frequency at ff 125 C, 1.2 V,
+1 mA, 14.25 mV of output error and 18.98 mV of load regulation at
+ff 125 C and 196.68 mV of dropout at sf -40 C. Extraction takes the phase
+margin 6.4 deg and the unity-gain frequency 21 % below prediction, inside
+the search's targets of 61 deg and 1.32 MHz with their layout allowance
+(LDO sizing, section 1). The dropout rises 6.3 mV past its prediction,
+2.94 mV past the limit, as the design before rz rose 5 mV, since the
+search takes dropout with no allowance for the pass's wiring. The Monte
+Carlo row reads 6.661 mV against 7.25 mV predicted.
 
-The design kept before the shortfall ranking (tail 1 uA, pass 476 fingers
-at 1.5 um, cc 30 um) gave, in the clean-clone CI run of 2026-12-24 on the
-commit "Faster operating points in the benches", 57.87 deg of phase
-margin, 0.2276 MHz of unity-gain frequency, 14.76 mV of output error,
-8.478 mV in the Monte Carlo row, 198.35 mV of dropout, 19.11 mV of load
-regulation, 11.95 uA of amplifier current, 13.65 dB of PSRR, 1370 mV of
-undershoot and 8272 um2 of gate area. The kept design thus loses phase
-margin and dropout, which that design met, and comes within 12 % of the
-unity-gain frequency, which that design missed by 77 %.
+The first design of the loop-closure step (tail 3 uA, bleed 16 uA,
+rz 10 kOhm, pass 324 fingers), sized before the layout allowance, gave in
+a run of the same command on 2026-12-25, held to four cores, 54.00 deg of
+phase margin at tt 27 C 1.5 V and 0.9103 MHz of unity-gain frequency at
+ff 125 C 1.2 V, both unmet, 14.40 mV of output error, 16.56 mV of load
+regulation, 202.83 mV of dropout, 12.02 dB of PSRR, 1428 mV of
+undershoot and 9008 um2 of gate area. The design before rz (LDO sizing,
+section 2) gave 51.08 deg and 0.8807 MHz in a run of 2026-12-24. The kept
+design thus meets both loop rows after extraction, for 1.8 mV more load
+regulation than the first design of the step.
 
 The load step takes vout below ground at ff 125 C, since the 1.27 pF bank
-and a loop of 0.88 to 1.96 MHz cannot hold 0.9 mA in 10 ns. The gate area
-is the sum that the area command reads from the extracted netlist, 2608 um2
-of it the pass and 5632 um2 the two amplifier loads. The plan expects the
-row unmet (namsa architecture, section 2).
+cannot hold 0.9 mA in 10 ns. The gate area is the sum that the area
+command reads from the extracted netlist, 2560 um2 of it the pass and
+7680 um2 the two amplifier loads. The plan expects the row unmet (namsa
+architecture, section 2).
 
 5. Run time
 ===========
@@ -197,5 +236,65 @@ operating points in the benches", held to two cores, the spec check took
 stamps of each run's deck and log in build/signoff/ldo/spec, were 456 s
 for 8 loop runs, 666 s for 48 dc runs, 205 s for 4 dropout runs, 100 s for
 8 psrr runs and 382 s for 8 step runs. A dc run took 7.7 to 43 s. The run
-of section 4, held to four cores, took 866 s for the spec check. CI budget
+of section 4, held to four cores, took 941 s for the spec check. CI budget
 gives the minutes of every stage.
+
+6. Primitive bench
+==================
+
+benches/prim.sp holds each primitive cell of namsa/layout beside the kit
+device that its hand-written schematic in cells/prim names, at the same
+bias, and prints the ratio of the cell's figure to the kit device's.
+``signoff run signoff/primitives.toml`` runs it on the extracted cells at
+tt 27 C, at ss -40 C with res and cap high and at ff 125 C with res and
+cap low, the passive corners of the LDO specification. The MOS cells are
+compared by on current, the MIM unit by capacitance at 1 MHz and the two
+poly resistors by resistance, with 0.1 V across each and r1 and the
+substrate at ground.
+
+The two resistor cells are listed below. Their lengths are those of the
+LDO's rz trials, about 28 kOhm of res_high_po_0p35 and 41 kOhm of
+res_xhigh_po_0p35 at tt 27 C. Each holds one ``poly_resistor`` of
+namsa/layout/primitives.py with a p-tap below it for the body terminal.
+
+==============  ===================  ===========  ============  ===========
+cell            model                W x L um     implant       area um2
+==============  ===================  ===========  ============  ===========
+prim_res_high   res_high_po_0p35     0.35 x 27    RPM           74.25
+prim_res_xhigh  res_xhigh_po_0p35    0.35 x 5.6   URPM          26.1
+==============  ===================  ===========  ============  ===========
+
+The primitive draws a 0.35 um poly body with the poly resistor marker over
+it, ending at the inner edges of the two contact slots, so that the drawn
+length is the model's L. Each head is a 0.19 by 2.0 um contact slot with
+local interconnect, mcons and a met1 head over it. P+ implant, NPC and
+the model's poly implant, RPM or URPM, cover the whole poly.
+``test_poly_resistor_layers_and_size`` in tests/test_layout.py checks the
+layers and sizes at 0.5, 5.6 and 27 um of both models, and
+``test_bad_poly_resistor_refused`` the refusals.
+
+signoff/primitives.toml holds each resistor ratio within 0.998 to 1.002
+(rows res_high_resistance and res_xhigh_resistance) and each cell's
+outline area within 10 % over its first measured figure (rows
+res_high_area, at most 81.7 um2, and res_xhigh_area, at most 28.7 um2).
+The kit model holds the resistance of its heads, which the primitive
+draws as the model has them, so the ratio moves only with the length that
+Magic extracts and with the wiring past the slots. As the file records,
+in runs that were not kept, rc extraction read 31 and 33 ohm of that
+wiring for the two cells at tt, 0.08 % and 0.12 %, and a marker drawn
+0.08 um into each slot read 1.0057 and 1.0287 and failed both rows.
+
+The table below gives the ratios of ``signoff run signoff/primitives.toml``
+on 2026-12-25, held to one core, in a copy of the work tree with the cells
+built by ``python3 -m namsa.layout.testcells build/gds``. It ended
+SIGNOFF PASS, with drc, lvs and pex passing 7 of 7 cells and the spec
+check 15 of 15 items. The area figures of the table above are from the
+same run.
+
+=========  ==================  ===================  ==========
+corner     res_high_ratio      res_xhigh_ratio      mim_ratio
+=========  ==================  ===================  ==========
+tt 27 C    1.00000             0.99995              1.0462
+ss -40 C   1.00000             0.99995              1.0411
+ff 125 C   1.00000             0.99995              1.0523
+=========  ==================  ===================  ==========

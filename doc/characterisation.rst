@@ -1,5 +1,5 @@
 .. ---------------------------------------------------------------------------
-.. characterisation.rst    gm/ID tables, their lookup and figures
+.. characterisation.rst    gm/ID and passive tables, lookup and figures
 .. ---------------------------------------------------------------------------
 
 ################
@@ -42,6 +42,10 @@ the grid, and each finger width that ``designs/*/design.yaml`` names
 (w_dict times wm_dict) gets a table of its own for its flavour, stored as
 FLAVOUR_CORNER_TEMP_wWIDTH.npz, for example ``pfet_01v8_lvt_tt_27_w8.npz``.
 ``namsa tables --widths`` adds others. Section 6.4 gives the reason.
+
+A second table holds the kit's poly resistors and MIM capacitors at each
+corner and temperature of the grid, with the passive corner that the
+specification pairs with each process corner (section 7).
 
 2. Stored quantities
 ====================
@@ -336,3 +340,117 @@ holds the 8 um table of pfet_01v8_lvt to a direct op of one 8 um finger at
 the bias above, within 2 % in Id, gm and gds. Its run on 2026-12-24 printed
 -0.23 % in Id, -0.28 % in gm and +1.11 % in gds.
 
+
+7. Passive table
+================
+
+7.1 Build
+---------
+
+The compensation resistor rz and the MIM capacitors take the kit's values
+at each corner from a second table, build/tables/passive.json, which
+``namsa tables --passive`` builds (namsa/passive.py). Plain ``namsa
+tables`` builds it too, after the gm/ID tables. It holds one batch-ngspice run per
+corner and temperature of section 1. Each run loads the cards of the kit's
+section of the process corner with the passive corner that the
+specification pairs with it, as listed below. res_nom, cap_nom and
+res_typical__cap_typical are replaced by the passive corner's files, as
+the sign-off tool loads a corner. The kit's own corner sections pair every
+transistor corner with the nominal passive models. The specification does
+not name fs, which takes low like ff, since its nfet is fast.
+
+==============  ===================  ==========================
+process corner  passive corner       files swapped in
+==============  ===================  ==========================
+tt              typical              none
+ss, sf          high                 res_high, cap_high
+ff, fs          low                  res_low, cap_low
+==============  ===================  ==========================
+
+Each run measures both 0.35 um P+ poly resistors, res_high_po_0p35 and
+res_xhigh_po_0p35, at lengths of 0.5, 2, 10, 40 and 100 um by an ``op``
+with 1 mV across each, since the body of res_xhigh_po has a voltage
+coefficient that would bend its line at larger drive. It measures four
+plates of cap_mim_m3_1, 5 by 5, 20 by 20, 80 by 80 and 5 by 80 um, by one
+ac point at 1 MHz. A resistor is fitted as ohms per um of body plus an
+end term for its two heads, and a plate as an area term, a perimeter term
+and a term per plate. A fit that strays from a measured point by more
+than a part in 1e6 is refused, and so is a stored table whose fits do not
+match its points. A table built by another ngspice, from other model
+files or in another format is refused as stale when read, and ``namsa
+tables --passive`` builds it again.
+
+``passive.ohms``, ``passive.length_for`` and ``passive.mim_capacitance``
+evaluate the fits at a corner and temperature. They refuse a length
+outside the 0.5 to 100 um measured, a plate side outside 5 to 80 um, a
+resistance that no measured length reaches, and a condition that the
+table lacks, and a missing or garbled table names the command that builds
+it. tests/test_passive.py checks each refusal
+(``test_length_outside_the_measured_span_refused``,
+``test_length_for_refuses_a_target_out_of_reach``,
+``test_missing_condition_names_the_command``,
+``test_missing_table_names_the_command``, ``test_garbled_table_raises``,
+``test_table_of_another_ngspice_is_stale``).
+
+7.2 Figures
+-----------
+
+The table below gives the fits of the run ``namsa tables --passive --force
+--folder build/passive_check`` on 2026-12-24 with ngspice-45. The two
+resistors are given by ohms per um of length and the end term in ohms,
+and the MIM by its three terms.
+
+===========  =======  ========  =======  =========  =======  ==========  ===========  ===========
+condition    passive  high_po   high_po  xhigh_po   xhigh    MIM area    MIM          MIM per
+             corner   ohm/um    end ohm  ohm/um     end ohm  fF/um2      perimeter    plate fF
+                                                                         fF/um
+===========  =======  ========  =======  =========  =======  ==========  ===========  ===========
+tt 27 C      typical  994.94    963.3    7375.9     -213.0   2.000       0.1500       0.045
+ss -40 C     high     1064.50   1052.2   8482.3     -257.1   2.230       0.2732       0.134
+sf -40 C     high     1100.40   1079.1   8482.3     -257.1   2.230       0.2732       0.134
+ff 125 C     low      931.54    872.6    6269.5     -209.1   1.780       0.0489       0.0054
+fs 125 C     low      900.12    850.2    6269.5     -209.1   1.780       0.0489       0.0054
+===========  =======  ========  =======  =========  =======  ==========  ===========  ===========
+
+From these fits a res_high_po_0p35 of 10 um is 10913 ohm at tt 27 C,
+11697 ohm at ss -40 C and 10188 ohm at ff 125 C, +7.2 % and -6.6 % from
+tt. A res_xhigh_po_0p35 of 10 um is 73546, 84566 and 62486 ohm, +15.0 %
+and -15.0 %. A 25 by 25 um plate, the load bank's unit, is 1.2650 pF at
+tt, against the 1.269 pF of the typical formula of namsa/netlist.py,
+1.4212 pF at ss and 1.1174 pF at ff.
+
+``test_ohms_against_the_kit_model_card`` in tests/test_passive.py holds
+the table to a hand calculation from the kit's model card of
+res_high_po_0p35 at 10 um, tt 27 C. The effective width is 0.326152 um,
+the body 10195.2 ohm after the temperature coefficients from the model's
+30 C to 27 C, and the two heads 717.6 ohm, 10912.7 ohm in all, which the
+test holds within 2 %. ``test_high_above_typical_above_low`` checks the
+order of the three passive corners for both resistors and the MIM, and
+``test_mim_capacitance_against_the_typical_figure`` holds the tt plates
+within 3 % of the typical formula.
+
+7.3 Findings
+------------
+
+The end term of res_xhigh_po_0p35 is negative. The end term is the
+resistance of the heads less that of the body that the model's length
+offset removes, and the kit's res_xhigh_po takes 0.0592 um off the body
+length, which outweighs its heads.
+
+ngspice 45 applies no temperature coefficient to the body of
+res_xhigh_po_0p35. Its body resistor depends on node voltages, and for
+such a resistor ngspice ignores tc1 and tc2. A test deck of three
+resistors, not kept, confirmed it, with 1000 ohm at 125 C where the
+coefficients give 800 ohm. The sign-off tool runs the same ngspice, so
+its benches do not see the temperature drift of that resistor either.
+
+res_high_po_0p35 reads differently at ss and sf, and at ff and fs, with
+the same passive corner, because the kit's poly-width parameter follows
+the transistor corner. res_xhigh_po_0p35 and the MIM read the same.
+
+The design loop takes res_high_po_0p35 for rz (LDO sizing, section 1).
+At the specification's corners it spreads by about 7 % either way from
+tt, against about 15 % for res_xhigh_po_0p35, and its temperature
+coefficient is modelled. The LDO's outline area was the same with either resistor,
+33,482 um2 with rz against 32,028 um2 without, in layout trials on
+2026-12-24 that were not kept.

@@ -70,7 +70,7 @@ section 2, in the review's order.
        its refusals of positive feedback and of a loop without a crossing
        (``test_loop_refuses``). The prediction study holds lti.py to the
        bench within 8 deg at every case and corner (Prediction study,
-       section 3).
+       section 3), in case cload_100p with 100 pF on vout too (case S3).
        Open-wire fault, step 5, not built yet.
    * - O2, L1, B1
      - high
@@ -101,7 +101,10 @@ section 2, in the review's order.
        width a design names, without which dcop.py missed the window at
        ff 125 C (Characterisation, section 6.4).
        The design loop (``namsa size``) sizes the pass and the bleed for the
-       window first (LDO sizing, section 1).
+       window first, in the mirror form and the form gated by the pass gate
+       (LDO sizing, section 1). ``test_gated_bleed_state_matches_ngspice``
+       in tests/test_closure.py holds dcop.py's state of the gated form to
+       an ngspice op at both window ends (Predictors, section 2.3).
        The benches of every row run on the extracted cell in ``signoff run
        signoff/ldo.toml`` (LDO benches, section 4), where vout_error and
        load_regulation are unmet at ff 125 C and stand in signoff/pending.
@@ -177,15 +180,20 @@ section 2, in the review's order.
        together within explicit budget lines. design.yaml records the phase
        margin with the bank cut to a quarter. A design that survives the
        bank fault is listed with that prediction and is not changed.
-     - namsa/blocks/ldo.py searches cc and the bank (one unit or more)
-       within cdecap after the bleed that closes the window, and design.yaml
-       records the phase margin with the bank cut to a quarter
-       (LDO sizing, sections 1 and 3). The budget lines are checked
-       by ``test_bleed_budget_line``, ``test_search_tail_budget_line`` and
+     - namsa/blocks/ldo.py searches cc, rz (none, or 10 to 60 kOhm of
+       res_high_po_0p35) and the bank (one unit or more) within cdecap
+       after the bleed that closes the window, and design.yaml records the
+       phase margin with the bank cut to a quarter (LDO sizing, sections 1
+       and 3). The budget lines are checked by ``test_bleed_budget_line``,
+       ``test_search_tail_budget_line`` and
        ``test_compensation_bank_budget_line`` in tests/test_size.py. The
-       kept design has a bank of one unit and survives the bank fault, which
-       signoff/pending records. rz is not searched yet, since the layout has
-       no resistor (signoff/pending).
+       kept design has a bank of one unit and an rz of 9.997 kOhm at tt
+       27 C, and survives the bank fault, which signoff/pending records.
+       lti.py is held to ngspice with rz (Predictors, sections 3.4 and
+       3.5). The layout places the resistor between gp and cz
+       (``test_ldo_rz_body_between_gp_and_cz`` in tests/test_layout.py),
+       and the resistor primitive passes sign-off on its own (LDO benches,
+       section 6).
        Bank fault, step 6, not built yet.
    * - L2
      - high
@@ -196,9 +204,10 @@ section 2, in the review's order.
        ss, sf, ff and fs, and the drive-limiting corner is taken from them.
        Each grid starts at its flavour's minimum length, and the builder
        refuses a shorter one, with a test.
-     - sf at -40 C and 1.2 V is a locked corner of signoff/ldo.limits.toml
-       and so enters every signoff run of the LDO. Its rows run once the
-       benches exist, step 4, not built yet.
+     - sf at -40 C and 1.2 V is a locked corner of signoff/ldo.limits.toml,
+       with res and cap high, and so enters every signoff run of the LDO.
+       ``signoff run signoff/ldo.toml`` runs every row's bench there (LDO
+       benches, section 4).
        ``namsa tables`` builds tt, ss, sf, ff and fs tables in CI, and each
        flavour's grid starts at its own minimum length. A length one step
        below the minimum is refused before ngspice runs, checked by
@@ -228,16 +237,21 @@ section 2, in the review's order.
      - CI minutes measured on a fresh clone under ``taskset -c 0,1``,
        recorded in CI budget, section 2.
        The design loop counts every candidate it evaluates against a bound
-       of 20,000 and records the count in design.yaml (2,421 for the kept
-       design). ``test_record_names_the_candidate_bound`` in
-       tests/test_size.py checks the recorded bound, and
+       of 200,000 and records the count in design.yaml (27,276 for the kept
+       design, LDO sizing, section 2).
+       ``test_record_names_the_candidate_bound`` in tests/test_size.py
+       checks the recorded bound, and
        ``test_search_that_reaches_its_bound_exits_apart`` in
        tests/test_ranking.py a search that reaches it (exit status 4). Its
-       602 s on one core stand in LDO sizing, section 6.
+       time on one core stands in LDO sizing, section 6. lti.py stamps each
+       operating point once for all the compensation candidates of a
+       design (Predictors, section 3.6), checked by
+       ``test_one_stamping_serves_every_candidate`` in tests/test_lti.py.
        The study merges the benches into one ngspice run per case and
-       corner, 52 runs for its 13 cases (Prediction study, section 1), and
-       each bench loops over its loads inside one run (LDO benches,
-       section 1).
+       corner, 56 runs for its 14 cases, and runs the loop bench alone once
+       more at each corner of case cload_100p, 4 runs (Prediction study,
+       section 1, and namsa/study.py). Each bench loops over its loads
+       inside one run (LDO benches, section 1).
 
 ===============================
 3. Cases of the second review
@@ -270,10 +284,10 @@ yet and its status. Where a status quotes a figure it names the run.
        2 mV by ``test_matches_ngspice`` in tests/test_dcop.py, so the tables
        can name the leakage-limiting corner (Predictors, section 2).
        fs is not a locked corner, and the design loop sizes the bleed at
-       the spec's leakage-limiting corner (ff 125 C). At fs 125 C the
-       window needs more bleed than the 20 uA budget allows, in a run that
-       was not kept (LDO sizing, section 4), and ``make window`` reads vout
-       228 mV high there for the kept design. The design loop takes the
+       the spec's leakage-limiting corner (ff 125 C). ``make window`` on
+       2026-12-25 read vout 225.4 mV high at fs 125 C, 1.5 V, 10 uA for the
+       kept design, with the output-side load 64.1 mV out of saturation
+       (LDO sizing, section 4). The design loop takes the
        leakage-limiting corner from the tables among the spec's corners, and
        picks fs when the spec names it
        (``test_leak_corner_follows_fs_when_named`` in tests/test_size.py).
@@ -283,9 +297,15 @@ yet and its status. Where a status quotes a figure it names the run.
        spread can change, so they never test phase margin or start-up there.
      - The crossings run loop, dc and startup for the LDO, and bufloop and
        track for the buffer.
-     - The case was read, not run. Neither the hand-sized LDO nor the kept
-       design has an rz. The crossings are not built yet (step 6), listed in
-       signoff/pending.
+     - The case was read, not run, and it now applies. The kept design has
+       an rz of res_high_po_0p35 (LDO sizing, section 2), whose value moves
+       by about 7 % either way at the passive corners, and its MIMs by
+       about 12 % (Characterisation, section 7). lti.py and the benches take both at the passive corner
+       that the specification pairs with each process corner (Predictors,
+       section 3.3, and LDO benches, section 2), so the locked corners see
+       one pairing only. The crossings, which pair res and cap high with
+       fast transistors and low with slow, are not built yet (step 6),
+       listed in signoff/pending.
    * - S3
      - The load's own capacitance is undefined, and the spec's cload shares
        its name with the bank the engine sizes. Sizing and benches may then
@@ -293,9 +313,31 @@ yet and its status. Where a status quotes a figure it names the run.
      - The load's own capacitance is a range from zero to the spec's largest
        external load. The loop bench sizes for and measures both ends, and
        the bank is named apart from it.
-     - The case was read, not run. The sizing for and the loop bench at
-       both ends are not built yet (steps 3 and 4), listed in
-       signoff/pending.
+     - The design loop takes the phase_margin and loop_ugf rows with no
+       external load and with the spec's ``cload`` beside the bank, and
+       keeps the worse of each, with values between swept above 10 nF
+       (LDO sizing, section 1). ``test_cload_zero``,
+       ``test_cload_below_the_sweep``, ``test_cload_swept`` and
+       ``test_cload_of_100nf`` in tests/test_search.py check the values
+       taken, and ``test_cload_accepted_as_the_largest_load`` in
+       tests/test_spec.py the spec key. lti.py puts cload on vout beside
+       the bank, held to the loop bench with 100 pF by
+       ``test_cload_margin_matches_the_loop_bench`` in tests/test_closure.py
+       (Predictors, section 3.5). The loop bench takes ``cload_ext`` outside
+       the cell (LDO benches, section 1), checked against a hand value by
+       ``test_loop_external_capacitance_adds_the_output_pole``. The
+       prediction study runs case cload_100p, four_corner with 100 pF,
+       with the loop bench alone at ``cload_ext`` 100 pF at each corner
+       (``test_cload_adds_phase_margin_points_that_name_it`` and
+       ``test_cload_without_its_run_is_a_miss_never_a_zero`` in
+       tests/test_study.py). In the study run of 2026-12-25 its worst
+       phase-margin point, sf -40 C 1.2 V 100 uA with 100 pF, read 86.5 deg
+       predicted against 84.2 deg simulated. specs/ldo.yaml keeps cload at
+       0, since neither the rows nor the plan give a figure and the
+       specification's loop bench runs with no external capacitor. The
+       bank is named apart from the external load: ``bank_units`` in
+       design.yaml and XCbank1 and on in the netlist, while the report's
+       cap_dict key cdecap_load keeps its name.
    * - S4
      - The search must meet every row, yet one stretch row is never met, and
        the best candidate has no defined ranking.
@@ -308,8 +350,18 @@ yet and its status. Where a status quotes a figure it names the run.
        ``test_better_keeps_lesser_current`` and
        ``test_better_ranks_rows_before_current`` in tests/test_size.py and
        ``test_ranking_of_the_candidate_set`` in tests/test_ranking.py.
-       Excluding rows recorded as out of reach is not built yet, listed in
-       signoff/pending.
+       Rows recorded out of reach are ranked after the others, by their own
+       shortfalls (the spec's ``out_of_reach`` and ``rank_key``, LDO sizing,
+       section 1). The rule excludes such rows, and the design loop ranks
+       them last instead, so that they are still predicted, judged and
+       reported. ``test_reachable_shortfall_ranks_first`` and
+       ``test_without_out_of_reach_worst_shortfall_ranks_first`` in
+       tests/test_search.py check the ranking in both orders, and
+       ``test_out_of_reach_rows_accepted`` and ``test_out_of_reach_refused``
+       in tests/test_spec.py the spec key. specs/ldo.yaml names
+       load_regulation and vout_error there, on the record of the plan's
+       section 2.1 (LDO sizing, section 4). Both rows stay binding and open
+       in signoff/pending.
 
 =============================================
 4. Findings of the review of the revision
@@ -382,8 +434,8 @@ lists its findings R1 to R5 with what covers each in the repository today.
        and the middle supply as the largest over the load sweep of the
        error plus three sigma (``test_mc_row_is_judged_at_tt_middle_supply``
        in tests/test_ranking.py). The prediction is compared once with a
-       40-sample run of the kept design over the same loads in Predictors,
-       section 4.
+       40-sample run over the same loads of the design of commit 2f513db,
+       the design kept before rz, in Predictors, section 4.3.
    * - R5
      - medium
      - The bleed variants ran on the 1 uA-tail design, and a row left

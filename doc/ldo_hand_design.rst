@@ -40,7 +40,7 @@ estimates at 2.00 fF/um2 and 0.19 fF/um of perimeter.
 key        instances           plate                estimate
 =========  ==================  ===================  ===============
 cc         XCc, gp to vout     30 um by 30 um       1.82 pF
-cload      XCload1 to 8        25 um by 25 um each  10.15 pF total
+bank       XCbank1 to 8        25 um by 25 um each  10.15 pF total
 =========  ==================  ===================  ===============
 
 The tail carries 2/2 of iref (1 uA) and the bleed 36/2 of iref (18 uA), so

@@ -23,36 +23,70 @@ section 6.6.
    the fewest fingers that hold the gate at or below the amplifier's highest
    output at the leakage-limiting corner, highest supply and least load. The
    bleed loads vout at the drive end too, so both are sized again in turn
-   until neither moves.
-2. The amplifier. Its five devices are sized for one V* from the tt tables:
-   the mirror for iref, the tail at the mirror's finger count plus two
-   fingers a step with the mirror's finger width and length, and the input
-   pair and the loads for half the tail current. Every finger count is even.
-3. The figures. dcop.py gives every dc row at each spec corner, each supply
+   until neither moves. Each count is found by bisection that starts near
+   the count of the previous tail step.
+2. The bleed. It takes either form of the plan, section 3.1: a sink
+   mirrored from ibias (``mirror``), or the same sink below an nfet whose
+   gate is on the pass gate (``gated``, two fingers of the sink's width and
+   length), which draws nothing at the drive end, where the gate is low.
+   The search tries both forms, each with the least bleed that closes the
+   window and with the most bleed the budget holds. The second starts at
+   what iamp_max leaves beside the tail's nominal current and steps down
+   until the predicted supply current at the least load stays within
+   iamp_max at every corner, since the mirror's ratio moves with its drain
+   voltage and the engine keeps every candidate inside the cell's budgets.
+3. The amplifier. Its five devices are sized for one V* from the tt tables:
+   the mirror for iref, the tail at the mirror's finger count plus a number
+   of finger pairs, and the input pair and the loads for half the tail
+   current. The tail runs from iref to what iamp_max leaves, each step
+   raising its current by 25 % and by two fingers at least. Every finger
+   count is even.
+4. The figures. dcop.py gives every dc row at each spec corner, each supply
    and five loads from 10 uA to 1 mA, lti.py the phase margin at 10 uA,
    100 uA and 1 mA and the unity-gain frequency at 1 mA, and mismatch.py the
-   offset sigma. The vout_error_mc row is predicted as the specification
-   judges it, at tt 27 C and the middle supply of 1.35 V, as the largest
-   over the load sweep of the output error plus three sigma of offset at
-   that load. The sweep's spread already holds load regulation, so no
-   separate term is added (Predictors, section 4).
-4. Compensation. cc on square plates of 10 to 60 um and a load bank of 1 to
-   16 units, within cdecap.
-5. Until some candidate meets every row, every candidate that passes the
-   first screen is evaluated at every condition, so that each row has its
-   worst figure for the ranking. The first screen is the window and the dc
-   rows: a candidate whose dc rows alone already rank below the best is
-   dropped before its compensation. Once a candidate meets every row, a
-   later compensation candidate is dropped at its first failing condition.
-   Every candidate evaluated is counted, up to 20,000, and a search that
+   offset sigma. The phase margin and unity-gain frequency are taken with
+   no external load capacitance and with the spec's ``cload``, the largest
+   external load, beside the on-chip bank, and each row keeps the worse.
+   Above 10 nF the values between are swept too, two a decade from 10 pF,
+   since the margin then has a minimum between the ends. The
+   vout_error_mc row is predicted as the specification judges it, at tt
+   27 C and the middle supply of 1.35 V, as the largest over the load
+   sweep of the output error plus three sigma of offset at that load. The
+   sweep's spread already holds load regulation, so no separate term is
+   added (Predictors, section 4).
+5. Compensation. cc on square plates of 10 to 60 um, a load bank of 1 to 16
+   units within cdecap, and a nulling resistor rz of none, 10, 20, 30, 45 or
+   60 kOhm at tt 27 C, in series with cc. rz is the kit's
+   res_high_po_0p35, 0.35 um wide, at the length whose resistance at tt
+   27 C is nearest the target, from the passive table of Characterisation.
+   lti.py takes rz and every MIM at the passive corner that the
+   specification pairs with each process corner (res and cap high at ss
+   and sf, low at ff).
+6. Screens. Until some candidate meets every row, each candidate is
+   evaluated at every condition unless its figures so far already rank
+   below the best kept. A row's worst figure only worsens as conditions
+   are added, so the ranking of the figures so far is a lower bound of the
+   candidate's, and such a candidate cannot be kept. The dc rows go first,
+   at the leakage end at the highest supply and the drive end at the
+   lowest supply, then the Monte Carlo row, then each compensation. The
+   dropout row does not depend on the compensation, so it is taken once,
+   for the compensation that the candidate keeps. Once a candidate meets
+   every row, a later compensation candidate is dropped at its first
+   failing condition. Every candidate evaluated is counted, each sized
+   amplifier and each compensation, up to 200,000, and a search that
    reaches the bound exits with status 4 apart from one that finished.
-6. The candidate that meets every row with the least supply current beyond
-   the load is kept. If none does, the best is kept. Candidates are ranked
-   by their binding rows' shortfalls, sorted worst first. Each shortfall is
-   the distance past the search target as a share of the limit, rounded
-   up to whole steps of the predictor's tested bound (``ROW_BOUNDS`` in
-   namsa/blocks/ldo.py). Ties go to more stretch rows met, then to less
-   current. One deep miss thus loses to two small ones.
+   A progress line on stderr gives the count and the best so far's unmet
+   rows every 500 candidates.
+7. The ranking. The candidate that meets every row with the least supply
+   current beyond the load is kept. If none does, the best is kept.
+   Candidates are ranked by their binding rows' shortfalls, sorted worst
+   first. Each shortfall is the distance past the search target as a share
+   of the limit, rounded up to whole steps of the predictor's tested bound
+   (``ROW_BOUNDS`` in namsa/blocks/ldo.py). Rows that the spec's
+   ``out_of_reach`` names are ranked after the others, by their own
+   shortfalls, and are still predicted and reported. Ties go to more
+   stretch rows met, then to less current. One deep miss thus loses to two
+   small ones.
 
 The grid of the search is listed below.
 
@@ -64,25 +98,36 @@ V*                      0.10, 0.15 and 0.20 V
 lengths                 the spec's l_dict lists (pass 1 and 1.5 um, the rest
                         2 and 4 um; tail, mirror and bleed share one)
 window margin           0, 20 and 40 mV inside the amplifier's output range
+tail                    iref to what iamp_max leaves, steps of 25 % and two
+                        fingers at least
+bleed                   mirror or gated, least that closes the window or most
+                        that the budget holds
 cc                      10, 15, 20, 30, 40 and 60 um square
 load bank               1, 2, 4, 8, 12 and 16 units of 25 um square
+rz                      none, 10, 20, 30, 45 and 60 kOhm (res_high_po_0p35)
+external load           0 and the spec's cload
 ======================  ======================================================
 
 A row counts as met in the search only where the prediction clears the
 limit by the bound to which its predictor was held to ngspice (Predictors,
 sections 2 and 3): 3 deg of phase margin, 10 % of unity-gain frequency and
-2 mV of output error. The limits are the specification's, and
+2 mV of output error. The loop rows carry an allowance for the layout's
+wiring besides, which the predictors leave out: 3 deg of phase margin and
+20 % of unity-gain frequency, so the search targets are 61 deg and
+1.32 MHz. Two sign-offs of extracted cells set the allowance. The design
+before rz read 51.08 deg and 0.8807 MHz against 55.16 deg and 1.026 MHz
+predicted (LDO benches, section 4). The first design of this step, sized
+with the predictors' bounds alone (tail 3 uA, bleed 16 uA, rz 10 kOhm),
+read 54.00 deg at tt 27 C, 1.5 V and 0.9103 MHz at ff 125 C, 1.2 V, 1 mA
+in ``signoff run signoff/ldo.toml`` on 2026-12-25, against 59.23 deg and
+1.131 MHz predicted, while ``signoff sim signoff/ldo.toml loop --corner ff
+--schematic`` read 1.117 MHz on its schematic. The layout thus took about
+3 deg and 18 to 20 %. The limits are the specification's, and
 design.yaml records both the limit and the search's target of each row,
 with ``within_limit`` judged against the limit. The output error's target
 is the larger of the limit less 2 mV and half the limit, so it never
 passes zero. A row searched at half its limit is marked ``unconfirmed`` in
-design.yaml and "unconfirmed by prediction" in the printed rows. Without
-the guards the search kept a design whose worst predicted phase margin
-over all conditions was 55.001 deg, at sf -40 C, 1.5 V, 10 uA, just above
-the limit. Its prediction at tt 27 C, 1.35 V, 10 uA was 55.42 deg, which
-the stability probe of namsa/probe.py read as 53.75 deg, below the limit.
-The kept design of section 2 gives the same figures, and section 5 gives
-the probe's run.
+design.yaml and "unconfirmed by prediction" in the printed rows.
 
 The shortfall steps of the ranking are listed below. The first three are
 the guards' bounds. Load regulation, dropout and the Monte Carlo row are
@@ -102,34 +147,46 @@ phase_margin       3 deg               the limit
 loop_ugf           10 % of the limit   the limit
 =================  ==================  ======================================
 
-The loop has no nulling resistor rz yet, since neither the netlist writer
-nor the layout generator has a resistor. Every candidate has rz = 0, and
-signoff/pending lists the resistor.
+specs/ldo.yaml records load regulation and output error as out of reach
+(``out_of_reach``), with the plan's reason in its comment: the plan,
+section 2.1, finds both rows set at ff 125 C by the window, where the
+output-side load's drain factor changes by about 20 % between 10 uA and
+1 mA, and records three design changes measured in ngspice on the first
+sized regulator that did not meet them (section 4). Without that record
+the ranking kept a design of 43.1 deg of phase margin and 0.537 MHz of
+unity-gain frequency for 12.7 mV of load regulation, in a run of the
+search on specs/ldo.yaml on 2026-12-24 with the list empty and the bleed
+budget not yet held to the predicted current. That run was made by a
+script outside the repository and was not kept. The rows stay binding
+and open in signoff/pending.
 
 2. The kept design
 ==================
 
-The run ``namsa size specs/ldo.yaml`` on 2026-12-24, held to one core with
-``taskset -c 6``, evaluated 2,421 candidates in 602 s of wall time and kept
-the design below. No candidate met every row, so the command exited with
-status 3 and wrote the best one.
+The run ``namsa size specs/ldo.yaml`` on 2026-12-25 evaluated 27,276
+candidates and kept the design below (its time is in section 6). No
+candidate met every row, so the command exited with status 3 and wrote
+the best one.
 
-=========  ==================  ===============  ==========  ======  =======
-key        instance            model            finger W    L       fingers
-=========  ==================  ===============  ==========  ======  =======
-ser        XMser               pfet_01v8_lvt    8 um        1 um    326
-amp_in     XMin_d, XMin_o      nfet_01v8        1 um        2 um    8
-amp_load   XMld_d, XMld_o      pfet_01v8_lvt    8 um        4 um    88
-amp_tail   XMtail              nfet_01v8        1 um        4 um    28
-amp_mir    XMmir               nfet_01v8        1 um        4 um    10
-bleed      XMbleed (mirror)    nfet_01v8        1 um        4 um    148
-cc         XCc                 cap_mim_m3_1     20 um       20 um   1
-cload      XCload1             cap_mim_m3_1     25 um       25 um   1
-=========  ==================  ===============  ==========  ======  =======
+=========  ==================  =================  ==========  =======  =======
+key        instance            model              finger W    L        fingers
+=========  ==================  =================  ==========  =======  =======
+ser        XMser               pfet_01v8_lvt      8 um        1 um     320
+amp_in     XMin_d, XMin_o      nfet_01v8          1 um        2 um     10
+amp_load   XMld_d, XMld_o      pfet_01v8_lvt      8 um        4 um     120
+amp_tail   XMtail              nfet_01v8          1 um        4 um     38
+amp_mir    XMmir               nfet_01v8          1 um        4 um     10
+bleed      XMbleed (mirror)    nfet_01v8          1 um        4 um     144
+rz         XRz                 res_high_po_0p35   0.35 um     29.18 um 1
+cc         XCc                 cap_mim_m3_1       20 um       20 um    1
+bank       XCbank1             cap_mim_m3_1       25 um       25 um    1
+=========  ==================  =================  ==========  =======  =======
 
-The tail carries 2.8 uA and the bleed 14.8 uA. The amplifier devices are
-sized at V* = 0.1 V, and both window ends fell at the spec's sf -40 C and
-ff 125 C for either pass length.
+The tail carries 3.8 uA and the bleed 14.4 uA nominal. rz is 29.996 kOhm
+at tt 27 C. The amplifier devices are sized at V* = 0.1 V, and both window
+ends fell at the spec's sf -40 C and ff 125 C for either pass length. The
+search kept the mirror form of the bleed, with the most bleed the budget
+holds.
 
 The table below gives each row's worst predicted figure and where it falls,
 as the run printed it, and the row's shortfall step of section 1.
@@ -137,45 +194,50 @@ as the run printed it, and the row's shortfall step of section 1.
 =================  ==============  =================  ===============================  =========
 row                predicted       limit (search)     worst condition                  shortfall
 =================  ==============  =================  ===============================  =========
-amp_range          +0.015 mV       0 mV               sf -40 C 1.2 V 1 mA              0
-amp_current        18.06 uA        20 uA              sf -40 C 1.5 V 10 uA             0
-vout_error         14.00 mV        10 mV (8 mV)       ff 125 C 1.2 V 1 mA              0.6
-load_regulation    18.80 mV        5 mV               ff 125 C 1.5 V                   2.8
-dropout            197.1 mV        200 mV             sf -40 C 1.5 V 1 mA              0
-phase_margin       55.001 deg      55 deg (58 deg)    sf -40 C 1.5 V 10 uA             0.055
-loop_ugf           1.026 MHz       1 MHz (1.1 MHz)    ff 125 C 1.2 V 1 mA              0.1
-psrr_1k            14.02 dB        40 dB (stretch)    sf -40 C 1.2 V 1 mA              stretch
-vout_error_mc      7.68 mV         10 mV              tt 27 C 1.35 V 1 mA              0
+amp_range          +0.20 mV        0 mV               sf -40 C 1.2 V 1 mA              0
+amp_current        18.63 uA        20 uA              ff 125 C 1.5 V 10 uA             0
+vout_error         14.25 mV        10 mV (8 mV)       ff 125 C 1.2 V 1 mA              0.8 (out of reach)
+load_regulation    18.98 mV        5 mV               ff 125 C 1.5 V                   2.8 (out of reach)
+dropout            196.7 mV        200 mV             sf -40 C 1.5 V 1 mA              0
+phase_margin       63.36 deg       55 deg (61 deg)    ff 125 C 1.5 V 10 uA             0
+loop_ugf           1.394 MHz       1 MHz (1.32 MHz)   ff 125 C 1.2 V 1 mA              0
+psrr_1k            14.22 dB        40 dB (stretch)    sf -40 C 1.2 V 1 mA              stretch
+vout_error_mc      7.25 mV         10 mV              tt 27 C 1.35 V 1 mA              0
 =================  ==============  =================  ===============================  =========
 
-Four binding rows are met and four fail in the search. Phase margin and
-unity-gain frequency are within their limits but inside the guards, so the
-search does not count them as met, and the extracted cell decides them
-(LDO benches, section 4). The Monte Carlo row reads 3.07 mV of error plus
-three sigma of 1.537 mV at 1 mA. Every figure per condition is in
-design.yaml under ``figures``, with the amplifier's range and the pass's
-saturation margin beside each other (``amp_range_mv``, ``pass_margin_mv``).
+Every binding row that is not recorded out of reach is met in prediction
+with the guards and the layout allowance, phase margin and unity-gain
+frequency among them. The Monte Carlo row reads 3.13 mV of error plus
+three sigma of 1.373 mV at 1 mA. The first design of this step, sized
+before the layout allowance (tail 3 uA, bleed 16 uA, rz 10 kOhm, pass
+324 fingers), predicted 59.23 deg and 1.131 MHz with 16.80 mV of load
+regulation, and its extracted cell missed both loop rows (section 1). The
+allowance buys the loop rows 0.8 uA more tail and 20 kOhm more rz for
+1.6 uA less bleed, which costs 2.2 mV of load regulation at ff 125 C. Every figure per condition is in design.yaml under ``figures``, with
+the amplifier's range and the pass's saturation margin beside each other
+(``amp_range_mv``, ``pass_margin_mv``).
 
-The design that the loop kept before the shortfall ranking (tail 1 uA,
-bleed 10.6 uA, pass 476 fingers at 1.5 um, cc 30 um) gives the rows below
-when the same row functions evaluate it (``ldo.figures`` and
-``ldo.rank_key`` on that design.yaml, from git, on 2026-12-24). Its worst
-shortfalls, load regulation 3.2 and unity-gain frequency 0.9, rank it
-below the kept design's 2.8 and 0.6.
+The design that the loop kept before rz (pass 326 fingers at 1 um, tail
+2.8 uA, bleed 14.8 uA, cc 20 um, no rz; commit 2f513db) gives the rows
+below when the same row functions evaluate it, with the passive corners
+of section 1 (``ldo.figures`` and ``ldo.rank_key`` on that design.yaml,
+from git, on 2026-12-25). Its phase margin and unity-gain frequency miss
+their targets by several steps, which ranks it below the kept design. The
+shortfalls below are against the targets of the predictors' bounds alone.
 
 =================  ==============  =========
 row                predicted       shortfall
 =================  ==============  =========
-vout_error         14.88 mV        0.8
-load_regulation    19.43 mV        3.2
-phase_margin       59.55 deg       0
-loop_ugf           0.249 MHz       0.9
-vout_error_mc      12.33 mV        0.4
+vout_error         14.00 mV        0.6 (out of reach)
+load_regulation    18.80 mV        2.8 (out of reach)
+phase_margin       55.13 deg       0.055
+loop_ugf           1.074 MHz       0.1
+vout_error_mc      7.68 mV         0
 =================  ==============  =========
 
 The hand-sized LDO of plan step 1 (tests/cases/ldo_hand/design.yaml) was
 evaluated by the same row functions in the run of the command below on
-2026-12-24. It prints each row with its shortfall, then the output error
+2026-12-25. It prints each row with its shortfall, then the output error
 and load regulation in mV at ff 125 C and both ends of the supply. ::
 
     taskset -c 6 python3 -c "
@@ -199,8 +261,8 @@ amp_current        19.67 uA        20 uA              ff 125 C 1.5 V 10 uA      
 vout_error         9.71 mV         10 mV (8 mV)       sf -40 C 1.2 V 1 mA              0.2
 load_regulation    15.05 mV        5 mV               ff 125 C 1.5 V                   2.4
 dropout            202.7 mV        200 mV             sf -40 C 1.5 V 1 mA              0.02
-phase_margin       61.85 deg       55 deg (58 deg)    tt 27 C 1.5 V 10 uA              0
-loop_ugf           0.234 MHz       1 MHz (1.1 MHz)    ff 125 C 1.2 V 1 mA              0.9
+phase_margin       61.82 deg       55 deg (58 deg)    tt 27 C 1.5 V 10 uA              0
+loop_ugf           0.246 MHz       1 MHz (1.1 MHz)    ff 125 C 1.2 V 1 mA              0.9
 psrr_1k            12.51 dB        40 dB (stretch)    sf -40 C 1.2 V 1 mA              stretch
 vout_error_mc      11.34 mV        10 mV              tt 27 C 1.35 V 1 mA              0.2
 =================  ==============  =================  ===============================  =========
@@ -220,9 +282,9 @@ plan, section 6.12, as listed below.
 ==========================  =============================================  ====================
 fault                       predicted figure                               row and limit
 ==========================  =============================================  ====================
-load bank cut to a quarter  55.0 deg, the bank of 1 unit stays 1 unit      phase_margin, 55 deg
-pass width halved           245.83 mV with 162 fingers                     dropout, 200 mV
-amp_load output leg at 3:2  42.63 mV                                       vout_error, 10 mV
+load bank cut to a quarter  63.36 deg, the bank of 1 unit stays 1 unit     phase_margin, 55 deg
+pass width halved           245.06 mV with 160 fingers                     dropout, 200 mV
+amp_load output leg at 3:2  43.21 mV                                       vout_error, 10 mV
 ==========================  =============================================  ====================
 
 The bank fault cannot cut a bank of one unit, so the kept design survives it,
@@ -238,80 +300,105 @@ regulation fail at ff 125 C, where the systematic offset of the
 five-transistor amplifier moves with the pass gate. At 10 uA the gate must
 stand within a few tens of mV of vdd to hold the pass's leakage, and the
 output-side load leaves saturation there, while at 1 mA the gate is far below
-the diode-side drain. The recorded attempts are listed below.
+the diode-side drain. The plan, section 2.1, records three design changes
+measured in ngspice on its first sized regulator, none of which met either
+row: a 16 uA bleed (13.6 mV of load regulation), the same bleed gated by
+the pass gate (13.9 mV) and a 0.5 um pass (147 mV of error). specs/ldo.yaml
+names both rows in ``out_of_reach`` on that record, so the ranking takes
+them after the others (section 1). The searches of this project are
+listed below.
 
 ================================================  ======================================
-attempt                                           best figures at ff 125 C
+search                                            best figures at ff 125 C
 ================================================  ======================================
 hand-sized LDO of step 1                          error 9.62 mV, load regulation 15.05 mV
 search with the window sized without the bleed    run not kept
 search with the bleed-aware window, no guards     run not kept
 search with the guards of section 1               error 14.88 mV, load regulation 19.43 mV
 search with the shortfall ranking of section 1    error 14.00 mV, load regulation 18.80 mV
+search with rz, bleed forms and budget bleed      error 14.46 mV, load regulation 16.80 mV
+the same with the layout allowance of section 1   error 14.25 mV, load regulation 18.98 mV
 ================================================  ======================================
 
 The hand-sized LDO's figures are the ff 125 C lines of the run of the row
 functions in section 2. Its worst output error over all conditions,
-9.71 mV, falls at sf -40 C instead. The four search runs were made on
-2026-12-24. The first two were scratch runs of an earlier version of
+9.71 mV, falls at sf -40 C instead. The first five searches were made on
+2026-12-24 and the last two on 2026-12-25. The first two were scratch runs of an earlier version of
 namsa/blocks/ldo.py and were not kept, so their figures are not given. The
-third kept the design that section 2 compares, and its figures are those of
-the row functions there. The last is the run of section 2. No design of the
-search grid met load regulation or output error. The rows stay open in
-signoff/pending with these figures.
+next two kept designs of earlier commits, and the fifth figures are those
+of the row functions on the design before rz (section 2). The sixth kept the first design of this step (section 2), and the last is
+the run of section 2. No design of these searches met load regulation or
+output error. The rows stay open in signoff/pending with their figures,
+and the window step of the plan (4c) tries design changes against them on
+the kept design.
 
-At fs 125 C, which is not a spec corner, the leakage is larger still. In a
-run of ``close_window`` with a larger budget, which was not kept, the
-window there needed more bleed than the 20 uA budget for either pass
-length. ``make window`` on 2026-12-24 read vout 228.0 mV high at fs 125 C,
-1.5 V, 10 uA for the kept design. The crossing that checks fs at
-125 C stays open in signoff/pending.
+At fs 125 C, which is not a spec corner, the leakage is larger still.
+``make window`` on 2026-12-25 read vout 225.4 mV high at fs 125 C, 1.5 V,
+10 uA for the kept design, with the output-side load 64.1 mV out of
+saturation. The crossing that checks fs at 125 C stays open in
+signoff/pending.
 
 5. Checks against ngspice
 =========================
 
 The kept design was run through the two ngspice references of the
-predictors on 2026-12-24. ``make window`` read vout 0.9917 V at sf -40 C,
-1.2 V, 1 mA with the output-side input 0.5 mV inside saturation, and
-1.0049 V at ff 125 C, 1.5 V, 10 uA with the output-side load 0.1 mV
-inside. ``dcop.solve`` gives 0.9915 V and 1.0051 V there, with the same
-two devices 0.015 mV and 0.089 mV inside saturation, so both window ends
-are as tight in ngspice as predicted.
+predictors on 2026-12-25, each deck loading the kit's models with the
+passive corner of its process corner. ``make window`` read vout 0.9918 V
+at sf -40 C, 1.2 V, 1 mA with the output-side input 0.6 mV inside
+saturation, and 1.0048 V at ff 125 C, 1.5 V, 10 uA with the output-side
+load 0.3 mV inside. ``dcop.solve`` gives the output-side input 0.20 mV
+and the output-side load 0.25 mV inside saturation there (the
+``amp_range_mv`` of design.yaml), so both window ends are as tight in
+ngspice as predicted.
 
-``python3 -m namsa.probe --jobs 4`` on 2026-12-24 gave the phase margins
+``python3 -m namsa.probe --jobs 1`` on 2026-12-25 gave the phase margins
 below for the kept design, lti.py at the tables' operating point against
 Tian's double injection.
 
 ==========  ==========  ===========  ==========  ===========
 condition   PM pred     PM Tian      UGF pred    UGF Tian
 ==========  ==========  ===========  ==========  ===========
-tt_1mA      78.10 deg   76.11 deg    2.103 MHz   2.079 MHz
-tt_100uA    72.45 deg   70.55 deg    2.167 MHz   2.139 MHz
-tt_10uA     55.42 deg   53.75 deg    1.955 MHz   1.937 MHz
-ss_1mA      77.17 deg   75.68 deg    1.985 MHz   1.987 MHz
-sf_1mA      78.35 deg   76.98 deg    2.172 MHz   2.164 MHz
-ff_10uA     58.74 deg   56.63 deg    1.571 MHz   1.548 MHz
+tt_1mA      99.00 deg   96.55 deg    3.060 MHz   2.996 MHz
+tt_100uA    92.06 deg   89.78 deg    3.263 MHz   3.185 MHz
+tt_10uA     64.42 deg   62.79 deg    2.758 MHz   2.723 MHz
+ss_1mA      96.20 deg   94.56 deg    2.644 MHz   2.640 MHz
+sf_1mA      100.27 deg  98.57 deg    2.976 MHz   2.944 MHz
+ff_10uA     63.36 deg   61.27 deg    2.244 MHz   2.199 MHz
 ==========  ==========  ===========  ==========  ===========
 
-lti.py reads 1.4 to 2.1 deg more than the probe, within the 3 deg guard,
-and the kept design's margin of 55.42 deg at tt_10uA reads 53.75 deg in
-ngspice, below the 55 deg limit. The design that the search kept without
-guards gave the same two figures (section 1). The shortfall ranking of
-section 1 ranks its phase margin, one guard step short, above the earlier
-design's unity-gain frequency, nine steps short. The sign-off benches
-measure these rows after extraction (LDO benches, section 4), where the
-phase margin reads 51.08 deg.
+lti.py reads 1.6 to 2.5 deg more than the probe, within the 3 deg bound,
+and the least margin in ngspice, 61.27 deg at ff_10uA, is 6.3 deg above
+the 55 deg limit. The sign-off benches measure these rows after
+extraction (LDO benches, section 4), where the phase margin reads
+56.96 deg and the unity-gain frequency 1.104 MHz, both met.
 
 6. Run time
 ===========
 
-The aim of the plan is the whole search in under 10 s on one core. The run of
-section 2 took 602 s for 2,421 candidates on one core, about 250 ms a
-candidate. Since no candidate meets every row, each candidate past the first
-screen is evaluated at all 24 conditions of the ac rows, where the earlier
-search stopped at the first failing one and took 412 s for 5,256
-candidates. Most of the time goes to dcop.py's solves of the window, the dc
-rows and the Monte Carlo row's load sweep. CI sizes again with ``make
-resize`` and fails unless the result equals the committed design and
-netlist, so this time is part of every CI run (CI budget). signoff/pending
-keeps the aim open.
+The aim of the plan is the whole search in under 10 s on one core, and the
+loop-closure step bounds it at 120 s. The table below gives runs of
+``namsa size specs/ldo.yaml`` held to one core with ``taskset -c 0``.
+
+==========  ==============================================  ==========  ===========
+date        conditions of the run                           candidates  wall time
+==========  ==============================================  ==========  ===========
+2026-12-25  kept design of section 2, pytest on another     27,276      113.4 s
+            core
+==========  ==============================================  ==========  ===========
+
+The same search with the predictors' bounds alone as targets, before the
+layout allowance of section 1, evaluated 11,526 candidates in a run of
+97.1 s under ``taskset -c 3`` on 2026-12-25. The allowance leaves fewer
+candidates that meet every reachable row, so fewer are dropped early. The
+search before this step took 602 s for 2,421 candidates under
+``taskset -c 6`` on 2026-12-24, since it evaluated every condition of each
+candidate and read the kit's mismatch models again for each offset sigma.
+
+The screens of section 1 keep most candidates to a few conditions. In a
+cProfile run of the search's first 4,000 candidates on 2026-12-25, made
+by a script outside the repository, most of the time went to dcop.py's
+solves of the window, the dc rows and dropout, and within them to the
+tables' interpolation. CI sizes again with ``make resize``
+and fails unless the result equals the committed design and netlist, so
+this time is part of every CI run (CI budget). signoff/pending keeps the
+plan's aim of 10 s open.

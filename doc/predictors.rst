@@ -15,7 +15,8 @@ step 1 before any search uses it. That design is kept as
 tests/cases/ldo_hand/design.yaml with its netlist
 tests/cases/ldo_hand/ldo.spice, since ``namsa size`` has replaced
 designs/ldo/design.yaml. All three predictors read the characterisation
-tables of Characterisation and run no ngspice themselves.
+tables of Characterisation, lti.py the passive table of its section 7 too,
+and none of them runs ngspice.
 
 The modules and what each returns are listed below.
 
@@ -34,7 +35,9 @@ namsa/dcop.py          the closed-loop dc state with vout an unknown and fb on
 namsa/lti.py           modified nodal analysis in complex arithmetic on a log
                        grid: loop gain with the loop broken between fb and
                        vout, unity-gain frequency and phase margin, PSRR from
-                       vdd, output impedance.
+                       vdd, output impedance. cc, rz and the load bank take
+                       the kit's values at the operating point's corner, and
+                       an external load capacitance cload may sit on vout.
 namsa/mismatch.py      the amplifier's input-referred offset sigma from the
                        kit's threshold matching constants, read from its
                        model files, with each device's area and gm ratio.
@@ -56,7 +59,10 @@ s.nodes['vout'])"`` on 2026-12-24.
 The ngspice references are the window probe of namsa/window.py for the dc
 state, namsa/probe.py for the small signal and ``python3 -m namsa.mismatch
 run`` for the Monte Carlo run. Each takes the hand-sized case by its
-``--cell`` (and ``--design``) option.
+``--cell`` (and ``--design``) option. tests/test_closure.py holds the gated
+bleed, rz and the external load to ngspice on the kept design of LDO
+sizing, section 2 (sections 2.3 and 3.5 below). Every deck loads the kit's process corner with the passive corner
+that the specification pairs with it (Characterisation, section 7).
 
 2. Operating point
 ==================
@@ -96,9 +102,10 @@ amplifier's output range as the gate voltages at which XMin_o and XMld_o
 reach the edge of saturation. The lowest end is the tail voltage plus the
 vdsat of XMin_o, and the highest end is vdd less the vdsat of XMld_o.
 
-namsa/margins.py holds both to an ngspice ``op`` of the committed design,
-designs/ldo/design.yaml with its netlist cells/ldo.spice, whose pass has
-326 fingers at L 1 um. The deck closes the loop as the dc bench does, with
+namsa/margins.py holds both to an ngspice ``op`` of the design of commit
+2f513db, the design before rz, as designs/ldo/design.yaml and its netlist
+cells/ldo.spice held it when the run below was made. Its pass has 326
+fingers at L 1 um. The deck closes the loop as the dc bench does, with
 the bench's options, its nodesets and the kit's ngspice settings. It reads
 ``[vds]`` and ``[vdsat]`` of each transistor's inner BSIM4 model and forms
 the two ends of the range from ngspice's values in the same way. The three
@@ -185,6 +192,37 @@ Those two rest on the gate and the range end, each held to 3 mV. The run
 ``taskset -c 0,1 python3 -m pytest -q tests/test_margins.py`` on
 2026-12-24 passed its 19 tests.
 
+2.3 Gated bleed
+---------------
+
+The gated form of the bleed (LDO sizing, section 1) puts the mirrored sink
+XMbleed below an nfet XMbgate whose gate is on the pass gate gp, with the
+node bx between them. dcop.py then solves bx as a further unknown.
+``test_gated_bleed_state_matches_ngspice`` in tests/test_closure.py makes
+the bleed of the kept design gated, with two gate fingers of the sink's
+width and length, and holds dcop.py to an ngspice ``op`` at the two window
+ends, vref 1.0 V and ibias 1 uA. At the drive end gp is low and the gate
+nfet off, and at the leakage end gp is high and the gate nfet on. The test
+also requires both sides to agree on the state, with the bleed current
+below 1 % of the mirrored current where the gate nfet is off and above
+50 % where it is on.
+
+The table below gives both values, dcop.py first, from the run ``taskset
+-c 2 python3 -m pytest -q -s tests/test_closure.py`` on 2026-12-25. The
+bounds are those of section 2.1, 2 mV on vout and 20 mV on gp, with 20 mV
+on bx and 10 % on the bleed current.
+
+========================  ==========  =====================  =====================  ===================  =====================
+condition                 gate nfet   vout V                 gp V                   bx                   bleed
+========================  ==========  =====================  =====================  ===================  =====================
+sf -40 C 1.2 V 1 mA       off         0.991589 / 0.991950    0.376824 / 0.376920    0.90 / 0.82 uV       0.3186 / 0.3198 nA
+ff 125 C 1.5 V 10 uA      on          1.00595 / 1.00562      1.44605 / 1.44607      0.29383 / 0.29393 V  14.161 / 14.161 uA
+========================  ==========  =====================  =====================  ===================  =====================
+
+vout agrees within 0.37 mV and gp within 0.1 mV. With the gate nfet off
+the bleed draws under 0.4 nA in both, so the gated form draws almost nothing
+from vout at the drive end, and with it on the bleed agrees within 0.01 %.
+
 3. Small signal
 ===============
 
@@ -222,6 +260,13 @@ not in the matrix solve. The hand-sized LDO stays below the 1 MHz
 unity-gain frequency of the specification at every condition above, and
 its PSRR is 12.4 dB at sf -40 C, 1.2 V, 1 mA.
 
+This run was made before the passive corners of section 3.3. lti.py then
+took every MIM at the typical formula of namsa/netlist.py, and the probe's
+decks loaded the kit's corner sections, which hold the nominal passive
+models at every process corner. The ss, sf and ff rows above therefore
+compare both sides at typical MIM capacitance, and they have not been run
+again with the passive corners.
+
 3.2 Hand calculation
 --------------------
 
@@ -234,6 +279,152 @@ on 2026-12-24. With the poles swapped the
 margin agrees to 1e-6 deg, and a single pole gives 90 deg. A loop with
 positive feedback at low frequency is reported with no phase margin,
 since a margin read from it would be 180 deg too high.
+
+3.3 Compensation resistor and external load
+-------------------------------------------
+
+The kept design places the nulling resistor rz between the pass gate gp
+and a node cz, with cc from cz to vout (LDO sizing, section 2). lti.py
+stamps rz as a conductance between its ends r0 and r1. Its body terminal
+b carries no small-signal current, and its capacitance to the body is
+left out, as is the bottom-plate capacitance of each MIM. A design
+without rz has cc straight on gp. cload is an external capacitance from
+vout to vss beside the on-chip bank, never in its place. ``ldo_circuit``,
+``ldo_loop_gain``, ``ldo_stability``, ``ldo_psrr_db`` and
+``ldo_output_impedance`` take it, 0 by default, and refuse a value that is
+negative or no number (``test_bad_cload_refused``).
+
+Every MIM and rz takes the kit's value at the operating point's process
+corner and temperature from the passive table (Characterisation,
+section 7), which pairs res and cap high with ss and sf, low with ff and
+fs, and typical with tt. ``lti.compensation`` gives the three values of a
+design. The table below gives them for the kept design, from the run
+below on 2026-12-25. ::
+
+    taskset -c 7 python3 -c "
+    from namsa import lti, netlist
+    design = netlist.load_design('designs/ldo/design.yaml')
+    for corner, temp_c in (('tt', 27.0), ('ss', -40.0), ('sf', -40.0), ('ff', 125.0)):
+        print(corner, temp_c, lti.compensation(design, corner, temp_c))"
+
+===================  ==========  ==============  =================
+condition            rz ohm      cc 20 um pF     bank, 1 unit pF
+===================  ==========  ==============  =================
+tt 27 C, typical     29995.7     0.8120          1.2650
+ss -40 C, high       32114.4     0.9140          1.4212
+sf -40 C, high       33188.9     0.9140          1.4212
+ff 125 C, low        28054.9     0.7159          1.1174
+===================  ==========  ==============  =================
+
+From tt, rz moves by +7.1 % at ss and -6.5 % at ff, and the MIMs by about
++12 % and -12 %. rz differs between ss and sf because the kit's poly
+width follows the transistor corner (Characterisation, section 7.3).
+``test_passive_values_come_from_the_points_corner`` in tests/test_lti.py
+replaces the passive table with values scaled per corner and checks that
+lti.py asks for the operating point's corner alone and uses its values.
+
+3.4 Hand calculation with rz and cload
+--------------------------------------
+
+``test_rz_loop_matches_closed_form`` in tests/test_lti.py sets a hand
+operating point on the cell's nets that makes the cell two stages, with
+gm1 of 50 uS on the input pair, gm2 of 5 mS on the pass, cc of 2 pF and
+50 pF of cload on vout. Its loop gain is gm1 gm2 (1 - s Cc (1/gm2 - Rz)) /
+D(s), with D(s) as derived in the test, so the zero lies in the right
+half plane below Rz = 1/gm2 and in the left above it. The run ``taskset
+-c 7 python3 -m pytest -q -s tests/test_lti.py`` on 2026-12-25 passed its
+189 tests and printed the figures below, equal in lti.py and the closed
+form to the printed digits.
+
+==========  ====================  ==================
+rz          phase margin deg      unity gain Hz
+==========  ====================  ==================
+0           70.066890755          3720078.241
+1 kOhm      72.556492190          3738417.723
+==========  ====================  ==================
+
+The test holds the margin to 1e-6 deg. The same closed form gives
+75.03 deg with twice the rz, and 71.14 and 68.25 deg with the zero
+mirrored, so the test also checks that each wrong loop lies more than
+0.5 deg away. ``test_cload_sits_beside_the_bank_in_the_closed_form``
+splits the 50 pF between cload and the bank and finds the same margin,
+and ``test_cload_lowers_the_hand_margin`` finds the closed form's margin
+with twice the load, more than 10 deg lower. On the hand-sized LDO at
+tt 27 C, 1.35 V, 1 mA, ``test_cload_lowers_the_cell_margin`` printed
+84.57, 70.69 and 32.01 deg with cload 0, 100 pF and 1 nF in the same run.
+
+3.5 Against ngspice with rz and cload
+-------------------------------------
+
+tests/test_closure.py writes the netlist of the kept design, changed as
+each test names, and runs the loop bench (LDO benches, section 1) with
+its ``cload_ext`` beside lti.py at dcop.py's state. All figures below are
+from the run ``taskset -c 2 python3 -m pytest -q -s tests/test_closure.py``
+on 2026-12-25, lti.py first, at tt 27 C, 1.35 V, vref 1.0 V and
+ibias 1 uA.
+
+``test_cload_margin_matches_the_loop_bench`` puts 100 pF on vout. The
+table below gives the phase margins in degrees at each load.
+
+=======  =================  =================
+load     cload 0            cload 100 pF
+=======  =================  =================
+10 uA    64.42 / 62.61      -7.68 / -8.99
+100 uA   92.06 / 89.78      7.69 / 6.04
+1 mA     99.00 / 96.59      41.00 / 39.21
+=======  =================  =================
+
+With 100 pF lti.py reads 1.3 to 1.8 deg above the bench, within the 3 deg
+bound of section 3.1. Both fall from cload 0 by more than that bound at
+every load, which the test requires so that the sense of cload is shown.
+The kept design has no phase margin with 100 pF on vout at 10 uA in
+either. specs/ldo.yaml sets cload to 0, so no row judges this load
+(Design review findings and coverage, case S3).
+
+``test_rz_ohms_match_the_kit_resistor`` asks the passive table for the
+res_high_po_0p35 length nearest 30 kOhm at tt 27 C, 29.18 um, writes its
+netlist line and runs an ngspice ``op`` of it at 1 mV. Both sides read
+29995.73 ohm, against a bound of 1 %. The check is close to circular,
+since the passive table is itself an ngspice ``op`` of the same model. It
+covers the fit, the length lookup and the netlist line.
+
+``test_rz_margin_matches_the_loop_bench`` gives the kept design a 30 kOhm
+rz, the value it holds. At 1 mA lti.py predicts 99.00 deg against
+96.59 deg from the loop bench, within 3 deg. The same state with cc
+straight on gp predicts 79.71 deg, so the rz moves the margin by more than
+the bound, as the test requires.
+
+3.6 One stamping per operating point
+------------------------------------
+
+``lti.LdoLoop(op, design, cload)`` stamps the cell's transistors at one
+operating point once, with cload and without cc, rz and the bank. Its
+``stability(cc, rz, bank)`` and ``psrr_db`` take those three as values,
+so that the compensation candidates of the design loop share one
+stamping. The whole grid is solved in one batched call. The crossing is
+refined by secant steps on log|T| against log f. A step that would leave
+the bracket, or one after two steps that failed to halve it, gives way to
+bisection. ``ldo_stability`` and ``ldo_psrr_db`` build an LdoLoop with the
+design's own compensation.
+
+``test_ldo_loop_equals_the_circuit_path`` and
+``test_one_stamping_serves_every_candidate`` in tests/test_lti.py hold
+LdoLoop to the full nodal solve of ``ldo_circuit`` within 1e-9 of the
+unity-gain frequency, 1e-7 deg and 1e-9 dB, with and without rz, the
+gated bleed and cload. In the run of section 3.4,
+``test_secant_crossing_takes_few_evaluations`` found the closed form's
+crossing in 3 evaluations from a grid of 10 points a decade, where
+bisection to a part in 1e9 takes some 28, and
+``test_crossing_of_a_steep_bend_is_found`` took 4, 6 and 11 evaluations
+on bends that stall the secant steps.
+
+In runs on 2026-12-24 over 14 operating points that dcop.py solved,
+whose scripts were not kept, 1000 calls of ``LdoLoop.stability``
+were 17 to 23 times faster than the ``ldo_stability`` before this change,
+and the new ``ldo_stability`` 9.4 to 11.6 times. The refinement took
+about 3.7 evaluations against about 30 for bisection. On those points the
+new code gave the earlier figures within 8.8e-10 of the unity-gain
+frequency, 9.3e-9 deg and 7e-11 dB.
 
 4. Offset
 =========
@@ -312,15 +503,18 @@ it, at tt 27 C and the middle supply of 1.35 V. At each load of the sweep
 it adds three sigma of offset at that load's state to ``|vout - vref|``,
 and the row takes the largest (``mc_row`` in namsa/blocks/ldo.py). No
 separate load-regulation term is added, since the spread of the sweep
-already holds it. designs/ldo/design.yaml records the row of the committed
-design as 7.679 mV at tt 27 C, 1.35 V, 1 mA, an output error of 3.07 mV
-plus three sigma of 1.537 mV.
+already holds it. The comparison below was made on the design of commit
+2f513db, the design before rz, whose design.yaml recorded the row as
+7.679 mV at tt 27 C, 1.35 V, 1 mA, an output error of 3.07 mV plus three
+sigma of 1.537 mV. The kept design records 7.25 mV (LDO sizing,
+section 2), and the comparison has not been run on it.
 
 The prediction at each load was made on 2026-12-24 by ``dcop.solve`` at
 ``('tt', 27.0, 1.35, load, 1.0, 1e-6)`` and
 ``mismatch.offset_sigma(design, op.devices).sigma``, with the design read
-by ``netlist.load_design('designs/ldo/design.yaml')``. The run beside it
-is 40 mismatch samples of cells/ldo.spice at tt_mm 27 C and 1.35 V with fb
+by ``netlist.load_design('designs/ldo/design.yaml')`` as that file stood at
+commit 2f513db. The run beside it is 40 mismatch samples of that commit's
+cells/ldo.spice at tt_mm 27 C and 1.35 V with fb
 on vout, seeds 1 to 40, at each of the dc bench's five loads, made on
 2026-12-24 by the command below with LOAD 1e-5, 3.1622776601683795e-05,
 1e-4, 3.1622776601683794e-04 and 1e-3 A for K 1 to 5. The run files are
@@ -412,8 +606,9 @@ change and not kept.
 
 The dropout bench (LDO benches, section 1) steps vin down in 50 mV, halves
 the crossing step six times and interpolates linearly. It ran on the
-schematic of the committed design, cells/ldo.spice, and dcop.py solved
-designs/ldo/design.yaml, both at sf -40 C, vdd 1.5 V, 1 mA, vref 1.0 V and
+schematic cells/ldo.spice of the design of commit 2f513db, the design
+before rz, and dcop.py solved that commit's designs/ldo/design.yaml, both
+at sf -40 C, vdd 1.5 V, 1 mA, vref 1.0 V and
 ibias 1 uA. The predicted figure is from the run ``taskset -c 0,1 python3
 -c "from namsa import dcop; print(dcop.dropout('designs/ldo/design.yaml',
 'sf', -40, 1.5, 1e-3))"`` and the simulated one from the run ``taskset -c

@@ -25,7 +25,7 @@ import math
 import pathlib
 import re
 
-from namsa import runner
+from namsa import passive, runner
 from namsa.runner import NUMBER, RunError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -219,11 +219,13 @@ def merge(decks, values=None):
 
 def deck_text(benches, cell, corner, temp_c, vdd, values=None, folder=BENCH_FOLDER,
               library=None):
-    """Whole deck: title, the kit's corner, the cell, {vdd} and the merged benches."""
+    """Whole deck: title, the kit's corner, the cell, {vdd} and the merged benches.
+
+    The corner's models come with its passive corner, as model_lines writes them.
+    """
     decks = [read_deck(name, folder) for name in benches]
-    library = library or runner.kit_library()
     head = [f"* benches {' '.join(benches)}, {corner} {temp_c:g} C {vdd:g} V",
-            f".lib {library} {corner}",
+            *passive.model_lines(corner, library=library),
             f".include {pathlib.Path(cell).resolve()}",
             f".temp {temp_c:g}",
             ".option klu noinit reltol=1e-4",

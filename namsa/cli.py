@@ -3,7 +3,8 @@
 # ---------------------------------------------------------------------------
 """namsa COMMAND ...
 
-  tables    build the characterisation tables of the plan, section 6.2
+  tables    build the characterisation tables of the plan, section 6.2,
+            and the passive table of the resistors and MIM plates
   spec      check a spec YAML and print it normalised, section 6.1
   size      size the LDO from a spec YAML, section 6.6
   study     predicted against simulated figures over the cases, section 6.11
@@ -18,7 +19,7 @@ decides over the rows' verdict).
 import argparse
 import sys
 
-from namsa import spec
+from namsa import passive, spec
 from namsa.char import build, grid
 from namsa.runner import RunError
 
@@ -84,6 +85,15 @@ def conditions(corners, temps, pairs):
 # ---------------------------------------------------------------------------
 
 def tables(args):
+    if args.passive:
+        given = [name for name, value in (("--flavours", args.flavours),
+                                          ("--lengths", args.lengths),
+                                          ("--widths", args.widths)) if value]
+        if given:
+            raise ArgumentError(f"--passive builds the passive table alone and takes no "
+                                f"{', '.join(given)}")
+        pairs = [condition(text) for text in args.condition or ()]
+        return passive_table(conditions(args.corners, args.temps, pairs), args)
     flavours = args.flavours or list(grid.FLAVOURS)
     for flavour in flavours:
         if flavour not in grid.FLAVOURS:
@@ -108,6 +118,17 @@ def tables(args):
     build.build_tables(flavours, selected, args.folder, args.lengths or (), named=named,
                        force=args.force,
                        widths={flavour: tuple(sorted(values)) for flavour, values in widths.items()})
+    return passive_table(selected, args)
+
+
+def passive_table(selected, args):
+    """Build the passive table at the selected conditions when it is missing or stale."""
+    try:
+        passive.build_table(selected, args.folder, force=args.force)
+    except passive.PassiveError as error:
+        print(f"namsa: {error}", file=sys.stderr)
+        return FAILED_RUN
+    return 0
 
 
 def check_spec(args):
@@ -121,11 +142,14 @@ def check_spec(args):
 def size(args):
     from namsa import dcop
     from namsa.blocks import ldo
+    if args.candidates is None:
+        args.candidates = ldo.CANDIDATES_MAX
     if args.candidates < 1:
         raise ArgumentError(f"--candidates must be at least 1, got {args.candidates}")
     try:
         _, found, record, rows = ldo.size(args.file, args.design, args.cell,
-                                          candidates_max=args.candidates)
+                                          candidates_max=args.candidates,
+                                          progress=ldo.Progress(sys.stderr))
     except spec.SpecError as error:
         raise ArgumentError(str(error)) from None
     except ldo.SizeError as error:
@@ -186,6 +210,9 @@ def parser():
                             "designs/*/design.yaml name, for every selected flavour")
     table.add_argument("--folder", default="build/tables")
     table.add_argument("--force", action="store_true", help="rebuild current tables too")
+    table.add_argument("--passive", action="store_true",
+                       help="build only the table of poly resistors and MIM plates, "
+                            "build/tables/passive.json")
     table.set_defaults(function=tables)
     check = commands.add_parser("spec", help="check a spec YAML and print it normalised")
     check.add_argument("file", metavar="FILE", help="spec YAML, e.g. specs/ldo.yaml")
@@ -194,8 +221,8 @@ def parser():
     sizing.add_argument("file", metavar="FILE", help="spec YAML, e.g. specs/ldo.yaml")
     sizing.add_argument("--design", default="designs/ldo/design.yaml")
     sizing.add_argument("--cell", default="cells/ldo.spice")
-    sizing.add_argument("--candidates", type=int, default=20000,
-                        help="bound on the candidates evaluated")
+    sizing.add_argument("--candidates", type=int, default=None,
+                        help="bound on the candidates evaluated, the sizer's own by default")
     sizing.set_defaults(function=size)
     studying = commands.add_parser("study", help="hold the predictors to ngspice over the cases")
     studying.add_argument("--update", action="store_true",

@@ -71,6 +71,9 @@ ITERATIONS_MAX   = 80
 
 KIT_PREFIX       = "sky130_fd_pr__"
 UNKNOWNS         = ("ibias", "tail", "x", "gp", "vout")
+# the gated bleed's node between its gate nfet and its sink
+GATED_NODE       = "bx"
+GATED_START_V    = 0.1
 TERMINALS        = ("d", "g", "s", "b")
 
 
@@ -108,7 +111,7 @@ class OperatingPoint:
     iload: float
     vref: float
     iref: float
-    nodes: dict            # net -> V: vdd, vss (0), vref, ibias, tail, x, gp, vout, fb
+    nodes: dict            # net -> V: vdd, vss (0), vref, ibias, tail, x, gp, vout, fb, bx if gated
     devices: dict          # instance name -> DeviceOP
     amp_range: tuple       # (lowest, highest) gp the amplifier gives with its devices saturated, V
     iq: float              # supply current beyond the load, tail plus bleed, A
@@ -216,10 +219,10 @@ class _Cell:
         self.lengths = np.array([device.l_um for device in self.devices])
         self.widths = np.array([device.w_um for device in self.devices])
         self.signs = np.array([device.polarity for device in self.devices])
+        self.length_index = {}
         for flavour, members in self.groups.items():
-            table = self.tables[flavour]
-            for index in members:
-                table._refuse_length(np.array([self.lengths[index]]))
+            self.length_index[flavour] = self.tables[flavour].length_index(
+                self.lengths[members])
         self.index = {device.name: index for index, device in enumerate(self.devices)}
 
     def biases(self, voltages):
@@ -248,13 +251,13 @@ class _Cell:
             gate = vgs_on[:, members]
             top_gate = table.vgs_axis[-1]
             clipped_gate = np.clip(gate, 0.0, top_gate)
-            drain = np.clip(vds_on[:, members], 0.0, table._full_vds()[-1])
+            drain = np.clip(vds_on[:, members], 0.0, table._sorted_vds()[-1])
             body = np.clip(vbs_on[:, members], table.vbs_axis[0], 0.0)
-            lengths = np.broadcast_to(self.lengths[members], gate.shape)
+            lengths = np.broadcast_to(self.length_index[flavour], gate.shape)
             with np.errstate(invalid="ignore"):
-                values = table.at_bias(lengths.ravel(), clipped_gate.ravel(),
-                                       drain.ravel(), body.ravel(), names=("id_w",))
-            current = values["id_w"].reshape(gate.shape)
+                values = table.current_at(lengths.ravel(), clipped_gate.ravel(),
+                                          drain.ravel(), body.ravel())
+            current = values.reshape(gate.shape)
             # below the grid's VGS the current falls by a decade per 100 mV, a
             # smooth stand-in that only the solver's path ever visits
             current = current * np.exp(np.minimum(gate, 0.0) * math.log(10) / 0.1)
@@ -272,11 +275,12 @@ class _Problem:
 
     def __init__(self, cell, vin, vref, iref, iload):
         self.cell, self.vin, self.vref, self.iref, self.iload = cell, vin, vref, iref, iload
+        self.unknowns = unknowns(cell.devices)
 
     def voltages(self, states):
         states = np.atleast_2d(states)
         points = states.shape[0]
-        voltages = {name: states[:, k] for k, name in enumerate(UNKNOWNS)}
+        voltages = {name: states[:, k] for k, name in enumerate(self.unknowns)}
         voltages["fb"] = voltages["vout"]
         voltages["vdd"] = np.full(points, self.vin)
         voltages["vss"] = np.zeros(points)
@@ -291,8 +295,8 @@ class _Problem:
     def scales(self, state):
         """Current scale of each net, A, for a weighted residual norm."""
         currents = np.abs(self.cell.currents(self.voltages(state)))[0]
-        scale = np.zeros(len(UNKNOWNS))
-        position = {name: k for k, name in enumerate(UNKNOWNS)}
+        scale = np.zeros(len(self.unknowns))
+        position = {name: k for k, name in enumerate(self.unknowns)}
         position["fb"] = position["vout"]
         for index, device in enumerate(self.cell.devices):
             for terminal in ("d", "s"):
@@ -348,21 +352,38 @@ def _newton(problem, state, lower, upper, conductance=None, anchor=None,
 def _start(problem, lower, upper):
     """A first state from monotone one-net solves."""
     vin, vref = problem.vin, problem.vref
-    state = np.array([0.5 * vin, max(vref - 0.6, 0.05), vin - 0.4, 0.5 * vin, vref])
-    return np.clip(state, lower, upper)
+    state = [0.5 * vin, max(vref - 0.6, 0.05), vin - 0.4, 0.5 * vin, vref]
+    if GATED_NODE in problem.unknowns:
+        state.append(GATED_START_V)
+    return np.clip(np.array(state), lower, upper)
+
+
+def unknowns(devices):
+    """Unknown nets of a cell: UNKNOWNS, and bx where a gated bleed has it."""
+    nets = {device.nets[terminal] for device in devices for terminal in ("d", "s")}
+    return UNKNOWNS + ((GATED_NODE,) if GATED_NODE in nets else ())
+
+
+def _fitted_start(problem, start):
+    """A start of another cell's unknowns fitted to this one's, bx at its first guess."""
+    start = [float(value) for value in start]
+    count = len(problem.unknowns)
+    if len(start) < count:
+        start += [GATED_START_V] * (count - len(start))
+    return np.array(start[:count])
 
 
 def _solve_state(problem, start=None):
     vin = problem.vin
-    lower = np.zeros(len(UNKNOWNS))
-    upper = np.full(len(UNKNOWNS), vin)
-    state = _start(problem, lower, upper) if start is None else np.array(start, dtype=float)
+    lower = np.zeros(len(problem.unknowns))
+    upper = np.full(len(problem.unknowns), vin)
+    state = _start(problem, lower, upper) if start is None else _fitted_start(problem, start)
     state, done = _newton(problem, state, lower, upper)
     if done:
         return state
     # pseudo-transient continuation, a conductance to the last state at
     # each net that falls as the steps succeed
-    state = _start(problem, lower, upper) if start is None else np.array(start, dtype=float)
+    state = _start(problem, lower, upper) if start is None else _fitted_start(problem, start)
     scale = problem.scales(state[None, :])
     conductance = scale / 0.01
     for _ in range(200):
@@ -450,7 +471,16 @@ def dc_state(design, corner, temp_c, vdd, iload, vref=VREF_V, iref=IREF_A, vin=N
     return _dc_state(cell, corner, temp_c, vdd, iload, vref, iref, vin, start)
 
 
-def _dc_state(cell, corner, temp_c, vdd, iload, vref, iref, vin, start=None):
+def _light_state(design, corner, temp_c, vdd, iload, vref, iref, start):
+    """The problem and its solved state, without the operating point's device figures."""
+    design = _design(design)
+    _check_inputs(corner, temp_c, vdd, iload, vref, iref, vdd)
+    return _solved(_Cell(design, corner, temp_c), corner, temp_c, vdd, iload, vref, iref,
+                   start)
+
+
+def _solved(cell, corner, temp_c, vin, iload, vref, iref, start):
+    """The problem of a cell at one condition and its solved state."""
     _check_table_range(cell, vin, vref, iload)
     _check_pass_carries(cell, corner, temp_c, vin, iload)
     problem = _Problem(cell, float(vin), float(vref), float(iref), float(iload))
@@ -459,6 +489,52 @@ def _dc_state(cell, corner, temp_c, vdd, iload, vref, iref, vin, start=None):
     except ConvergenceError as error:
         raise ConvergenceError(f"{error} ({corner} {temp_c:g} C, vin {vin:g} V, "
                                f"load {iload:g} A)") from None
+    return problem, state
+
+
+def gate_state(design, corner, temp_c, vdd, iload, vref=VREF_V, iref=IREF_A, start=None):
+    """(gp, amp_range, state) of the dc state, for the window's searches.
+
+    It solves the same state as dc_state but reads only the two devices that
+    set the amplifier's range, and skips the loop gains, so that a search
+    over finger counts costs less.  Raises NoSolution as dc_state does.
+    """
+    problem, state = _light_state(design, corner, temp_c, vdd, iload, vref, iref, start)
+    cell = problem.cell
+    voltages = problem.voltages(state)
+    vgs, vds, vbs = (value[0] for value in cell.biases(voltages))
+    vdsat = {}
+    for name in ("XMin_o", "XMld_o"):
+        index = cell.index[name]
+        device = cell.devices[index]
+        table = cell.tables[(device.flavour, device.finger_um)]
+        with np.errstate(invalid="ignore"):
+            values = table.at_bias(cell.lengths[[index]], np.clip(vgs[[index]], 0, None),
+                                   np.clip(vds[[index]], 0, None),
+                                   np.clip(vbs[[index]], table.vbs_axis[0], 0.0),
+                                   names=("vdsat",))
+        vdsat[name] = float(values["vdsat"][0])
+    gate = float(voltages["gp"][0])
+    lowest = float(voltages["tail"][0]) + vdsat["XMin_o"]
+    highest = float(vdd) - vdsat["XMld_o"]
+    return gate, (lowest, highest), [float(value) for value in state]
+
+
+def supply_state(design, corner, temp_c, vdd, iload, vref=VREF_V, iref=IREF_A, start=None):
+    """(iq, state): the supply current beyond the load at the dc state, A, as dc_state's iq.
+
+    It skips the device figures and loop gains, for the budget checks of
+    the design loop.  Raises NoSolution as dc_state does.
+    """
+    problem, state = _light_state(design, corner, temp_c, vdd, iload, vref, iref, start)
+    currents = np.abs(problem.cell.currents(problem.voltages(state))[0])
+    supply = sum(float(currents[index]) for index, device in enumerate(problem.cell.devices)
+                 if device.nets["s"] == "vdd")
+    return supply - float(iload), [float(value) for value in state]
+
+
+def _dc_state(cell, corner, temp_c, vdd, iload, vref, iref, vin, start=None):
+    problem, state = _solved(cell, corner, temp_c, vin, iload, vref, iref, start)
     return _operating_point(problem, state, corner, temp_c, vdd, iload, vref, iref, vin)
 
 
@@ -494,6 +570,8 @@ def _operating_point(problem, state, corner, temp_c, vdd, iload, vref, iref, vin
     supply = sum(device.id for device in devices.values() if device.nets["s"] == "vdd")
     nodes = {net: voltages[net] for net in
              ("vdd", "vss", "vref", "ibias", "tail", "x", "gp", "vout", "fb")}
+    if GATED_NODE in problem.unknowns:
+        nodes[GATED_NODE] = voltages[GATED_NODE]
     loop_gain, reference_gain = _open_loop_gains(problem, state)
     return OperatingPoint(corner=corner, temp_c=float(temp_c), vdd=float(vdd),
                           iload=float(iload), vref=float(vref), iref=float(iref),
@@ -521,7 +599,7 @@ def _open_loop_gains(problem, state):
     for drive_fb, drive_vref in ((STEP_H_V, 0.0), (0.0, STEP_H_V)):
         moved = residual(state[None, :], fb + drive_fb, vref + drive_vref)[0]
         response = -np.linalg.solve(jacobian, (moved - values[0]) / STEP_H_V)
-        gains.append(float(response[UNKNOWNS.index("vout")]))
+        gains.append(float(response[problem.unknowns.index("vout")]))
     return -gains[0], gains[1]
 
 
@@ -529,7 +607,7 @@ def _leaving(problem, voltages, shape, fb_on_vout=False):
     """Current leaving each unknown net; with fb_on_vout, fb's devices count at vout."""
     currents = problem.cell.currents(voltages)
     leaving = np.zeros(shape)
-    position = {name: k for k, name in enumerate(UNKNOWNS)}
+    position = {name: k for k, name in enumerate(problem.unknowns)}
     if fb_on_vout:
         position["fb"] = position["vout"]
     for index, device in enumerate(problem.cell.devices):
@@ -556,8 +634,9 @@ def solve(design, corner, temp_c, vdd, iload, vref=VREF_V, iref=IREF_A, vin=None
 
 
 def state_vector(op):
-    """Voltages of UNKNOWNS at an operating point, a start for the next solve."""
-    return [op.nodes[name] for name in UNKNOWNS]
+    """Voltages of the unknown nets at an operating point, a start for the next solve."""
+    return [op.nodes[name] for name in UNKNOWNS + ((GATED_NODE,) if GATED_NODE in op.nodes
+                                                   else ())]
 
 
 def judge(op):

@@ -23,8 +23,14 @@ between their own terminals.
 
 The LDO functions build the cell of the plan, section 3.1, from an operating
 point (any object with the attributes of dcop.OperatingPoint) and the design
-mapping.  The MIM capacitors cc and the load bank enter with the kit's
-typical capacitance from netlist.mim_capacitance on the netlist's nets.
+mapping.  The MIM capacitors cc and the load bank, and the resistor rz where
+the design has one, enter with the kit's values at the operating point's
+corner and temperature from namsa.passive, which takes the passive corner
+that the specification pairs with the process corner.  rz enters as a
+conductance between its ends r0 and r1.  Its body terminal b carries no
+small-signal current, and its parasitic capacitance to b is left out, as
+is the bottom-plate capacitance of each MIM.  cload is an external
+capacitance from vout to vss beside the on-chip bank, never in its place.
 Ground is vss, vref is an ideal source and ibias is fed by an ideal current
 source, so both are held at zero in every analysis.
 
@@ -35,15 +41,23 @@ T = -v(vout) / v(fb), positive at low frequency for negative feedback.  The
 phase margin is 180 deg plus the phase of T at its first unity crossing,
 with the phase taken continuously from the lowest frequency of the grid,
 where it is first brought into (-180, 180] deg.
+
+LdoLoop stamps the transistors of one operating point once and takes the
+compensation as values, so that a design loop tries its candidates without
+stamping the cell again.  It solves the whole grid in one batched call,
+checks for a singular system on the grid only and refines the crossing by
+secant steps on log|T| against log f.
 """
 
+import cmath
 import dataclasses
+import functools
 import math
 import numbers
 
 import numpy as np
 
-from namsa import netlist
+from namsa import netlist, passive
 
 # ---------------------------------------------------------------------------
 # Defaults
@@ -53,6 +67,8 @@ GRID_START_HZ       = 1.0
 GRID_STOP_HZ        = 1.0e9
 GRID_PER_DECADE     = 40
 CROSSING_STEPS      = 60
+# last secant step or bracket in log frequency, a part in 1e9
+CROSSING_TOLERANCE  = 1.0e-9
 # beyond this phase at the grid's lowest frequency no margin is read
 LOW_PHASE_LIMIT_DEG = 135.0
 SINGULAR_RATIO      = 1.0e-12
@@ -69,8 +85,9 @@ class CircuitError(ValueError):
 # ---------------------------------------------------------------------------
 
 def _real(value, where):
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise CircuitError(f"{where}: expected a number, got {value!r}")
+    if not isinstance(value, float):
+        if isinstance(value, bool) or not isinstance(value, numbers.Real):
+            raise CircuitError(f"{where}: expected a number, got {value!r}")
     value = float(value)
     if not math.isfinite(value):
         raise CircuitError(f"{where}: not finite, got {value!r}")
@@ -212,27 +229,29 @@ class Circuit:
 
     def add_transistor(self, name, nets, gm, gds, gmbs, cgs, cgd, cgb, cdb):
         """Whole-device small-signal model between nets d, g, s and b."""
-        if not isinstance(nets, dict) or sorted(nets) != sorted(TERMINALS):
-            raise CircuitError(f"{name}: nets must name d, g, s and b, got {nets!r}")
         values = {}
         for key, value in zip(DEVICE_PARAMETERS, (gm, gds, gmbs, cgs, cgd, cgb, cdb)):
             values[key] = _real(value, f"{name}.{key}")
+        self._add_checked_transistor(name, nets, values)
+
+    def _add_checked_transistor(self, name, nets, values):
+        """add_transistor with values already checked as finite numbers."""
+        if not isinstance(nets, dict) or sorted(nets) != sorted(TERMINALS):
+            raise CircuitError(f"{name}: nets must name d, g, s and b, got {nets!r}")
         for key in ("gm", "gds"):
             if values[key] < 0:
                 raise CircuitError(f"{name}.{key}: negative, got {values[key]:g} S")
         d, g, s, b = (self._add_node(nets[key], f"{name}.{key}") for key in TERMINALS)
         self.transconductances.append((d, s, g, s, values["gm"]))
         self.transconductances.append((d, s, b, s, values["gmbs"]))
-        self._stamp_conductance(d, s, values["gds"])
+        self.conductances.append((d, s, values["gds"]))
         # Model capacitances keep their sign, since lumped values may cross zero.
-        self._stamp_capacitance(g, s, values["cgs"])
-        self._stamp_capacitance(g, d, values["cgd"])
-        self._stamp_capacitance(g, b, values["cgb"])
-        self._stamp_capacitance(d, b, values["cdb"])
+        self.capacitances += [(g, s, values["cgs"]), (g, d, values["cgd"]),
+                              (g, b, values["cgb"]), (d, b, values["cdb"])]
 
     def add_device(self, device, nets=None):
         """Add an operating-point device object, nets from it unless given."""
-        name = getattr(device, "name", repr(device))
+        name = _device_name(device)
         values = device_values(device)
         if nets is None:
             nets = getattr(device, "nets", None)
@@ -447,13 +466,51 @@ def _gain_array(gain, count):
     return array
 
 
+def _refine_crossing(evaluate, low, high, gain_low, gain_high):
+    """log f of the unity crossing between low and high, and the loop gain there.
+
+    log|T| is nearly linear in log f between grid points, so a secant step
+    on it gains several digits per evaluation.  A step that would leave the
+    bracket is replaced by bisection, and so is the step after two steps
+    that together failed to halve the bracket.  The point last evaluated is
+    taken once the next step would be shorter than CROSSING_TOLERANCE.
+    """
+    above, below = low, high
+    previous, previous_level = low, math.log(abs(gain_low))
+    current, current_level, value = high, math.log(abs(gain_high)), gain_high
+    widths = [below - above]
+    for _ in range(CROSSING_STEPS):
+        if current_level == 0 or below - above < CROSSING_TOLERANCE:
+            break
+        point = math.nan
+        halving = len(widths) < 3 or widths[-1] <= 0.5 * widths[-3]
+        if halving and current_level != previous_level:
+            step = -current_level * (current - previous) / (current_level - previous_level)
+            if abs(step) < CROSSING_TOLERANCE:
+                break
+            point = current + step
+        if not above < point < below:
+            point = 0.5 * (above + below)
+        value = _gain_array(evaluate(np.array([math.exp(point)])), 1)[0]
+        level = math.log(abs(value))
+        if level > 0:
+            above = point
+        else:
+            below = point
+        previous, previous_level = current, current_level
+        current, current_level = point, level
+        widths.append(below - above)
+    return current, value
+
+
 def stability_margins(frequencies, gain, evaluate=None):
     """Margins of a loop gain on an increasing grid.
 
     Without `evaluate`, the crossing is interpolated in log frequency, with
     magnitude in dB and phase linear between grid points.  With it (a
     function of a frequency array returning the loop gain), the crossing is
-    refined by bisection to a part in 1e9 of frequency.
+    refined by secant steps on log|T| against log f to a part in 1e9 of
+    frequency.
     """
     frequencies = frequency_array(frequencies)
     if frequencies.size < 2:
@@ -492,19 +549,8 @@ def stability_margins(frequencies, gain, evaluate=None):
         crossing = low + share * (high - low)
         crossing_phase = phase[k] + share * (phase[k + 1] - phase[k])
     else:
-        for _ in range(CROSSING_STEPS):
-            middle = 0.5 * (low + high)
-            value = _gain_array(evaluate(np.array([math.exp(middle)])), 1)[0]
-            if abs(value) > 1:
-                low = middle
-            else:
-                high = middle
-            if high - low < 1e-9:
-                break
-        crossing = 0.5 * (low + high)
-        value = _gain_array(evaluate(np.array([math.exp(crossing)])), 1)[0]
-        guess = phase[k] + (crossing - math.log(frequencies[k])) / (
-            math.log(frequencies[k + 1]) - math.log(frequencies[k])) * (phase[k + 1] - phase[k])
+        crossing, value = _refine_crossing(evaluate, low, high, gain[k], gain[k + 1])
+        guess = phase[k] + (crossing - low) / (high - low) * (phase[k + 1] - phase[k])
         angle = float(np.angle(value))
         crossing_phase = angle + 2 * np.pi * round((guess - angle) / (2 * np.pi))
     return Margins(True, float(math.exp(crossing)),
@@ -516,9 +562,14 @@ def stability_margins(frequencies, gain, evaluate=None):
 # Operating-point devices
 # ---------------------------------------------------------------------------
 
+def _device_name(device):
+    name = getattr(device, "name", None)
+    return repr(device) if name is None else name
+
+
 def device_values(device):
     """gm, gds, gmbs, cgs, cgd, cgb and cdb of a device object, checked."""
-    name = getattr(device, "name", repr(device))
+    name = _device_name(device)
     values = {}
     for key in DEVICE_PARAMETERS:
         if not hasattr(device, key):
@@ -529,14 +580,26 @@ def device_values(device):
 
 def find_device(op, instance):
     """The operating point's device for a netlist instance, by name."""
+    return _device_finder(op)(instance)
+
+
+def _device_finder(op):
+    """Function of an instance name giving the operating point's device."""
     devices = getattr(op, "devices", None)
     if not isinstance(devices, dict):
         raise CircuitError("operating point has no devices mapping")
-    matches = [key for key in devices if str(key).lower() == instance.lower()]
-    if len(matches) != 1:
-        raise CircuitError(f"operating point has no device {instance} "
-                           f"(devices: {', '.join(map(str, devices)) or 'none'})")
-    return devices[matches[0]]
+    keys = {}
+    for key in devices:
+        keys.setdefault(str(key).lower(), []).append(key)
+
+    def find(instance):
+        matches = keys.get(instance.lower(), [])
+        if len(matches) != 1:
+            raise CircuitError(f"operating point has no device {instance} "
+                               f"(devices: {', '.join(map(str, devices)) or 'none'})")
+        return devices[matches[0]]
+
+    return find
 
 
 # ---------------------------------------------------------------------------
@@ -551,79 +614,378 @@ TEST_SOURCE     = "vtest"
 OUTPUT_SOURCE   = "itest"
 LDO_MODES       = ("loop", "closed")
 
+# nets of the cell that the analyses name
+SUPPLY_NET      = "vdd"
+REFERENCE_NET   = "vref"
+GATE_NET        = "gp"
+OUTPUT_NET      = "vout"
+FEEDBACK_NET    = "fb"
+ZERO_NET        = "cz"
+
+# MIM ends of the compensation capacitor and of a load bank unit
+CC_ENDS         = {(GATE_NET, OUTPUT_NET), (ZERO_NET, OUTPUT_NET)}
+BANK_ENDS       = (OUTPUT_NET, LDO_GROUND)
+RZ_ENDS         = (GATE_NET, ZERO_NET)
+
 
 def _joined(nets):
     if not isinstance(nets, dict):
         return nets
-    return {terminal: "vout" if net == "fb" else net for terminal, net in nets.items()}
+    return {terminal: OUTPUT_NET if net == FEEDBACK_NET else net
+            for terminal, net in nets.items()}
 
 
-def ldo_circuit(op, design, mode):
-    """Small-signal LDO cell, loop broken at fb ("loop") or fb on vout ("closed")."""
-    if mode not in LDO_MODES:
-        raise CircuitError(f"mode: expected one of {', '.join(LDO_MODES)}, got {mode!r}")
+def _instances(design):
     try:
-        instances = netlist.ldo_instances(design)
+        return netlist.ldo_instances(design)
     except (KeyError, TypeError, ValueError) as error:
         raise CircuitError(f"design: {error}") from None
-    joined = {"fb": "vout"} if mode == "closed" else {}
+
+
+def _passive(instance):
+    return instance["model"] == netlist.MIM_MODEL or instance["model"] in netlist.RESISTOR_MODELS
+
+
+def _not_negative(value, where, unit):
+    value = _real(value, where)
+    if value < 0:
+        raise CircuitError(f"{where}: negative, got {value:g} {unit}")
+    return value
+
+
+def _condition(op):
+    """Process corner and temperature of an operating point."""
+    corner = getattr(op, "corner", None)
+    if not isinstance(corner, str) or not corner:
+        raise CircuitError(f"operating point has no process corner, got {corner!r}")
+    return corner, _real(getattr(op, "temp_c", None), "operating point temp_c")
+
+
+def _transistors(op, instances, mode):
+    """Circuit of the cell's transistors, and the gate capacitance that hangs on fb."""
+    joined = {FEEDBACK_NET: OUTPUT_NET} if mode == "closed" else {}
     circuit = Circuit(LDO_GROUND)
     fb_load = 0.0
+    find = _device_finder(op)
     for instance in instances:
-        nets = {terminal: joined.get(net, net) for terminal, net in instance["nets"].items()}
-        if instance["model"] == netlist.MIM_MODEL:
-            value = netlist.mim_capacitance(instance["params"]["w"], instance["params"]["l"])
-            circuit.add_capacitance(nets["c0"], nets["c1"], value)
+        if _passive(instance):
             continue
-        device = find_device(op, instance["name"])
+        nets = {terminal: joined.get(net, net) for terminal, net in instance["nets"].items()}
+        device = find(instance["name"])
         # compare nets with fb on vout, since a closed-loop solver may join them
         own = getattr(device, "nets", None)
         if own is not None and _joined(own) != _joined(instance["nets"]):
             raise CircuitError(f"{instance['name']}: operating point nets {own} differ "
                                f"from the netlist's {instance['nets']}")
-        circuit.add_device(device, nets)
-        # fb's own load, copied onto vout when the loop is broken
         values = device_values(device)
+        circuit._add_checked_transistor(_device_name(device), nets, values)
+        # fb's own load, copied onto vout when the loop is broken
         for terminal, key in (("g", "cgs"), ("g", "cgd"), ("g", "cgb")):
-            if instance["nets"][terminal] == "fb":
+            if instance["nets"][terminal] == FEEDBACK_NET:
                 fb_load += values[key]
-    if "fb" in circuit.nodes and mode == "closed":
+    if FEEDBACK_NET in circuit.nodes and mode == "closed":
         raise CircuitError("closed mode left fb apart from vout")
-    circuit.add_voltage_source(SUPPLY_SOURCE, "vdd", LDO_GROUND)
-    circuit.add_voltage_source(REFERENCE, "vref", LDO_GROUND)
-    circuit.add_current_source(OUTPUT_SOURCE, LDO_GROUND, "vout")
+    return circuit, max(fb_load, 0.0)
+
+
+# ---------------------------------------------------------------------------
+# Passive values at the corner
+# ---------------------------------------------------------------------------
+
+def _passive_value(instance, corner, temp_c):
+    """Kit value of a MIM in farads or of the rz resistor in ohms, from passive."""
+    params = instance["params"]
+    if instance["model"] == netlist.MIM_MODEL:
+        value = passive.mim_capacitance(params["w"], params["l"], corner, temp_c)
+    else:
+        value = passive.ohms(instance["model"], params["l"], corner, temp_c)
+    where = f"{instance['name']} at {corner} {temp_c:g} C"
+    value = _real(value, where)
+    if value <= 0:
+        raise CircuitError(f"{where}: passive gave {value:g}, not positive")
+    return value
+
+
+def _compensation(instances, corner, temp_c):
+    """(cc, rz, bank) of a cell's instances at a corner, rz 0 without a resistor."""
+    cc = rz = bank = 0.0
+    cc_net = None
+    for instance in instances:
+        if not _passive(instance):
+            continue
+        value = _passive_value(instance, corner, temp_c)
+        nets = instance["nets"]
+        if instance["model"] in netlist.RESISTOR_MODELS:
+            if (nets["r0"], nets["r1"]) != RZ_ENDS or rz:
+                raise CircuitError(f"{instance['name']}: a resistor on {nets} is not "
+                                   f"the one rz from gp to cz")
+            rz = value
+        elif (nets["c0"], nets["c1"]) in CC_ENDS and cc_net is None:
+            cc, cc_net = value, nets["c0"]
+        elif (nets["c0"], nets["c1"]) == BANK_ENDS:
+            bank += value
+        else:
+            raise CircuitError(f"{instance['name']}: a MIM on {nets} is neither cc "
+                               f"nor a load bank unit")
+    if (cc_net == ZERO_NET) != (rz > 0):
+        raise CircuitError(f"cc ends on {cc_net} with rz {rz:g} ohm, but cc on cz needs "
+                           f"rz and cc on gp needs none")
+    return cc, rz, bank
+
+
+def compensation(design, corner, temp_c):
+    """(cc in F, rz in ohm, bank in F) of a design at a corner and temperature.
+
+    The values are the kit's at the passive corner paired with the process
+    corner, from namsa.passive, and rz is 0 where the design has none.
+    """
+    if not isinstance(corner, str) or not corner:
+        raise CircuitError(f"corner: expected a name, got {corner!r}")
+    return _compensation(_instances(design), corner, _real(temp_c, "temp_c"))
+
+
+def ldo_circuit(op, design, mode, cload=0.0):
+    """Small-signal LDO cell, loop broken at fb ("loop") or fb on vout ("closed").
+
+    cload is an external capacitance from vout to vss in farads, beside the
+    on-chip bank.
+    """
+    if mode not in LDO_MODES:
+        raise CircuitError(f"mode: expected one of {', '.join(LDO_MODES)}, got {mode!r}")
+    cload = _not_negative(cload, "cload", "F")
+    instances = _instances(design)
+    corner, temp_c = _condition(op)
+    circuit, fb_load = _transistors(op, instances, mode)
+    for instance in instances:
+        if not _passive(instance):
+            continue
+        value = _passive_value(instance, corner, temp_c)
+        nets = instance["nets"]
+        if instance["model"] == netlist.MIM_MODEL:
+            circuit.add_capacitance(nets["c0"], nets["c1"], value)
+        else:
+            # the body terminal b carries no small-signal current
+            circuit.add_resistance(nets["r0"], nets["r1"], value)
+    if cload > 0:
+        circuit.add_capacitance(OUTPUT_NET, LDO_GROUND, cload)
+    circuit.add_voltage_source(SUPPLY_SOURCE, SUPPLY_NET, LDO_GROUND)
+    circuit.add_voltage_source(REFERENCE, REFERENCE_NET, LDO_GROUND)
+    circuit.add_current_source(OUTPUT_SOURCE, LDO_GROUND, OUTPUT_NET)
     if mode == "loop":
-        if "fb" not in circuit.nodes:
+        if FEEDBACK_NET not in circuit.nodes:
             raise CircuitError("no device has its gate on fb, the loop cannot be broken")
-        circuit.add_voltage_source(TEST_SOURCE, "fb", LDO_GROUND)
-        circuit.add_capacitance("vout", LDO_GROUND, max(fb_load, 0.0))
+        circuit.add_voltage_source(TEST_SOURCE, FEEDBACK_NET, LDO_GROUND)
+        circuit.add_capacitance(OUTPUT_NET, LDO_GROUND, fb_load)
     return circuit
 
 
-def ldo_loop_gain(op, design, frequencies):
+# ---------------------------------------------------------------------------
+# LDO loop with its compensation as values
+# ---------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class _Reduced:
+    """Nodal matrices of one analysis with the held and driven nets taken out."""
+    conductance: np.ndarray
+    capacitance: np.ndarray
+    drive_conductance: np.ndarray
+    drive_capacitance: np.ndarray
+    output: int
+    gate: int
+
+
+def _reduced(conductance, capacitance, index, kept, driven, output_capacitance):
+    rows = [index[name] for name in kept]
+    block = np.ix_(rows, rows)
+    output = kept.index(OUTPUT_NET)
+    own_capacitance = capacitance[block]
+    own_capacitance[output, output] += output_capacitance
+    if driven in index:
+        drive_conductance = -conductance[rows, index[driven]]
+        drive_capacitance = -capacitance[rows, index[driven]]
+    else:
+        drive_conductance = drive_capacitance = np.zeros(len(rows))
+    return _Reduced(conductance[block], own_capacitance, drive_conductance,
+                    drive_capacitance, output, kept.index(GATE_NET))
+
+
+def _largest(arrays):
+    """Elementwise largest of a list of equal arrays."""
+    return functools.reduce(np.maximum, arrays)
+
+
+def _checked_output(system, right, output, frequencies):
+    """One entry of the solution of each system, refused where a system is singular.
+
+    Each n by n matrix is scaled so that every row and then every column
+    peaks at 1, which bounds its 1-norm by n, and inverted.  n^2 times the
+    largest entry of the inverse then bounds the 1-norm condition number,
+    and a matrix is singular where that bound reaches 1 / SINGULAR_RATIO.
+    The inverse costs a fraction of the singular values that Circuit.solve
+    takes, and it shows the rounding-sized pivot of a floating node as a
+    huge entry just as they show a vanishing value.
+    """
+    size = system.shape[1]
+    magnitude = np.abs(system)
+    rows = _largest([magnitude[:, :, column] for column in range(size)])
+    rows[rows == 0] = 1.0
+    magnitude /= rows[:, :, None]
+    columns = _largest([magnitude[:, row, :] for row in range(size)])
+    columns[columns == 0] = 1.0
+    try:
+        inverse = np.linalg.inv(system / (rows[:, :, None] * columns[:, None, :]))
+        bound = size * size * np.abs(inverse).reshape(len(system), -1).max(axis=1)
+        singular = np.nonzero(~(bound * SINGULAR_RATIO < 1.0))[0]
+    except np.linalg.LinAlgError:
+        singular = np.nonzero(~_regular(system))[0]
+        if not singular.size:
+            raise CircuitError("singular system, a node floats") from None
+    if singular.size:
+        raise CircuitError(f"singular system at {frequencies[singular[0]]:g} Hz, a node floats")
+    # x = (1 / columns) S^-1 (right / rows), of which only the output entry
+    result = (np.einsum("kj,kj->k", inverse[:, output, :], right / rows)
+              / columns[:, output])
+    if not np.all(np.isfinite(result)):
+        raise CircuitError("solution is not finite, the system is near singular")
+    return result
+
+
+class LdoLoop:
+    """The LDO cell stamped once without cc, rz and the load bank.
+
+    The transistors of the operating point, the copy of fb's load on vout
+    and cload enter once.  stability and psrr_db take cc in farads, rz in
+    ohms (0 puts cc straight on gp) and the bank in farads, so that the
+    compensation candidates of a design loop share one stamping.
+    vdd and vref are held at zero and taken out of the nodal system, and fb
+    is driven (loop) or joined to vout (closed).
+    """
+
+    compensation = staticmethod(compensation)
+
+    def __init__(self, op, design, cload=0.0):
+        self.cload = _not_negative(cload, "cload", "F")
+        self.corner, self.temp_c = _condition(op)
+        self._instances = _instances(design)
+        circuit, fb_load = _transistors(op, self._instances, "loop")
+        if FEEDBACK_NET not in circuit.nodes:
+            raise CircuitError("no device has its gate on fb, the loop cannot be broken")
+        for net in (GATE_NET, OUTPUT_NET):
+            if net not in circuit.nodes:
+                raise CircuitError(f"no device on {net}, the cell cannot be compensated")
+        conductance, capacitance, _ = circuit.matrices()
+        index = {name: position for position, name in enumerate(circuit.nodes)}
+        kept = [name for name in circuit.nodes
+                if name not in (SUPPLY_NET, REFERENCE_NET, FEEDBACK_NET)]
+        self._loop = _reduced(conductance, capacitance, index, kept, FEEDBACK_NET,
+                              fb_load + self.cload)
+        # join fb to vout, row and column, for the closed loop
+        feedback, output = index[FEEDBACK_NET], index[OUTPUT_NET]
+        for matrix in (conductance, capacitance):
+            matrix[output, :] += matrix[feedback, :]
+            matrix[:, output] += matrix[:, feedback]
+        self._closed = _reduced(conductance, capacitance, index, kept, SUPPLY_NET, self.cload)
+
+    def design_compensation(self):
+        """(cc, rz, bank) of the design at the operating point's corner."""
+        return _compensation(self._instances, self.corner, self.temp_c)
+
+    @staticmethod
+    def _values(cc_farads, rz_ohms, bank_farads):
+        return (_not_negative(cc_farads, "cc", "F"), _not_negative(rz_ohms, "rz", "ohm"),
+                _not_negative(bank_farads, "bank", "F"))
+
+    @staticmethod
+    def _response(reduced, frequencies, values):
+        """Output per unit of the driven net over a grid, checked for singularity."""
+        cc, rz, bank = values
+        slope = 2j * np.pi * frequencies
+        system = reduced.conductance + slope[:, None, None] * reduced.capacitance
+        # cc in series with rz as one admittance from gp to vout
+        branch = slope * cc / (1.0 + slope * (cc * rz))
+        gate, output = reduced.gate, reduced.output
+        system[:, output, output] += slope * bank + branch
+        system[:, gate, gate] += branch
+        system[:, gate, output] -= branch
+        system[:, output, gate] -= branch
+        right = reduced.drive_conductance + slope[:, None] * reduced.drive_capacitance
+        return _checked_output(system, right, output, frequencies)
+
+    @staticmethod
+    def _point_response(reduced, frequency, values):
+        """Output per unit of the driven net at one frequency, unchecked."""
+        cc, rz, bank = values
+        slope = 2j * math.pi * frequency
+        system = reduced.conductance + slope * reduced.capacitance
+        branch = slope * cc / (1.0 + slope * (cc * rz))
+        gate, output = reduced.gate, reduced.output
+        system[output, output] += slope * bank + branch
+        system[gate, gate] += branch
+        system[gate, output] -= branch
+        system[output, gate] -= branch
+        right = reduced.drive_conductance + slope * reduced.drive_capacitance
+        try:
+            result = np.linalg.solve(system, right)[output]
+        except np.linalg.LinAlgError:
+            raise CircuitError(f"singular system at {frequency:g} Hz, a node floats") from None
+        if not cmath.isfinite(result):
+            raise CircuitError(f"solution is not finite at {frequency:g} Hz, "
+                               f"the system is near singular")
+        return result
+
+    def loop_gain(self, cc_farads, rz_ohms, bank_farads, frequencies):
+        """T = -v(vout) / v(fb) over a grid, checked for singularity at every point."""
+        values = self._values(cc_farads, rz_ohms, bank_farads)
+        return -self._response(self._loop, frequency_array(frequencies), values)
+
+    def stability(self, cc_farads, rz_ohms, bank_farads, frequencies=None):
+        """Unity-gain frequency and phase margin with the given compensation."""
+        values = self._values(cc_farads, rz_ohms, bank_farads)
+        grid = frequency_array(log_grid() if frequencies is None else frequencies)
+        gain = -self._response(self._loop, grid, values)
+
+        # the crossing's points lie between grid points already checked
+        def evaluate(points):
+            return np.array([-self._point_response(self._loop, point, values)
+                             for point in points])
+
+        return stability_margins(grid, gain, evaluate)
+
+    def psrr_db(self, cc_farads, rz_ohms, bank_farads, frequency):
+        """PSRR from vdd to vout at one frequency, closed loop, in dB."""
+        values = self._values(cc_farads, rz_ohms, bank_farads)
+        frequency = _real(frequency, "frequency")
+        gain = self._response(self._closed, frequency_array([frequency]), values)[0]
+        if gain == 0:
+            raise CircuitError(f"{OUTPUT_NET!r} does not respond to {SUPPLY_SOURCE!r}")
+        return float(-20 * np.log10(abs(gain)))
+
+
+# ---------------------------------------------------------------------------
+# LDO figures
+# ---------------------------------------------------------------------------
+
+def ldo_loop_gain(op, design, frequencies, cload=0.0):
     """T = -v(vout) / v(fb) with fb driven and vout loaded as fb loads it."""
-    circuit = ldo_circuit(op, design, "loop")
-    return circuit.loop_gain(frequencies, TEST_SOURCE, "fb", "vout")
+    circuit = ldo_circuit(op, design, "loop", cload)
+    return circuit.loop_gain(frequencies, TEST_SOURCE, FEEDBACK_NET, OUTPUT_NET)
 
 
-def ldo_stability(op, design, frequencies=None):
+def ldo_stability(op, design, frequencies=None, cload=0.0):
     """Unity-gain frequency and phase margin of the LDO loop."""
-    grid = log_grid() if frequencies is None else frequencies
-    circuit = ldo_circuit(op, design, "loop")
-
-    def evaluate(points):
-        return circuit.loop_gain(points, TEST_SOURCE, "fb", "vout")
-
-    return stability_margins(grid, evaluate(frequency_array(grid)), evaluate)
+    loop = LdoLoop(op, design, cload)
+    return loop.stability(*loop.design_compensation(), frequencies)
 
 
-def ldo_psrr_db(op, design, frequency):
+def ldo_psrr_db(op, design, frequency, cload=0.0):
     """PSRR from vdd to vout at one frequency, closed loop, in dB."""
     frequency = _real(frequency, "frequency")
     frequency_array([frequency])
-    return ldo_circuit(op, design, "closed").psrr_db(frequency, SUPPLY_SOURCE, "vout")
+    loop = LdoLoop(op, design, cload)
+    return loop.psrr_db(*loop.design_compensation(), frequency)
 
 
-def ldo_output_impedance(op, design, frequencies):
+def ldo_output_impedance(op, design, frequencies, cload=0.0):
     """Closed-loop impedance at vout in ohms, complex, over a grid."""
-    return ldo_circuit(op, design, "closed").impedance(frequencies, OUTPUT_SOURCE, "vout")
+    circuit = ldo_circuit(op, design, "closed", cload)
+    return circuit.impedance(frequencies, OUTPUT_SOURCE, OUTPUT_NET)

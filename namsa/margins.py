@@ -27,7 +27,7 @@ import sys
 
 import numpy as np
 
-from namsa import bench, dcop, netlist, report, runner
+from namsa import bench, dcop, netlist, passive, report, runner
 from namsa.char import lookup
 from namsa.runner import RunError
 
@@ -92,8 +92,9 @@ def printed_vectors(devices, models):
 def deck_text(cell, condition, vectors):
     name, corner, temperature, vdd, load, _ = condition
     prints = "\n".join(f"print {vector}" for vector in vectors)
+    kit_models = "\n".join(passive.model_lines(corner))
     return f"""* margins, {name}, {corner} {temperature} C {vdd} V {load:g} A
-.lib {runner.kit_library()} {corner}
+{kit_models}
 .include {pathlib.Path(cell).resolve()}
 .temp {temperature}
 .option klu noinit reltol=1e-4

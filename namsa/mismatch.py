@@ -336,6 +336,15 @@ def subcircuit(fet_path, model):
     fet_path = pathlib.Path(fet_path)
     if not fet_path.is_file():
         raise MismatchError(f"no fet model file at {fet_path}")
+    # The design loop asks for the same subcircuits thousands of times, so
+    # each file's parse is kept while its size and time stay the same.
+    status = fet_path.stat()
+    return list(_subcircuit(str(fet_path.resolve()), status.st_mtime_ns, status.st_size, model))
+
+
+@functools.lru_cache(maxsize=64)
+def _subcircuit(path, mtime_ns, size, model):
+    fet_path = pathlib.Path(path)
     statements = []
     inside = False
     for line in _lines(fet_path):
@@ -356,7 +365,7 @@ def subcircuit(fet_path, model):
             statements.append(stripped)
     if not statements:
         raise MismatchError(f"{fet_path}: no subcircuit {model}")
-    return statements
+    return tuple(statements)
 
 
 def subcircuit_parameters(fet_path, model):
@@ -402,6 +411,14 @@ def section_switches(library=None, section=None):
     section = section or f"{CORNER}_mm"
     if not library.is_file():
         raise MismatchError(f"no model library at {library}")
+    status = library.stat()
+    return dict(_section_switches(str(library.resolve()), status.st_mtime_ns, status.st_size,
+                                  section))
+
+
+@functools.lru_cache(maxsize=16)
+def _section_switches(path, mtime_ns, size, section):
+    library = pathlib.Path(path)
     values, inside, found = {}, False, False
     for line in _lines(library):
         fields = line.split()

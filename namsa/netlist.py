@@ -28,6 +28,10 @@ MIN_LENGTH_UM = {
 
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 
+# poly resistors that rz may take, 0.35 um wide
+RESISTOR_MODELS = ("sky130_fd_pr__res_high_po_0p35", "sky130_fd_pr__res_xhigh_po_0p35")
+RESISTOR_WIDTH_UM = 0.35
+
 # typical-corner MIM constants of the kit, farad per um2 and per um
 MIM_AREA_F_PER_UM2      = 2.00e-15
 MIM_PERIMETER_F_PER_UM  = 0.19e-15
@@ -55,9 +59,12 @@ CONNECTIONS = {
     "amp_mir":  [("XMmir",   ("ibias", "ibias", "vss", "vss"))],
 }
 
+# The gated bleed is the mirror sink below an nfet whose gate is on the pass
+# gate, so that it draws nothing at the drive end, where gp is low.
 BLEED_CONNECTIONS = {
-    "mirror": ("vout", "ibias", "vss", "vss"),
-    "gated":  ("vout", "gp", "vss", "vss"),
+    "mirror": [("XMbleed", ("vout", "ibias", "vss", "vss"))],
+    "gated":  [("XMbgate", ("vout", "gp", "bx", "vss")),
+               ("XMbleed", ("bx", "ibias", "vss", "vss"))],
 }
 
 
@@ -139,15 +146,44 @@ def check_design(design):
         form = _need(design["bleed"], "form", "bleed")
         if form not in BLEED_FORMS:
             raise ValueError(f"bleed.form: unknown form {form!r}")
+        if form == "gated":
+            fingers = _positive_int(_need(design["bleed"], "gate_nf", "bleed"),
+                                    "bleed.gate_nf")
+            if fingers % 2:
+                raise ValueError(f"bleed.gate_nf: finger count {fingers} is odd")
+    resistor(design)
     caps = _need(design, "cap_dict", "design")
     _positive_float(_need(caps, "cdecap_amp", "cap_dict"), "cap_dict.cdecap_amp")
     _positive_float(_need(caps, "cdecap_load", "cap_dict"), "cap_dict.cdecap_load")
     mim = _need(design, "mim", "design")
     for key in ("unit_w", "unit_l", "cc_w", "cc_l"):
         _positive_float(_need(mim, key, "mim"), f"mim.{key}")
-    _positive_int(_need(mim, "cload_units", "mim"), "mim.cload_units")
+    _positive_int(_need(mim, "bank_units", "mim"), "mim.bank_units")
     if abs(mim["unit_w"] - 25e-6) > 1e-12 or abs(mim["unit_l"] - 25e-6) > 1e-12:
         raise ValueError("mim.unit_w: the load unit is fixed at 25 um by 25 um")
+
+
+def resistor(design):
+    """rz of a design as {model, w, l, ohms} in um and ohms, or None without one.
+
+    design.yaml holds rz as a mapping of model, w and l in metres and the
+    ohms it has at tt 27 C; a number 0 (or no key) means cc on the pass gate.
+    """
+    value = design.get("rz", 0)
+    if value is None or (not isinstance(value, (dict, bool)) and value == 0):
+        return None
+    if not isinstance(value, dict):
+        raise ValueError(f"rz: expected a mapping of model, w, l and ohms, or 0, got {value!r}")
+    model = _need(value, "model", "rz")
+    if model not in RESISTOR_MODELS:
+        raise ValueError(f"rz.model: unknown resistor {model!r}, known are "
+                         f"{', '.join(RESISTOR_MODELS)}")
+    w_um = _on_grid(_positive_float(_need(value, "w", "rz"), "rz.w") * 1e6, "rz.w")
+    if abs(w_um - RESISTOR_WIDTH_UM) > 1e-9:
+        raise ValueError(f"rz.w: {model} is {RESISTOR_WIDTH_UM} um wide, got {w_um} um")
+    l_um = _on_grid(_positive_float(_need(value, "l", "rz"), "rz.l") * 1e6, "rz.l")
+    ohms = _positive_float(_need(value, "ohms", "rz"), "rz.ohms")
+    return {"model": model, "w": w_um, "l": l_um, "ohms": ohms}
 
 
 # ---------------------------------------------------------------------------
@@ -182,7 +218,7 @@ def ldo_instances(design):
     instances = []
     connections = dict(CONNECTIONS)
     if "bleed" in design:
-        connections["bleed"] = [("XMbleed", BLEED_CONNECTIONS[design["bleed"]["form"]])]
+        connections["bleed"] = BLEED_CONNECTIONS[design["bleed"]["form"]]
     for key in DEVICES:
         if key not in connections:
             continue
@@ -193,22 +229,34 @@ def ldo_instances(design):
             "nf": int(design["nf_dict"][key]),
         }
         for name, nets in connections[key]:
+            own = dict(params)
+            # the bleed's gate nfet takes the sink's flavour, width and length
+            if name == "XMbgate":
+                own["nf"] = int(design["bleed"]["gate_nf"])
             instances.append({
                 "name":   name,
                 "model":  model,
                 "nets":   dict(zip(("d", "g", "s", "b"), nets)),
-                "params": dict(params),
+                "params": own,
             })
     mim = design["mim"]
+    rz = resistor(design)
+    if rz is not None:
+        instances.append({
+            "name":   "XRz",
+            "model":  rz["model"],
+            "nets":   {"r0": "gp", "r1": "cz", "b": "vss"},
+            "params": {"w": rz["w"], "l": rz["l"], "ohms": rz["ohms"]},
+        })
     instances.append({
         "name":   "XCc",
         "model":  MIM_MODEL,
-        "nets":   {"c0": "gp", "c1": "vout"},
+        "nets":   {"c0": "gp" if rz is None else "cz", "c1": "vout"},
         "params": {"w": round(mim["cc_w"] * 1e6, 6), "l": round(mim["cc_l"] * 1e6, 6)},
     })
-    for index in range(1, mim["cload_units"] + 1):
+    for index in range(1, mim["bank_units"] + 1):
         instances.append({
-            "name":   f"XCload{index}",
+            "name":   f"XCbank{index}",
             "model":  MIM_MODEL,
             "nets":   {"c0": "vout", "c1": "vss"},
             "params": {"w": round(mim["unit_w"] * 1e6, 6), "l": round(mim["unit_l"] * 1e6, 6)},
@@ -222,6 +270,10 @@ def _format(value):
 
 def instance_line(instance):
     params = instance["params"]
+    if instance["model"] in RESISTOR_MODELS:
+        nets = " ".join(instance["nets"][t] for t in ("r0", "r1", "b"))
+        return (f"{instance['name']} {nets} {instance['model']} "
+                f"W={_format(params['w'])} L={_format(params['l'])}")
     if instance["model"] == MIM_MODEL:
         nets = " ".join(instance["nets"][t] for t in ("c0", "c1"))
         return (f"{instance['name']} {nets} {instance['model']} "

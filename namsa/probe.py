@@ -35,7 +35,7 @@ import sys
 
 import numpy as np
 
-from namsa import dcop, lti, netlist, report, runner, window
+from namsa import dcop, lti, netlist, passive, report, runner, window
 from namsa.blocks import ldo
 from namsa.runner import RunError
 
@@ -142,9 +142,10 @@ class ProbeResult:
 
 
 def transistors(design):
-    """Netlist transistor instances of a design, MIMs left out."""
+    """Netlist transistor instances of a design, MIMs and the resistor left out."""
     return [instance for instance in netlist.ldo_instances(design)
-            if instance["model"] != netlist.MIM_MODEL]
+            if instance["model"] != netlist.MIM_MODEL
+            and instance["model"] not in netlist.RESISTOR_MODELS]
 
 
 def device_vector(instance, quantity):
@@ -163,13 +164,13 @@ def printed_vectors(design):
 # ---------------------------------------------------------------------------
 
 def deck_text(cell, design, condition, vref=VREF_V, iref=IREF_A):
-    library = runner.kit_library()
     name, corner, temperature, vdd, load = condition
+    kit_models = "\n".join(passive.model_lines(corner))
     prints = "\n".join(f"print {vector}" for vector in printed_vectors(design))
     sweep = f"ac dec {AC_PER_DECADE} {AC_START_HZ:g} {AC_STOP_HZ:g}"
     return f"""* lti probe, {name}, {corner} {temperature} C {vdd} V {load:g} A
 {GENERATED}
-.lib {library} {corner}
+{kit_models}
 .include {cell}
 .temp {temperature}
 .option noinit

@@ -26,9 +26,10 @@ device types give each device's flavour, and corners and temps replace the
 single simulation environment.
 
 Every key is honoured by the design loop or refused.  psrr_fbw is the
-frequency of the loop's PSRR row.  cload, rsource, load_pole and v_res are
-held at the one value of FIXED that the loop and its benches build, and any
-other value is refused with the reason.  The loop sizes the tail, the
+frequency of the loop's PSRR row.  cload is the largest external load
+capacitance, at which and at zero the loop judges the phase margin rows.
+rsource, load_pole and v_res are held at the one value of FIXED that the
+loop and its benches build, and any other value is refused with the reason.  The loop sizes the tail, the
 mirror and the bleed at one length, so l_dict.amp_mir and l_dict.bleed
 must list the lengths of l_dict.amp_tail.
 """
@@ -53,7 +54,12 @@ OPTIONAL = {
     "dropout": "vdd min minus vout, the headroom of the least supply",
     "corners": "[tt], the report's single nominal environment",
     "temps":   "each corner's default temperature of the characterisation grid",
+    "out_of_reach": "[], every binding row ranked alike",
 }
+
+# binding rows that out_of_reach may name, the ranking's rows of the design loop
+RANKED_ROWS = ("amp_range", "amp_current", "vout_error", "load_regulation", "dropout",
+               "phase_margin", "loop_ugf", "vout_error_mc")
 
 # scalar numbers: unit, least value, whether the least is allowed, greatest
 NUMBERS = {
@@ -76,8 +82,6 @@ CURRENTS = ("iload", "iref", "iamp_max")
 
 # keys held at the one value that the loop builds: value, unit, reason
 FIXED = {
-    "cload":     (0.0,     "F",   "the design loop and its benches take no load "
-                                  "capacitance beside the bank yet"),
     "rsource":   (0.0,     "Ohm", "the benches drive vdd from an ideal source"),
     "load_pole": (False,   "",    "the design loop builds only the load_pole false case"),
     "v_res":     (10.0e-3, "V",   "the design loop searches its own V* grid and takes "
@@ -332,6 +336,7 @@ def normalise(data, path):
         raw = data.get(key, value)
         spec[key] = _bounded(path, key, _number(path, key, raw), least, closed, greatest, unit)
     spec["corners"], spec["temps"] = _conditions(path, data)
+    spec["out_of_reach"] = _row_names(path, data.get("out_of_reach", []))
     _refuse_unbuilt(path, spec)
     ordered = {key: spec[key] for key in REQUIRED + tuple(OPTIONAL)}
     ordered["defaulted"] = defaulted
@@ -358,6 +363,19 @@ def _refuse_unbuilt(path, spec):
                             f"differ from l_dict.amp_tail's "
                             f"{', '.join(f'{value:g}' for value in tail)} um, and the design "
                             f"loop sizes the tail, the mirror and the bleed at one length")
+
+
+def _row_names(path, value):
+    """out_of_reach: binding row names, each once, in the order given."""
+    if not isinstance(value, list):
+        raise SpecError(path, "out_of_reach", f"expected a list of row names, got {value!r}")
+    for name in value:
+        if name not in RANKED_ROWS:
+            raise SpecError(path, "out_of_reach", f"{name!r} is no binding row, known are "
+                                                  f"{' '.join(RANKED_ROWS)}")
+    if len(set(value)) != len(value):
+        raise SpecError(path, "out_of_reach", "a row is named twice")
+    return list(value)
 
 
 def _conditions(path, data):

@@ -11,13 +11,18 @@ the schematic level with the benches of benches/ (loop, dc, dropout, psrr,
 step, settle, startup) merged into one ngspice run per case and corner,
 with the loads looped inside the run.  The corners are tt at 27 C and the
 middle of the spec's supply pair, ss and sf at -40 C and the lowest
-supply, and ff at 125 C and the highest supply.
+supply, and ff at 125 C and the highest supply.  A spec with an external
+load capacitance cload has its phase margin taken at zero and at each
+non-zero value of ldo.cload_values, as the design loop judges it.  The
+merged run holds the loop bench at cload_ext 0, and the loop bench alone
+runs once more at each non-zero value, since its figures keep their names
+and counts.
 
 The predictors are compared with the simulation within the plan's bounds.
 
   figure           predicted by            simulated by                 bound
   amp_current      dcop.py, 5 loads        dc bench iq_ua               25 %
-  phase_margin     lti.py, 3 loads         loop bench pm_deg            8 deg
+  phase_margin     lti.py, 3 loads, cload  loop bench pm_deg, cload_ext 8 deg
   psrr             lti.py, 2 loads         psrr bench psrr_db           3 dB
   load_regulation  dcop.py, load ends      settle bench, settled tran   25 % or 0.5 mV
   vout_error       dcop.py, 5 loads        dc bench err_mv              2 mV
@@ -62,6 +67,9 @@ CORNERS = (("tt", 27.0, "middle"), ("ss", -40.0, "lowest"), ("sf", -40.0, "lowes
            ("ff", 125.0, "highest"))
 
 AC_GRID = lti.log_grid(1.0, 1.0e9, 10)
+
+# parameters of the loop bench that a spec sets, beside cload_ext
+LOOP_PARAMETERS = ("vref", "iref", "iload_lo", "iload_mid", "iload_hi")
 
 # figure, unit, bound, relative bound, least absolute bound
 BOUNDS = {
@@ -165,9 +173,21 @@ def bench_values(spec):
             "istep_lo": heavy / 10, "istep_hi": heavy}
 
 
-def label(corner, temp_c, vdd, load=None):
+def cload_values(spec):
+    """Non-zero external load capacitances of a spec's phase margin, F, in order."""
+    return [value for value in ldo.cload_values(spec) if value > 0]
+
+
+def loop_values(spec, cload):
+    """The loop bench's parameters alone, with cload_ext at `cload`."""
+    values = bench_values(spec)
+    return {**{name: values[name] for name in LOOP_PARAMETERS}, "cload_ext": cload}
+
+
+def label(corner, temp_c, vdd, load=None, cload=0.0):
     text = f"{corner} {temp_c:g} C {vdd:g} V"
-    return text if load is None else f"{text} {load * 1e6:g} uA"
+    text = text if load is None else f"{text} {load * 1e6:g} uA"
+    return text if not cload else f"{text} cload {cload * 1e12:g} pF"
 
 
 # ---------------------------------------------------------------------------
@@ -178,7 +198,10 @@ def predict(design, spec, corner, temp_c, vdd):
     """Predicted figures at one condition; a figure without a state is None.
 
     The keys follow the benches: iq_ua, err_mv, loadreg_mv (the load ends),
-    pm_deg and psrr_db (lists in load order), ugf_mhz and dropout_mv.
+    pm_deg and psrr_db (lists in load order), ugf_mhz and dropout_mv, all
+    at cload 0.  pm_deg_cload and ugf_mhz_cload hold, by each non-zero
+    value of cload_values, the margins in load order and the frequency at
+    the largest load.
     """
     vref, iref = spec["vout"], spec["iref"]
     loads = ldo.sweep_loads(spec)
@@ -192,9 +215,11 @@ def predict(design, spec, corner, temp_c, vdd):
             continue
         ops[load] = op
         start = dcop.state_vector(op)
+    cloads = cload_values(spec)
     figures = {"iq_ua": None, "err_mv": None, "loadreg_mv": None, "ugf_mhz": None,
                "pm_deg": [None, None, None], "psrr_db": [None, None], "dropout_mv": None,
-               "notes": notes}
+               "pm_deg_cload": {cload: [None, None, None] for cload in cloads},
+               "ugf_mhz_cload": dict.fromkeys(cloads), "notes": notes}
     if len(ops) == len(loads):
         figures["iq_ua"] = max(op.iq for op in ops.values()) * 1e6
         figures["err_mv"] = max(abs(op.nodes["vout"] - vref) for op in ops.values()) * 1e3
@@ -210,6 +235,15 @@ def predict(design, spec, corner, temp_c, vdd):
                 figures["ugf_mhz"] = margins.ugf_hz / 1e6
         else:
             notes.append(f"no phase margin at {load * 1e6:g} uA ({margins.note})")
+        for cload in cloads:
+            margins = lti.ldo_stability(ops[load], design, AC_GRID, cload=cload)
+            if not margins.crossed:
+                notes.append(f"no phase margin at {load * 1e6:g} uA, cload "
+                             f"{cload * 1e12:g} pF ({margins.note})")
+                continue
+            figures["pm_deg_cload"][cload][index] = margins.phase_margin_deg
+            if load == heavy:
+                figures["ugf_mhz_cload"][cload] = margins.ugf_hz / 1e6
     for index, load in enumerate((light, heavy)):
         if load in ops:
             figures["psrr_db"][index] = lti.ldo_psrr_db(ops[load], design, spec["psrr_fbw"])
@@ -234,19 +268,30 @@ def predicted_sigma(design, spec, condition):
 
 @dataclasses.dataclass
 class Simulated:
-    figures: dict | None
-    failure: str | None
+    figures:    dict | None
+    failure:    str | None
+    # loop bench runs at each non-zero cload, by cload in F
+    cload_runs: dict = dataclasses.field(default_factory=dict)
+
+
+def _bench_run(folder, benches, cell, corner, temp_c, vdd, values):
+    try:
+        found = bench.run(folder, benches, cell, corner, temp_c, vdd, values)
+    except (OSError, runner.RunError) as error:
+        return Simulated(None, " ".join(str(error).split()))
+    return Simulated(found, None)
 
 
 def simulate(case, spec, condition, build, root=ROOT):
     corner, temp_c, vdd = condition
     folder = pathlib.Path(build) / case.name / f"{corner}_{vdd:g}V"
-    try:
-        found = bench.run(folder, bench.BENCHES, pathlib.Path(root) / case.cell, corner,
-                          temp_c, vdd, bench_values(spec))
-    except (OSError, runner.RunError) as error:
-        return Simulated(None, " ".join(str(error).split()))
-    return Simulated(found, None)
+    cell = pathlib.Path(root) / case.cell
+    found = _bench_run(folder, bench.BENCHES, cell, corner, temp_c, vdd, bench_values(spec))
+    for cload in cload_values(spec):
+        found.cload_runs[cload] = _bench_run(folder / f"loop_cload_{cload * 1e12:g}pF",
+                                             ("loop",), cell, corner, temp_c, vdd,
+                                             loop_values(spec, cload))
+    return found
 
 
 def simulated_sigma(case, spec, root=ROOT):
@@ -344,25 +389,25 @@ def compare_condition(condition, predicted, simulated, spec):
     """Points of the five figures at one corner, as {figure: [Point]}."""
     corner, temp_c, vdd = condition
     light, middle, heavy = ldo.ac_loads(spec)
-    sim = simulated.figures
     failure = simulated.failure or ""
     prediction_note = "; ".join(predicted["notes"])
 
-    def pick(name, index=0):
-        return None if sim is None else sim[name][index]
+    def pick(name, index=0, run=simulated):
+        return None if run.figures is None else run.figures[name][index]
 
-    def note(pred, sim_value):
+    def note(pred, sim_value, run_failure):
         parts = []
         if pred is None and prediction_note:
             parts.append(prediction_note)
-        if sim_value is None and failure:
-            parts.append(f"run failed: {failure}")
+        if sim_value is None and run_failure:
+            parts.append(f"run failed: {run_failure}")
         return "; ".join(parts)
 
     points = {figure: [] for figure in FIGURES if figure != "offset_sigma"}
 
-    def add(figure, where, pred, sim_value):
-        points[figure].append(Point(where, pred, sim_value, note(pred, sim_value)))
+    def add(figure, where, pred, sim_value, run_failure=failure):
+        points[figure].append(Point(where, pred, sim_value,
+                                    note(pred, sim_value, run_failure)))
 
     add("amp_current", label(corner, temp_c, vdd), predicted["iq_ua"], pick("iq_ua"))
     add("vout_error", label(corner, temp_c, vdd), predicted["err_mv"], pick("err_mv"))
@@ -371,6 +416,13 @@ def compare_condition(condition, predicted, simulated, spec):
     for index, load in enumerate((light, middle, heavy)):
         add("phase_margin", label(corner, temp_c, vdd, load), predicted["pm_deg"][index],
             pick("pm_deg", index))
+    # a cload without its prediction or its run is a missing side, never a zero
+    for cload in cload_values(spec):
+        margins = predicted.get("pm_deg_cload", {}).get(cload, [None, None, None])
+        run = simulated.cload_runs.get(cload, Simulated(None, "no loop run at this cload"))
+        for index, load in enumerate((light, middle, heavy)):
+            add("phase_margin", label(corner, temp_c, vdd, load, cload), margins[index],
+                pick("pm_deg", index, run), run.failure or "")
     for index, load in enumerate((light, heavy)):
         add("psrr", label(corner, temp_c, vdd, load), predicted["psrr_db"][index],
             pick("psrr_db", index))
@@ -482,7 +534,9 @@ def run(root=ROOT, case_folder=CASE_FOLDER, build=BUILD_FOLDER, jobs=None, log=p
     simulated = runner.run_parallel(
         lambda item: simulate(item[0], specs_by_case[item[0].name], item[1], build, root),
         jobs_list, jobs=workers)
-    log(f"study: {len(jobs_list)} ngspice runs done")
+    # the loop bench runs again at each non-zero cload of a case
+    extra = sum(len(cload_values(specs_by_case[case.name])) for case, _ in jobs_list)
+    log(f"study: {len(jobs_list) + extra} ngspice runs done")
     results = []
     for case in found:
         spec, design = specs_by_case[case.name], designs[case.name]
@@ -562,6 +616,14 @@ as the design loop takes them. A case whose specification leaves sf out of
 its corners is sized without it and simulated at sf all the same, and
 sections 3 and 4 show where its design does not regulate there.
 
+A case whose specification sets an external load capacitance, cload, has
+its phase margin predicted and simulated at each corner and load at zero
+and at each non-zero value that the design loop judges, which is cload
+itself up to 10 nF. The merged run holds the loop bench with its cload_ext
+at zero, and the loop bench alone runs once more per corner and non-zero
+value. Each such point names its cload, and section 4 gives its margins in
+a table of their own.
+
 The predictors are compared with the simulation within the bounds of the
 plan, section 6.11, which the table below lists.
 
@@ -569,7 +631,8 @@ plan, section 6.11, which the table below lists.
 figure            predicted by                         simulated by                        bound
 ================  ===================================  ==================================  ==============
 amp_current       dcop.py, largest over 5 loads        dc bench iq_ua, the same 5 loads    25 %
-phase_margin      lti.py at 3 loads                    loop bench pm_deg (Tian's probe)    8 deg
+phase_margin      lti.py at 3 loads, at cload 0 and    loop bench pm_deg (Tian's probe),   8 deg
+                  the case's cload                     cload_ext 0 and the case's cload
 psrr              lti.py at 2 loads, psrr_fbw          psrr bench psrr_db                  3 dB
 load_regulation   dcop.py between the load ends        settle bench, settled tran levels   25 % or 0.5 mV
 vout_error        dcop.py, largest over 5 loads        dc bench err_mv, the same 5 loads   2 mV
@@ -640,7 +703,8 @@ def report_text(results, command="namsa study --update"):
         light, middle, heavy = ldo.ac_loads(result.spec)
         loads = f"{light * 1e6:g}, {middle * 1e6:.3g} and {heavy * 1e6:g} uA"
         out += [f"Compared figures of case {result.case.name}, at loads of {loads}.", ""]
-        rows, extra, notes = [], [], []
+        cloads = cload_values(result.spec)
+        rows, extra, loaded, notes = [], [], [], []
         for condition, predicted, simulated in result.conditions:
             where = label(*condition)
             sim = simulated.figures or {}
@@ -663,12 +727,34 @@ def report_text(results, command="namsa study --update"):
                           _cell(got("undershoot_mv"), 4),
                           f"{_cell(got('overshoot_mv', 0))}, {_cell(got('overshoot_mv', 1))}",
                           f"{_cell(got('settle_us', 0))}, {_cell(got('settle_us', 1))}"))
+            for cload in cloads:
+                run = simulated.cload_runs.get(cload, Simulated(None, None))
+                margins = predicted.get("pm_deg_cload", {}).get(cload, [None, None, None])
+                figures = run.figures or {}
+                loaded.append((where, f"{cload * 1e12:g}",
+                               ", ".join(_pair(margins[k], figures["pm_deg"][k]
+                                               if "pm_deg" in figures else None)
+                                         for k in range(3)),
+                               _pair(predicted.get("ugf_mhz_cload", {}).get(cload),
+                                     figures["ugf_mhz"][0] if "ugf_mhz" in figures
+                                     else None)))
             for text in predicted["notes"]:
                 notes.append(f"{where}, prediction: {text}")
             if simulated.failure:
                 notes.append(f"{where}, run: {simulated.failure}")
+            for cload, run in simulated.cload_runs.items():
+                if run.failure:
+                    notes.append(f"{where}, loop run at cload {cload * 1e12:g} pF: "
+                                 f"{run.failure}")
         out += [rst_table(("condition", "iq uA", "err mV", "loadreg mV",
                            "pm deg at 3 loads", "psrr dB at 2 loads"), rows), ""]
+        if loaded:
+            out += [f"Phase margin and unity-gain frequency of case {result.case.name} "
+                    "with its external load capacitance on vout, the loop bench's "
+                    "cload_ext, at the same loads. At cload 0 the phase margin stands "
+                    "in the table above and the unity-gain frequency in the next one.", ""]
+            out += [rst_table(("condition", "cload pF", "pm deg at 3 loads", "ugf MHz"),
+                              loaded), ""]
         out += [f"Further figures of case {result.case.name}. ugf and dropout are "
                 "predicted and simulated, the rest simulated alone: the dc bench's "
                 "load regulation, the step bench's undershoot and the startup bench's "

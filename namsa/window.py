@@ -16,7 +16,7 @@ import csv
 import pathlib
 import sys
 
-from namsa import netlist, report, runner
+from namsa import netlist, passive, report, runner
 from namsa import spec as specs
 from namsa.char import grid
 from namsa.runner import RunError
@@ -159,11 +159,11 @@ def probed_vectors(has_bleed=True, models=None):
 
 def deck_text(cell, corner, temperature, vdd, load, has_bleed=True, models=None,
               vref=VREF_V, iref=IREF_A):
-    library = runner.kit_library()
+    kit_models = "\n".join(passive.model_lines(corner))
     prints = "\n".join(f"print {vector}" for vector in probed_vectors(has_bleed, models))
     return f"""* window probe, {corner} {temperature} C {vdd} V {load:g} A
 {GENERATED}
-.lib {library} {corner}
+{kit_models}
 .include {cell}
 .temp {temperature}
 .option noinit

@@ -65,6 +65,10 @@ LOOP_POLE1_HZ       = 1e3
 LOOP_POLE2_BASE_HZ  = 200e3
 LOOP_POLE2_SLOPE    = 800e3 / 1e-3          # Hz per A of load
 
+# cload_ext on loop_two_pole's 1 ohm output adds a pole, 1 MHz with 159.15494 nF
+LOOP_ROUT           = 1.0
+LOOP_CLOAD_F        = 159.15494e-9
+
 # regulator: smooth lesser of vref - 3 mV - 2 ohm I and vdd - 150 ohm I
 REGULATOR_OFFSET_V  = 3e-3
 REGULATOR_DROOP     = 2.0
@@ -204,6 +208,54 @@ def test_loop_two_pole_margins_in_load_order(tmp_path, stub_kit):
           f"ugf {found['ugf_mhz'][0]} MHz, hand {hand[-1][0] / 1e6:.6g}")
     # margins far enough apart that a swapped load order fails
     assert min(abs(a - b) for a in hand_margins for b in hand_margins if a != b) > 3.0
+    assert found["pm_deg"] == [pytest.approx(margin, abs=PM_LIMIT_DEG) for margin in hand_margins]
+    assert found["ugf_mhz"] == [pytest.approx(hand[-1][0] / 1e6, rel=UGF_LIMIT)]
+
+
+def pole_crossing(gain, poles_hz):
+    """Unity-gain frequency and phase margin of A0 over one factor (1 + s/p) a pole.
+
+    |T| falls with frequency, so its fall through 1 is bisected in log frequency.
+    """
+    def magnitude(frequency):
+        return gain / math.prod(math.hypot(1.0, frequency / pole) for pole in poles_hz)
+
+    low, high = 1.0, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if magnitude(middle) > 1.0 else (low, middle)
+    ugf_hz = math.sqrt(low * high)
+    margin_deg = 180.0 - sum(math.degrees(math.atan(ugf_hz / pole)) for pole in poles_hz)
+    return ugf_hz, margin_deg
+
+
+def test_loop_deck_holds_an_external_capacitor_of_zero_by_default():
+    deck = bench.read_deck("loop")
+    assert deck.params["cload_ext"] == "0"
+    capacitors = [line.split() for line in deck.circuit if line.lower().startswith("c")]
+    assert capacitors == [["Cext_lp", "vout_lp", "0", "{cload_ext}"]]
+
+
+@pytest.mark.ngspice
+def test_loop_external_capacitance_adds_the_output_pole(tmp_path, stub_kit):
+    # cload_ext against Rout is a third pole, the same at every load
+    pole3_hz = 1.0 / (2.0 * math.pi * LOOP_ROUT * LOOP_CLOAD_F)
+    loads = (ILOAD_LO, ILOAD_MID, ILOAD_HI)
+    hand = [pole_crossing(LOOP_GAIN, (LOOP_POLE1_HZ, loop_pole2_hz(load), pole3_hz))
+            for load in loads]
+    hand_margins = [margin for _, margin in hand]
+    # the same cell without the capacitor, and with twice or half of it
+    bare = [two_pole_crossing(LOOP_GAIN, LOOP_POLE1_HZ, loop_pole2_hz(load))[1]
+            for load in loads]
+    found = run_hand(tmp_path, ["loop"], "loop_two_pole", {"cload_ext": LOOP_CLOAD_F})
+    print(f"loop with cload_ext: pm {found['pm_deg']} deg, hand "
+          f"{[round(m, 3) for m in hand_margins]}, without it {[round(m, 3) for m in bare]}; "
+          f"ugf {found['ugf_mhz'][0]} MHz, hand {hand[-1][0] / 1e6:.6g}")
+    for factor in (0.5, 2.0):
+        other = [pole_crossing(LOOP_GAIN, (LOOP_POLE1_HZ, loop_pole2_hz(load),
+                                           pole3_hz / factor))[1] for load in loads]
+        assert min(abs(a - b) for a, b in zip(other, hand_margins)) > 3 * PM_LIMIT_DEG
+    assert min(a - b for a, b in zip(bare, hand_margins)) > 3 * PM_LIMIT_DEG
     assert found["pm_deg"] == [pytest.approx(margin, abs=PM_LIMIT_DEG) for margin in hand_margins]
     assert found["ugf_mhz"] == [pytest.approx(hand[-1][0] / 1e6, rel=UGF_LIMIT)]
 
@@ -598,6 +650,13 @@ def test_merge_refuses_shared_element():
 def test_merge_refuses_shared_node():
     with pytest.raises(bench.BenchError, match="node a is also in first"):
         bench.merge([small_deck("first", "R1 a 0 1k"), small_deck("second", "R2 a 0 1k")])
+
+
+def test_deck_loads_the_passive_corner_of_the_process_corner():
+    deck = bench.deck_text(["dc"], CASES / "regulator.spice", "ss", -40.0, 1.2)
+    assert "/parameters_res_high.spice" in deck and "/res_high__cap_high.spice" in deck
+    assert "res_nom" not in deck and not any(line.startswith(".lib ")
+                                             for line in deck.splitlines())
 
 
 def test_merge_allows_shared_ground():

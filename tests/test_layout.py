@@ -1,13 +1,19 @@
 # ---------------------------------------------------------------------------
 # test_layout.py    layout primitive and assembly generator tests
 # ---------------------------------------------------------------------------
+import copy
+import hashlib
+
 import klayout.db as kdb
 import pytest
 
 from namsa.layout import primitives as prim
 from namsa.layout import tech
 from namsa.layout.assemble import split_fingers
-from namsa.layout.testcells import MOS_CELLS, build
+from namsa.layout.testcells import MOS_CELLS, RES_CELLS, build
+
+HIGH = "sky130_fd_pr__res_high_po_0p35"
+XHIGH = "sky130_fd_pr__res_xhigh_po_0p35"
 
 
 def new_layout():
@@ -158,6 +164,8 @@ def test_testcells_have_their_pins(tmp_path):
     expected = {"prim_mim": {"c0", "c1", "vss"}}
     for name, *_ in MOS_CELLS:
         expected[name] = {"d", "g", "s", "b"}
+    for name, *_ in RES_CELLS:
+        expected[name] = {"r0", "r1", "b"}
     assert set(names) == set(expected)
     for name in names:
         layout = kdb.Layout()
@@ -170,6 +178,65 @@ def test_testcells_have_their_pins(tmp_path):
             if index is not None:
                 found |= {s.text.string for s in top.shapes(index).each() if s.is_text()}
         assert found == expected[name]
+
+
+# ---------------------------------------------------------------------------
+# Poly resistor
+# ---------------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("model, implant, other", [(HIGH, "rpm", "urpm"), (XHIGH, "urpm", "rpm")])
+@pytest.mark.parametrize("length", [0.5, 5.6, 27.0])
+def test_poly_resistor_layers_and_size(model, implant, other, length):
+    layout = new_layout()
+    part = prim.poly_resistor(layout, model, 0.35, length)
+    l_nm = round(length * 1000)
+    # the marker is the body, 0.35 um wide and L long
+    body = shapes(part.cell, "polyres").merged()
+    assert body.count() == 1
+    assert (body.bbox().width(), body.bbox().height()) == (350, l_nm)
+    # poly runs 2.08 um past the body at each end
+    poly = shapes(part.cell, "poly").merged()
+    assert poly.count() == 1
+    assert poly.bbox() == kdb.Box(0, -2080, 350, l_nm + 2080)
+    # one 0.19 by 2 um slot a head, its inner edge on the body's end
+    slots = sorted((b.bbox() for b in shapes(part.cell, "licon").merged().each()), key=lambda b: b.bottom)
+    assert [(b.width(), b.height()) for b in slots] == [(190, 2000)] * 2
+    assert (slots[0].top, slots[1].bottom) == (0, l_nm)
+    assert (shapes(part.cell, "licon") & body).is_empty()
+    # implants over all the poly; the model's poly implant alone, 1.27 um wide
+    for name in ("psdm", "npc", implant):
+        assert (poly - shapes(part.cell, name)).is_empty(), name
+    assert shapes(part.cell, other).is_empty()
+    assert shapes(part.cell, implant).bbox().width() == 1270
+    # heads on met1, r0 below the body and r1 above it
+    assert set(part.terminals) == {"r0", "r1"}
+    (m0, r0), (m1, r1) = part.terminals["r0"], part.terminals["r1"]
+    assert m0 == m1 == "met1"
+    assert r0.top <= 80 and r1.bottom >= l_nm - 80
+    assert shapes(part.cell, "mcon").count() == 12
+    assert part.boxes["keepout"].contains(part.bbox.p1) and part.boxes["keepout"].contains(part.bbox.p2)
+
+
+@pytest.mark.parametrize("model, w, l, words", [
+    (HIGH, 0.69, 5.0, "0.35 um wide"),
+    (XHIGH, 0.345, 5.0, "0.35 um wide"),
+    (XHIGH, 0.35, 0.495, "below the least"),
+    (HIGH, 0.35, 5.0001, "grid"),
+    (HIGH, 0.35, -5.0, "positive"),
+    ("sky130_fd_pr__res_generic_po", 0.35, 5.0, "unknown poly resistor"),
+    ("sky130_fd_pr__res_xhigh_po_0p69", 0.69, 5.0, "unknown poly resistor"),
+    (None, 0.35, 5.0, "unknown poly resistor"),
+])
+def test_bad_poly_resistor_refused(model, w, l, words):
+    with pytest.raises(ValueError, match=words) as info:
+        prim.poly_resistor(new_layout(), model, w, l)
+    assert len(str(info.value).splitlines()) == 1
+
+
+def test_poly_resistor_unknown_kit_refused():
+    with pytest.raises(ValueError, match="unknown kit 'nokit'"):
+        prim.poly_resistor(new_layout(), XHIGH, 0.35, 5.0, kit="nokit")
 
 
 # ---------------------------------------------------------------------------
@@ -199,11 +266,33 @@ def test_mim_array_counts_and_terminals():
         prim.mim_array(layout, 10.0, 10.0, 0)
 
 
-def test_ldo_layout_holds_every_device_and_port():
+RZ = {
+    "xhigh": {"model": XHIGH, "w": 3.5e-07, "l": 5.6e-06, "ohms": 41100.0},
+    "high":  {"model": HIGH,  "w": 3.5e-07, "l": 2.7e-05, "ohms": 27800.0},
+}
+
+
+def variant(path="designs/ldo/design.yaml", rz=None, gated=False):
+    """A design file's mapping with the given rz (none for None) and a gated bleed put in."""
+    from namsa import netlist
+
+    design = copy.deepcopy(netlist.load_design(path))
+    if rz:
+        design["rz"] = dict(RZ[rz])
+    else:
+        design.pop("rz", None)
+    if gated:
+        design["bleed"] = {"form": "gated", "gate_nf": 2}
+    return design
+
+
+@pytest.mark.parametrize("rz, gated", [(None, False), ("xhigh", False), ("high", False),
+                                       (None, True), ("xhigh", True)])
+def test_ldo_layout_holds_every_device_and_port(rz, gated):
     from namsa import netlist
     from namsa.layout.ldo import PORTS, build
 
-    design = netlist.load_design("designs/ldo/design.yaml")
+    design = variant(rz=rz, gated=gated)
     instances = netlist.ldo_instances(design)
     layout = build(design)
     top = layout.top_cell()
@@ -214,6 +303,9 @@ def test_ldo_layout_holds_every_device_and_port():
     # every MIM instance is one capm
     mims = [i for i in instances if i["model"].endswith("cap_mim_m3_1")]
     assert shapes(top, "capm").count() == len(mims)
+    # every poly resistor is one marked body
+    resistors = [i for i in instances if i["model"] in tech.RESISTORS]
+    assert shapes(top, "polyres").merged().count() == len(resistors) == (1 if rz else 0)
     # ports labelled on metal in the top cell itself
     labels = set()
     for label, _ in tech.LABEL_LAYERS.values():
@@ -235,3 +327,132 @@ def test_row_fingers_square_and_even(nf, w, l):
         width = max(rows) * (290 + l * 1000)
         height = len(rows) * (w * 1000 + 3500)
         assert 0.5 < width / height < 2.0
+
+
+# ---------------------------------------------------------------------------
+# LDO with rz
+# ---------------------------------------------------------------------------
+
+
+def connectivity(layout):
+    """Nets of the routing layers, poly under the resistor marker cut out.
+
+    via3 over a capm joins the MIM's top plate, not its bottom plate, so it
+    is left out; the top plate's met4 is then its own net's.
+    """
+    top = layout.top_cell()
+
+    def region(name):
+        return kdb.Region(top.begin_shapes_rec(prim.layer(layout, name)))
+
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
+    layers = {name: l2n.make_layer(prim.layer(layout, name), name)
+              for name in ("licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3", "met4")}
+    layers["poly"] = l2n.make_layer("poly")
+    layers["poly"].insert(region("poly") - region("polyres"))
+    layers["via3"] = l2n.make_layer("via3")
+    layers["via3"].insert(region("via3") - region("capm"))
+    order = ("poly", "licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3", "via3", "met4")
+    for name in order:
+        l2n.connect(layers[name])
+    for lower, upper in zip(order, order[1:]):
+        l2n.connect(layers[lower], layers[upper])
+    l2n.extract_netlist()
+    return l2n, layers, region
+
+
+@pytest.mark.parametrize("rz, gated", [("xhigh", False), ("high", False), ("xhigh", True)])
+def test_ldo_rz_body_between_gp_and_cz(rz, gated):
+    from namsa import netlist
+    from namsa.layout.ldo import build
+
+    design = variant(rz=rz, gated=gated)
+    instances = {i["name"]: i for i in netlist.ldo_instances(design)}
+    layout = build(design)
+    l2n, layers, region = connectivity(layout)
+    # one body of XRz's size, in the model's implant
+    bodies = list(region("polyres").merged().each())
+    assert len(bodies) == 1
+    body = bodies[0].bbox()
+    params = instances["XRz"]["params"]
+    assert (body.width(), body.height()) == (round(params["w"] * 1000), round(params["l"] * 1000))
+    implant = tech.RESISTORS[instances["XRz"]["model"]]["implant"]
+    assert (kdb.Region(body) - region(implant)).is_empty()
+    # head r0 below the body, r1 above, on two nets
+    r0 = l2n.probe_net(layers["met1"], kdb.Point(body.center().x, body.bottom - 1000))
+    r1 = l2n.probe_net(layers["met1"], kdb.Point(body.center().x, body.top + 1000))
+    assert r0 is not None and r1 is not None
+    assert r0.cluster_id != r1.cluster_id
+    # r0 is gp: it gates the pass device (and the bleed's gate nfet)
+    gp_gates = sum(i["params"]["nf"] for i in instances.values() if i["nets"].get("g") == "gp")
+    poly = l2n.shapes_of_net(r0, layers["poly"], True)
+    assert (poly & region("diff")).merged().count() == gp_gates
+    assert (l2n.shapes_of_net(r1, layers["poly"], True) & region("diff")).is_empty()
+    # r1 is cz: it reaches the top plate of cc, and gp no longer does
+    cc = instances["XCc"]["params"]
+    capms = [c.bbox() for c in region("capm").merged().each()]
+    plate = [c for c in capms if (c.width(), c.height()) == (round(cc["w"] * 1000), round(cc["l"] * 1000))]
+    assert len(plate) == 1
+    for net, joined in ((r1, True), (r0, False)):
+        met4 = l2n.shapes_of_net(net, layers["met4"], True)
+        assert (not (met4 & kdb.Region(plate[0])).is_empty()) == joined
+    # a substrate tap beside the resistor, within 3 um of its poly
+    taps = region("tap")
+    near = kdb.Region(region("poly").interacting(kdb.Region(body)).bbox().enlarged(3000, 3000))
+    assert not (taps & near).is_empty()
+    # the resistor stands between the trunk zone and the capacitors
+    assert body.right < plate[0].left
+
+
+def layout_digest(layout):
+    """sha256 over every cell's shapes and instances, in name order."""
+    digest = hashlib.sha256()
+    for cell in sorted(layout.each_cell(), key=lambda c: c.name):
+        digest.update(cell.name.encode())
+        for index in sorted(layout.layer_indexes(),
+                            key=lambda i: (layout.get_info(i).layer, layout.get_info(i).datatype)):
+            items = sorted(str(shape) for shape in cell.shapes(index).each())
+            if items:
+                info = layout.get_info(index)
+                digest.update(f"{info.layer}/{info.datatype}".encode())
+                for item in items:
+                    digest.update(item.encode())
+        for item in sorted(f"{layout.cell(i.cell_index).name} {i.trans}" for i in cell.each_inst()):
+            digest.update(item.encode())
+    return digest.hexdigest()
+
+
+# digest of the hand-sized design's layout as drawn before rz existed
+HAND_DIGEST = "8069f863cf45d12ffbf11dee580c32cc08ac2f7514f8948e642459ca8f25bd95"
+
+
+def test_ldo_layout_without_rz_unchanged():
+    from namsa.layout.ldo import build
+
+    path = "tests/cases/ldo_hand/design.yaml"
+    plain = variant(path)
+    assert "rz" not in plain
+    assert layout_digest(build(plain)) == HAND_DIGEST
+    # rz of 0 or none is no resistor
+    for value in (0, 0.0, None):
+        design = variant(path)
+        design["rz"] = value
+        assert layout_digest(build(design)) == HAND_DIGEST, value
+
+
+def test_ldo_resistor_refusals():
+    from namsa.layout.assemble import build_block
+
+    base = [{"name": "XMn", "model": "sky130_fd_pr__nfet_01v8", "nets": {"d": "a", "g": "b", "s": "vss", "b": "vss"},
+             "params": {"w": 1.0, "l": 0.5, "nf": 2}}]
+    rz = {"name": "XRz", "model": XHIGH, "nets": {"r0": "a", "r1": "c", "b": "vss"},
+          "params": {"w": 0.35, "l": 5.6, "ohms": 41100.0}}
+    build_block(new_layout(), "ok", ("a", "vss"), base + [rz])
+    with pytest.raises(ValueError, match="one poly resistor"):
+        build_block(new_layout(), "two", ("a", "vss"), base + [rz, dict(rz, name="XR2")])
+    with pytest.raises(ValueError, match="substrate is vss"):
+        build_block(new_layout(), "body", ("a", "vss"), base + [dict(rz, nets={"r0": "a", "r1": "c", "b": "x"})])
+    with pytest.raises(ValueError, match="0.35 um wide"):
+        build_block(new_layout(), "wide", ("a", "vss"), base + [dict(rz, params={"w": 0.69, "l": 5.6})])
+    with pytest.raises(ValueError, match="no layout for instances XRz"):
+        build_block(new_layout(), "other", ("a", "vss"), base + [dict(rz, model="sky130_fd_pr__res_generic_po")])

@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # test_lti.py    small-signal engine against hand figures and ngspice
 # ---------------------------------------------------------------------------
+import copy
 import dataclasses
 import math
 import pathlib
@@ -8,7 +9,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from namsa import dcop, lti, netlist, probe
+from namsa import dcop, lti, netlist, passive, probe
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 # the hand-sized LDO of plan step 1, on which the issue holds lti.py to ngspice
@@ -32,6 +33,32 @@ STAGE_RESISTANCE    = 1.0e4
 STAGE1_GM           = 1.0e-3
 STAGE2_GM           = 1.0e-2
 HAND_LIMIT_DEG      = 0.5
+
+# stand-ins for namsa.passive, the kit's typical MIM and a poly resistor
+STAND_IN_OHMS_PER_UM = 2000.0
+RZ_MODEL             = netlist.RESISTOR_MODELS[0]
+RZ_LENGTH_UM         = 2.0
+
+
+# ---------------------------------------------------------------------------
+# Passive stand-ins
+# ---------------------------------------------------------------------------
+# namsa.passive is being filled in while these tests are written, so every
+# test takes these stand-ins, and the corner tests put corner-dependent ones
+# over them
+
+def stand_in_ohms(model, l_um, corner, temp_c, folder=None):
+    return STAND_IN_OHMS_PER_UM * l_um
+
+
+def stand_in_mim(w_um, l_um, corner="tt", temp_c=27.0, folder=None):
+    return netlist.mim_capacitance(w_um, l_um)
+
+
+@pytest.fixture(autouse=True)
+def typical_passives(monkeypatch):
+    monkeypatch.setattr(passive, "ohms", stand_in_ohms)
+    monkeypatch.setattr(passive, "mim_capacitance", stand_in_mim)
 
 
 # ---------------------------------------------------------------------------
@@ -450,9 +477,8 @@ def test_floating_node_refused():
         circuit.solve([1.0], {"vs": 1.0})
 
 
-@pytest.mark.parametrize("seed", range(20))
-def test_floating_network_with_unequal_values_refused(seed):
-    # unequal values let LU end on a rounding-sized pivot instead of zero
+def floating_network(seed):
+    """A driven node beside a floating network of unequal random values."""
     rng = np.random.default_rng(seed)
     values = 10 ** rng.uniform(-6, -2, 4)
     circuit = lti.Circuit("0")
@@ -462,6 +488,13 @@ def test_floating_network_with_unequal_values_refused(seed):
     circuit.add_conductance("c", "d", values[1])
     circuit.add_conductance("d", "b", values[2])
     circuit.add_transconductance("b", "c", "a", "0", values[3])
+    return circuit
+
+
+@pytest.mark.parametrize("seed", range(20))
+def test_floating_network_with_unequal_values_refused(seed):
+    # unequal values let LU end on a rounding-sized pivot instead of zero
+    circuit = floating_network(seed)
     with pytest.raises(lti.CircuitError, match="singular"):
         circuit.solve(lti.log_grid(1.0, 1.0e6, 2), {"vs": 1.0})
 
@@ -593,7 +626,7 @@ def test_output_impedance_is_capacitive_at_1_ghz(design, table_point):
     impedance = lti.ldo_output_impedance(table_point, design, [1.0e9])[0]
     capacitance = 1 / (2 * math.pi * 1.0e9 * abs(impedance))
     branches = vout_capacitances(table_point, design)
-    bank = design["mim"]["cload_units"] * netlist.mim_capacitance(25.0, 25.0)
+    bank = design["mim"]["bank_units"] * netlist.mim_capacitance(25.0, 25.0)
     print(f"vout at 1 GHz: {capacitance * 1e12:.3f} pF, load bank {bank * 1e12:.3f} pF, "
           f"sum on vout {sum(branches) * 1e12:.3f} pF")
     assert math.degrees(np.angle(impedance)) == pytest.approx(-90.0, abs=2.0)
@@ -677,3 +710,470 @@ def test_phase_at_grid_start_just_past_the_limit(start_deg, read):
     assert found.crossed is read
     if not read:
         assert "positive at low frequency" in found.note
+
+
+# ---------------------------------------------------------------------------
+# rz against a closed-form loop
+# ---------------------------------------------------------------------------
+# A hand operating point on the hand design's nets makes the cell two
+# stages.  The input pair has gm1 and no gds or gmbs, so the tail sits at
+# v(fb) / 2, and both loads share one gm, so the mirror delivers
+# gm1 v(fb) / 2 beside the gm1 v(fb) / 2 of XMin_o, gm1 v(fb) in all, into
+# gp.  XMld_o alone loads gp with g1, and XMser's cgs puts C1 from gp to
+# ac ground.  The pass has gm2 and, with the bleed, go on vout, where CL
+# (cload plus bank) hangs.  With Y = s Cc / (1 + s Cc Rz) from gp to vout,
+# KCL at gp and at vout gives
+#   (g1 + s C1 + Y) v(gp) - Y v(vout) = gm1 v(fb)
+#   (gm2 - Y) v(gp) + (go + s CL + Y) v(vout) = 0
+# and so T = -v(vout) / v(fb) = gm1 gm2 (1 - s Cc (1/gm2 - Rz)) / D(s) with
+#   D(s) = (g1 + s C1)(go + s CL)(1 + s Cc Rz) + s Cc (g1 + go + gm2)
+#          + s^2 Cc (C1 + CL).
+# The zero lies in the right half plane below Rz = 1/gm2 and in the left
+# above it.  With the values below, closed_form_margin gives 70.07 deg at
+# Rz = 0, 72.56 deg at 1 kohm and 75.03 deg at 2 kohm, and with the zero
+# mirrored 71.14 and 68.25 deg, so the bound tells each apart.
+
+HAND_GM1            = 50.0e-6
+HAND_GM_LOAD        = 40.0e-6
+HAND_G1             = 0.5e-6
+HAND_GM2            = 5.0e-3
+HAND_GDS_PASS       = 20.0e-6
+HAND_GDS_BLEED      = 1.0e-6
+HAND_GM_BIAS        = 10.0e-6
+HAND_C1             = 1.0e-12
+HAND_CC             = 2.0e-12
+HAND_CL             = 50.0e-12
+HAND_RZ             = 1.0e3
+# refinement to a part in 1e9 of frequency, rounding besides
+CLOSED_PM_LIMIT_DEG = 1.0e-6
+CLOSED_UGF_LIMIT    = 1.0e-8
+# least distance of a wrong loop's margin from the true one
+WRONG_LOOP_DEG      = 0.5
+
+HAND_DEVICES = {
+    "XMser":   {"gm": HAND_GM2, "gds": HAND_GDS_PASS, "cgs": HAND_C1},
+    "XMin_d":  {"gm": HAND_GM1},
+    "XMin_o":  {"gm": HAND_GM1},
+    "XMld_d":  {"gm": HAND_GM_LOAD},
+    "XMld_o":  {"gm": HAND_GM_LOAD, "gds": HAND_G1},
+    "XMtail":  {"gm": HAND_GM_BIAS},
+    "XMmir":   {"gm": HAND_GM_BIAS},
+    "XMbleed": {"gm": HAND_GM_BIAS, "gds": HAND_GDS_BLEED},
+}
+
+
+@dataclasses.dataclass
+class HandDevice:
+    name: str
+    nets: dict
+    gm: float
+    gds: float = 0.0
+    gmbs: float = 0.0
+    cgs: float = 0.0
+    cgd: float = 0.0
+    cgb: float = 0.0
+    cdb: float = 0.0
+
+
+@dataclasses.dataclass
+class HandPoint:
+    corner: str
+    temp_c: float
+    devices: dict
+
+
+def hand_point(design, changes=None):
+    """Hand operating point on the design's nets, with some device values changed."""
+    devices = {}
+    for instance in netlist.ldo_instances(design):
+        name = instance["name"]
+        if name in HAND_DEVICES:
+            values = {**HAND_DEVICES[name], **(changes or {}).get(name, {})}
+            devices[name] = HandDevice(name, instance["nets"], **values)
+    assert sorted(devices) == sorted(HAND_DEVICES)
+    return HandPoint("tt", 27.0, devices)
+
+
+def closed_form_gain(frequency, rz, load=HAND_CL, zero_sign=1.0):
+    """T(j 2 pi f) of the derivation above; zero_sign -1 mirrors the zero."""
+    s = 2j * math.pi * frequency
+    go = HAND_GDS_PASS + HAND_GDS_BLEED
+    numerator = HAND_GM1 * HAND_GM2 * (1 - zero_sign * s * HAND_CC * (1 / HAND_GM2 - rz))
+    denominator = ((HAND_G1 + s * HAND_C1) * (go + s * load) * (1 + s * HAND_CC * rz)
+                   + s * HAND_CC * (HAND_G1 + go + HAND_GM2)
+                   + s * s * HAND_CC * (HAND_C1 + load))
+    return numerator / denominator
+
+
+def closed_form_margin(rz, load=HAND_CL, zero_sign=1.0):
+    """Unity crossing by bisection to rounding, and the margin there."""
+    low, high = math.log(1.0e3), math.log(1.0e9)
+    assert abs(closed_form_gain(math.exp(low), rz, load, zero_sign)) > 1
+    assert abs(closed_form_gain(math.exp(high), rz, load, zero_sign)) < 1
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if abs(closed_form_gain(math.exp(middle), rz, load, zero_sign)) > 1:
+            low = middle
+        else:
+            high = middle
+    ugf = math.exp(0.5 * (low + high))
+    margin = 180.0 + math.degrees(np.angle(closed_form_gain(ugf, rz, load, zero_sign)))
+    assert 0.0 < margin < 180.0
+    return ugf, margin
+
+
+@pytest.mark.parametrize("rz", [0.0, HAND_RZ])
+def test_rz_loop_matches_closed_form(design, rz):
+    loop = lti.LdoLoop(hand_point(design), design, cload=HAND_CL)
+    found = loop.stability(HAND_CC, rz, 0.0)
+    ugf, margin = closed_form_margin(rz)
+    print(f"rz {rz:g} ohm: lti {found.phase_margin_deg:.9f} deg {found.ugf_hz:.10g} Hz, "
+          f"closed form {margin:.9f} deg {ugf:.10g} Hz")
+    assert found.crossed
+    assert found.ugf_hz == pytest.approx(ugf, rel=CLOSED_UGF_LIMIT)
+    assert found.phase_margin_deg == pytest.approx(margin, abs=CLOSED_PM_LIMIT_DEG)
+    assert found.dc_gain_db == pytest.approx(
+        20 * math.log10(abs(closed_form_gain(1.0, rz))), abs=1e-9)
+    # the bound would fail a loop with twice rz or the zero mirrored
+    wrong = [closed_form_margin(rz, zero_sign=-1.0)[1]]
+    if rz:
+        wrong.append(closed_form_margin(2 * rz)[1])
+    for other in wrong:
+        assert abs(other - found.phase_margin_deg) > WRONG_LOOP_DEG
+
+
+def test_cload_sits_beside_the_bank_in_the_closed_form(design):
+    # half the load as cload and half as bank is the closed form's whole CL
+    loop = lti.LdoLoop(hand_point(design), design, cload=HAND_CL / 2)
+    found = loop.stability(HAND_CC, HAND_RZ, HAND_CL / 2)
+    ugf, margin = closed_form_margin(HAND_RZ)
+    assert found.ugf_hz == pytest.approx(ugf, rel=CLOSED_UGF_LIMIT)
+    assert found.phase_margin_deg == pytest.approx(margin, abs=CLOSED_PM_LIMIT_DEG)
+
+
+@pytest.mark.parametrize("smaller, larger", [(HAND_CL, 2 * HAND_CL), (2 * HAND_CL, HAND_CL)])
+def test_cload_lowers_the_hand_margin(design, smaller, larger):
+    low, high = sorted((smaller, larger))
+    light = lti.LdoLoop(hand_point(design), design, cload=low).stability(HAND_CC, HAND_RZ, 0.0)
+    heavy = lti.LdoLoop(hand_point(design), design, cload=high).stability(HAND_CC, HAND_RZ, 0.0)
+    assert heavy.phase_margin_deg == pytest.approx(closed_form_margin(HAND_RZ, high)[1],
+                                                   abs=CLOSED_PM_LIMIT_DEG)
+    # the output pole moves down with the load and takes margin with it
+    assert heavy.phase_margin_deg < light.phase_margin_deg - 10.0
+
+
+# ---------------------------------------------------------------------------
+# Crossing refinement
+# ---------------------------------------------------------------------------
+
+def counted(evaluate, calls):
+    def wrapper(points):
+        calls.append(points[0])
+        return evaluate(points)
+    return wrapper
+
+
+def test_secant_crossing_takes_few_evaluations():
+    # bisection to a part in 1e9 from a tenth of a decade takes some 28
+    calls = []
+    grid = lti.log_grid(1.0, 1.0e9, 10)
+    found = lti.stability_margins(grid, closed_form_gain(grid, HAND_RZ),
+                                  counted(lambda f: closed_form_gain(f, HAND_RZ), calls))
+    ugf, margin = closed_form_margin(HAND_RZ)
+    print(f"secant crossing: {len(calls)} evaluations")
+    assert len(calls) <= 6
+    assert found.ugf_hz == pytest.approx(ugf, rel=CLOSED_UGF_LIMIT)
+    assert found.phase_margin_deg == pytest.approx(margin, abs=CLOSED_PM_LIMIT_DEG)
+
+
+@pytest.mark.parametrize("power", [8, 40, 200])
+def test_crossing_of_a_steep_bend_is_found(power):
+    # log|T| flat near the low grid point and plunging near the high one;
+    # at the steepest bend secant steps stall on one side until bisection
+    # takes over
+    low, high = math.log(100.0), math.log(1000.0)
+    crossing = low + 0.999 * (high - low)
+
+    def gain(frequencies):
+        share = (np.log(np.asarray(frequencies, dtype=float)) - low) / (high - low)
+        level = np.maximum(1.0 - (np.maximum(share, 0.0) / 0.999) ** power, -5.0)
+        return np.exp(level) * np.exp(-1j * share)
+
+    calls = []
+    grid = [10.0, 100.0, 1000.0, 10000.0]
+    found = lti.stability_margins(grid, gain(grid), counted(gain, calls))
+    print(f"steep bend, power {power}: {len(calls)} evaluations")
+    assert found.ugf_hz == pytest.approx(math.exp(crossing), rel=1e-9)
+    assert len(calls) < lti.CROSSING_STEPS
+
+
+def test_crossing_on_a_grid_point_needs_no_evaluation():
+    calls = []
+    grid = [1.0, 10.0, 100.0, 1000.0]
+    found = lti.stability_margins(grid, [100.0, 10.0, 1.0, 0.1],
+                                  counted(lambda f: np.full(len(f), 0.5 + 0j), calls))
+    assert found.ugf_hz == pytest.approx(100.0, rel=1e-12)
+    assert calls == []
+
+
+# ---------------------------------------------------------------------------
+# LdoLoop against the circuit path
+# ---------------------------------------------------------------------------
+# ldo_circuit stamps every element into a Circuit and solves the full MNA
+# system with its sources, as lti did before LdoLoop
+
+SAME_UGF            = 1.0e-9
+SAME_PM_DEG         = 1.0e-7
+SAME_PSRR_DB        = 1.0e-9
+PSRR_FREQUENCIES    = (1.0e3, 1.0e6)
+
+
+def with_rz(design, length_um=RZ_LENGTH_UM, form=None):
+    """The design with rz of the given length, and another bleed form if named."""
+    changed = copy.deepcopy(design)
+    changed["rz"] = {"model": RZ_MODEL, "w": netlist.RESISTOR_WIDTH_UM * 1e-6,
+                     "l": length_um * 1e-6, "ohms": STAND_IN_OHMS_PER_UM * length_um}
+    if form == "gated":
+        changed["bleed"] = {**changed["bleed"], "form": "gated", "gate_nf": 8}
+    netlist.check_design(changed)
+    return changed
+
+
+@pytest.fixture(scope="module")
+def gated_design(design):
+    return with_rz(design, form="gated")
+
+
+@pytest.fixture(scope="module")
+def gated_point(gated_design):
+    _, corner, temperature, vdd, load = CONDITION
+    return dcop.solve(gated_design, corner, temperature, vdd, load)
+
+
+def circuit_margins(point, design, cload=0.0, grid=None):
+    circuit = lti.ldo_circuit(point, design, "loop", cload)
+    grid = lti.log_grid() if grid is None else grid
+
+    def evaluate(points):
+        return circuit.loop_gain(points, lti.TEST_SOURCE, "fb", "vout")
+
+    return lti.stability_margins(grid, evaluate(grid), evaluate)
+
+
+def circuit_psrr(point, design, frequency, cload=0.0):
+    return lti.ldo_circuit(point, design, "closed", cload).psrr_db(
+        frequency, lti.SUPPLY_SOURCE, "vout")
+
+
+def assert_same(found, expected):
+    assert found.crossed and expected.crossed
+    assert found.ugf_hz == pytest.approx(expected.ugf_hz, rel=SAME_UGF)
+    assert found.phase_margin_deg == pytest.approx(expected.phase_margin_deg, abs=SAME_PM_DEG)
+    assert found.dc_gain_db == pytest.approx(expected.dc_gain_db, abs=1e-9)
+
+
+@pytest.mark.parametrize("cload", [0.0, 100.0e-12])
+@pytest.mark.parametrize("case", ["mirror", "gated with rz"])
+def test_ldo_loop_equals_the_circuit_path(design, table_point, gated_design, gated_point,
+                                          case, cload):
+    point, cell = (table_point, design) if case == "mirror" else (gated_point, gated_design)
+    assert ("XMbgate" in point.devices) == (case != "mirror")
+    found = lti.ldo_stability(point, cell, cload=cload)
+    expected = circuit_margins(point, cell, cload)
+    print(f"{case}, cload {cload:g} F: {found.text()}")
+    assert_same(found, expected)
+    grid = lti.log_grid(1.0, 1.0e9, 10)
+    assert_same(lti.ldo_stability(point, cell, grid, cload),
+                circuit_margins(point, cell, cload, grid))
+    for frequency in PSRR_FREQUENCIES:
+        assert lti.ldo_psrr_db(point, cell, frequency, cload) == pytest.approx(
+            circuit_psrr(point, cell, frequency, cload), abs=SAME_PSRR_DB)
+
+
+def test_ldo_loop_gain_equals_the_circuit_path(gated_design, gated_point):
+    grid = lti.log_grid(1.0, 1.0e9, 10)
+    loop = lti.LdoLoop(gated_point, gated_design, cload=10.0e-12)
+    found = loop.loop_gain(*loop.design_compensation(), grid)
+    expected = lti.ldo_loop_gain(gated_point, gated_design, grid, cload=10.0e-12)
+    assert np.allclose(found, expected, rtol=1e-10, atol=0)
+
+
+@pytest.mark.parametrize("length_um, cc_um, units", [(1.0, 15.0, 2), (4.0, 30.0, 6),
+                                                     (None, 20.0, 4)])
+def test_one_stamping_serves_every_candidate(design, table_point, length_um, cc_um, units):
+    # the loop is stamped from the hand design, the candidates differ in
+    # compensation only, as the design loop tries them
+    loop = lti.LdoLoop(table_point, design)
+    candidate = design if length_um is None else with_rz(design, length_um)
+    candidate = copy.deepcopy(candidate)
+    candidate["mim"].update(cc_w=cc_um * 1e-6, cc_l=cc_um * 1e-6, bank_units=units)
+    values = lti.compensation(candidate, table_point.corner, table_point.temp_c)
+    assert values[1] == (0.0 if length_um is None else STAND_IN_OHMS_PER_UM * length_um)
+    assert_same(loop.stability(*values), circuit_margins(table_point, candidate))
+    assert loop.psrr_db(*values, 1.0e3) == pytest.approx(
+        circuit_psrr(table_point, candidate, 1.0e3), abs=SAME_PSRR_DB)
+
+
+def test_rz_moves_the_margin_of_the_cell(design, table_point):
+    # rz is no spectator: the cell's margin moves with it
+    straight = lti.ldo_stability(table_point, design)
+    through = lti.ldo_stability(table_point, with_rz(design, 10.0))
+    assert abs(through.phase_margin_deg - straight.phase_margin_deg) > WRONG_LOOP_DEG
+
+
+# ---------------------------------------------------------------------------
+# cload
+# ---------------------------------------------------------------------------
+
+def test_cload_lowers_the_cell_margin(design, table_point):
+    margins = [lti.ldo_stability(table_point, design, cload=value).phase_margin_deg
+               for value in (0.0, 100.0e-12, 1.0e-9)]
+    print(f"margins at cload 0, 100 pF and 1 nF: {margins}")
+    assert margins[0] > margins[1] > margins[2]
+
+
+def test_cload_zero_keeps_the_bank(design, table_point):
+    loop = lti.LdoLoop(table_point, design, cload=0.0)
+    cc, rz, bank = loop.design_compensation()
+    assert bank == pytest.approx(design["mim"]["bank_units"] * netlist.mim_capacitance(25.0, 25.0))
+    found = lti.ldo_stability(table_point, design, cload=0.0)
+    assert_same(found, loop.stability(cc, rz, bank))
+    without = loop.stability(cc, rz, 0.0)
+    assert abs(without.phase_margin_deg - found.phase_margin_deg) > WRONG_LOOP_DEG
+
+
+@pytest.mark.parametrize("value", [-1.0e-18, -1.0e-9, float("nan"), float("inf"),
+                                   float("-inf"), "1p", None, True])
+def test_bad_cload_refused(design, table_point, value):
+    with pytest.raises(lti.CircuitError, match="cload"):
+        lti.ldo_stability(table_point, design, cload=value)
+    with pytest.raises(lti.CircuitError, match="cload"):
+        lti.ldo_psrr_db(table_point, design, 1.0e3, cload=value)
+    with pytest.raises(lti.CircuitError, match="cload"):
+        lti.ldo_circuit(table_point, design, "loop", value)
+    with pytest.raises(lti.CircuitError, match="cload"):
+        lti.LdoLoop(table_point, design, value)
+
+
+@pytest.mark.parametrize("position", [0, 1, 2])
+def test_compensation_just_below_zero_refused(design, table_point, position):
+    loop = lti.LdoLoop(table_point, design)
+    values = list(loop.design_compensation())
+    values[position] = 0.0
+    assert loop.stability(*values).dc_gain_db > 0
+    values[position] = -1.0e-21
+    with pytest.raises(lti.CircuitError, match="negative"):
+        loop.stability(*values)
+    with pytest.raises(lti.CircuitError, match="negative"):
+        loop.psrr_db(*values, 1.0e3)
+
+
+# ---------------------------------------------------------------------------
+# Passive values at the operating point's corner
+# ---------------------------------------------------------------------------
+# unequal stand-in values at two corners, in both orders, so that a point
+# that read the other corner's values would show
+
+PASSIVE_CORNERS = (("ss", -40.0), ("ff", 125.0))
+
+
+@pytest.mark.parametrize("scales", [{"ss": 1.25, "ff": 0.8}, {"ss": 0.8, "ff": 1.25}])
+def test_passive_values_come_from_the_points_corner(design, table_point, monkeypatch, scales):
+    calls = []
+
+    def mim(w_um, l_um, corner, temp_c, folder=None):
+        calls.append((corner, temp_c))
+        return scales[corner] * netlist.mim_capacitance(w_um, l_um)
+
+    def ohms(model, l_um, corner, temp_c, folder=None):
+        calls.append((corner, temp_c))
+        return STAND_IN_OHMS_PER_UM * l_um / scales[corner]
+
+    monkeypatch.setattr(passive, "mim_capacitance", mim)
+    monkeypatch.setattr(passive, "ohms", ohms)
+    cell = with_rz(design, 10.0)
+    typical = (netlist.mim_capacitance(30.0, 30.0), STAND_IN_OHMS_PER_UM * 10.0,
+               design["mim"]["bank_units"] * netlist.mim_capacitance(25.0, 25.0))
+    cell["mim"].update(cc_w=30.0e-6, cc_l=30.0e-6)
+    found = {}
+    for corner, temp_c in PASSIVE_CORNERS:
+        point = dataclasses.replace(table_point, corner=corner, temp_c=temp_c)
+        calls.clear()
+        values = lti.compensation(cell, corner, temp_c)
+        scale = scales[corner]
+        assert values == pytest.approx((typical[0] * scale, typical[1] / scale, typical[2] * scale))
+        loop = lti.LdoLoop(point, cell)
+        assert loop.design_compensation() == values
+        found[corner] = lti.ldo_stability(point, cell)
+        assert_same(found[corner], loop.stability(*values))
+        assert_same(found[corner], circuit_margins(point, cell))
+        assert lti.ldo_psrr_db(point, cell, 1.0e6) == pytest.approx(
+            circuit_psrr(point, cell, 1.0e6), abs=SAME_PSRR_DB)
+        assert calls and set(calls) == {(corner, temp_c)}
+    # the two corners' values give two crossings, so a swap would show
+    assert abs(found["ss"].ugf_hz / found["ff"].ugf_hz - 1) > 0.2
+
+
+@pytest.mark.parametrize("which, value", [("mim_capacitance", float("nan")),
+                                          ("mim_capacitance", 0.0),
+                                          ("ohms", -1.0), ("ohms", None)])
+def test_garbled_passive_value_refused(design, table_point, monkeypatch, which, value):
+    monkeypatch.setattr(passive, which, lambda *args, **options: value)
+    cell = with_rz(design)
+    with pytest.raises(lti.CircuitError, match="at tt 27 C"):
+        lti.ldo_stability(table_point, cell)
+    with pytest.raises(lti.CircuitError, match="at tt 27 C"):
+        lti.ldo_circuit(table_point, cell, "closed")
+
+
+@pytest.mark.parametrize("corner, temp_c, message", [(None, 27.0, "process corner"),
+                                                     ("", 27.0, "process corner"),
+                                                     ("tt", float("nan"), "temp_c"),
+                                                     ("tt", None, "temp_c")])
+def test_point_without_corner_refused(design, table_point, corner, temp_c, message):
+    point = dataclasses.replace(table_point, corner=corner, temp_c=temp_c)
+    with pytest.raises(lti.CircuitError, match=message):
+        lti.ldo_stability(point, design)
+    with pytest.raises(lti.CircuitError, match=message):
+        lti.ldo_circuit(point, design, "loop")
+
+
+# ---------------------------------------------------------------------------
+# LdoLoop refusals
+# ---------------------------------------------------------------------------
+
+def test_floating_bias_node_refused(design):
+    # with the mirror and every gate on ibias empty, ibias floats
+    empty = {"gm": 0.0, "gds": 0.0}
+    point = hand_point(design, {"XMmir": empty})
+    loop = lti.LdoLoop(point, design, cload=HAND_CL)
+    with pytest.raises(lti.CircuitError, match="singular system at 1 Hz"):
+        loop.stability(HAND_CC, HAND_RZ, 0.0)
+    with pytest.raises(lti.CircuitError, match="singular"):
+        loop.psrr_db(HAND_CC, HAND_RZ, 0.0, 1.0e3)
+
+
+@pytest.mark.parametrize("seed", range(20))
+def test_grid_check_finds_a_floating_network_with_unequal_values(seed):
+    # the network of test_floating_network_with_unequal_values_refused,
+    # through the inverse check of LdoLoop instead of singular values
+    circuit = floating_network(seed)
+    conductance, capacitance, size = circuit.matrices()
+    grid = lti.log_grid(1.0, 1.0e6, 2)
+    system = conductance + 2j * np.pi * grid[:, None, None] * capacitance
+    right = np.zeros((len(grid), size), dtype=complex)
+    right[:, size - 1] = 1.0
+    with pytest.raises(lti.CircuitError, match="singular"):
+        lti._checked_output(system, right, 0, grid)
+
+
+def test_ldo_loop_refuses_what_ldo_circuit_refuses(design, table_point):
+    devices = dict(table_point.devices)
+    del devices["XMld_o"]
+    with pytest.raises(lti.CircuitError, match="no device XMld_o"):
+        lti.LdoLoop(dataclasses.replace(table_point, devices=devices), design)
+    broken = {key: value for key, value in design.items() if key != "mim"}
+    with pytest.raises(lti.CircuitError, match="design"):
+        lti.LdoLoop(table_point, broken)
+    with pytest.raises(lti.CircuitError, match="design"):
+        lti.compensation(broken, "tt", 27.0)

@@ -42,6 +42,14 @@ def test_cell_is_the_design_netlist(design):
     margins.check_cell(design, DESIGN_PATH, CELL)
 
 
+def test_deck_loads_the_passive_corner_of_the_process_corner():
+    condition = next(condition for condition in margins.CONDITIONS if condition[1] == "sf")
+    deck = margins.deck_text(CELL, condition, [])
+    assert "/parameters_res_high.spice" in deck and "/res_high__cap_high.spice" in deck
+    assert "res_nom" not in deck and not any(line.startswith(".lib ")
+                                             for line in deck.splitlines())
+
+
 # ---------------------------------------------------------------------------
 # Vectors read as meant
 # ---------------------------------------------------------------------------

@@ -62,8 +62,8 @@ def test_no_multiplier_on_project_subcircuits(design):
 
 
 def test_load_bank_units_carry_no_multiplier(design):
-    bank = [line for line in cell_lines(netlist.ldo_text(design)) if line.startswith("XCload")]
-    assert len(bank) == design["mim"]["cload_units"] >= 1
+    bank = [line for line in cell_lines(netlist.ldo_text(design)) if line.startswith("XCbank")]
+    assert len(bank) == design["mim"]["bank_units"] >= 1
     for line in bank:
         assert "W=25 L=25" in line
         assert not any(field.lower().startswith(("m=", "mf=")) for field in line.split())

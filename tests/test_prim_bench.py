@@ -5,8 +5,9 @@
 
 Each schematic holds the kit device the bench compares it with, so every
 ratio is 1 by construction.  A schematic with twice the fingers must
-read 2, and the MIM ratio must follow the capacitor's area, so a swapped
-ratio or a factor lost in the bench shows.
+read 2, the MIM ratio must follow the capacitor's area and the resistor
+ratios the resistor's length, so a swapped ratio or a factor lost in the
+bench shows.
 """
 
 import os
@@ -17,7 +18,10 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-NAMES = ("nfet_ratio", "nfet_lvt_ratio", "pfet_ratio", "pfet_lvt_ratio", "mim_ratio")
+NAMES = ("nfet_ratio", "nfet_lvt_ratio", "pfet_ratio", "pfet_lvt_ratio", "mim_ratio",
+         "res_high_ratio", "res_xhigh_ratio")
+CELLS = ("prim_nfet", "prim_nfet_lvt", "prim_pfet", "prim_pfet_lvt", "prim_mim",
+         "prim_res_high", "prim_res_xhigh")
 
 
 def run_bench(tmp_path, cells, vdd=1.8):
@@ -43,8 +47,7 @@ def run_bench(tmp_path, cells, vdd=1.8):
 
 
 def schematics():
-    return [(ROOT / "cells/prim" / f"{name}.spice").read_text()
-            for name in ("prim_nfet", "prim_nfet_lvt", "prim_pfet", "prim_pfet_lvt", "prim_mim")]
+    return [(ROOT / "cells/prim" / f"{name}.spice").read_text() for name in CELLS]
 
 
 @pytest.mark.ngspice
@@ -60,7 +63,14 @@ def test_ratios_follow_a_changed_device(tmp_path):
     # nfet with twice the fingers, MIM a quarter of the area
     cells[0] = cells[0].replace("m=2", "m=4")
     cells[4] = cells[4].replace("W=25 L=25", "W=12.5 L=12.5")
+    # res_high_po at half its length, res_xhigh_po at twice
+    cells[5] = cells[5].replace("L=27", "L=13.5")
+    cells[6] = cells[6].replace("L=5.6", "L=11.2")
     figures = run_bench(tmp_path, cells)
     assert figures["nfet_ratio"] == pytest.approx(2.0, rel=0.02)
     assert figures["mim_ratio"] == pytest.approx(0.25, rel=0.05)
     assert figures["pfet_ratio"] == pytest.approx(1.0, rel=1e-6)
+    # body and heads: 995 ohm/um and 963 ohm of high_po, 7376 ohm/um less
+    # 213 ohm of xhigh_po at tt 27 C, so the heads keep the ratios off 0.5 and 2
+    assert figures["res_high_ratio"] == pytest.approx(0.5173, rel=0.005)
+    assert figures["res_xhigh_ratio"] == pytest.approx(2.0052, rel=0.005)

@@ -314,6 +314,15 @@ def test_spec_values_reach_the_deck():
     assert sources == {"Vref": "0.9", "Ibp": "2e-06", "Ibt": "2e-06", "Ibl": "2e-06"}
 
 
+def test_deck_loads_the_passive_corner_of_the_process_corner():
+    design = netlist.load_design(DESIGN_PATH)
+    condition = next(condition for condition in probe.CONDITIONS if condition[1] == "ff")
+    deck = probe.deck_text(CELL_PATH, design, condition)
+    assert "/parameters_res_low.spice" in deck and "/res_low__cap_low.spice" in deck
+    assert "res_nom" not in deck and not any(line.startswith(".lib ")
+                                             for line in deck.splitlines())
+
+
 # ---------------------------------------------------------------------------
 # Command line and conditions without a state
 # ---------------------------------------------------------------------------

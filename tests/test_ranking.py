@@ -138,12 +138,19 @@ def ac_stub(monkeypatch, ldo_spec):
         found = lti.Margins(True, ugf, margin, 60.0, "")
         calls = []
 
-        def stability(op, design, grid):
-            calls.append(op)
-            return found
+        class Loop:
+            def __init__(self, op, design, cload=0.0):
+                self.op = op
 
-        monkeypatch.setattr(lti, "ldo_stability", stability)
-        monkeypatch.setattr(lti, "ldo_psrr_db", lambda *args: 45.0)
+            def stability(self, *args):
+                calls.append(self.op)
+                return found
+
+            def psrr_db(self, *args):
+                return 45.0
+
+        monkeypatch.setattr(lti, "LdoLoop", Loop)
+        monkeypatch.setattr(lti, "compensation", lambda *args: (1.0e-12, 0.0, 1.0e-12))
         ops = {(corner, temp_c, vdd, load): (corner, temp_c, vdd, load)
                for corner, temp_c in ldo.corners(ldo_spec) for vdd in ldo_spec["vdd"]
                for load in ldo.ac_loads(ldo_spec)}
@@ -152,14 +159,15 @@ def ac_stub(monkeypatch, ldo_spec):
     return run
 
 
-@pytest.mark.parametrize("margin, met", [(58.0, True), (58.0 - 1e-9, False), (55.0, False)])
+@pytest.mark.parametrize("margin, met", [(61.0, True), (61.0 - 1e-9, False), (58.0, False)])
 def test_phase_margin_guard_edge(ac_stub, margin, met):
     rows, _, _ = ac_stub(margin, 2.0e6)
-    assert rows["phase_margin"].target == pytest.approx(58.0)
+    # 3 deg of predictor bound and 3 deg of layout allowance
+    assert rows["phase_margin"].target == pytest.approx(61.0)
     assert rows["phase_margin"].met is met
 
 
-@pytest.mark.parametrize("ugf, met", [(1.1e6, True), (1.1e6 * (1 - 1e-9), False),
+@pytest.mark.parametrize("ugf, met", [(1.32e6, True), (1.32e6 * (1 - 1e-9), False),
                                       (1.0e6, False)])
 def test_ugf_guard_edge(ac_stub, ugf, met):
     rows, _, _ = ac_stub(70.0, ugf)

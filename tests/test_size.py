@@ -356,7 +356,8 @@ class _Compensation:
     def __init__(self, results):
         self.results, self.bases = list(results), []
 
-    def __call__(self, spec_data, base, compensation, best, order, count, candidates_max):
+    def __call__(self, spec_data, base, compensation, best, order, count, candidates_max,
+                 window=None, values=None):
         self.bases.append(base)
         return self.results.pop(0), False, count + 1
 
@@ -366,6 +367,8 @@ def stubbed_search(monkeypatch):
     """search over two amplifiers with the window stubbed, at tt 27 C and ff 125 C."""
     monkeypatch.setattr(ldo, "VSTARS_V", (0.15, 0.2))
     monkeypatch.setattr(ldo, "WINDOW_MARGINS_V", (0.0,))
+    monkeypatch.setattr(ldo, "BLEED_FORMS", ("mirror",))
+    monkeypatch.setattr(ldo, "_full_bleed_option", lambda *args: [])
     monkeypatch.setattr(ldo, "drive_corner", lambda spec_data, l_ser: ("tt", 27.0))
     monkeypatch.setattr(ldo, "leak_corner", lambda spec_data, l_ser: ("ff", 125.0))
     monkeypatch.setattr(ldo, "window_pass", lambda *args: 100)
@@ -717,16 +720,22 @@ def raising(error):
     return dc_state
 
 
+def solvers_raising(monkeypatch, error):
+    """dcop.dc_state and the window's dcop.gate_state both raising `error`."""
+    monkeypatch.setattr(dcop, "dc_state", raising(error))
+    monkeypatch.setattr(dcop, "gate_state", raising(error))
+
+
 @pytest.mark.parametrize("name", ["window_pass", "window_bleed", "dropout_figure"])
 def test_solver_failure_is_not_a_missing_state(ldo_spec, window_amp, monkeypatch, name):
-    monkeypatch.setattr(dcop, "dc_state", raising(dcop.ConvergenceError("stub failure")))
+    solvers_raising(monkeypatch, dcop.ConvergenceError("stub failure"))
     with pytest.raises(dcop.ConvergenceError, match="stub failure"):
         window_figures(ldo_spec, window_amp)[name]()
 
 
 @pytest.mark.parametrize("name", ["window_pass", "window_bleed", "dropout_figure"])
 def test_missing_state_gives_none(ldo_spec, window_amp, monkeypatch, name):
-    monkeypatch.setattr(dcop, "dc_state", raising(dcop.NoSolution("stub condition", 0.01)))
+    solvers_raising(monkeypatch, dcop.NoSolution("stub condition", 0.01))
     assert window_figures(ldo_spec, window_amp)[name]() is None
 
 
@@ -781,7 +790,6 @@ def refused_by_size(path, folder, key):
 
 
 @pytest.mark.parametrize("key, value", [
-    ("cload",     "1.0e-12"),
     ("rsource",   "1.0"),
     ("load_pole", "true"),
     ("v_res",     "5.0e-3"),
@@ -813,14 +821,14 @@ def hand_state(relaxed):
 
 
 def recorded_psrr(monkeypatch):
-    """lti.ldo_psrr_db as it is, with each frequency it is called at kept."""
-    calls, psrr_db = [], lti.ldo_psrr_db
+    """lti.LdoLoop.psrr_db as it is, with each frequency it is called at kept."""
+    calls, psrr_db = [], lti.LdoLoop.psrr_db
 
-    def recording(op, design, frequency):
+    def recording(self, cc, rz, bank, frequency):
         calls.append(frequency)
-        return psrr_db(op, design, frequency)
+        return psrr_db(self, cc, rz, bank, frequency)
 
-    monkeypatch.setattr(lti, "ldo_psrr_db", recording)
+    monkeypatch.setattr(lti.LdoLoop, "psrr_db", recording)
     return calls
 
 

@@ -95,9 +95,11 @@ def test_printed_spec_loads_to_same_values(tmp_path):
 # ---------------------------------------------------------------------------
 
 def test_defaults(tmp_path):
-    path = edited(tmp_path, ugf=None, dropout=None, corners=None, temps=None)
+    path = edited(tmp_path, ugf=None, dropout=None, corners=None, temps=None,
+                  out_of_reach=None)
     loaded = spec.load(path)
-    assert loaded["defaulted"] == ["ugf", "dropout", "corners", "temps"]
+    assert loaded["defaulted"] == ["ugf", "dropout", "corners", "temps", "out_of_reach"]
+    assert loaded["out_of_reach"] == []
     assert loaded["ugf"] == 0.0
     assert loaded["dropout"] == pytest.approx(0.2)
     assert (loaded["corners"], loaded["temps"]) == (["tt"], [27.0])
@@ -405,8 +407,6 @@ def test_temperature_type(tmp_path):
 # ---------------------------------------------------------------------------
 
 @pytest.mark.parametrize("key, value, reason", [
-    ("cload",     1.0e-15,  "no load capacitance beside the bank"),
-    ("cload",     10.0e-12, "no load capacitance beside the bank"),
     ("rsource",   1.0e-3,   "ideal source"),
     ("load_pole", True,     "only the load_pole false case"),
     ("v_res",     9.99e-3,  "own V* grid"),
@@ -504,7 +504,6 @@ def test_cli_length_below_minimum(tmp_path):
 
 
 @pytest.mark.parametrize("key, value", [
-    ("cload",     1.0e-12),
     ("rsource",   1.0),
     ("load_pole", True),
     ("v_res",     5.0e-3),
@@ -527,3 +526,23 @@ def test_cli_refuses_unshared_length(tmp_path, capsys, device):
     out, err = capsys.readouterr()
     assert out == ""
     assert err.startswith(f"namsa: {path}: l_dict.{device}: ") and err.count("\n") == 1
+
+
+@pytest.mark.parametrize("value", [1.0e-15, 100.0e-12, 100.0e-9])
+def test_cload_accepted_as_the_largest_load(tmp_path, value):
+    assert spec.load(edited(tmp_path, cload=value))["cload"] == value
+
+
+@pytest.mark.parametrize("value", [["load_regulation", "vout_error"], []])
+def test_out_of_reach_rows_accepted(tmp_path, value):
+    assert spec.load(edited(tmp_path, out_of_reach=value))["out_of_reach"] == value
+
+
+@pytest.mark.parametrize("value, words", [
+    ("load_regulation",                        "expected a list"),
+    (["psrr_1k"],                              "no binding row"),
+    (["nokit_row"],                            "no binding row"),
+    (["vout_error", "vout_error"],             "named twice"),
+])
+def test_out_of_reach_refused(tmp_path, value, words):
+    assert words in refused(edited(tmp_path, out_of_reach=value), "out_of_reach")

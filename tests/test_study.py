@@ -6,7 +6,7 @@ import pathlib
 
 import pytest
 
-from namsa import dcop, mismatch, spec, study
+from namsa import bench, dcop, mismatch, spec, study
 from namsa.blocks import ldo
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -136,6 +136,70 @@ def test_phase_margins_keep_their_loads():
     found = comparison("phase_margin", points["phase_margin"])
     assert found.missed
     assert found.worst().where.endswith("10 uA")
+
+
+# ---------------------------------------------------------------------------
+# External load capacitance
+# ---------------------------------------------------------------------------
+CLOAD_SPEC = spec.load(ROOT / "tests/cases/study/cload_100p.yaml")
+CLOAD_F    = 100.0e-12
+
+
+def with_cload(sim, margins=(45.0, 55.0, 65.0), failure=None):
+    """A Simulated with its loop run at CLOAD_F, or a failed one."""
+    run = study.Simulated(None if failure else {"pm_deg": list(margins), "ugf_mhz": [0.4]},
+                          failure)
+    sim.cload_runs[CLOAD_F] = run
+    return sim
+
+
+def cload_compared(pred_margins=(45.0, 55.0, 65.0), sim=None):
+    pred = predicted(pm_deg_cload={CLOAD_F: list(pred_margins)})
+    return study.compare_condition(CONDITION, pred, sim or with_cload(simulated()),
+                                   CLOAD_SPEC)
+
+
+def test_cload_values_leave_zero_out():
+    assert study.cload_values(SPEC) == []
+    assert study.cload_values(CLOAD_SPEC) == [CLOAD_F]
+
+
+def test_loop_values_set_cload_ext_and_merge_with_the_loop_deck():
+    values = study.loop_values(CLOAD_SPEC, CLOAD_F)
+    assert values["cload_ext"] == CLOAD_F
+    assert set(values) == set(study.LOOP_PARAMETERS) | {"cload_ext"}
+    lines = bench.merge([bench.read_deck("loop")], values)
+    assert "cload_ext=1e-10" in lines[0].split()
+
+
+def test_cload_adds_phase_margin_points_that_name_it():
+    found = cload_compared()["phase_margin"]
+    assert len(found) == 6
+    assert [point.where.endswith("cload 100 pF") for point in found] == [False] * 3 + [True] * 3
+    assert not comparison("phase_margin", found).missed
+
+
+def test_cload_point_sets_the_worst_and_names_its_cload():
+    # 9 deg apart at the least load with cload, 0 deg apart without it
+    found = comparison("phase_margin", cload_compared(pred_margins=(54.0, 55.0, 65.0))
+                       ["phase_margin"])
+    assert found.missed
+    assert found.worst().where.endswith("10 uA cload 100 pF")
+
+
+@pytest.mark.parametrize("sim", [simulated, lambda: with_cload(simulated(), failure="loop: "
+                                                               "error: no crossing")])
+def test_cload_without_its_run_is_a_miss_never_a_zero(sim):
+    found = comparison("phase_margin", cload_compared(sim=sim())["phase_margin"])
+    assert found.missed and found.worst().simulated is None
+    assert "run failed" in found.reason()
+
+
+def test_cload_without_its_prediction_is_a_miss():
+    pred = predicted()
+    found = comparison("phase_margin", study.compare_condition(
+        CONDITION, pred, with_cload(simulated()), CLOAD_SPEC)["phase_margin"])
+    assert found.missed and found.worst().predicted is None
 
 
 def test_failed_run_misses_every_figure_with_its_reason():

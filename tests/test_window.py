@@ -215,6 +215,13 @@ def test_spec_values_reach_the_deck():
     assert sources == {"Vref": "0.9", "Ibias": "2e-06"}
 
 
+def test_deck_loads_the_passive_corner_of_the_process_corner():
+    deck = window.deck_text(ROOT / "cells/ldo.spice", "sf", -40, 1.2, 1.0e-3)
+    assert "/parameters_res_high.spice" in deck and "/res_high__cap_high.spice" in deck
+    assert "res_nom" not in deck and not any(line.startswith(".lib ")
+                                             for line in deck.splitlines())
+
+
 # ---------------------------------------------------------------------------
 # Command line with a spec
 # ---------------------------------------------------------------------------

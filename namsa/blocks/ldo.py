@@ -12,38 +12,41 @@ large-signal error, mismatch and the compensation network.
      drive-limiting corner, lowest supply and largest load.  The bleed is
      the least that keeps the gate at or below the amplifier's highest
      output at the leakage-limiting corner, highest supply and least load.
-     Both corners are read from the tables.
+     Both corners are read from the tables.  The bleed is a mirror sink or
+     the sink below an nfet gated by the pass gate, each with the least
+     bleed that closes the window and with the most the budget holds.
   2. Amplifier.  The five amplifier devices are sized for one V* from the
      tt tables at their own lengths: the mirror for iref, the tail at the
-     mirror's finger count plus two fingers a step with the mirror's finger
-     width and length, and the input pair and the load for half the tail
-     current.  Every finger count is even.
+     mirror's finger count plus finger pairs in steps of TAIL_STEP up to
+     what iamp_max leaves, with the mirror's finger width and length, and
+     the input pair and the load for half the tail current.  Every finger
+     count is even.
   3. Figures.  dcop.py gives the dc state and large-signal figures at every
      corner, supply and load, mismatch.py the offset sigma, lti.py the phase
      margin, unity-gain frequency and PSRR, the last at the spec's psrr_fbw.
-  4. Compensation.  cc on a grid of square plates, then the load bank from
-     one unit up to what cdecap leaves, and then two more tail fingers at a
-     time while the current stays within iamp_max.
-  5. Until some candidate meets every row, each candidate that passes the
-     first screen (its window closes and its dc rows do not already rank
-     below the best) is evaluated at every condition, so that every row has
-     its worst figure.  Once one meets every row, a later compensation
-     candidate is rejected at its first failing condition.  Every candidate
-     evaluated is counted, up to CANDIDATES_MAX, and a search that reaches
-     the bound says so (Search.stopped).
+     The loop rows are taken with no external load and at the spec's cload.
+  4. Compensation.  cc on a grid of square plates, the load bank from one
+     unit up to what cdecap leaves, and a poly nulling resistor rz in series
+     with cc, each at the passive corner of the process corner.
+  5. Until some candidate meets every row, each candidate is evaluated at
+     every condition unless its figures so far already rank below the best
+     (beyond), the dc rows first, then the Monte Carlo row, then each
+     compensation, and dropout once for the compensation kept.  Once one
+     meets every row, a later compensation candidate is rejected at its
+     first failing condition.  Every candidate evaluated is counted, up to
+     CANDIDATES_MAX, and a search that reaches the bound says so
+     (Search.stopped).
   6. The candidate that meets every row with the least amplifier current is
      kept.  If none does, the best is kept, ranked by its binding rows'
      shortfalls sorted worst first, each a share of the limit rounded up to
-     its predictor's bound (ROW_BOUNDS), then by stretch rows met, then by
-     least current.  A guarded search target is the larger of the limit
-     less the predictor's bound and half the limit, and a row searched at
-     half its limit is reported as unconfirmed by prediction.
+     its predictor's bound (ROW_BOUNDS), the rows of the spec's
+     out_of_reach after the others, then by stretch rows met, then by least
+     current.  A guarded search target is the larger of the limit less the
+     predictor's bound and half the limit, and a row searched at half its
+     limit is reported as unconfirmed by prediction.
   7. The Monte Carlo row is predicted as the specification judges it: tt at
      the middle supply, the largest output error plus three sigma of offset
      over the load sweep.
-
-A nulling resistor rz is not searched yet: the netlist and the layout have
-no resistor, so every candidate has rz = 0.
 
 Before the search, check_tables refuses a spec whose devices lack a table
 at one of its conditions or lengths, so that the sizer starts no
@@ -58,7 +61,7 @@ import pathlib
 import numpy as np
 import yaml
 
-from namsa import dcop, lti, mismatch, netlist
+from namsa import dcop, lti, mismatch, netlist, passive
 from namsa import spec as specs
 from namsa.char import build, grid, lookup
 
@@ -75,14 +78,28 @@ SIZING_CONDITION  = ("tt", 27.0)
 SIZED_AMPLIFIER   = ("amp_in", "amp_load", "amp_mir")
 CC_SIDES_UM       = (10.0, 15.0, 20.0, 30.0, 40.0, 60.0)
 BANK_UNITS        = (1, 2, 4, 8, 12, 16)
+# rz targets at tt 27 C, 0 for cc straight on the pass gate
+RZ_OHMS           = (0.0, 10.0e3, 20.0e3, 30.0e3, 45.0e3, 60.0e3)
+RZ_MODEL          = "sky130_fd_pr__res_high_po_0p35"
+BLEED_FORMS       = ("mirror", "gated")
+BLEED_GATE_FINGERS = 2
+# tail current steps up by this factor, at least two fingers a step
+TAIL_STEP         = 1.25
+# an external load capacitance above this is swept between zero and its value,
+# since the phase margin then has a minimum between the ends
+CLOAD_SWEPT_F     = 10.0e-9
+CLOAD_PER_DECADE  = 2
+# steps of the whole-budget bleed down to the predicted budget
+BUDGET_ROUNDS     = 4
 # margin of the pass gate inside the amplifier's output range at both ends
 # of the window, V
 WINDOW_MARGINS_V  = (0.0, 0.02, 0.04)
 WINDOW_ROUNDS     = 4
 UNIT_SIDE_UM      = 25.0
 SER_FINGERS_MAX   = 2000
-CANDIDATES_MAX    = 20000
+CANDIDATES_MAX    = 200000
 SWEEP_POINTS      = 5
+PROGRESS_EVERY    = 500
 MC_SIGMAS         = 3.0
 DROPOUT_FALL_V    = 0.010
 DROPOUT_TOLERANCE = 0.5e-3
@@ -94,6 +111,13 @@ DROPOUT_TOLERANCE = 0.5e-3
 PM_GUARD_DEG      = 3.0
 UGF_GUARD         = 1.10
 ERROR_GUARD_V     = 0.002
+# The loop rows also carry an allowance for the layout's wiring, which the
+# predictors leave out.  Two sign-offs of extracted cells read the phase
+# margin 4.1 and 5.2 deg and the unity-gain frequency 14 % and 19.5 % below
+# prediction, where the schematic read 1.4 to 2.1 deg and about 1.3 % below
+# (LDO sizing, section 1), so the layout takes about 3 deg and 20 %.
+PM_LAYOUT_DEG     = 3.0
+UGF_LAYOUT        = 1.20
 
 # Tested bound of each row's predictor, as (value, unit), "relative" meaning
 # a share of the limit.  Shortfalls are ranked in steps of these bounds.
@@ -153,6 +177,8 @@ class Candidate:
     nf_bleed:    int      # 0 for no bleed
     cc_side_um:  float
     bank_units:  int
+    bleed_form:  str = "mirror"
+    rz_l_um:     float = 0.0      # 0 for no rz
 
     def tail_current(self, iref):
         return iref * self.amp.nf_tail / self.amp.nf_mir
@@ -192,10 +218,17 @@ def design_of(candidate, spec):
     design["cap_dict"] = {"cdecap_amp": float(f"{cc:.4g}"),
                           "cdecap_load": float(f"{unit * candidate.bank_units:.4g}")}
     design["mim"] = {"unit_w": UNIT_SIDE_UM * 1e-6, "unit_l": UNIT_SIDE_UM * 1e-6,
-                     "cload_units": int(candidate.bank_units),
+                     "bank_units": int(candidate.bank_units),
                      "cc_w": candidate.cc_side_um * 1e-6, "cc_l": candidate.cc_side_um * 1e-6}
     if candidate.nf_bleed > 0:
-        design["bleed"] = {"form": "mirror"}
+        design["bleed"] = {"form": candidate.bleed_form}
+        if candidate.bleed_form == "gated":
+            design["bleed"]["gate_nf"] = BLEED_GATE_FINGERS
+    if candidate.rz_l_um > 0:
+        ohms = passive.ohms(RZ_MODEL, candidate.rz_l_um, *SIZING_CONDITION)
+        design["rz"] = {"model": RZ_MODEL, "w": round(netlist.RESISTOR_WIDTH_UM * 1e-6, 12),
+                        "l": round(candidate.rz_l_um * 1e-6, 12),
+                        "ohms": float(f"{ohms:.6g}")}
     netlist.check_design(design)
     return design
 
@@ -365,14 +398,61 @@ def _state(design, corner, temp_c, vdd, iload, spec):
         return None
 
 
-def _least_even(low, high, meets):
-    """Least even n in [low, high] with meets(n), meets rising in n; None if none."""
+def _gate(design, corner, temp_c, vdd, iload, spec, starts):
+    """dcop.gate_state's (gp, amp_range), None where no state exists.
+
+    `starts` keeps the last state solved, which starts the next count's
+    solve.  A solver failure ends the run, as in _state.
+    """
+    try:
+        gate, span, state = dcop.gate_state(design, corner, temp_c, vdd, iload, spec["vout"],
+                                            spec["iref"], start=starts.get("last"))
+    except dcop.NoSolution:
+        return None
+    starts["last"] = state
+    return gate, span
+
+
+def _least_even(low, high, meets, hint=None):
+    """Least even n in [low, high] with meets(n), meets rising in n; None if none.
+
+    A `hint` near the answer, such as the count of the previous tail step,
+    narrows the bracket by steps that double away from it before bisection.
+    """
     if low % 2:
         low += 1
     if high % 2:
         high -= 1
-    if high < low or not meets(high):
+    if high < low:
         return None
+    if hint is not None:
+        hint = min(max(2 * (int(hint) // 2), low), high)
+        step = 2
+        if meets(hint):
+            # walk down while the count still meets
+            high = hint
+            while high > low:
+                below = max(low, high - step)
+                if not meets(below):
+                    low = below + 2
+                    break
+                high, step = below, step * 2
+            if high == low:
+                return low
+        else:
+            # walk up until the count meets
+            failing = hint
+            while True:
+                if failing >= high:
+                    return None
+                above = min(high, failing + step)
+                if meets(above):
+                    low, high = failing + 2, above
+                    break
+                failing, step = above, step * 2
+    elif not meets(high):
+        return None
+    # bisection, meets(high) known true
     while high - low > 2:
         middle = low + 2 * ((high - low) // 4)
         middle = middle if middle > low else low + 2
@@ -383,37 +463,48 @@ def _least_even(low, high, meets):
     return low if meets(low) else high
 
 
-def window_pass(spec, l_ser, amp, drive, margin=0.0, nf_bleed=0):
+def window_pass(spec, l_ser, amp, drive, margin=0.0, nf_bleed=0, form="mirror", hint=None):
     """Fewest pass fingers with the gate `margin` above the amplifier's lowest output.
 
-    The bleed of `nf_bleed` fingers loads vout beside the load.
+    The bleed of `nf_bleed` fingers of the given form loads vout beside the
+    load (a gated bleed draws little there).
     """
     corner, temp_c = drive
     vdd, iload = min(spec["vdd"]), max(spec["iload"])
 
+    starts = {}
+
     def meets(fingers):
-        candidate = Candidate(l_ser, fingers, amp, nf_bleed, CC_SIDES_UM[0], 1)
-        op = _state(design_of(candidate, spec), corner, temp_c, vdd, iload, spec)
-        return op is not None and op.nodes["gp"] >= op.amp_range[0] + margin
+        candidate = Candidate(l_ser, fingers, amp, nf_bleed, CC_SIDES_UM[0], 1, form)
+        found = _gate(design_of(candidate, spec), corner, temp_c, vdd, iload, spec, starts)
+        return found is not None and found[0] >= found[1][0] + margin
 
-    return _least_even(2, SER_FINGERS_MAX, meets)
+    return _least_even(2, SER_FINGERS_MAX, meets, hint)
 
 
-def window_bleed(spec, l_ser, nf_ser, amp, leak, margin=0.0):
+def bleed_budget(spec, amp):
+    """Most bleed fingers that the amp_current budget leaves beside the tail; None if none."""
+    budget = spec["iamp_max"] / spec["iref"] - amp.nf_tail / amp.nf_mir
+    most = 2 * int(math.floor(budget * amp.nf_mir / 2 + 1e-9))
+    return None if most < 0 else most
+
+
+def window_bleed(spec, l_ser, nf_ser, amp, leak, margin=0.0, form="mirror", hint=None):
     """Least bleed fingers with the gate `margin` below the amplifier's highest output."""
     corner, temp_c = leak
     vdd, iload = max(spec["vdd"]), min(spec["iload"])
-    budget = spec["iamp_max"] / spec["iref"] - amp.nf_tail / amp.nf_mir
-    most = 2 * int(math.floor(budget * amp.nf_mir / 2 + 1e-9))
-    if most < 0:
+    most = bleed_budget(spec, amp)
+    if most is None:
         return None
 
-    def meets(fingers):
-        candidate = Candidate(l_ser, nf_ser, amp, fingers, CC_SIDES_UM[0], 1)
-        op = _state(design_of(candidate, spec), corner, temp_c, vdd, iload, spec)
-        return op is not None and op.nodes["gp"] <= op.amp_range[1] - margin
+    starts = {}
 
-    return _least_even(0, most, meets)
+    def meets(fingers):
+        candidate = Candidate(l_ser, nf_ser, amp, fingers, CC_SIDES_UM[0], 1, form)
+        found = _gate(design_of(candidate, spec), corner, temp_c, vdd, iload, spec, starts)
+        return found is not None and found[0] <= found[1][1] - margin
+
+    return _least_even(0, most, meets, hint)
 
 
 # ---------------------------------------------------------------------------
@@ -431,6 +522,7 @@ class Row:
     binding:    bool = True
     target:     float | None = None   # limit with the search's guard, the limit if None
     unconfirmed: bool = False         # searched at half its limit
+    out_of_reach: bool = False        # recorded out of reach, ranked after the others
 
     def text(self):
         figure = "none" if self.value is None else f"{self.value:.6g}"
@@ -465,10 +557,11 @@ def guarded_target(limit, guard):
 class _Tracker:
     """Worst value of a row over conditions, in any order."""
 
-    def __init__(self, name, limit, sense, binding=True, target=None, unconfirmed=False):
+    def __init__(self, name, limit, sense, binding=True, target=None, unconfirmed=False,
+                 out_of_reach=False):
         self.name, self.limit, self.sense, self.binding = name, limit, sense, binding
         self.target = limit if target is None else target
-        self.unconfirmed = unconfirmed
+        self.unconfirmed, self.out_of_reach = unconfirmed, out_of_reach
         self.worst, self.where, self.missing = None, "", None
 
     def add(self, value, where):
@@ -485,7 +578,7 @@ class _Tracker:
 
     def _row(self, value, met, condition):
         return Row(self.name, value, self.limit, self.sense, met, condition, self.binding,
-                   self.target, self.unconfirmed)
+                   self.target, self.unconfirmed, self.out_of_reach)
 
     def row(self):
         if self.missing is not None:
@@ -500,7 +593,7 @@ def row_trackers(spec):
     """A tracker of every row with the search's target, in the order of design.yaml."""
     vref = spec["vout"]
     error_target, unconfirmed = guarded_target(spec["err"] * vref, ERROR_GUARD_V)
-    return {
+    trackers = {
         "amp_range":       _Tracker("amp_range", 0.0, "min"),
         "amp_current":     _Tracker("amp_current", spec["iamp_max"], "max"),
         "vout_error":      _Tracker("vout_error", spec["err"] * vref, "max",
@@ -509,11 +602,14 @@ def row_trackers(spec):
         "dropout":         _Tracker("dropout", spec["dropout"], "max"),
         "vout_error_mc":   _Tracker("vout_error_mc", spec["err"] * vref, "max"),
         "phase_margin":    _Tracker("phase_margin", spec["pm"], "min",
-                                    target=spec["pm"] + PM_GUARD_DEG),
+                                    target=spec["pm"] + PM_GUARD_DEG + PM_LAYOUT_DEG),
         "loop_ugf":        _Tracker("loop_ugf", spec["ugf"], "min",
-                                    target=spec["ugf"] * UGF_GUARD),
+                                    target=spec["ugf"] * UGF_GUARD * UGF_LAYOUT),
         "psrr_1k":         _Tracker("psrr_1k", spec["psrr"], "min", binding=False),
     }
+    for name in spec.get("out_of_reach", ()):
+        trackers[name].out_of_reach = True
+    return trackers
 
 
 def _label(corner, temp_c, vdd, iload=None):
@@ -521,17 +617,72 @@ def _label(corner, temp_c, vdd, iload=None):
     return text if iload is None else f"{text} {iload * 1e6:g} uA"
 
 
-def dc_rows(design, spec, scale=None):
+def lower_key(rows, sizes):
+    """Least binding parts of the ranking key that rows still being evaluated can reach.
+
+    A row's worst so far only worsens as conditions are added, so its
+    shortfall is a lower bound, and a row not yet evaluated counts as met.
+    Returns the (reachable, out of reach) parts of rank_key, each padded
+    with met rows to the length in `sizes`.
+    """
+    parts = ([], [])
+    for row in rows.values():
+        if not row.binding or (row.value is None and row.condition == "not evaluated"):
+            continue
+        parts[bool(row.out_of_reach)].append(shortfall(row))
+    return tuple(tuple(sorted(values + [0.0] * (size - len(values)), reverse=True))
+                 for values, size in zip(parts, sizes))
+
+
+def beyond(rows, bound):
+    """True where rows still being evaluated already rank below the bound's binding parts.
+
+    The parts compare as rank_key compares them, reachable rows first, so
+    the lower bound of the pair is a lower bound of the key.
+    """
+    if bound is None:
+        return False
+    return lower_key(rows, (len(bound[0]), len(bound[1]))) > (bound[0], bound[1])
+
+
+def condition_order(spec, drive=None, leak=None):
+    """(corner, temp_c, vdd) of the dc rows, the window's ends first.
+
+    The leakage end at the highest supply sets load regulation and error,
+    and the drive end at the lowest supply sets the range, so a candidate
+    that ranks below the best usually shows it there first.
+    """
+    conditions = [(corner, temp_c, vdd) for (corner, temp_c), vdd
+                  in itertools.product(corners(spec), spec["vdd"])]
+    first = []
+    if leak is not None:
+        first.append((*leak, max(spec["vdd"])))
+    if drive is not None:
+        first.append((*drive, min(spec["vdd"])))
+    return [item for item in first if item in conditions] + \
+           [item for item in conditions if item not in first]
+
+
+def dc_rows(design, spec, scale=None, bound=None, window=None, dropout=True):
     """amp_range, amp_current, vout_error, load_regulation and dropout rows, and the ops.
 
     `scale` multiplies the width of named instances, as a planted fault does.
+    With a `bound` (a ranking key), the conditions go in condition_order of
+    the `window` (drive, leakage) corners, and the rows are None as soon as
+    they rank below it.  Without `dropout`, the dropout row is left not
+    evaluated, for dropout_row to fill in.
     """
     vref, iref = spec["vout"], spec["iref"]
     trackers = {name: tracker for name, tracker in row_trackers(spec).items()
-                 if name in DC_ROWS}
+                if name in DC_ROWS}
     loads = sweep_loads(spec)
     ops = {}
-    for (corner, temp_c), vdd in itertools.product(corners(spec), spec["vdd"]):
+    drive, leak = window if window else (None, None)
+
+    def rows():
+        return {name: tracker.row() for name, tracker in trackers.items()}
+
+    for corner, temp_c, vdd in condition_order(spec, drive, leak):
         vouts, start = {}, None
         for load in loads:
             where = _label(corner, temp_c, vdd, load)
@@ -552,15 +703,37 @@ def dc_rows(design, spec, scale=None):
         if loads[0] in vouts and loads[-1] in vouts:
             trackers["load_regulation"].add(abs(vouts[loads[0]] - vouts[loads[-1]]),
                                             _label(corner, temp_c, vdd))
-    for corner, temp_c in corners(spec):
+        if beyond(rows(), bound):
+            return None, ops
+    if not dropout:
+        return rows(), ops
+    found = dropout_row(design, spec, bound, drive, rows())
+    if found is None:
+        return None, ops
+    return {**rows(), "dropout": found}, ops
+
+
+def dropout_row(design, spec, bound=None, drive=None, others=None):
+    """The dropout row over the spec's corners at the highest supply, the drive corner first.
+
+    With a `bound` and the candidate's `others` rows, the row is None as
+    soon as the candidate ranks below the bound.
+    """
+    tracker = row_trackers(spec)["dropout"]
+    dropout_corners = corners(spec)
+    if drive in dropout_corners:
+        dropout_corners = [drive] + [pair for pair in dropout_corners if pair != drive]
+    for corner, temp_c in dropout_corners:
         vdd = max(spec["vdd"])
         where = _label(corner, temp_c, vdd, max(spec["iload"]))
         figure = dropout_figure(design, spec, corner, temp_c, vdd)
         if figure is None:
-            trackers["dropout"].fail(where)
+            tracker.fail(where)
         else:
-            trackers["dropout"].add(figure, where)
-    return {name: tracker.row() for name, tracker in trackers.items()}, ops
+            tracker.add(figure, where)
+        if others is not None and beyond({**others, "dropout": tracker.row()}, bound):
+            return None
+    return tracker.row()
 
 
 def dropout_figure(design, spec, corner, temp_c, vdd):
@@ -574,12 +747,50 @@ def dropout_figure(design, spec, corner, temp_c, vdd):
     return figure["dropout"]
 
 
-def ac_rows(design, spec, ops, order=None, full=True):
+def cload_values(spec):
+    """External load capacitances of the phase margin rows, F.
+
+    Zero and the spec's cload; above CLOAD_SWEPT_F the values between are
+    swept, CLOAD_PER_DECADE a decade from 10 pF, since the margin then has a
+    minimum between the ends.  The on-chip bank stays at every value.
+    """
+    cload = float(spec.get("cload", 0.0))
+    if cload <= 0:
+        return (0.0,)
+    values = [0.0]
+    if cload > CLOAD_SWEPT_F:
+        count = int(math.ceil(math.log10(cload / 10e-12) * CLOAD_PER_DECADE))
+        values += [float(f"{value:.4g}") for value in
+                   np.logspace(math.log10(10e-12), math.log10(cload), count + 1)[:-1]]
+    return tuple(values + [cload])
+
+
+def _ac_label(where, cload):
+    return where if cload == 0 else f"{where} cload {cload * 1e12:g} pF"
+
+
+def _compensation_key(design, corner, temp_c):
+    """What the compensation's kit values at a corner depend on, None without a mim entry."""
+    if "mim" not in design:
+        return None
+    mim, rz = design["mim"], design.get("rz") or {}
+    return (corner, temp_c, mim["cc_w"], mim["cc_l"], mim["bank_units"], rz.get("model"),
+            rz.get("l"))
+
+
+def ac_rows(design, spec, ops, order=None, full=True, bound=None, fixed=None, loops=None,
+            values=None):
     """phase_margin, loop_ugf and psrr_1k rows at every condition of `ops`.
 
-    Where `full` is false, the rows stop at the first failing condition, and
-    `order`, a list of op keys tried first, takes the failing key at its
-    front, so that the next candidate meets its hardest condition first.
+    Each condition is taken at every external load capacitance of
+    cload_values.  Where `full` is false, the rows stop at the first failing
+    condition, and `order`, a list of op keys tried first, takes the failing
+    key at its front, so that the next candidate meets its hardest
+    condition first.  With a `bound` (a ranking key) and the candidate's
+    `fixed` dc rows, the rows are None as soon as they rank below it.
+    `loops` caches lti.LdoLoop objects of these ops between compensation
+    candidates of one dc design, and `values` the compensation's kit values
+    at each corner between candidates of one search.
     """
     trackers = row_trackers(spec)
     margin, ugf, psrr = (trackers[name] for name in AC_ROWS)
@@ -588,29 +799,48 @@ def ac_rows(design, spec, ops, order=None, full=True):
     if order:
         keys = [key for key in order if key in keys] + [key for key in keys if key not in order]
     light, heavy = sweep_loads(spec)[0], sweep_loads(spec)[-1]
+    loops = {} if loops is None else loops
+    values = {} if values is None else values
+
+    def rows():
+        return {"phase_margin": margin.row(), "loop_ugf": ugf.row(), "psrr_1k": psrr.row()}
+
     for key in keys:
         corner, temp_c, vdd, load = key
-        where = _label(corner, temp_c, vdd, load)
-        found = lti.ldo_stability(ops[key], design, _AC_GRID)
-        if not found.crossed:
-            margin.fail(where, f"no unity-gain crossing at {where}")
-            if load == heavy:
-                ugf.fail(where, f"no unity-gain crossing at {where}")
-            if full:
+        kept = _compensation_key(design, corner, temp_c)
+        if kept is not None and kept in values:
+            compensation = values[kept]
+        else:
+            compensation = lti.compensation(design, corner, temp_c)
+            if kept is not None:
+                values[kept] = compensation
+        failing = False
+        for cload in cload_values(spec):
+            where = _ac_label(_label(corner, temp_c, vdd, load), cload)
+            if (key, cload) not in loops:
+                loops[(key, cload)] = lti.LdoLoop(ops[key], design, cload)
+            loop = loops[(key, cload)]
+            found = loop.stability(*compensation, _AC_GRID)
+            if not found.crossed:
+                margin.fail(where, f"no unity-gain crossing at {where}")
+                if load == heavy:
+                    ugf.fail(where, f"no unity-gain crossing at {where}")
+                failing = True
                 continue
-            _front(order, key)
-            break
-        margin.add(found.phase_margin_deg, where)
-        if load == heavy:
-            ugf.add(found.ugf_hz, where)
-        if load in (light, heavy):
-            psrr.add(lti.ldo_psrr_db(ops[key], design, spec["psrr_fbw"]), where)
-        failing = (found.phase_margin_deg < margin.target
-                   or (load == heavy and found.ugf_hz < ugf.target))
+            margin.add(found.phase_margin_deg, where)
+            if load == heavy:
+                ugf.add(found.ugf_hz, where)
+            if load in (light, heavy) and cload == 0:
+                psrr.add(loop.psrr_db(*compensation, spec["psrr_fbw"]), where)
+            failing = failing or (found.phase_margin_deg < margin.target
+                                  or (load == heavy and found.ugf_hz < ugf.target))
         if failing and not full:
             _front(order, key)
             break
-    return {"phase_margin": margin.row(), "loop_ugf": ugf.row(), "psrr_1k": psrr.row()}
+        if fixed is not None and beyond({**fixed, **rows()}, bound):
+            _front(order, key)
+            return None
+    return rows()
 
 
 _AC_GRID = lti.log_grid(1.0, 1.0e9, 10)
@@ -720,11 +950,31 @@ def shortfall(row):
 
 
 def rank_key(rows, current):
-    """Ranking key, least best: binding shortfalls worst first, stretch rows, current."""
-    binding = tuple(sorted((shortfall(row) for row in rows.values() if row.binding),
-                           reverse=True))
+    """Ranking key, least best.
+
+    Binding shortfalls worst first, then those of the rows recorded as out
+    of reach (the spec's out_of_reach), then stretch rows met, then current.
+    """
+    binding = tuple(sorted((shortfall(row) for row in rows.values()
+                            if row.binding and not row.out_of_reach), reverse=True))
+    beyond = tuple(sorted((shortfall(row) for row in rows.values()
+                           if row.binding and row.out_of_reach), reverse=True))
     stretch = sum(row.met for row in rows.values() if not row.binding)
-    return (binding, -stretch, current)
+    return (binding, beyond, -stretch, current)
+
+
+def _may_beat(result, best):
+    """Whether a result whose dropout row is not yet evaluated can still rank above `best`.
+
+    Its key with dropout counted as met is the least it can reach, and a
+    tie keeps the best, which came first.
+    """
+    if best is None:
+        return True
+    rows = {name: row for name, row in result.rows.items() if name != "dropout"}
+    _, _, stretch, current = rank_key(result.rows, result.current)
+    key = best.key()
+    return (*lower_key(rows, (len(key[0]), len(key[1]))), stretch, current) < key
 
 
 def better(first, second):
@@ -772,8 +1022,39 @@ def compensation_grid(spec):
     return pairs
 
 
-def search(spec, candidates_max=CANDIDATES_MAX, log=None):
-    """The least-current design meeting every row, or the best one; see the module."""
+def rz_lengths():
+    """rz lengths in um of the search, one for each target of RZ_OHMS, 0 for none."""
+    return [0.0 if target == 0 else passive.length_for(RZ_MODEL, target, *SIZING_CONDITION)
+            for target in RZ_OHMS]
+
+
+def compensation_trials(spec):
+    """(cc side um, bank units, rz length um) of the search, in its order."""
+    return [(side, units, rz) for side, units in compensation_grid(spec)
+            for rz in rz_lengths()]
+
+
+def tail_extras(spec, vstar, l_in, l_load, l_tail):
+    """Tail steps, as finger pairs above the mirror, from iref to what iamp_max leaves.
+
+    Each step raises the tail current by about TAIL_STEP and by two fingers
+    at least, so that the grid spans the budget in few steps.
+    """
+    nf_mir = size_amplifier(spec, vstar, l_in, l_load, l_tail, 0).nf_mir
+    extras, extra = [], 0
+    while spec["iref"] * (nf_mir + 2 * extra) / nf_mir <= spec["iamp_max"] * (1 + 1e-9):
+        extras.append(extra)
+        fingers = nf_mir + 2 * extra
+        extra = max(extra + 1, int(math.ceil((fingers * TAIL_STEP - nf_mir) / 2)))
+    return extras
+
+
+def search(spec, candidates_max=CANDIDATES_MAX, log=None, progress=None):
+    """The least-current design meeting every row, or the best one; see the module.
+
+    `log` is called with each compensated candidate's best result, and
+    `progress` with (count, best) after every sized amplifier.
+    """
     iref = spec["iref"]
     count, best, found = 0, None, {}
     order = []
@@ -781,17 +1062,18 @@ def search(spec, candidates_max=CANDIDATES_MAX, log=None):
     compensation = compensation_grid(spec)
     if not compensation:
         raise SizeError(f"cdecap {spec['cdecap']:g} F holds no cc with one load unit")
+    trials = compensation_trials(spec)
+    # kit values of each compensation at each corner, shared by the candidates
+    values = {}
     for l_ser in [round(value * 1e6, 6) for value in spec["l_dict"]["ser"]]:
         drive, leak = drive_corner(spec, l_ser), leak_corner(spec, l_ser)
         found[l_ser] = (drive, leak)
-        for (vstar, l_in, l_load, l_tail), margin in itertools.product(amplifier_grid(spec),
-                                                                       WINDOW_MARGINS_V):
-            for extra in itertools.count():
+        for (vstar, l_in, l_load, l_tail), margin, form in itertools.product(
+                amplifier_grid(spec), WINDOW_MARGINS_V, BLEED_FORMS):
+            hints = None
+            for extra in tail_extras(spec, vstar, l_in, l_load, l_tail):
                 amp = size_amplifier(spec, vstar, l_in, l_load, l_tail, extra)
                 tail = amp.nf_tail / amp.nf_mir * iref
-                # budget line: the tail alone within iamp_max
-                if tail > spec["iamp_max"] * (1 + 1e-9):
-                    break
                 # more tail cannot undercut a kept design that meets every row
                 if best is not None and best.met and tail >= best.current:
                     break
@@ -799,28 +1081,95 @@ def search(spec, candidates_max=CANDIDATES_MAX, log=None):
                     stopped = True
                     break
                 count += 1
-                nf_ser, nf_bleed, failed = close_window(spec, l_ser, amp, drive, leak, margin)
+                nf_ser, nf_bleed, failed = close_window(spec, l_ser, amp, drive, leak, margin,
+                                                        form, hints)
                 # more tail leaves less of iamp_max for the bleed
                 if failed == "leakage":
                     break
                 if failed:
                     continue
-                chosen, stopped, count = _compensate(
-                    spec, Candidate(l_ser, nf_ser, amp, nf_bleed, *compensation[0]),
-                    compensation, best, order, count, candidates_max)
-                if log and chosen is not None:
-                    log(chosen)
-                best = better(best, chosen)
+                hints = (nf_ser, nf_bleed)
+                options = []
+                # a gated bleed of no fingers is the mirror form's candidate
+                if form == "mirror" or nf_bleed > 0:
+                    options.append((nf_ser, nf_bleed))
+                options += _full_bleed_option(spec, l_ser, amp, drive, leak, margin, form,
+                                              nf_ser, nf_bleed)
+                for fingers, bleed in options:
+                    base = Candidate(l_ser, fingers, amp, bleed, *compensation[0], form)
+                    chosen, stopped, count = _compensate(spec, base, trials, best, order, count,
+                                                         candidates_max, (drive, leak), values)
+                    if log and chosen is not None:
+                        log(chosen)
+                    best = better(best, chosen)
+                    if stopped:
+                        break
+                if progress:
+                    progress(count, best)
                 if stopped:
                     break
             if stopped:
                 break
         if stopped:
             break
+    # the fallback is written so that its rows can be marked, and is not a
+    # candidate of the search, so it is not counted
     if best is None:
         best = _fallback(spec, compensation, found)
-        count += 1
     return Search(best, count, stopped, found, candidates_max)
+
+
+def _full_bleed_option(spec, l_ser, amp, drive, leak, margin, form, nf_ser, nf_bleed):
+    """[(nf_ser, nf_bleed)] with the most bleed the budget holds, or [] where none closes.
+
+    The bleed starts at what amp_current leaves of the tail's nominal share
+    and steps down until the predicted supply current at the least load
+    stays within iamp_max at every corner, since the engine keeps every
+    candidate inside the cell's budgets and the mirror's ratio moves with
+    its drain voltage.
+    """
+    whole = full_bleed(spec, l_ser, amp, drive, margin, form, nf_bleed, nf_ser)
+    for _ in range(BUDGET_ROUNDS):
+        if whole is None:
+            return []
+        fingers, bleed = whole
+        # the larger pass leaks more, so the leakage end is checked again
+        need = window_bleed(spec, l_ser, fingers, amp, leak, margin, form, bleed)
+        if need is None or need > bleed:
+            return []
+        excess = _budget_excess(spec, Candidate(l_ser, fingers, amp, bleed, CC_SIDES_UM[0], 1, form))
+        if excess is None:
+            return []
+        if excess <= 0:
+            return [whole]
+        bleed -= max(2, 2 * int(math.ceil(excess / spec["iref"] * amp.nf_mir / 2)))
+        if bleed <= nf_bleed:
+            return []
+        found = window_pass(spec, l_ser, amp, drive, margin, bleed, form, fingers)
+        whole = None if found is None else (found, bleed)
+    return []
+
+
+def _budget_excess(spec, candidate):
+    """Largest predicted supply current beyond iamp_max at the least load, A; None without a state."""
+    design = design_of(candidate, spec)
+    worst = -math.inf
+    for (corner, temp_c), vdd in itertools.product(corners(spec), spec["vdd"]):
+        current = _supply(design, corner, temp_c, vdd, min(spec["iload"]), spec)
+        if current is None:
+            return None
+        worst = max(worst, current)
+    return worst - spec["iamp_max"]
+
+
+def _supply(design, corner, temp_c, vdd, iload, spec):
+    """dcop.supply_state's iq, A, None where no state exists; a solver failure ends the run."""
+    try:
+        current, _ = dcop.supply_state(design, corner, temp_c, vdd, iload, spec["vout"],
+                                       spec["iref"])
+    except dcop.NoSolution:
+        return None
+    return current
 
 
 def _fallback(spec, compensation, found):
@@ -842,57 +1191,92 @@ def _fallback(spec, compensation, found):
     return Result(base, design, {**rows, **ac, "vout_error_mc": mc}, current, sigma)
 
 
-def close_window(spec, l_ser, amp, drive, leak, margin=0.0):
+def close_window(spec, l_ser, amp, drive, leak, margin=0.0, form="mirror", hints=None):
     """Pass and bleed fingers that close both ends of the window, and the end that failed.
 
     Returns (nf_ser, nf_bleed, None), or (None, None, END) where END is
     "drive" or "leakage".  The bleed loads vout at the drive end too, so the
     pass is sized again with it, and the bleed again for the new pass, until
-    neither moves.
+    neither moves.  `hints` (nf_ser, nf_bleed) of a neighbouring candidate
+    start both searches near their answers.
     """
     nf_bleed = 0
+    hint_ser, hint_bleed = hints if hints else (None, None)
     for _ in range(WINDOW_ROUNDS):
-        nf_ser = window_pass(spec, l_ser, amp, drive, margin, nf_bleed)
+        nf_ser = window_pass(spec, l_ser, amp, drive, margin, nf_bleed, form, hint_ser)
         if nf_ser is None:
             return None, None, "drive"
-        bleed = window_bleed(spec, l_ser, nf_ser, amp, leak, margin)
+        bleed = window_bleed(spec, l_ser, nf_ser, amp, leak, margin, form, hint_bleed)
         if bleed is None:
             return None, None, "leakage"
         if bleed == nf_bleed:
             return nf_ser, nf_bleed, None
-        nf_bleed = bleed
+        nf_bleed, hint_ser, hint_bleed = bleed, nf_ser, bleed
     return None, None, "drive"
 
 
-def _compensate(spec, base, compensation, best, order, count, candidates_max):
+def full_bleed(spec, l_ser, amp, drive, margin, form, least, hint=None):
+    """Pass fingers with the whole remaining budget as bleed, or None where the drive end fails.
+
+    Returns (nf_ser, nf_bleed), the bleed the most that amp_current leaves,
+    where that is above the `least` bleed that closes the window.
+    """
+    most = bleed_budget(spec, amp)
+    if most is None or most <= least:
+        return None
+    nf_ser = window_pass(spec, l_ser, amp, drive, margin, most, form, hint)
+    return None if nf_ser is None else (nf_ser, most)
+
+
+def _compensate(spec, base, trials, best, order, count, candidates_max, window=None,
+                values=None):
     """Best compensation of one sized candidate, or None where it cannot beat `best`."""
     design = design_of(base, spec)
-    rows, ops = dc_rows(design, spec)
+    bound = None if best is None else best.key()
+    # The dropout row does not depend on the compensation, so it is taken
+    # once, for the compensation kept, and a candidate that ranks below the
+    # best before it never pays for its runs.
+    rows, ops = dc_rows(design, spec, bound=bound, window=window, dropout=False)
+    # first screen: the dc rows already rank below the best
+    if rows is None:
+        return None, False, count
     current = rows["amp_current"].value
     current = math.inf if current is None else current
     if best is not None and best.met and current >= best.current:
         return None, False, count
     mc, sigma = mc_row(design, spec)
     rows = {**rows, "vout_error_mc": mc}
-    # first screen: with the ac rows still unset, the dc rows' shortfalls are
-    # the least this candidate can reach, so one already ranked below the best
-    # cannot pass it
-    if best is not None and rank_key(rows, current)[0] > best.key()[0]:
+    if beyond(rows, bound):
         return None, False, count
-    # every condition is evaluated until some candidate meets every row
+    # every condition is evaluated until some candidate meets every row,
+    # except where a candidate's figures so far already rank below the best
     full = best is None or not best.met
-    chosen = None
-    for side, units in compensation:
+    chosen, loops = None, {}
+    for side, units, rz_l in trials:
         if count >= candidates_max:
             return chosen, True, count
         count += 1
-        candidate = dataclasses.replace(base, cc_side_um=side, bank_units=units)
+        candidate = dataclasses.replace(base, cc_side_um=side, bank_units=units, rz_l_um=rz_l)
         trial = design_of(candidate, spec)
-        ac = ac_rows(trial, spec, ops, order, full=full)
+        kept = better(best, chosen)
+        ac = ac_rows(trial, spec, ops, order, full=full,
+                     bound=None if kept is None else kept.key(), fixed=rows, loops=loops,
+                     values=values)
+        if ac is None:
+            continue
         result = Result(candidate, trial, {**rows, **ac}, current, sigma)
         chosen = better(chosen, result)
-        if result.met:
+        # stop at a compensation that meets every row but dropout, which
+        # no compensation changes
+        if all(row.met for name, row in result.rows.items()
+               if row.binding and name != "dropout"):
             break
+    if chosen is None or not _may_beat(chosen, best):
+        return None, False, count
+    found = dropout_row(chosen.design, spec, bound, window[0] if window else None, chosen.rows)
+    if found is None:
+        return None, False, count
+    chosen.rows = {**chosen.rows, "dropout": found}
     return chosen, False, count
 
 
@@ -926,26 +1310,30 @@ def figures(design, spec):
             entry["pass_margin_mv"] = round(passing * 1e3, 2)
         else:
             entry["dc"] = "no regulated state at some load"
-        for load in ac_loads(spec):
+        values = lti.compensation(design, corner, temp_c)
+        for load, cload in itertools.product(ac_loads(spec), cload_values(spec)):
             key = (corner, temp_c, vdd, load)
-            where = _label(corner, temp_c, vdd, load)
+            where = _ac_label(_label(corner, temp_c, vdd, load), cload)
+            # figures at zero load capacitance, and at cload under names of their own
+            suffix = "" if cload == 0 else f"_cload_{cload * 1e12:g}pf"
             if key not in ops:
                 margin.fail(where)
                 continue
-            found = lti.ldo_stability(ops[key], design, _AC_GRID)
+            loop = lti.LdoLoop(ops[key], design, cload)
+            found = loop.stability(*values, _AC_GRID)
             if not found.crossed:
                 margin.fail(where, f"no unity-gain crossing at {where}")
                 if load == heavy:
                     ugf.fail(where, f"no unity-gain crossing at {where}")
-                entry[f"pm_deg_{load * 1e6:g}ua"] = None
+                entry[f"pm_deg_{load * 1e6:g}ua{suffix}"] = None
                 continue
             margin.add(found.phase_margin_deg, where)
-            entry[f"pm_deg_{load * 1e6:g}ua"] = round(found.phase_margin_deg, 2)
+            entry[f"pm_deg_{load * 1e6:g}ua{suffix}"] = round(found.phase_margin_deg, 2)
             if load == heavy:
                 ugf.add(found.ugf_hz, where)
-                entry["ugf_mhz"] = round(found.ugf_hz / 1e6, 4)
-            if load in (light, heavy):
-                value = lti.ldo_psrr_db(ops[key], design, spec["psrr_fbw"])
+                entry[f"ugf_mhz{suffix}"] = round(found.ugf_hz / 1e6, 4)
+            if load in (light, heavy) and cload == 0:
+                value = loop.psrr_db(*values, spec["psrr_fbw"])
                 psrr.add(value, where)
                 entry[f"psrr_db_{load * 1e6:g}ua"] = round(value, 2)
         if vdd == max(spec["vdd"]):
@@ -984,8 +1372,10 @@ def fault_figures(candidate, spec, ops):
     margins = []
     for key, op in ops.items():
         if key[3] in loads:
-            found = lti.ldo_stability(op, design, _AC_GRID)
-            margins.append(found.phase_margin_deg if found.crossed else -math.inf)
+            values = lti.compensation(design, key[0], key[1])
+            for cload in cload_values(spec):
+                found = lti.LdoLoop(op, design, cload).stability(*values, _AC_GRID)
+                margins.append(found.phase_margin_deg if found.crossed else -math.inf)
     half = dataclasses.replace(candidate, nf_ser=max(2, 2 * (candidate.nf_ser // 4)))
     half_design = design_of(half, spec)
     drops = [dropout_figure(half_design, spec, corner, temp_c, max(spec["vdd"]))
@@ -1035,10 +1425,10 @@ def design_record(result, search_result, spec, spec_path):
         "vstar": candidate.amp.vstar,
         **{key: design[key] for key in ("type_dict", "th_dict", "l_dict", "w_dict",
                                         "wm_dict", "nf_dict", "cap_dict", "mim")},
-        "rz": 0.0,
+        "rz": design.get("rz", 0.0),
     }
     if "bleed" in design:
-        record["bleed"] = {"form": design["bleed"]["form"],
+        record["bleed"] = {**design["bleed"],
                            "current": float(f"{candidate.bleed_current(spec['iref']):.4g}")}
     record.update({
         "rows": {name: _row_record(row) for name, row in rows.items()},
@@ -1079,17 +1469,44 @@ def write(record, spec_path, design_path, cell_path, source=None):
                       str(design_path) if source is None else source)
 
 
-def size(spec_path, design_path, cell_path, candidates_max=CANDIDATES_MAX, root=None):
+def progress_text(count, best):
+    """One progress line: candidates done and the best so far."""
+    if best is None:
+        return f"namsa size: {count} candidates, none sized yet"
+    if best.met:
+        return (f"namsa size: {count} candidates, best meets every row with "
+                f"{best.current * 1e6:.3f} uA")
+    unmet = [row for row in best.rows.values() if row.binding and not row.met]
+    words = ", ".join(f"{row.name} {'none' if row.value is None else f'{row.value:.4g}'}"
+                      for row in unmet)
+    return f"namsa size: {count} candidates, best so far misses {words}"
+
+
+class Progress:
+    """Prints progress_text once the count passes each step of `every` candidates."""
+
+    def __init__(self, stream, every=PROGRESS_EVERY):
+        self.stream, self.every, self.next = stream, every, every
+
+    def __call__(self, count, best):
+        if count >= self.next:
+            print(progress_text(count, best), file=self.stream, flush=True)
+            self.next = (count // self.every + 1) * self.every
+
+
+def size(spec_path, design_path, cell_path, candidates_max=CANDIDATES_MAX, root=None,
+         progress=None):
     """namsa size: search, record and write one spec's design.
 
     Paths are taken from `root` where it is given, and the files name the
-    spec and the design by the paths as given.  Returns the spec, the
-    search, the record and its rows; raises specs.SpecError and SizeError.
+    spec and the design by the paths as given.  `progress` is called with
+    (count, best) as the search goes.  Returns the spec, the search, the
+    record and its rows; raises specs.SpecError and SizeError.
     """
     base = pathlib.Path(root) if root is not None else pathlib.Path()
     spec = specs.load(base / spec_path)
     check_tables(spec, base / spec_path)
-    found = search(spec, candidates_max=candidates_max)
+    found = search(spec, candidates_max=candidates_max, progress=progress)
     record, rows = design_record(found.best, found, spec, str(spec_path))
     write(record, str(spec_path), base / design_path, base / cell_path, str(design_path))
     return spec, found, record, rows

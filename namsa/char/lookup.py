@@ -384,18 +384,52 @@ class Table:
             if unknown:
                 raise ValueError(f"no quantity {unknown[0]!r} at a bias")
             stored = {name: stored[name] for name in names}
+        # the eight neighbours of each point in one gather, ordered drain,
+        # body, gate, so that each step below pairs neighbours along one axis
+        index = (length[:, None],
+                 np.where(NEIGHBOUR_BODY, body_high[:, None], body_low[:, None]),
+                 np.where(NEIGHBOUR_DRAIN, drain_high[:, None], drain_low[:, None]),
+                 np.where(NEIGHBOUR_GATE, gate_high[:, None], gate_low[:, None]))
         for name, values in stored.items():
             geometric = name in GEOMETRIC
-            by_drain = []
-            for drain in (drain_low, drain_high):
-                by_body = [between(values[length, body, drain, gate_low],
-                                   values[length, body, drain, gate_high], gate_share, geometric)
-                           for body in (body_low, body_high)]
-                by_drain.append(between(*by_body, body_share, geometric))
-            result[name] = between(*by_drain, drain_share, geometric)
+            corners = values[index]
+            by_body = between(corners[:, 0::2], corners[:, 1::2], gate_share[:, None], geometric)
+            by_drain = between(by_body[:, 0::2], by_body[:, 1::2], body_share[:, None],
+                               geometric)
+            result[name] = between(by_drain[:, 0], by_drain[:, 1], drain_share, geometric)
         if scalar:
             return {name: float(value[0]) for name, value in result.items()}
         return result
+
+    def current_at(self, length_index, vgs, vds, vbs):
+        """id_w as at_bias gives it, for the operating-point solver's inner loop.
+
+        The solver clips the biases to the grid and checks each device's
+        length once, so this path leaves out at_bias's checks and takes the
+        length as an index of the grid.  Arrays of one shape in, one out.
+        """
+        gate_low, gate_high, gate_share = bracket(self.vgs_axis, vgs)
+        body_low, body_high, body_share = bracket(self.vbs_axis, vbs)
+        drain_low, drain_high, drain_share = bracket(self._sorted_vds(), vds)
+        index = (length_index[:, None],
+                 np.where(NEIGHBOUR_BODY, body_high[:, None], body_low[:, None]),
+                 np.where(NEIGHBOUR_DRAIN, drain_high[:, None], drain_low[:, None]),
+                 np.where(NEIGHBOUR_GATE, gate_high[:, None], gate_low[:, None]))
+        corners = self._bias_values()["id_w"][index]
+        by_body = between(corners[:, 0::2], corners[:, 1::2], gate_share[:, None], True)
+        by_drain = between(by_body[:, 0::2], by_body[:, 1::2], body_share[:, None], True)
+        return between(by_drain[:, 0], by_drain[:, 1], drain_share, True)
+
+    def length_index(self, l_um):
+        """Grid index of each length; a length off the grid is refused."""
+        l_um = np.atleast_1d(np.asarray(l_um, dtype=float))
+        self._refuse_length(l_um)
+        return np.abs(l_um[:, None] - self.lengths[None, :]).argmin(axis=1)
+
+    def _sorted_vds(self):
+        if getattr(self, "_vds_cache", None) is None:
+            self._vds_cache = self._full_vds()
+        return self._vds_cache
 
     def _full_vds(self):
         vds = np.array(self.header[AXES["vds"]], dtype=float)
@@ -493,6 +527,11 @@ def derived(raw, width_um, vgs_axis):
 
 
 GEOMETRIC = ("id_w", "gm_w", "gds_w", "gmbs_w")
+
+# upper neighbour of each of the eight around a bias point, in at_bias's order
+NEIGHBOUR_DRAIN = np.array([False] * 4 + [True] * 4)
+NEIGHBOUR_BODY  = np.array([False, False, True, True] * 2)
+NEIGHBOUR_GATE  = np.array([False, True] * 4)
 
 
 def between(low, high, share, geometric):

@@ -8,13 +8,15 @@ Floorplan, from the bottom:
     nfet rows, each between two substrate tap rows
     pfet rows, each between two well tap rows, in one n-well
     trunk zone      one vertical met3 trunk per net, right of the rows
+    resistor        a poly resistor and its substrate tap, where the
+                    block has one, beside the first capacitor
     MIM column      the capacitors, right of the trunk zone
 
 Every row's source, gate, drain and tap bars run right into the trunk zone,
 and a via stack joins a bar to the trunk of its net where they cross.  Each
-capacitor plate reaches its trunk by a horizontal met4 strap.  A device
-with more fingers than one row holds is split over rows that together form
-about a square.
+capacitor plate, resistor head and the resistor's tap reaches its trunk by
+a horizontal met4 strap.  A device with more fingers than one row holds is
+split over rows that together form about a square.
 """
 
 import math
@@ -22,7 +24,8 @@ import math
 import klayout.db as kdb
 
 from namsa.layout import primitives as prim
-from namsa.layout.place import place, stack, square, via_size
+from namsa.layout import tech
+from namsa.layout.place import place, place_at, stack, square, via_size
 
 # ---------------------------------------------------------------------------
 # Floorplan constants (nm)
@@ -36,8 +39,16 @@ ZONE_GAP = 1500        # from the widest row to the first trunk
 MIM_GAP = 4000         # from the last trunk to the MIM column
 MIM_SPACE = 3000       # between MIM units
 STRAP = 500            # met4 strap width
+STRAP_PITCH = 1500     # least distance between two straps' centres
+RES_TAP_GAP = 500      # from the resistor's keep-out to its tap
+RES_STEP = 100         # step of the search for the resistor's height
 MAX_ROW_FINGERS = 24   # least row length before a device is split
 ROW_HEIGHT_EXTRA = 3500  # bars, gaps and the tap row over the finger width
+
+
+def resistor_model(model):
+    """True for a kit poly resistor that the primitives draw."""
+    return model in tech.RESISTORS
 
 
 def mos_model(model):
@@ -134,9 +145,12 @@ def build_block(layout, name, ports, instances):
     block = Block(layout, name, ports)
     mos = [i for i in instances if mos_model(i["model"])]
     caps = [i for i in instances if i["model"] == "sky130_fd_pr__cap_mim_m3_1"]
-    other = [i["name"] for i in instances if i not in mos and i not in caps]
+    resistors = [i for i in instances if resistor_model(i["model"])]
+    other = [i["name"] for i in instances if i not in mos and i not in caps and i not in resistors]
     if other:
         raise ValueError(f"no layout for instances {', '.join(other)}")
+    if len(resistors) > 1:
+        raise ValueError(f"one poly resistor is drawn, got {', '.join(i['name'] for i in resistors)}")
     nmos = [i for i in mos if mos_model(i["model"]).startswith("n")]
     pmos = [i for i in mos if mos_model(i["model"]).startswith("p")]
     sub_nets = {i["nets"]["b"] for i in nmos}
@@ -145,6 +159,10 @@ def build_block(layout, name, ports, instances):
         raise ValueError("every nfet must share one body net and every pfet another")
     sub_net = sub_nets.pop() if sub_nets else "vss"
     well_net = well_nets.pop() if well_nets else "vdd"
+    # a poly resistor's body terminal is the substrate itself
+    for inst in resistors:
+        if nmos and inst["nets"]["b"] != sub_net:
+            raise ValueError(f"{inst['name']}: body on {inst['nets']['b']}, but the substrate is {sub_net}")
 
     # row list, small devices first
     def rows_of(group):
@@ -220,6 +238,10 @@ def build_block(layout, name, ports, instances):
     straps = []
     y = 0
     mim_x = zone_right + MIM_GAP
+    if resistors:
+        res_part = prim.poly_resistor(layout, resistors[0]["model"], resistors[0]["params"]["w"],
+                                      resistors[0]["params"]["l"])
+        mim_x += res_part.boxes["keepout"].width() + MIM_GAP
     for (c0_net, c1_net, w, l), names in groups:
         if len(names) == 1:
             part = prim.mim(layout, w, l)
@@ -237,6 +259,8 @@ def build_block(layout, name, ports, instances):
         stack(block.top, "met3", "met4", pad)
         straps.append((c1_net, yl, pad.right))
         y = placed.bbox.top + MIM_SPACE
+    for inst in resistors:
+        straps += resistor_column(block, res_part, inst["nets"], zone_right + MIM_GAP, straps)
     for net, ys, x_end in straps:
         x, half = trunk_x[net], width[net] // 2
         prim.add_box(block.top, "met4", x - half, ys - STRAP // 2, x_end, ys + STRAP // 2)
@@ -252,3 +276,44 @@ def build_block(layout, name, ports, instances):
         if net in ports:
             prim.pin(block.top, "met3", kdb.Box(x - half, top, x + half, top + 1500), net)
     return block.top
+
+
+def resistor_column(block, part, nets, x, straps):
+    """Place a poly resistor and its substrate tap at x, beside the capacitors.
+
+    The tap lies below the resistor.  The column rises from y = 0 in steps
+    until the straps of its two heads and its tap each keep STRAP_PITCH
+    from every strap already drawn, which cross the column on met4.
+    Returns the column's straps, (net, y, right end).
+    """
+    tap_part = block.tap_part("p", 2000)
+    keep = part.boxes["keepout"]
+    tap_height = tap_part.bbox.height()
+    # offsets from the column's bottom to the resistor's keep-out and the tap
+    res_dy = tap_height + RES_TAP_GAP
+    centre_x = x + keep.width() // 2
+
+    def strap_ys(y0):
+        dy = y0 + res_dy - keep.bottom
+        heads = [part.terminals[t][1].center().y + dy for t in ("r0", "r1")]
+        tap_y = y0 + tap_part.terminals["b"][1].center().y - tap_part.bbox.bottom
+        return heads + [tap_y]
+
+    taken = [ys for _, ys, _ in straps]
+    y0 = 0
+    while any(abs(a - b) < STRAP_PITCH for a in strap_ys(y0) for b in taken):
+        y0 += RES_STEP
+    res = place_at(block.top, part, x - keep.left, y0 + res_dy - keep.bottom)
+    tap = place(block.top, tap_part, centre_x - tap_part.bbox.width() // 2, y0)
+    side = via_size("met1", "met4")
+    own = []
+    for name, net in (("r0", nets["r0"]), ("r1", nets["r1"])):
+        _, head = res.terminal(name)
+        pad = square(head.center().x, head.center().y, side)
+        stack(block.top, "met1", "met4", pad)
+        own.append((net, head.center().y, pad.right))
+    _, bar = tap.terminal("b")
+    pad = square(bar.center().x, bar.center().y, side)
+    stack(block.top, "met1", "met4", pad)
+    own.append((nets["b"], bar.center().y, pad.right))
+    return own

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# primitives.py    MOS, taps, MIM unit, via stacks and pins
+# primitives.py    MOS, taps, MIM unit, poly resistor, via stacks and pins
 # ---------------------------------------------------------------------------
 """Layout primitives drawn with klayout.db.
 
@@ -390,6 +390,62 @@ def mim_array(layout, w, l, count, columns=None, kit="sky130", name=None, via_pi
     terminals = {"c0": ("met4", units[0]), "c1": ("met3", land), "c1_bar": ("met2", bar)}
     info = {"w_um": w, "l_um": l, "count": count, "columns": columns, "rows": rows}
     return Part(cell, terminals, {"capm": units[0], "plate": plate}, info)
+
+
+# ---------------------------------------------------------------------------
+# P+ poly resistor
+# ---------------------------------------------------------------------------
+
+
+def poly_resistor(layout, model, w, l, kit="sky130", name=None):
+    """A 0.35 um P+ poly resistor, res_high_po_0p35 or res_xhigh_po_0p35.
+
+    The body is vertical, from y = 0 to y = l, and the poly resistor marker
+    (66/13) covers exactly it, ending at the inner edges of the two contact
+    slots.  l is therefore the kit model's L: Magic extracts the implanted
+    poly between its contact areas, 0.16 um shorter, and adds 0.16 um back.
+    Each head is a 0.19 by 2.0 um licon slot with 0.08 um of poly round it,
+    local interconnect over the head and a column of mcons up to a met1
+    head, terminal 'r0' below the body and 'r1' above it.  p+ implant,
+    NPC and the model's poly implant (RPM or URPM, 1.27 um wide) cover the
+    whole poly.  Sizes are in um, and w must be the model's 0.35 um.
+    """
+    tech.check_kit(kit)
+    record = tech.resistor(model)
+    w_nm, l_nm = to_nm(w, "resistor width"), to_nm(l, "resistor length")
+    if w_nm != record["width"]:
+        raise ValueError(f"{model} is {record['width'] / 1000} um wide, got {w} um")
+    if l_nm < R["res_lmin"]:
+        raise ValueError(f"resistor length {l} um is below the least of {R['res_lmin'] / 1000} um")
+    short = model.split("__")[1]
+    cell = layout.create_cell(unique_name(layout, name or f"{short}_l{l_nm}"))
+    enc, slot = R["res_poly_cont_enc"], R["res_cont_l"]
+    head = slot + enc                                   # poly past the body at each end
+
+    body = add_box(cell, "polyres", 0, 0, w_nm, l_nm)
+    poly = add_box(cell, "poly", 0, -head, w_nm, l_nm + head)
+    terminals = {}
+    for terminal, y1 in (("r0", -slot), ("r1", l_nm)):
+        x1 = (w_nm - R["res_cont_w"]) // 2
+        add_box(cell, "licon", x1, y1, x1 + R["res_cont_w"], y1 + slot)
+        # li and met1 over the head (li.5)
+        pad = add_box(cell, "li", 0, y1 - enc, w_nm, y1 + slot + enc)
+        via_array(cell, "li", "met1", pad)
+        terminals[terminal] = ("met1", add_box(cell, "met1", pad.left, pad.bottom, pad.right, pad.top))
+
+    e = R["res_npc_enc"]
+    add_box(cell, "npc", poly.left - e, poly.bottom - e, poly.right + e, poly.top + e)
+    e = R["res_psdm_enc"]
+    add_box(cell, "psdm", poly.left - e, poly.bottom - e, poly.right + e, poly.top + e)
+    half = R["res_rpm_width"] // 2
+    cx = w_nm // 2
+    e = R["res_rpm_end"]
+    implant = add_box(cell, record["implant"], cx - half, poly.bottom - e, cx + half, poly.top + e)
+    s = R["res_space"]
+    keep = kdb.Box(poly.left - s, poly.bottom - s, poly.right + s, poly.top + s)
+    boxes = {"body": body, "poly": poly, "implant": implant, "keepout": keep + implant}
+    info = {"model": model, "w_um": w, "l_um": l}
+    return Part(cell, terminals, boxes, info)
 
 
 # ---------------------------------------------------------------------------

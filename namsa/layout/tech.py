@@ -36,6 +36,9 @@ LAYERS = {
     "via3":   (70, 44),
     "met4":   (71, 20),
     "capm":   (89, 44),
+    "polyres": (66, 13),    # poly resistor marker, body between the contact cuts
+    "rpm":    (86, 20),     # P+ poly implant of res_high_po
+    "urpm":   (79, 20),     # P+ poly implant of res_xhigh_po
     "prbndry": (235, 4),
 }
 
@@ -61,6 +64,18 @@ FLAVOURS = {
 
 WMIN = 420          # least finger width drawn, nm
 GRID = 5            # manufacturing grid, nm
+
+# ---------------------------------------------------------------------------
+# Poly resistors
+# ---------------------------------------------------------------------------
+# The 0.35 um wide P+ poly resistors.  Both are poly under the poly resistor
+# marker (66/13) with p+ implant and NPC.  Magic tells them apart by their
+# poly implant, RPM for res_high_po and URPM for res_xhigh_po, and the
+# KLayout LVS deck by the same layers and the 0.35 um width.
+RESISTORS = {
+    "sky130_fd_pr__res_high_po_0p35":  {"implant": "rpm",  "width": 350},
+    "sky130_fd_pr__res_xhigh_po_0p35": {"implant": "urpm", "width": 350},
+}
 
 # ---------------------------------------------------------------------------
 # Rules (nm)
@@ -129,6 +144,16 @@ R = {
     "capm_via3_enc":     200,   # 0.14 rule
     "capm_met3_space":  1340,   # Magic's capm.11 against unrelated met3
     "met3_plate_space": 1200,
+    # P+ poly resistors (the kit's Magic rules and KLayout decks)
+    "res_lmin":          500,   # the kit PCell's least length
+    "res_cont_w":        190,   # licon.1b, the slot across the body
+    "res_cont_l":       2000,   # licon.1c, the slot along the body
+    "res_poly_cont_enc":  80,   # licon.8a, poly around the slot
+    "res_npc_enc":       100,   # Magic's NPC grows 0.095 around the poly
+    "res_psdm_enc":      110,   # Magic's PSDM grows 0.11 around the poly
+    "res_rpm_end":       200,   # RPM past the poly ends (Magic grows 0.2)
+    "res_rpm_width":    1270,   # rpm.1a / urpm.1a
+    "res_space":         480,   # poly.9, to diffusion and unrelated poly
 }
 
 
@@ -149,3 +174,10 @@ def flavour(name):
     if name not in FLAVOURS:
         raise ValueError(f"unknown MOS flavour '{name}': known are {', '.join(sorted(FLAVOURS))}")
     return FLAVOURS[name]
+
+
+def resistor(model):
+    """Return the poly resistor record, refusing an unknown model."""
+    if model not in RESISTORS:
+        raise ValueError(f"unknown poly resistor '{model}': known are {', '.join(sorted(RESISTORS))}")
+    return RESISTORS[model]

@@ -30,6 +30,14 @@ MOS_CELLS = [
     ("prim_pfet_lvt", "pfet_01v8_lvt", 5.0, 0.35, 4),
 ]
 MIM_CELL = ("prim_mim", 25.0, 25.0)
+# name, model, width um, length um
+# The lengths are those of the LDO's rz trials, about 28 kOhm of
+# res_high_po and 41 kOhm of res_xhigh_po at tt 27 C.
+RES_CELLS = [
+    ("prim_res_high",  "sky130_fd_pr__res_high_po_0p35",  0.35, 27.0),
+    ("prim_res_xhigh", "sky130_fd_pr__res_xhigh_po_0p35", 0.35, 5.6),
+]
+RES_TAP_GAP = 500      # resistor keep-out to its tap, nm
 
 
 def new_layout():
@@ -89,6 +97,23 @@ def mim_cell(layout, name, w, l):
     return top
 
 
+def res_cell(layout, name, model, w, l):
+    """One poly resistor with a substrate tap below it and pins r0, r1 and b."""
+    top = layout.create_cell(name)
+    res = place(top, prim.poly_resistor(layout, model, w, l), 0, 0)
+    _, r0 = res.terminal("r0")
+    _, r1 = res.terminal("r1")
+    prim.pin(top, "met1", r0, "r0")
+    prim.pin(top, "met1", r1, "r1")
+    # the resistor's third terminal is the substrate under it
+    tp = prim.tap(layout, "p", 2.0)
+    keep = res.box("keepout")
+    body = place(top, tp, keep.center().x - tp.bbox.width() // 2, keep.bottom - RES_TAP_GAP - tp.bbox.height())
+    _, b = body.terminal("b")
+    prim.pin(top, "met1", b, "b")
+    return top
+
+
 def build(out_dir):
     """Write every primitive cell as its own GDS."""
     out = Path(out_dir)
@@ -103,6 +128,11 @@ def build(out_dir):
     mim_cell(layout, *MIM_CELL)
     layout.write(str(out / f"{MIM_CELL[0]}.gds"))
     written.append(MIM_CELL[0])
+    for name, model, w, l in RES_CELLS:
+        layout = new_layout()
+        res_cell(layout, name, model, w, l)
+        layout.write(str(out / f"{name}.gds"))
+        written.append(name)
     return written
 
 

@@ -60,7 +60,7 @@ cap_dict:
 mim:
   unit_w:       25.0e-6
   unit_l:       25.0e-6
-  cload_units:  8
+  bank_units:   8
   cc_w:         30.0e-6
   cc_l:         30.0e-6
 

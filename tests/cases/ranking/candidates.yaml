@@ -8,8 +8,10 @@
 # candidate that the ranking keeps and the one it drops, and the test ranks
 # them in both orders.  The limits and the search targets are those of
 # specs/ldo.yaml: error 10 mV (searched at 8 mV), load regulation 5 mV,
-# phase margin 55 deg (searched at 58 deg), unity-gain frequency 1 MHz
-# (searched at 1.1 MHz), PSRR 40 dB as a stretch row.
+# phase margin 55 deg (searched at 61 deg), unity-gain frequency 1 MHz
+# (searched at 1.32 MHz), PSRR 40 dB as a stretch row.  specs/ldo.yaml
+# records error and load regulation out of reach, so they rank after the
+# other binding rows.
 
 base:
   amp_range:       0.05
@@ -19,7 +21,7 @@ base:
   dropout:         0.19
   vout_error_mc:   8.0e-3
   phase_margin:    62.0
-  loop_ugf:        1.2e+6
+  loop_ugf:        1.4e+6
   psrr_1k:         45.0
 
 candidates:

@@ -27,11 +27,14 @@ design names. Of step 3 it holds the predictors that the design loop
 uses, each held to ngspice on the hand-sized LDO: the spec loader
 (`namsa spec`), the closed-loop operating point (namsa/dcop.py), the
 small-signal engine (namsa/lti.py) and the amplifier's offset sigma
-(namsa/mismatch.py). `namsa size specs/ldo.yaml` (namsa/blocks/ldo.py) is
-the least-current design loop over the window, and designs/ldo/design.yaml
-and cells/ldo.spice are its output; no candidate meets every row of the
-specification, so they hold the best one with its failing rows marked
-(LDO sizing). Of step 4 it holds the benches of every regulator
+(namsa/mismatch.py), with the kit's poly resistor and MIM plate at each
+corner (namsa/passive.py). `namsa size specs/ldo.yaml` (namsa/blocks/ldo.py)
+is the least-current design loop over the window, the bleed's two forms and
+the compensation (cc, the load bank and a poly nulling resistor rz), and
+designs/ldo/design.yaml and cells/ldo.spice are its output; no candidate
+meets every row of the specification, so they hold the best one with its
+failing rows marked (LDO sizing). The layout draws rz with the project's
+own poly resistor primitive. Of step 4 it holds the benches of every regulator
 row (benches/, plain ngspice decks that signoff runs on the RC-extracted
 cell, LDO benches) and the prediction study (`namsa study`,
 Prediction study), which sizes each specification of tests/cases/study,
@@ -69,7 +72,7 @@ package and its Python dependencies with pip).
 
 Further targets:
 
-    make tables       # gm/ID tables, 4 flavours at 5 corners, build/tables/*.npz
+    make tables       # gm/ID tables, 4 flavours at 5 corners, and the passive table, build/tables/
     make figures      # tt tables and the figures of Characterisation, doc/figures/*.png
     make primitives   # one GDS per layout primitive, build/gds/prim_*.gds
     make window       # window probe of cells/ldo.spice, build/window/window.csv
@@ -90,7 +93,10 @@ Further targets:
 
 `namsa tables` takes `--flavours`, `--corners`, `--temps`,
 `--condition CORNER:TEMP`, `--lengths` and `--widths`; a table is rebuilt when the kit's
-model files, the ngspice version or the grid change. Parallel ngspice runs
+model files, the ngspice version or the grid change. It also builds the
+passive table (build/tables/passive.json: the poly resistors and the MIM
+plate at each corner with the passive corner the specification pairs with
+it), alone with `--passive`. Parallel ngspice runs
 never exceed the cores the process may use, or NAMSA_JOBS if that is fewer.
 
 `python3 -m namsa.probe` and `python3 -m namsa.window` take `--spec FILE` for
@@ -100,10 +106,12 @@ table with its reason, and the probe then exits 1 after the table. The
 window marks a corner locked only when the spec names it.
 
 A spec key that the design loop cannot honour is refused with exit 2 and
-one line naming the key: a non-zero `cload` or `rsource`, `load_pole` true,
-a `v_res` other than 10 mV, and `l_dict.amp_mir` or `l_dict.bleed` lists
-other than `l_dict.amp_tail`'s. `psrr_fbw` sets the frequency of the PSRR
-row. A length or temperature that the tables lack stops `namsa size` with
+one line naming the key: a non-zero `rsource`, `load_pole` true, a `v_res`
+other than 10 mV, and `l_dict.amp_mir` or `l_dict.bleed` lists other than
+`l_dict.amp_tail`'s. `psrr_fbw` sets the frequency of the PSRR row.
+`cload` is the largest external load capacitance, and the phase margin
+rows are judged at zero and at it. `out_of_reach` names binding rows
+recorded out of reach, which the ranking takes after the others. A length or temperature that the tables lack stops `namsa size` with
 exit 2 and the `namsa tables` command that builds it.
 
 `namsa size` exits 0 when its design meets every row, 3 when no candidate
@@ -123,8 +131,8 @@ signoff/pending.
 ## 4. Tree
 
     namsa/          Python package (char/, layout/, blocks/, netlist.py, window.py, spec.py,
-                    dcop.py, lti.py, mismatch.py, probe.py, margins.py, bench.py, study.py,
-                    cli.py)
+                    dcop.py, lti.py, mismatch.py, passive.py, probe.py, margins.py, bench.py,
+                    study.py, cli.py)
     designs/ldo/    design.yaml of the LDO
     cells/          block netlists and primitive schematics
     benches/        ngspice decks of the rows and the study, and the area command

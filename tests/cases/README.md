@@ -75,6 +75,7 @@ gives the condition that each run's header records.
 | four_corner.mismatch.csv | study/four_corner.yaml | build/study/four_corner/ldo.spice | 1.35 V | 1 mA | 1.0 V | 1 uA |
 | four_corner_heavy.mismatch.csv | study/four_corner_heavy.yaml | build/study/four_corner_heavy/ldo.spice | 1.35 V | 1.5 mA | 1.0 V | 1 uA |
 | four_corner_long.mismatch.csv | study/four_corner_long.yaml | build/study/four_corner_long/ldo.spice | 1.35 V | 1 mA | 1.0 V | 1 uA |
+| cload_100p.mismatch.csv | study/cload_100p.yaml | build/study/cload_100p/ldo.spice | 1.35 V | 1 mA | 1.0 V | 1 uA |
 | ldo.mismatch.csv | specs/ldo.yaml | cells/ldo.spice | 1.35 V | 1 mA | 1.0 V | 1 uA |
 
 The run of a study case CASE was made from the repository root, with the
@@ -93,9 +94,9 @@ netlist no longer has the recorded sha256 is refused rather than compared,
 and the command above renews it.
 
 Divided by its device's threshold sigma, each threshold shift of a seed is
-the same in all thirteen files, since the draws depend on the seed and the
+the same in all fourteen files, since the draws depend on the seed and the
 netlist's devices only and every cell holds the same devices in the same
-order. The thirteen comparisons therefore rest on one set of 40 draws.
+order. The fourteen comparisons therefore rest on one set of 40 draws.
 
 ## 6. bench/*.spice
 
@@ -186,8 +187,12 @@ lengths, as the table below lists.
 | four_corner | as mid_pass | tt, ss, sf, ff |
 | four_corner_heavy | as four_corner, iload 15 uA to 1.5 mA | tt, ss, sf, ff |
 | four_corner_long | as four_corner, pass 2 um, the rest 4 um | tt, ss, sf, ff |
+| cload_100p | as four_corner, cload 100 pF | tt, ss, sf, ff |
 
-The first nine keep the relaxed case's three corners and the last three
-add sf. The study simulates every case at sf, and the first nine do not
-regulate there at their largest load. Those misses stand in
-signoff/pending and the cases stay.
+The first nine keep the relaxed case's three corners and the last four
+add sf. cload_100p is the one case with an external load capacitance. Its
+design is sized with the phase margin taken at 0 and at 100 pF on vout,
+and the study runs the loop bench alone once more at each corner with
+cload_ext at 100 pF, beside the merged run at 0. The study simulates
+every case at sf, and the first nine do not regulate there at their
+largest load. Those misses stand in signoff/pending and the cases stay.
