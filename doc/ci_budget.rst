@@ -71,6 +71,15 @@ take gmin stepping on the extracted cell in 47 of the 48 runs of the
 first of these, where the earlier design's took it in 8, so its spec check
 takes longer.
 
+On the commit "Loop closure", whose search screens candidates by a lower
+bound of their ranking and whose kept design has rz, the same command on
+2026-12-25, with no other heavy runs on the machine, took 2184 s (tables
+79, test 203 with 1521 tests, resize 112, study 143 with 13 sizings and
+60 ngspice runs, build
+1, window 1, signoff-primitives 6 with the two resistor cells, signoff-ldo
+1639), 36.4 minutes of the 60. The tables stage also builds the passive
+table, five ngspice runs.
+
 An earlier run by the same command on the commit "Benches of every
 regulator row", with slower decks and the machine's other cores busy with
 a sign-off run, took 3095 s (signoff-ldo 1887 s). Before the benches, the
@@ -87,15 +96,18 @@ size); the committed LDO is its output" by::
     /usr/bin/time -f "%e s %M kB" taskset -c 3 python3 -m namsa.cli size specs/ldo.yaml
 
 took 411.5 s of wall time and 678 MB of memory, and evaluated 5,256
-candidates (about 78 ms each). The plan aims at under 10 s, and
-signoff/pending keeps that aim open (namsa:size:speed). CI runs the same
-search once more in ``make resize``.
+candidates (about 78 ms each). The search of the loop-closure step took
+113.4 s for 27,276 candidates under ``taskset -c 0`` on 2026-12-25 (LDO
+sizing, section 6), and ``make resize`` took 112 s in the CI run of
+section 2. The plan aims at under 10 s, and signoff/pending keeps that aim
+open (namsa:size:speed). CI runs the same search once more in ``make
+resize``.
 
 4. What is not measured yet
 ===========================
 
 The plan's items still to come are the LDO's faults (about 52 runs and an
 extraction a copy, step 6) and the buffer (about 72 runs, step 8). Each
-step measures its stage again and adds it here. The last run of section 2,
-at 46.6 minutes, leaves 13 minutes of the budget for them, so the faults
-and the buffer need faster benches or a shorter search first.
+step measures its stage again and adds it here. The run of section 2 on
+the commit "Loop closure", at 36.4 minutes, leaves 23 minutes of the
+budget for them, so the faults and the buffer need faster benches first.

@@ -384,6 +384,8 @@ date        conditions of the run                           candidates  wall tim
 ==========  ==============================================  ==========  ===========
 2026-12-25  kept design of section 2, pytest on another     27,276      113.4 s
             core
+2026-12-25  the same search into build/bench, no other run  27,276      108.0 s
+            on the machine, 679 MB of memory
 ==========  ==============================================  ==========  ===========
 
 The same search with the predictors' bounds alone as targets, before the
