@@ -168,19 +168,19 @@ candidates and kept the design below (its time is in section 6). No
 candidate met every row, so the command exited with status 3 and wrote
 the best one.
 
-=========  ==================  =================  ==========  =======  =======
-key        instance            model              finger W    L        fingers
-=========  ==================  =================  ==========  =======  =======
-ser        XMser               pfet_01v8_lvt      8 um        1 um     320
-amp_in     XMin_d, XMin_o      nfet_01v8          1 um        2 um     10
-amp_load   XMld_d, XMld_o      pfet_01v8_lvt      8 um        4 um     120
-amp_tail   XMtail              nfet_01v8          1 um        4 um     38
-amp_mir    XMmir               nfet_01v8          1 um        4 um     10
-bleed      XMbleed (mirror)    nfet_01v8          1 um        4 um     144
-rz         XRz                 res_high_po_0p35   0.35 um     29.18 um 1
-cc         XCc                 cap_mim_m3_1       20 um       20 um    1
-bank       XCbank1             cap_mim_m3_1       25 um       25 um    1
-=========  ==================  =================  ==========  =======  =======
+=========  ==================  =================  ==========  ========  =======
+key        instance            model              finger W    L         fingers
+=========  ==================  =================  ==========  ========  =======
+ser        XMser               pfet_01v8_lvt      8 um        1 um      320
+amp_in     XMin_d, XMin_o      nfet_01v8          1 um        2 um      10
+amp_load   XMld_d, XMld_o      pfet_01v8_lvt      8 um        4 um      120
+amp_tail   XMtail              nfet_01v8          1 um        4 um      38
+amp_mir    XMmir               nfet_01v8          1 um        4 um      10
+bleed      XMbleed (mirror)    nfet_01v8          1 um        4 um      144
+rz         XRz                 res_high_po_0p35   0.35 um     29.18 um  1
+cc         XCc                 cap_mim_m3_1       20 um       20 um     1
+bank       XCbank1             cap_mim_m3_1       25 um       25 um     1
+=========  ==================  =================  ==========  ========  =======
 
 The tail carries 3.8 uA and the bleed 14.4 uA nominal. rz is 29.996 kOhm
 at tt 27 C. The amplifier devices are sized at V* = 0.1 V, and both window
