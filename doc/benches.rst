@@ -42,19 +42,20 @@ the schematic cells/ldo.spice of commit 2f513db at tt 27 C, 1.35 V, the
 deck with the capacitor and the deck of that commit printed the same log,
 with pm_deg of 53.69647, 70.47689 and 76.08415 deg and ugf_mhz of
 2.080341, in runs of ``bench.run`` on 2026-12-25 made with the command
-below. The prediction study sets ``cload_ext`` to a case's cload and runs
+below, whose folders were then under a scratch directory in place of
+build/loopchk. The prediction study sets ``cload_ext`` to a case's cload and runs
 the loop bench alone for it. specs/ldo.yaml sets cload to 0, so signoff
 runs the bench at 0. ::
 
-    mkdir -p /tmp/loopchk/cell /tmp/loopchk/old
-    git show 2f513db:cells/ldo.spice > /tmp/loopchk/cell/ldo.spice
-    git show 2f513db:benches/loop.sp > /tmp/loopchk/old/loop.sp
+    mkdir -p build/loopchk/cell build/loopchk/old
+    git show 2f513db:cells/ldo.spice > build/loopchk/cell/ldo.spice
+    git show 2f513db:benches/loop.sp > build/loopchk/old/loop.sp
     taskset -c 7 python3 -c "
     from namsa import bench
-    cell = '/tmp/loopchk/cell/ldo.spice'
-    print(bench.run('/tmp/loopchk/run_new', ['loop'], cell, 'tt', 27.0, 1.35))
-    print(bench.run('/tmp/loopchk/run_old', ['loop'], cell, 'tt', 27.0, 1.35,
-                    bench_folder='/tmp/loopchk/old'))"
+    cell = 'build/loopchk/cell/ldo.spice'
+    print(bench.run('build/loopchk/run_new', ['loop'], cell, 'tt', 27.0, 1.35))
+    print(bench.run('build/loopchk/run_old', ['loop'], cell, 'tt', 27.0, 1.35,
+                    bench_folder='build/loopchk/old'))"
 
 Two more benches serve the prediction study (Prediction study, section 1)
 and no row. settle steps the load from 10 uA to 1 mA and back and prints

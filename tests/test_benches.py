@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
 # test_benches.py    LDO benches on hand cells and the schematic
 # ---------------------------------------------------------------------------
-"""The decks of benches/ and benches/area.py on circuits known by hand.
+"""The decks of benches/ and benches/area.py on circuits known by hand, and their defaults.
 
 Each hand cell of tests/cases/bench/ is an `ldo` subcircuit of ideal
 sources, resistors and capacitors whose figure follows in closed form.

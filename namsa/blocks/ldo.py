@@ -389,20 +389,12 @@ def size_amplifier(spec, vstar, l_in, l_load, l_tail, extra=0):
 # Window
 # ---------------------------------------------------------------------------
 
-def _state(design, corner, temp_c, vdd, iload, spec):
-    # Catch NoSolution alone.  A solver failure says nothing about the
-    # circuit, so it ends the run and never counts as a window that fails.
-    try:
-        return dcop.dc_state(design, corner, temp_c, vdd, iload, spec["vout"], spec["iref"])
-    except dcop.NoSolution:
-        return None
-
-
 def _gate(design, corner, temp_c, vdd, iload, spec, starts):
     """dcop.gate_state's (gp, amp_range), None where no state exists.
 
     `starts` keeps the last state solved, which starts the next count's
-    solve.  A solver failure ends the run, as in _state.
+    solve.  NoSolution alone is caught, since a solver failure says nothing
+    about the circuit and ends the run.
     """
     try:
         gate, span, state = dcop.gate_state(design, corner, temp_c, vdd, iload, spec["vout"],

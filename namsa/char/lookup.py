@@ -374,9 +374,9 @@ class Table:
         self._refuse("vds", vds, (full_vds[0], full_vds[-1]), "V")
         self._refuse("vbs", vbs, (self.vbs_axis[0], self.vbs_axis[-1]), "V")
         length = np.abs(l_um[:, None] - self.lengths[None, :]).argmin(axis=1)
-        gate_low, gate_high, gate_share = bracket(self.vgs_axis, vgs)
-        body_low, body_high, body_share = bracket(self.vbs_axis, vbs)
-        drain_low, drain_high, drain_share = bracket(full_vds, vds)
+        gate = bracket(self.vgs_axis, vgs)
+        body = bracket(self.vbs_axis, vbs)
+        drain = bracket(full_vds, vds)
         result = {}
         stored = self._bias_values()
         if names is not None:
@@ -384,19 +384,10 @@ class Table:
             if unknown:
                 raise ValueError(f"no quantity {unknown[0]!r} at a bias")
             stored = {name: stored[name] for name in names}
-        # the eight neighbours of each point in one gather, ordered drain,
-        # body, gate, so that each step below pairs neighbours along one axis
-        index = (length[:, None],
-                 np.where(NEIGHBOUR_BODY, body_high[:, None], body_low[:, None]),
-                 np.where(NEIGHBOUR_DRAIN, drain_high[:, None], drain_low[:, None]),
-                 np.where(NEIGHBOUR_GATE, gate_high[:, None], gate_low[:, None]))
+        index = neighbours(length, gate, body, drain)
         for name, values in stored.items():
-            geometric = name in GEOMETRIC
-            corners = values[index]
-            by_body = between(corners[:, 0::2], corners[:, 1::2], gate_share[:, None], geometric)
-            by_drain = between(by_body[:, 0::2], by_body[:, 1::2], body_share[:, None],
-                               geometric)
-            result[name] = between(by_drain[:, 0], by_drain[:, 1], drain_share, geometric)
+            result[name] = interpolate(values[index], gate[2], body[2], drain[2],
+                                       name in GEOMETRIC)
         if scalar:
             return {name: float(value[0]) for name, value in result.items()}
         return result
@@ -408,17 +399,11 @@ class Table:
         length once, so this path leaves out at_bias's checks and takes the
         length as an index of the grid.  Arrays of one shape in, one out.
         """
-        gate_low, gate_high, gate_share = bracket(self.vgs_axis, vgs)
-        body_low, body_high, body_share = bracket(self.vbs_axis, vbs)
-        drain_low, drain_high, drain_share = bracket(self._sorted_vds(), vds)
-        index = (length_index[:, None],
-                 np.where(NEIGHBOUR_BODY, body_high[:, None], body_low[:, None]),
-                 np.where(NEIGHBOUR_DRAIN, drain_high[:, None], drain_low[:, None]),
-                 np.where(NEIGHBOUR_GATE, gate_high[:, None], gate_low[:, None]))
-        corners = self._bias_values()["id_w"][index]
-        by_body = between(corners[:, 0::2], corners[:, 1::2], gate_share[:, None], True)
-        by_drain = between(by_body[:, 0::2], by_body[:, 1::2], body_share[:, None], True)
-        return between(by_drain[:, 0], by_drain[:, 1], drain_share, True)
+        gate = bracket(self.vgs_axis, vgs)
+        body = bracket(self.vbs_axis, vbs)
+        drain = bracket(self._sorted_vds(), vds)
+        corners = self._bias_values()["id_w"][neighbours(length_index, gate, body, drain)]
+        return interpolate(corners, gate[2], body[2], drain[2], True)
 
     def length_index(self, l_um):
         """Grid index of each length; a length off the grid is refused."""
@@ -532,6 +517,25 @@ GEOMETRIC = ("id_w", "gm_w", "gds_w", "gmbs_w")
 NEIGHBOUR_DRAIN = np.array([False] * 4 + [True] * 4)
 NEIGHBOUR_BODY  = np.array([False, False, True, True] * 2)
 NEIGHBOUR_GATE  = np.array([False, True] * 4)
+
+
+def neighbours(length_index, gate, body, drain):
+    """Index of the eight grid neighbours of each point, from the brackets of each axis.
+
+    The neighbours are ordered drain, body, gate, so that each step of
+    interpolate pairs neighbours along one axis.
+    """
+    return (length_index[:, None],
+            np.where(NEIGHBOUR_BODY, body[1][:, None], body[0][:, None]),
+            np.where(NEIGHBOUR_DRAIN, drain[1][:, None], drain[0][:, None]),
+            np.where(NEIGHBOUR_GATE, gate[1][:, None], gate[0][:, None]))
+
+
+def interpolate(corners, gate_share, body_share, drain_share, geometric):
+    """Value at each point from its eight neighbours, in VGS, then VBS, then VDS."""
+    by_body = between(corners[:, 0::2], corners[:, 1::2], gate_share[:, None], geometric)
+    by_drain = between(by_body[:, 0::2], by_body[:, 1::2], body_share[:, None], geometric)
+    return between(by_drain[:, 0], by_drain[:, 1], drain_share, geometric)
 
 
 def between(low, high, share, geometric):
