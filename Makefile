@@ -87,6 +87,7 @@ primitives: build/.setup
 # ---------------------------------------------------------------------------
 # Characterisation tables and their figures
 # ---------------------------------------------------------------------------
+# every flavour of namsa/char/grid.py, nfet_g5v0d10v5 included, at 5 corners
 tables: build/.setup
 	$(PYTHON) -m namsa.cli tables
 

@@ -44,6 +44,14 @@ Vkp2 kp2 0 0
 Xkp2 kp2 0 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5 L=0.35 nf=1 m=4
 
 * ---------------------------------------------------------------------------
+* nfet_g5v0d10v5, 2 fingers of 1 um by 0.5 um
+* ---------------------------------------------------------------------------
+Vsn3 vdd dn3 0
+Xn3 dn3 vdd 0 0 prim_nfet_g5
+Vkn3 vdd kn3 0
+Xkn3 kn3 vdd 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 m=2
+
+* ---------------------------------------------------------------------------
 * MIM unit, 25 um by 25 um, driven from an ac source
 * ---------------------------------------------------------------------------
 Vc1 c1 0 dc 0 ac 1
@@ -72,7 +80,8 @@ let nfet_ratio = i(Vsn1) / i(Vkn1)
 let nfet_lvt_ratio = i(Vsn2) / i(Vkn2)
 let pfet_ratio = i(Vsp1) / i(Vkp1)
 let pfet_lvt_ratio = i(Vsp2) / i(Vkp2)
-print nfet_ratio nfet_lvt_ratio pfet_ratio pfet_lvt_ratio
+let nfet_g5_ratio = i(Vsn3) / i(Vkn3)
+print nfet_ratio nfet_lvt_ratio pfet_ratio pfet_lvt_ratio nfet_g5_ratio
 let res_high_ratio = i(Vkr1) / i(Vsr1)
 let res_xhigh_ratio = i(Vkr2) / i(Vsr2)
 print res_high_ratio res_xhigh_ratio

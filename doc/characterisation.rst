@@ -16,13 +16,19 @@ sizing rests on the same models that sign-off simulates (the plan, section
 and temperature. Every grid length is its own instance, one finger of 1 um
 width, and the control script steps VBS and sweeps VGS and VDS with ``dc``.
 
+The flavours are nfet_01v8, pfet_01v8, nfet_01v8_lvt, pfet_01v8_lvt and
+nfet_g5v0d10v5. The thick-oxide nfet_g5v0d10v5 was added on 2026-12-25 so
+that the design loop can take the amplifier's input pair from it, and
+sections 4 and 5 cover the four flavours before it.
+
 The grid of every table is given below.
 
 =====================  ==========================================================
 axis                   values
 =====================  ==========================================================
-L                      the flavour's minimum (0.15 um, 0.35 um for pfet_01v8_lvt),
-                       then 0.5, 0.75, 1, 2, 4 and 8 um, plus named lengths
+L                      the flavour's minimum (0.15 um, 0.35 um for pfet_01v8_lvt,
+                       0.5 um for nfet_g5v0d10v5), then 0.5, 0.75, 1, 2, 4 and
+                       8 um, plus named lengths
 VGS                    0 to 0.3 V in 5 mV, then to 1.8 V in 20 mV (136 points)
 VDS                    0 to 0.3 V in 10 mV, then to 1.8 V in 60 mV (56 points)
 VBS                    0, -0.3 and -0.6 V

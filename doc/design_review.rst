@@ -106,8 +106,10 @@ section 2, in the review's order.
        in tests/test_closure.py holds dcop.py's state of the gated form to
        an ngspice op at both window ends (Predictors, section 2.3).
        The benches of every row run on the extracted cell in ``signoff run
-       signoff/ldo.toml`` (LDO benches, section 4), where vout_error and
-       load_regulation are unmet at ff 125 C and stand in signoff/pending.
+       signoff/ldo.toml`` (LDO benches, section 4), where load_regulation
+       is unmet at ff 125 C and at sf -40 C, 1.2 V and stands in
+       signoff/pending, and vout_error is met since the window step (LDO
+       window, section 4.3).
    * - O3
      - high
      - The single linearisation of the loop gain passed a tt, 1 mA candidate
@@ -442,9 +444,19 @@ lists its findings R1 to R5 with what covers each in the repository today.
        pending for ff alone stops gating the corners where it is met.
      - Step 4c works on the step-4b design, judges attempts by the step-6
        ranking and keeps no change that loses a row the base meets.
-     - Not built. The project's issue "The ff, 125 C window: load
-       regulation and output error" (plan step 4c) brings it, and
-       signoff/pending holds the unmet rows.
+     - The window step's attempts were made on the loop-closure design
+       (tests/cases/window/base.yaml), measured in ngspice by ``python3 -m
+       namsa.attempts run`` at every spec corner and supply, and ranked by
+       ``python3 -m namsa.attempts rank``, which applies the step-6
+       ranking (``ldo.rank_key``) and names each binding row that an
+       attempt loses against the base (LDO window, section 3).
+       tests/test_attempts.py checks the rows, the records and the ranking.
+       No attempt that lost a row was kept, and the design loop took the
+       output leg (LDO window, section 4). load_regulation stays pending
+       for ff 125 C and sf -40 C, 1.2 V, and signoff/ldo.toml carries the
+       project's own rows ``load_regulation_where_met`` (tt and ss) and
+       ``load_regulation_sf_high`` (sf at 1.5 V) with the same figure and
+       limit (LDO window, section 5).
 
 =========================
 5. What was not examined

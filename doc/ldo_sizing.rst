@@ -87,6 +87,24 @@ section 6.6.
    shortfalls, and are still predicted and reported. Ties go to more
    stretch rows met, then to less current. One deep miss thus loses to two
    small ones.
+8. The input pair's flavour. A spec's ``th_options`` may name several
+   thresholds for the input pair, th_dict's first, and the search runs
+   steps 1 to 7 once for each. The thick-oxide nfet_g5v0d10v5 is the one
+   choice beside nfet_01v8 that the tables hold. A design with it takes a
+   phase margin guard of 9 deg in place of 3 deg, since lti.py reads its
+   margin 6 to 9 deg high (LDO window, section 4). specs/ldo.yaml names
+   no choice, for the reason given there.
+9. The output leg. After the search, the output-side load XMld_o of the
+   kept candidate is given 0.80 to 1.08 times the diode side's fingers
+   (``LEG_RATIOS``), and then two and four fingers either side of the best
+   of those. Each leg keeps the compensation, takes the pass and the bleed
+   that close the window with it (as in step 1, the bleed within the
+   budget of step 2), and is evaluated at every condition and counted as
+   a candidate. The ranking of step 7 picks the leg, and legs that tie
+   there go to the least output error, since centring the error is the
+   leg's purpose. A leg below one raises vout at every corner by about
+   one amount, so it centres the error over the corners and leaves load
+   regulation as it is (LDO window, sections 2.6 and 3.5).
 
 The grid of the search is listed below.
 
@@ -106,6 +124,9 @@ cc                      10, 15, 20, 30, 40 and 60 um square
 load bank               1, 2, 4, 8, 12 and 16 units of 25 um square
 rz                      none, 10, 20, 30, 45 and 60 kOhm (res_high_po_0p35)
 external load           0 and the spec's cload
+input pair flavour      th_dict's, and those of th_options
+output leg              equal, 0.80 to 1.08 of the diode side, then 2 and 4
+                        fingers about the best
 ======================  ======================================================
 
 A row counts as met in the search only where the prediction clears the
@@ -163,30 +184,34 @@ and open in signoff/pending.
 2. The kept design
 ==================
 
-The run ``namsa size specs/ldo.yaml`` on 2026-12-25 evaluated 27,276
-candidates and kept the design below (its time is in section 6). No
-candidate met every row, so the command exited with status 3 and wrote
-the best one.
+The run ``namsa size specs/ldo.yaml`` of the window step on 2026-12-25
+evaluated 27,286 candidates, 27,276 in the search and 10 output legs, and
+kept the design below (its time is in section 6). No candidate met every
+row, so the command exited with status 3 and wrote the best one.
 
 =========  ==================  =================  ==========  ========  =======
 key        instance            model              finger W    L         fingers
 =========  ==================  =================  ==========  ========  =======
-ser        XMser               pfet_01v8_lvt      8 um        1 um      320
+ser        XMser               pfet_01v8_lvt      8 um        1 um      324
 amp_in     XMin_d, XMin_o      nfet_01v8          1 um        2 um      10
-amp_load   XMld_d, XMld_o      pfet_01v8_lvt      8 um        4 um      120
+amp_load   XMld_d              pfet_01v8_lvt      8 um        4 um      120
+amp_load   XMld_o (leg)        pfet_01v8_lvt      8 um        4 um      112
 amp_tail   XMtail              nfet_01v8          1 um        4 um      38
 amp_mir    XMmir               nfet_01v8          1 um        4 um      10
-bleed      XMbleed (mirror)    nfet_01v8          1 um        4 um      144
+bleed      XMbleed (mirror)    nfet_01v8          1 um        4 um      148
 rz         XRz                 res_high_po_0p35   0.35 um     29.18 um  1
 cc         XCc                 cap_mim_m3_1       20 um       20 um     1
 bank       XCbank1             cap_mim_m3_1       25 um       25 um     1
 =========  ==================  =================  ==========  ========  =======
 
-The tail carries 3.8 uA and the bleed 14.4 uA nominal. rz is 29.996 kOhm
+The tail carries 3.8 uA and the bleed 14.8 uA nominal. rz is 29.996 kOhm
 at tt 27 C. The amplifier devices are sized at V* = 0.1 V, and both window
 ends fell at the spec's sf -40 C and ff 125 C for either pass length. The
-search kept the mirror form of the bleed, with the most bleed the budget
-holds.
+search kept the mirror form of the bleed. Its equal-leg candidate was the
+design of the loop-closure step (pass 320 fingers, bleed 144 fingers), and
+the output-leg stage of section 1 gave XMld_o 112 fingers against 120
+(0.933), which needs 4 more pass fingers at the drive end and 4 more bleed
+fingers at the leakage end.
 
 The table below gives each row's worst predicted figure and where it falls,
 as the run printed it, and the row's shortfall step of section 1.
@@ -194,28 +219,33 @@ as the run printed it, and the row's shortfall step of section 1.
 =================  ==============  =================  ===============================  =========
 row                predicted       limit (search)     worst condition                  shortfall
 =================  ==============  =================  ===============================  =========
-amp_range          +0.20 mV        0 mV               sf -40 C 1.2 V 1 mA              0
-amp_current        18.63 uA        20 uA              ff 125 C 1.5 V 10 uA             0
-vout_error         14.25 mV        10 mV (8 mV)       ff 125 C 1.2 V 1 mA              0.8 (out of reach)
-load_regulation    18.98 mV        5 mV               ff 125 C 1.5 V                   2.8 (out of reach)
-dropout            196.7 mV        200 mV             sf -40 C 1.5 V 1 mA              0
-phase_margin       63.36 deg       55 deg (61 deg)    ff 125 C 1.5 V 10 uA             0
-loop_ugf           1.394 MHz       1 MHz (1.32 MHz)   ff 125 C 1.2 V 1 mA              0
-psrr_1k            14.22 dB        40 dB (stretch)    sf -40 C 1.2 V 1 mA              stretch
-vout_error_mc      7.25 mV         10 mV              tt 27 C 1.35 V 1 mA              0
+amp_range          +0.26 mV        0 mV               sf -40 C 1.2 V 1 mA              0
+amp_current        19.05 uA        20 uA              ff 125 C 1.5 V 10 uA             0
+vout_error         9.56 mV         10 mV (8 mV)       ff 125 C 1.2 V 1 mA              0.2 (out of reach)
+load_regulation    18.77 mV        5 mV               ff 125 C 1.5 V                   2.8 (out of reach)
+dropout            193.8 mV        200 mV             sf -40 C 1.5 V 1 mA              0
+phase_margin       63.51 deg       55 deg (61 deg)    ff 125 C 1.5 V 10 uA             0
+loop_ugf           1.351 MHz       1 MHz (1.32 MHz)   ff 125 C 1.2 V 1 mA              0
+psrr_1k            14.17 dB        40 dB (stretch)    sf -40 C 1.2 V 1 mA              stretch
+vout_error_mc      7.64 mV         10 mV              tt 27 C 1.35 V 10 uA             0
 =================  ==============  =================  ===============================  =========
 
 Every binding row that is not recorded out of reach is met in prediction
-with the guards and the layout allowance, phase margin and unity-gain
-frequency among them. The Monte Carlo row reads 3.13 mV of error plus
-three sigma of 1.373 mV at 1 mA. The first design of this step, sized
-before the layout allowance (tail 3 uA, bleed 16 uA, rz 10 kOhm, pass
-324 fingers), predicted 59.23 deg and 1.131 MHz with 16.80 mV of load
-regulation, and its extracted cell missed both loop rows (section 1). The
-allowance buys the loop rows 0.8 uA more tail and 20 kOhm more rz for
-1.6 uA less bleed, which costs 2.2 mV of load regulation at ff 125 C. Every figure per condition is in design.yaml under ``figures``, with
-the amplifier's range and the pass's saturation margin beside each other
-(``amp_range_mv``, ``pass_margin_mv``).
+with the guards and the layout allowance. The output error lies within its
+limit but above the search's 8 mV target. The Monte Carlo row reads
+3.52 mV of error plus three sigma of 1.374 mV at 10 uA, where the leg has
+moved the tt error up. Every figure per condition is in design.yaml under
+``figures``, with the amplifier's range and the pass's saturation margin
+beside each other (``amp_range_mv``, ``pass_margin_mv``).
+
+The design of the loop-closure step (the same design with equal legs, a
+pass of 320 fingers and a bleed of 144 fingers; commit ecea468) predicted
+14.25 mV of output error, 18.98 mV of load regulation, 196.7 mV of
+dropout, 63.36 deg and 1.394 MHz, and read 14.12 mV of output error after
+extraction. The first design of that step, sized before the layout
+allowance (tail 3 uA, bleed 16 uA, rz 10 kOhm, pass 324 fingers),
+predicted 59.23 deg and 1.131 MHz with 16.80 mV of load regulation, and
+its extracted cell missed both loop rows (section 1).
 
 The design that the loop kept before rz (pass 326 fingers at 1 um, tail
 2.8 uA, bleed 14.8 uA, cc 20 um, no rz; commit 2f513db) gives the rows
@@ -282,9 +312,9 @@ plan, section 6.12, as listed below.
 ==========================  =============================================  ====================
 fault                       predicted figure                               row and limit
 ==========================  =============================================  ====================
-load bank cut to a quarter  63.36 deg, the bank of 1 unit stays 1 unit     phase_margin, 55 deg
-pass width halved           245.06 mV with 160 fingers                     dropout, 200 mV
-amp_load output leg at 3:2  43.21 mV                                       vout_error, 10 mV
+load bank cut to a quarter  63.51 deg, the bank of 1 unit stays 1 unit     phase_margin, 55 deg
+pass width halved           242.07 mV with 162 fingers                     dropout, 200 mV
+amp_load output leg at 3:2  43.19 mV, 180 output fingers against 120       vout_error, 10 mV
 ==========================  =============================================  ====================
 
 The bank fault cannot cut a bank of one unit, so the kept design survives it,
@@ -318,6 +348,7 @@ search with the guards of section 1               error 14.88 mV, load regulatio
 search with the shortfall ranking of section 1    error 14.00 mV, load regulation 18.80 mV
 search with rz, bleed forms and budget bleed      error 14.46 mV, load regulation 16.80 mV
 the same with the layout allowance of section 1   error 14.25 mV, load regulation 18.98 mV
+the same with the output-leg stage of section 1   error 9.56 mV, load regulation 18.77 mV
 ================================================  ======================================
 
 The hand-sized LDO's figures are the ff 125 C lines of the run of the row
@@ -326,15 +357,22 @@ functions in section 2. Its worst output error over all conditions,
 2026-12-24 and the last two on 2026-12-25. The first two were scratch runs of an earlier version of
 namsa/blocks/ldo.py and were not kept, so their figures are not given. The
 next two kept designs of earlier commits, and the fifth figures are those
-of the row functions on the design before rz (section 2). The sixth kept the first design of this step (section 2), and the last is
-the run of section 2. No design of these searches met load regulation or
-output error. The rows stay open in signoff/pending with their figures,
-and the window step of the plan (4c) tries design changes against them on
-the kept design.
+of the row functions on the design before rz (section 2). The sixth kept the first design of the loop-closure step, the seventh
+that step's design (section 2), and the last is the run of section 2,
+made in the window step. Before the window step no design of these
+searches met load regulation or output error. The window step (LDO
+window) measured five design changes in ngspice. The output leg that the
+design loop now takes meets the output error, 9.50 mV after extraction,
+while its prediction of 9.56 mV stays above the search's 8 mV target. Load
+regulation stays out of reach, 18.10 mV at ff 125 C, 1.5 V after
+extraction, and signoff/pending gives its best figure, 8.05 mV with a
+thick-oxide input pair that specs/ldo.yaml does not let the loop choose
+(LDO window, sections 4 and 5). specs/ldo.yaml keeps both rows in
+``out_of_reach``, since neither is met in prediction.
 
 At fs 125 C, which is not a spec corner, the leakage is larger still.
-``make window`` on 2026-12-25 read vout 225.4 mV high at fs 125 C, 1.5 V,
-10 uA for the kept design, with the output-side load 64.1 mV out of
+``make window`` on 2026-12-25 read vout 220.6 mV high at fs 125 C, 1.5 V,
+10 uA for the kept design, with the output-side load 64.0 mV out of
 saturation. The crossing that checks fs at 125 C stays open in
 signoff/pending.
 
@@ -343,13 +381,12 @@ signoff/pending.
 
 The kept design was run through the two ngspice references of the
 predictors on 2026-12-25, each deck loading the kit's models with the
-passive corner of its process corner. ``make window`` read vout 0.9918 V
-at sf -40 C, 1.2 V, 1 mA with the output-side input 0.6 mV inside
-saturation, and 1.0048 V at ff 125 C, 1.5 V, 10 uA with the output-side
-load 0.3 mV inside. ``dcop.solve`` gives the output-side input 0.20 mV
-and the output-side load 0.25 mV inside saturation there (the
-``amp_range_mv`` of design.yaml), so both window ends are as tight in
-ngspice as predicted.
+passive corner of its process corner. ``make window`` read the
+output-side input 0.7 mV inside saturation at sf -40 C, 1.2 V, 1 mA, and
+vout 1.0092 V at ff 125 C, 1.5 V, 10 uA with the output-side load 0.4 mV
+inside. ``dcop.solve`` gives the output-side input 0.26 mV and the
+output-side load 0.37 mV inside saturation there (the ``amp_range_mv`` of
+design.yaml), so both window ends are as tight in ngspice as predicted.
 
 ``python3 -m namsa.probe --jobs 1`` on 2026-12-25 gave the phase margins
 below for the kept design, lti.py at the tables' operating point against
@@ -358,19 +395,21 @@ Tian's double injection.
 ==========  ==========  ===========  ==========  ===========
 condition   PM pred     PM Tian      UGF pred    UGF Tian
 ==========  ==========  ===========  ==========  ===========
-tt_1mA      99.00 deg   96.55 deg    3.060 MHz   2.996 MHz
-tt_100uA    92.06 deg   89.78 deg    3.263 MHz   3.185 MHz
-tt_10uA     64.42 deg   62.79 deg    2.758 MHz   2.723 MHz
-ss_1mA      96.20 deg   94.56 deg    2.644 MHz   2.640 MHz
-sf_1mA      100.27 deg  98.57 deg    2.976 MHz   2.944 MHz
-ff_10uA     63.36 deg   61.27 deg    2.244 MHz   2.199 MHz
+tt_1mA      98.79 deg   96.40 deg    3.043 MHz   2.987 MHz
+tt_100uA    91.90 deg   89.64 deg    3.248 MHz   3.176 MHz
+tt_10uA     64.67 deg   63.03 deg    2.752 MHz   2.721 MHz
+ss_1mA      95.79 deg   94.16 deg    2.610 MHz   2.607 MHz
+sf_1mA      99.87 deg   98.21 deg    2.944 MHz   2.916 MHz
+ff_10uA     63.51 deg   61.42 deg    2.246 MHz   2.204 MHz
 ==========  ==========  ===========  ==========  ===========
 
-lti.py reads 1.6 to 2.5 deg more than the probe, within the 3 deg bound,
-and the least margin in ngspice, 61.27 deg at ff_10uA, is 6.3 deg above
+lti.py reads 1.6 to 2.4 deg more than the probe, within the 3 deg bound,
+and the least margin in ngspice, 61.42 deg at ff_10uA, is 6.4 deg above
 the 55 deg limit. The sign-off benches measure these rows after
 extraction (LDO benches, section 4), where the phase margin reads
-56.96 deg and the unity-gain frequency 1.104 MHz, both met.
+57.24 deg and the unity-gain frequency 1.074 MHz, both met. A design with
+a thick-oxide input pair reads 7 to 9 deg more than the probe instead
+(LDO window, section 4.2).
 
 6. Run time
 ===========
@@ -386,7 +425,15 @@ date        conditions of the run                           candidates  wall tim
             core
 2026-12-25  the same search into build/bench, no other run  27,276      108.0 s
             on the machine, 679 MB of memory
+2026-12-25  window step, kept design of section 2 with the  27,286      138.0 s
+            output-leg stage, other runs on the machine
 ==========  ==============================================  ==========  ===========
+
+A search of the window step with the thick-oxide input pair as a second
+flavour (specs/ldo.yaml with the ``th_options`` that
+tests/cases/window/thick_pair.yaml holds) took 715 s for 59,724 candidates under ``taskset -c 1`` on 2026-12-25 with other runs on
+the machine, since the thick pair's candidates rank close to the best and
+pass the screens of section 1.
 
 The same search with the predictors' bounds alone as targets, before the
 layout allowance of section 1, evaluated 11,526 candidates in a run of

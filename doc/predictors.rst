@@ -426,6 +426,22 @@ about 3.7 evaluations against about 30 for bisection. On those points the
 new code gave the earlier figures within 8.8e-10 of the unity-gain
 frequency, 9.3e-9 deg and 7e-11 dB.
 
+3.7 A thick-oxide input pair
+----------------------------
+
+lti.py stamps each transistor's gate row alone, as the two-terminal
+capacitances cgs, cgd and cgb with the drain junction, and leaves out
+BSIM4's non-reciprocal charge terms of the drain and source rows. That
+costs the thin-oxide designs of this page 1.6 to 2.5 deg. With an input
+pair of nfet_g5v0d10v5 it costs 7 to 9 deg. ``python3 -m namsa.probe
+--design tests/cases/window/thick_pair.design.yaml --cell tests/cases/window/thick_pair.spice
+--spec specs/ldo.yaml`` on 2026-12-25 read lti.py at ngspice's operating
+point 9.2 deg above the Tian probe at ff 125 C, 1.5 V, 10 uA (74.67
+against 65.48 deg), and a nodal solve with each device's whole charge
+matrix, made outside the project and not kept, met the probe within
+0.05 deg (LDO window, section 4.2). The design loop gives such a pair a
+guard of 9 deg, and specs/ldo.yaml does not let the loop choose it.
+
 4. Offset
 =========
 

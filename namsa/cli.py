@@ -193,7 +193,7 @@ def parser():
     commands = top.add_subparsers(dest="command", required=True, parser_class=Parser)
     table = commands.add_parser("tables", help="build the characterisation tables")
     table.add_argument("--flavours", nargs="+", metavar="FLAVOUR",
-                       help=f"default all four: {' '.join(grid.FLAVOURS)}")
+                       help=f"default all of {' '.join(grid.FLAVOURS)}")
     table.add_argument("--corners", nargs="+", metavar="CORNER",
                        help=f"of {' '.join(grid.CORNERS)}, each at its default "
                             f"temperature unless --temps is given")

@@ -9,6 +9,8 @@ flavour applies it comes from its subcircuit in the fet model file, whose
 delvto expression is evaluated for one unit draw at the device's geometry.
 The kit's nfet_01v8 scales the whole threshold shift, mismatch included, by a
 width and length factor, so its effective constant exceeds the global one.
+The thick-oxide nfet_g5v0d10v5 adds its draw after that factor, so its
+constant is the global one at every geometry.
 The kit defines no current-factor (mobility) mismatch for the fet flavours,
 and its oxide mismatch term is commented out in every fet subcircuit, so the
 offset holds threshold terms only.  A flavour whose subcircuit applies any
@@ -51,7 +53,7 @@ GLOBAL_FILE = "continuous/models_global.spice"
 FET_FILE    = "continuous/models_fet.spice"
 PREFIX      = "sky130_fd_pr__"
 
-FLAVOURS = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt")
+FLAVOURS = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt", "nfet_g5v0d10v5")
 
 # ---------------------------------------------------------------------------
 # Amplifier devices, input and its load on each side

@@ -13,17 +13,19 @@ import yaml
 # ---------------------------------------------------------------------------
 
 MODELS = {
-    ("n", "standard"): "sky130_fd_pr__nfet_01v8",
-    ("n", "lvt"):      "sky130_fd_pr__nfet_01v8_lvt",
-    ("p", "standard"): "sky130_fd_pr__pfet_01v8",
-    ("p", "lvt"):      "sky130_fd_pr__pfet_01v8_lvt",
+    ("n", "standard"):  "sky130_fd_pr__nfet_01v8",
+    ("n", "lvt"):       "sky130_fd_pr__nfet_01v8_lvt",
+    ("p", "standard"):  "sky130_fd_pr__pfet_01v8",
+    ("p", "lvt"):       "sky130_fd_pr__pfet_01v8_lvt",
+    ("n", "g5v0d10v5"): "sky130_fd_pr__nfet_g5v0d10v5",
 }
 
 MIN_LENGTH_UM = {
-    "sky130_fd_pr__nfet_01v8":     0.15,
-    "sky130_fd_pr__nfet_01v8_lvt": 0.15,
-    "sky130_fd_pr__pfet_01v8":     0.15,
-    "sky130_fd_pr__pfet_01v8_lvt": 0.35,
+    "sky130_fd_pr__nfet_01v8":      0.15,
+    "sky130_fd_pr__nfet_01v8_lvt":  0.15,
+    "sky130_fd_pr__pfet_01v8":      0.15,
+    "sky130_fd_pr__pfet_01v8_lvt":  0.35,
+    "sky130_fd_pr__nfet_g5v0d10v5": 0.5,
 }
 
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
@@ -40,6 +42,9 @@ PORTS   = ("vdd", "vss", "vref", "ibias", "fb", "vout")
 DEVICES = ("ser", "amp_in", "amp_load", "amp_tail", "amp_mir", "bleed")
 DICTS   = ("type_dict", "th_dict", "l_dict", "w_dict", "wm_dict", "nf_dict")
 BLEED_FORMS = ("mirror", "gated")
+
+# device keys whose output-side instance may take its own finger count
+OUTPUT_LEGS = {"amp_load": "XMld_o"}
 
 # finger width limits in um
 FINGER_WIDTH_MIN_UM = 0.42
@@ -151,6 +156,7 @@ def check_design(design):
                                     "bleed.gate_nf")
             if fingers % 2:
                 raise ValueError(f"bleed.gate_nf: finger count {fingers} is odd")
+    output_legs(design)
     resistor(design)
     caps = _need(design, "cap_dict", "design")
     _positive_float(_need(caps, "cdecap_amp", "cap_dict"), "cap_dict.cdecap_amp")
@@ -161,6 +167,31 @@ def check_design(design):
     _positive_int(_need(mim, "bank_units", "mim"), "mim.bank_units")
     if abs(mim["unit_w"] - 25e-6) > 1e-12 or abs(mim["unit_l"] - 25e-6) > 1e-12:
         raise ValueError("mim.unit_w: the load unit is fixed at 25 um by 25 um")
+
+
+def output_legs(design):
+    """Finger count of each output-side instance that design.yaml gives its own.
+
+    The optional key output_leg maps amp_load to the fingers of XMld_o, while
+    XMld_d keeps nf_dict's count.  Returns {instance: fingers}, empty without it.
+    """
+    if "output_leg" not in design:
+        return {}
+    legs = design["output_leg"]
+    if not isinstance(legs, dict):
+        raise ValueError(f"output_leg: expected a mapping of amp_load to a finger count, "
+                         f"got {legs!r}")
+    for key in legs:
+        if key not in OUTPUT_LEGS:
+            raise ValueError(f"output_leg.{key}: unknown key, known is "
+                             f"{', '.join(OUTPUT_LEGS)}")
+    fingers = {}
+    for key, name in OUTPUT_LEGS.items():
+        count = _positive_int(_need(legs, key, "output_leg"), f"output_leg.{key}")
+        if count % 2:
+            raise ValueError(f"output_leg.{key}: finger count {count} is odd")
+        fingers[name] = count
+    return fingers
 
 
 def resistor(design):
@@ -194,8 +225,10 @@ def device_model(design, key):
     kind, threshold = design["type_dict"][key], design["th_dict"][key]
     if kind not in ("n", "p"):
         raise ValueError(f"type_dict.{key}: unknown device type {kind!r}")
-    if threshold not in ("standard", "lvt"):
-        raise ValueError(f"th_dict.{key}: unknown threshold flavour {threshold!r}")
+    if not isinstance(threshold, str) or (kind, threshold) not in MODELS:
+        known = " ".join(name for device_type, name in MODELS if device_type == kind)
+        raise ValueError(f"th_dict.{key}: unknown threshold flavour {threshold!r} for a "
+                         f"{kind} device, known are {known}")
     return MODELS[(kind, threshold)]
 
 
@@ -216,6 +249,7 @@ def ldo_instances(design):
     """List the cell's instances as dicts of name, model, nets and params."""
     check_design(design)
     instances = []
+    legs = output_legs(design)
     connections = dict(CONNECTIONS)
     if "bleed" in design:
         connections["bleed"] = BLEED_CONNECTIONS[design["bleed"]["form"]]
@@ -233,6 +267,9 @@ def ldo_instances(design):
             # the bleed's gate nfet takes the sink's flavour, width and length
             if name == "XMbgate":
                 own["nf"] = int(design["bleed"]["gate_nf"])
+            # output leg of its own count
+            if name in legs:
+                own["nf"] = legs[name]
             instances.append({
                 "name":   name,
                 "model":  model,

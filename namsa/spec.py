@@ -23,7 +23,13 @@ cannot be designed.
 
 The report's specfile_dict and sim_env are not keys here.  th_dict and the
 device types give each device's flavour, and corners and temps replace the
-single simulation environment.
+single simulation environment.  A threshold names a characterised flavour
+of the device's type: standard and lvt for either type, and g5v0d10v5, the
+kit's thick-oxide nfet, for an n device only.  th_options lists, per
+device, the thresholds that the design loop searches, th_dict's value
+first, and a device it does not name searches th_dict's value alone.
+Every l_dict length must be legal for every threshold that the device may
+take.
 
 Every key is honoured by the design loop or refused.  psrr_fbw is the
 frequency of the loop's PSRR row.  cload is the largest external load
@@ -55,6 +61,7 @@ OPTIONAL = {
     "corners": "[tt], the report's single nominal environment",
     "temps":   "each corner's default temperature of the characterisation grid",
     "out_of_reach": "[], every binding row ranked alike",
+    "th_options": "each device's th_dict value alone",
 }
 
 # binding rows that out_of_reach may name, the ranking's rows of the design loop
@@ -104,7 +111,7 @@ DEVICE_TYPES = {
 }
 # the netlist wires a p-type pass only, so ser_type n is refused
 SER_TYPES      = ("p",)
-THRESHOLDS     = ("standard", "lvt")
+THRESHOLDS     = ("standard", "lvt", "g5v0d10v5")
 LENGTH_GRID_UM = 0.01
 
 
@@ -258,9 +265,15 @@ def _device_table(path, key, value):
 
 
 def flavour_name(device_type, threshold):
-    """Characterised flavour of a device type and threshold, e.g. pfet_01v8_lvt."""
-    suffix = "_lvt" if threshold == "lvt" else ""
-    return f"{device_type}fet_01v8{suffix}"
+    """Characterised flavour of a device type and threshold, e.g. pfet_01v8_lvt.
+
+    ValueError for a pair that has no flavour, such as p and g5v0d10v5.
+    """
+    try:
+        return grid.KINDS[(device_type, threshold)]
+    except (KeyError, TypeError):
+        raise ValueError(f"no characterised flavour of type {device_type!r} and threshold "
+                         f"{threshold!r}") from None
 
 
 def flavours(spec):
@@ -312,22 +325,24 @@ def normalise(data, path):
     spec["ser_type"] = data["ser_type"]
 
     # devices
+    types = dict(DEVICE_TYPES, ser=spec["ser_type"])
     th_dict = _device_table(path, "th_dict", data["th_dict"])
     for device, threshold in th_dict.items():
-        if threshold not in THRESHOLDS:
-            raise SpecError(path, f"th_dict.{device}", f"unknown threshold {threshold!r}, "
-                                                       f"known are {' '.join(THRESHOLDS)}")
+        _threshold(path, f"th_dict.{device}", types[device], threshold)
     l_dict = _device_table(path, "l_dict", data["l_dict"])
     spec["l_dict"] = {device: _length_list(path, f"l_dict.{device}", l_dict[device])
                       for device in DEVICE_TYPES}
     spec["th_dict"] = {device: th_dict[device] for device in DEVICE_TYPES}
-    for device, flavour in flavours(spec).items():
-        lmin = grid.FLAVOURS[flavour]["lmin"]
-        for metres in spec["l_dict"][device]:
-            if round(metres * 1e6, 6) < lmin:
-                raise SpecError(path, f"l_dict.{device}",
-                                f"{metres * 1e6:g} um is below {flavour}'s minimum of "
-                                f"{lmin:g} um")
+    options = _threshold_options(path, data.get("th_options", {}), spec["th_dict"], types)
+    for device in DEVICE_TYPES:
+        for threshold in options[device]:
+            flavour = flavour_name(types[device], threshold)
+            lmin = grid.FLAVOURS[flavour]["lmin"]
+            for metres in spec["l_dict"][device]:
+                if round(metres * 1e6, 6) < lmin:
+                    raise SpecError(path, f"l_dict.{device}",
+                                    f"{metres * 1e6:g} um is below {flavour}'s minimum of "
+                                    f"{lmin:g} um")
 
     # optional rows
     defaulted = [key for key in OPTIONAL if key not in data]
@@ -337,6 +352,7 @@ def normalise(data, path):
         spec[key] = _bounded(path, key, _number(path, key, raw), least, closed, greatest, unit)
     spec["corners"], spec["temps"] = _conditions(path, data)
     spec["out_of_reach"] = _row_names(path, data.get("out_of_reach", []))
+    spec["th_options"] = options
     _refuse_unbuilt(path, spec)
     ordered = {key: spec[key] for key in REQUIRED + tuple(OPTIONAL)}
     ordered["defaulted"] = defaulted
@@ -363,6 +379,47 @@ def _refuse_unbuilt(path, spec):
                             f"differ from l_dict.amp_tail's "
                             f"{', '.join(f'{value:g}' for value in tail)} um, and the design "
                             f"loop sizes the tail, the mirror and the bleed at one length")
+
+
+def _threshold(path, key, device_type, threshold):
+    """Refuse a threshold that is unknown or has no flavour of the device's type."""
+    if not isinstance(threshold, str) or threshold not in THRESHOLDS:
+        raise SpecError(path, key, f"unknown threshold {threshold!r}, known are "
+                                   f"{' '.join(THRESHOLDS)}")
+    if (device_type, threshold) not in grid.KINDS:
+        kinds = [name for kind, name in grid.KINDS if kind == device_type]
+        raise SpecError(path, key, f"threshold {threshold} has no {device_type}-type flavour, "
+                                   f"a {device_type} device takes {' '.join(kinds)}")
+    return threshold
+
+
+def _threshold_options(path, value, th_dict, types):
+    """th_options: each device's searched thresholds, th_dict's value first."""
+    if not isinstance(value, dict):
+        raise SpecError(path, "th_options", f"expected a mapping of devices to lists of "
+                                            f"thresholds, got {value!r}")
+    for device in value:
+        if device not in DEVICE_TYPES:
+            raise SpecError(path, f"th_options.{device}", f"unknown device, known are "
+                                                          f"{' '.join(DEVICE_TYPES)}")
+    options = {}
+    for device in DEVICE_TYPES:
+        key = f"th_options.{device}"
+        listed = value.get(device, [th_dict[device]])
+        if not isinstance(listed, list):
+            raise SpecError(path, key, f"expected a list of thresholds, got {listed!r}")
+        if not listed:
+            raise SpecError(path, key, "an empty list, expected th_dict's threshold first")
+        for threshold in listed:
+            _threshold(path, key, types[device], threshold)
+        if len(set(listed)) != len(listed):
+            raise SpecError(path, key, "a threshold is named twice")
+        if listed[0] != th_dict[device]:
+            raise SpecError(path, key, f"first entry {listed[0]} differs from "
+                                       f"th_dict.{device}, {th_dict[device]}, which must "
+                                       f"come first")
+        options[device] = list(listed)
+    return options
 
 
 def _row_names(path, value):

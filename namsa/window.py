@@ -159,10 +159,18 @@ def probed_vectors(has_bleed=True, models=None):
 
 def deck_text(cell, corner, temperature, vdd, load, has_bleed=True, models=None,
               vref=VREF_V, iref=IREF_A):
+    return op_deck(cell, corner, temperature, vdd, load,
+                   probed_vectors(has_bleed, models), vref, iref)
+
+
+def op_deck(cell, corner, temperature, vdd, load, vectors, vref=VREF_V, iref=IREF_A,
+            title="window probe", generated=GENERATED, mark="WINDOW", digits=None):
+    """ngspice op deck of the cell with fb on vout, printing `vectors` between marks."""
     kit_models = "\n".join(passive.model_lines(corner))
-    prints = "\n".join(f"print {vector}" for vector in probed_vectors(has_bleed, models))
-    return f"""* window probe, {corner} {temperature} C {vdd} V {load:g} A
-{GENERATED}
+    prints = "\n".join(f"print {vector}" for vector in vectors)
+    digits_line = "" if digits is None else f"set numdgt={digits}\n"
+    return f"""* {title}, {corner} {temperature} C {vdd} V {load:g} A
+{generated}
 {kit_models}
 .include {cell}
 .temp {temperature}
@@ -177,10 +185,10 @@ XLDO  vdd 0 vref ibias vout vout ldo
 
 .control
 set num_threads=1
-op
-echo WINDOW-BEGIN
+{digits_line}op
+echo {mark}-BEGIN
 {prints}
-echo WINDOW-END
+echo {mark}-END
 .endc
 .end
 """

@@ -162,3 +162,38 @@ def test_wide_finger_current_differs_from_the_grid_width(vgs, capsys):
 def test_width_below_the_least_refused():
     with pytest.raises(ValueError, match="below pfet_01v8_lvt's minimum"):
         lookup.table("pfet_01v8_lvt", "tt", 27.0, folder=ROOT_TABLES, width_um=0.41)
+
+
+# ---------------------------------------------------------------------------
+# Thick-oxide input pair: its 6 um table held to a direct op
+# ---------------------------------------------------------------------------
+# 6 um fingers at L 2 um as in tests/cases/window/g5_input.spice, VGS and VDS
+# off the grid, VBS on it
+
+THICK      = "nfet_g5v0d10v5"
+THICK_BIAS = (2.0, 0.81, 0.5, -0.3)
+
+
+@pytest.mark.ngspice
+def test_thick_oxide_finger_table_matches_direct_op(tmp_path, capsys):
+    table = lookup.table(THICK, "tt", 27.0, folder=ROOT_TABLES, width_um=6.0)
+    assert table.width_um == 6.0
+    assert {2.0, 4.0} <= set(table.lengths)
+    found = table.at_bias(*THICK_BIAS)
+    op = direct_op(tmp_path, THICK, *THICK_BIAS, width_um=6.0)
+    errors = {name: 100 * (found[f"{name}_w"] * 6.0 / op[name] - 1)
+              for name in ("id", "gm", "gds")}
+    with capsys.disabled():
+        print(f"\n{THICK} W = 6 um at L, VGS, VDS, VBS = {THICK_BIAS}: "
+              + ", ".join(f"{name} {error:+.2f} %" for name, error in errors.items()))
+    for name, error in errors.items():
+        assert abs(error) < 2.0, f"{name} differs by {error:+.2f} %"
+
+
+@pytest.mark.parametrize("width, accepted", [(0.42, True), (0.41, False)])
+def test_thick_oxide_least_width(width, accepted):
+    if accepted:
+        assert grid.check_width(THICK, width) == 0.42
+    else:
+        with pytest.raises(ValueError, match="below nfet_g5v0d10v5's minimum"):
+            lookup.table(THICK, "tt", 27.0, folder=ROOT_TABLES, width_um=width)

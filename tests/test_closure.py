@@ -21,7 +21,7 @@ import shutil
 
 import pytest
 
-from namsa import bench, dcop, lti, netlist, passive, runner
+from namsa import bench, dcop, lti, netlist, passive, runner, window
 
 ROOT   = pathlib.Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs/ldo/design.yaml"
@@ -117,30 +117,9 @@ def gated_vectors(design):
 
 
 def gated_deck(cell, design, corner, temp_c, vdd, load):
-    prints = "\n".join(f"print {vector}" for vector in gated_vectors(design))
-    models = "\n".join(passive.model_lines(corner))
-    return f"""* gated bleed op, {corner} {temp_c:g} C {vdd:g} V {load:g} A
-{GENERATED}
-{models}
-.include {cell}
-.temp {temp_c:g}
-.option noinit
-
-Vdd   vdd   0      {vdd:g}
-Vref  vref  0      {VREF_V:g}
-Ibias 0     ibias  {IREF_A:g}
-Iload vout  0      {load:g}
-* fb joined to vout outside the cell
-XLDO  vdd 0 vref ibias vout vout ldo
-
-.control
-op
-echo CLOSURE-BEGIN
-{prints}
-echo CLOSURE-END
-.endc
-.end
-"""
+    return window.op_deck(cell, corner, f"{temp_c:g}", f"{vdd:g}", load, gated_vectors(design),
+                          f"{VREF_V:g}", f"{IREF_A:g}", title="gated bleed op",
+                          generated=GENERATED, mark="CLOSURE")
 
 
 @pytest.mark.ngspice

@@ -614,6 +614,63 @@ def test_regulated_window_states_pass_judgement(design):
 
 
 # ---------------------------------------------------------------------------
+# Output leg of the amplifier load
+# ---------------------------------------------------------------------------
+
+# the loop-closure step's sized design, whose load legs are equal, so that
+# the output_leg key alone sets them apart
+SIZED       = ROOT / "tests/cases/window/base.yaml"
+LEG_TT      = ("tt", 27, 1.35, 1.0e-3, 1.0, 1.0e-6)
+LEG_FF      = ("ff", 125, 1.50, 1.0e-3, 1.0, 1.0e-6)
+LEG_NETS    = ("vout", "gp", "x", "tail", "ibias")
+
+
+def with_leg(design, fingers):
+    leg = copy.deepcopy(design)
+    leg["output_leg"] = {"amp_load": fingers}
+    return leg
+
+
+@pytest.fixture(scope="module")
+def sized():
+    return netlist.load_design(SIZED)
+
+
+def test_output_leg_solves_as_the_scaled_output_device(sized):
+    fingers = sized["nf_dict"]["amp_load"]
+    leg = 2 * round(fingers * 0.75)
+    scaled = dcop.solve(sized, *LEG_TT, scale={"XMld_o": leg / fingers})
+    own = dcop.solve(with_leg(sized, leg), *LEG_TT)
+    equal = dcop.solve(sized, *LEG_TT)
+    for net in LEG_NETS:
+        assert own.nodes[net] == pytest.approx(scaled.nodes[net], rel=1e-9), net
+    assert abs(own.nodes["vout"] - equal.nodes["vout"]) > 1e-3
+
+
+def test_scale_on_an_output_leg_multiplies_its_own_width(sized):
+    # a 3:2 fault on a design with its own output leg scales the leg by
+    # 1.5 times the diode's count over the leg's
+    fingers = sized["nf_dict"]["amp_load"]
+    leg = fingers - 8
+    three_to_two = 2 * round(fingers * 0.75)
+    scaled = dcop.solve(with_leg(sized, leg), *LEG_TT,
+                        scale={"XMld_o": three_to_two / leg})
+    own = dcop.solve(with_leg(sized, three_to_two), *LEG_TT)
+    for net in LEG_NETS:
+        assert own.nodes[net] == pytest.approx(scaled.nodes[net], rel=1e-9), net
+
+
+@pytest.mark.parametrize("step", [-8, 8])
+def test_output_leg_moves_vout_against_its_fingers(sized, step):
+    fingers = sized["nf_dict"]["amp_load"]
+    equal = dcop.solve(sized, *LEG_FF).nodes["vout"]
+    moved = dcop.solve(with_leg(sized, fingers + step), *LEG_FF).nodes["vout"]
+    # fewer output fingers raise vout, more lower it
+    assert (moved - equal) * step < 0
+    assert abs(moved - equal) > 1e-3
+
+
+# ---------------------------------------------------------------------------
 # Report
 # ---------------------------------------------------------------------------
 

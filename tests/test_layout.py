@@ -64,6 +64,7 @@ def test_mos_implants_and_well(flavour):
     assert shapes(part.cell, "nsdm" if p else "psdm").is_empty()
     assert shapes(part.cell, "nwell").is_empty() != p
     assert shapes(part.cell, "lvtn").is_empty() != flavour.endswith("_lvt")
+    assert shapes(part.cell, "hvi").is_empty() != tech.FLAVOURS[flavour]["thick"]
 
 
 @pytest.mark.parametrize("flavour", sorted(tech.FLAVOURS))
@@ -456,3 +457,190 @@ def test_ldo_resistor_refusals():
         build_block(new_layout(), "wide", ("a", "vss"), base + [dict(rz, params={"w": 0.69, "l": 5.6})])
     with pytest.raises(ValueError, match="no layout for instances XRz"):
         build_block(new_layout(), "other", ("a", "vss"), base + [dict(rz, model="sky130_fd_pr__res_generic_po")])
+
+
+# ---------------------------------------------------------------------------
+# LDO with an output leg of its own finger count
+# ---------------------------------------------------------------------------
+
+
+def drawn_load_legs(layout, l_nm):
+    """Gates drawn of the diode and the output load leg of a given length.
+
+    A row of a pfet of that length whose drain and gate share a net belongs
+    to the diode leg XMld_d, any other to the output leg XMld_o, whose drain
+    is the pass gate.  Returns (diode gates, output gates, gp net id, x net id).
+    """
+    l2n, layers, _ = connectivity(layout)
+    top = layout.top_cell()
+    diode, output, drains, gates = 0, 0, set(), set()
+    for inst in top.each_inst():
+        cell = layout.cell(inst.cell_index)
+        if not cell.name.startswith("pfet_01v8_lvt_") or f"_l{l_nm}_" not in cell.name:
+            continue
+        drawn = (shapes(cell, "poly") & shapes(cell, "diff")).merged().count()
+        drain_bar = next(cell.shapes(prim.layer(layout, "met2")).each()).box
+        gate_bar = max((shape.box for shape in cell.shapes(prim.layer(layout, "poly")).each()),
+                       key=lambda box: box.width())
+        drain = l2n.probe_net(layers["met2"], inst.trans * drain_bar.center())
+        gate = l2n.probe_net(layers["poly"], inst.trans * gate_bar.center())
+        assert drain is not None and gate is not None, cell.name
+        if drain.cluster_id == gate.cluster_id:
+            diode += drawn
+        else:
+            output += drawn
+            drains.add(drain.cluster_id)
+            gates.add(gate.cluster_id)
+    return diode, output, drains, gates
+
+
+@pytest.mark.parametrize("step", [None, -8, 8])
+def test_ldo_output_leg_drawn_with_its_own_fingers(step):
+    from namsa import netlist
+    from namsa.layout.ldo import build
+
+    design = variant(rz="high")
+    fingers = design["nf_dict"]["amp_load"]
+    leg = fingers if step is None else fingers + step
+    # equal legs without the key, whatever leg the committed design has
+    design.pop("output_leg", None)
+    if step is not None:
+        design["output_leg"] = {"amp_load": leg}
+    instances = {i["name"]: i for i in netlist.ldo_instances(design)}
+    l_nm = round(instances["XMld_d"]["params"]["l"] * 1000)
+    assert instances["XMld_o"]["params"]["l"] == instances["XMld_d"]["params"]["l"]
+    # no other pfet of the cell has the load's length
+    assert [name for name, i in instances.items()
+            if i["model"].endswith("pfet_01v8_lvt") and round(i["params"]["l"] * 1000) == l_nm] \
+        == ["XMld_d", "XMld_o"]
+    diode, output, drains, gates = drawn_load_legs(build(design), l_nm)
+    assert (diode, output) == (fingers, leg)
+    # every output row drains into one net and is gated by one other
+    assert len(drains) == 1 and len(gates) == 1 and drains != gates
+
+
+# ---------------------------------------------------------------------------
+# Thick-oxide nfet
+# ---------------------------------------------------------------------------
+G5 = "nfet_g5v0d10v5"
+G5_MODEL = "sky130_fd_pr__nfet_g5v0d10v5"
+
+
+def least_distance(first, second, reach=1000000):
+    """Least distance (nm) between two regions, None where none lies within reach."""
+    pairs = first.separation_check(second, reach)
+    return min((pair.distance() for pair in pairs.each()), default=None)
+
+
+@pytest.mark.parametrize("w, l, nf", [(0.42, 0.5, 1), (1.0, 0.5, 2), (1.0, 2.0, 5), (4.0, 1.0, 4)])
+def test_thick_nfet_hvi_encloses_its_diffusion(w, l, nf):
+    flavour = tech.FLAVOURS[G5]
+    assert (flavour["polarity"], flavour["lmin"], flavour["thick"]) == ("n", 500, True)
+    layout = new_layout()
+    part = prim.mos(layout, G5, w, l, nf)
+    diff = shapes(part.cell, "diff").merged()
+    hvi = shapes(part.cell, "hvi").merged()
+    assert diff.count() == 1 and hvi.count() == 1
+    # hvi is the diffusion grown by the enclosure, at least hvdifftap.22's 0.18 um
+    enc = tech.R["hvi_diff_enc"]
+    assert enc >= 180
+    assert hvi.bbox() == diff.bbox().enlarged(enc, enc) == part.boxes["hvi"]
+    assert min(hvi.bbox().width(), hvi.bbox().height()) >= tech.R["hvi_width"]
+    # every gate under it, the gate bar's contacts outside it
+    gates = (shapes(part.cell, "poly") & diff).merged()
+    assert gates.count() == nf and (gates - hvi).is_empty()
+    assert all(g.bbox().width() == round(l * 1000) for g in gates.each())
+    poly_contacts = shapes(part.cell, "licon") & shapes(part.cell, "poly")
+    assert not poly_contacts.is_empty() and (poly_contacts & hvi).is_empty()
+
+
+@pytest.mark.parametrize("l", [0.495, 0.35, 0.15])
+def test_thick_nfet_below_half_a_micron_refused(l):
+    with pytest.raises(ValueError, match="below nfet_g5v0d10v5's minimum of 0.5 um") as info:
+        prim.mos(new_layout(), G5, 1.0, l, 2)
+    assert len(str(info.value).splitlines()) == 1
+
+
+def test_mos_model_knows_the_thick_nfet_alone():
+    from namsa.layout.assemble import build_block, mos_model
+
+    assert mos_model(G5_MODEL) == G5
+    for model in ("sky130_fd_pr__pfet_g5v0d10v5", G5_MODEL + "_x", G5, "", None):
+        assert mos_model(model) is None, model
+    device = {"name": "XMp", "model": "sky130_fd_pr__pfet_g5v0d10v5",
+              "nets": {"d": "a", "g": "b", "s": "vdd", "b": "vdd"}, "params": {"w": 1.0, "l": 0.5, "nf": 2}}
+    with pytest.raises(ValueError, match="no layout for instances XMp"):
+        build_block(new_layout(), "thick_pfet", ("a", "vdd"), [device])
+
+
+def g5_design():
+    """The committed design with the window study's thick-oxide input pair."""
+    from namsa import netlist
+
+    design = copy.deepcopy(netlist.load_design("designs/ldo/design.yaml"))
+    design["th_dict"]["amp_in"] = "g5v0d10v5"
+    design["w_dict"]["amp_in"] = 1e-6
+    design["wm_dict"]["amp_in"] = 1
+    design["l_dict"]["amp_in"] = 2e-6
+    design["nf_dict"].update({"amp_in": 60, "ser": 54, "amp_tail": 46, "bleed": 136})
+    return design
+
+
+def test_ldo_thick_pair_clears_the_nwell_and_thin_diffusion():
+    from namsa import netlist
+    from namsa.layout.assemble import row_fingers
+    from namsa.layout.ldo import build
+
+    design = g5_design()
+    pair = [i for i in netlist.ldo_instances(design) if i["name"] in ("XMin_d", "XMin_o")]
+    assert [i["model"] for i in pair] == [G5_MODEL] * 2
+    layout = build(design)
+    top = layout.top_cell()
+    hvi, nwell, diff, tap, nsdm = (shapes(top, name).merged() for name in ("hvi", "nwell", "diff", "tap", "nsdm"))
+    # one hvi a row of the pair, and no other
+    rows = sum(len(split_fingers(i["params"]["nf"], row_fingers(i["params"]["nf"], i["params"]["w"], i["params"]["l"])))
+               for i in pair)
+    assert hvi.count() == rows == 6
+    # no diffusion or tap straddles the hvi, and every tap stays outside it
+    assert ((diff + tap).merged().interacting(hvi) - hvi).is_empty()
+    assert (tap & hvi).is_empty()
+    # clearances to the n-well: hvi.5 from the hvi, 0.825 um from the MV diffusion
+    thick = diff & hvi
+    assert least_distance(hvi, nwell) >= tech.R["hvi_nwell_space"]
+    assert least_distance(thick, nwell) >= tech.R["mv_nwell_space"]
+    # clearances to thin diffusion and taps: hvdifftap.23, and 0.36 um between n-diffusions
+    thin = (diff + tap).merged() - hvi
+    assert least_distance(hvi, thin) >= tech.R["hvi_lvdiff_space"]
+    assert least_distance(thick, thin & nsdm) >= tech.R["mv_lv_diff_space"]
+
+
+def test_ldo_thick_pair_drawn_as_the_netlist_gives_it():
+    from namsa import netlist
+    from namsa.layout.ldo import build
+
+    design = g5_design()
+    instances = {i["name"]: i for i in netlist.ldo_instances(design)}
+    layout = build(design)
+    l2n, layers, region = connectivity(layout)
+    hvi, diff = region("hvi"), region("diff")
+    gates = (region("poly") & diff).merged()
+    thick, thin = gates.inside(hvi), gates.outside(hvi)
+    # every gate under hvi is a finger of the pair, of the pair's size
+    size = {(round(i["params"]["l"] * 1000), round(i["params"]["w"] * 1000))
+            for name, i in instances.items() if name in ("XMin_d", "XMin_o")}
+    assert size == {(2000, 1000)}
+    assert {(g.bbox().width(), g.bbox().height()) for g in thick.each()} == size
+    pair = instances["XMin_d"]["params"]["nf"] + instances["XMin_o"]["params"]["nf"]
+    others = sum(i["params"]["nf"] for name, i in instances.items()
+                 if "fet" in i["model"] and name not in ("XMin_d", "XMin_o"))
+    assert (thick.count(), thin.count()) == (pair, others)
+    # XMin_d gated by fb and XMin_o by vref, finger for finger
+    top = layout.top_cell()
+    label = layout.find_layer(*tech.LABEL_LAYERS["met3"][0])
+    pins = {s.text.string: kdb.Point(s.text.x, s.text.y) for s in top.shapes(label).each() if s.is_text()}
+    for name, port in (("XMin_d", "fb"), ("XMin_o", "vref")):
+        net = l2n.probe_net(layers["met3"], pins[port])
+        assert net is not None, port
+        gated = (l2n.shapes_of_net(net, layers["poly"], True) & diff).merged()
+        assert (gated - hvi).is_empty(), port
+        assert gated.count() == instances[name]["params"]["nf"] == 60, port

@@ -10,7 +10,7 @@ import sys
 import pytest
 import yaml
 
-from namsa import netlist
+from namsa import netlist, runner
 
 ROOT   = pathlib.Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs/ldo/design.yaml"
@@ -102,17 +102,97 @@ def test_bad_key_refused(design, change, key):
         netlist.ldo_instances(bad)
 
 
-def test_cli_refuses_and_writes_nothing(design, tmp_path):
-    bad = copy.deepcopy(design)
-    del bad["l_dict"]["ser"]
+def netlist_cli(bad, tmp_path):
+    """The netlist command run on a design written to tmp_path; (result, output path)."""
     source = tmp_path / "design.yaml"
     source.write_text(yaml.safe_dump(bad))
     output = tmp_path / "ldo.spice"
     result = subprocess.run([sys.executable, "-m", "namsa.netlist", str(source), str(output)],
                             cwd=ROOT, capture_output=True, text=True)
+    return result, output
+
+
+def test_cli_refuses_and_writes_nothing(design, tmp_path):
+    bad = copy.deepcopy(design)
+    del bad["l_dict"]["ser"]
+    result, output = netlist_cli(bad, tmp_path)
     assert result.returncode == 2
     assert len(result.stderr.strip().splitlines()) == 1
     assert "l_dict.ser" in result.stderr
+    assert not output.exists()
+
+
+# ---------------------------------------------------------------------------
+# Output leg of the amplifier load
+# ---------------------------------------------------------------------------
+
+def transistor_fields(text):
+    """Instance name to its fields, transistors only."""
+    return {line.split()[0]: line.split() for line in cell_lines(text)
+            if line.startswith("XM")}
+
+
+@pytest.mark.parametrize("step", [-8, 8])
+def test_output_leg_writes_its_own_fingers(design, step):
+    fingers = design["nf_dict"]["amp_load"]
+    leg = copy.deepcopy(design)
+    leg["output_leg"] = {"amp_load": fingers + step}
+    equal, unequal = (transistor_fields(netlist.ldo_text(d)) for d in (design, leg))
+    assert f"mult={fingers + step}" in unequal["XMld_o"]
+    assert f"m={fingers + step}" in unequal["XMld_o"]
+    assert f"mult={fingers}" in unequal["XMld_d"]
+    # the finger width stays, and every other line is the equal-leg cell's
+    assert unequal["XMld_o"][5:8] == equal["XMld_o"][5:8]
+    assert {name: fields for name, fields in unequal.items() if name != "XMld_o"} == \
+        {name: fields for name, fields in equal.items() if name != "XMld_o"}
+
+
+def test_output_leg_equal_to_the_diode_writes_the_same_cell(design):
+    equal = copy.deepcopy(design)
+    equal.pop("output_leg", None)
+    leg = copy.deepcopy(equal)
+    leg["output_leg"] = {"amp_load": design["nf_dict"]["amp_load"]}
+    assert netlist.ldo_text(leg) == netlist.ldo_text(equal)
+
+
+def test_output_leg_of_two_fingers_accepted(design):
+    leg = copy.deepcopy(design)
+    leg["output_leg"] = {"amp_load": 2}
+    instances = {i["name"]: i for i in netlist.ldo_instances(leg)}
+    assert instances["XMld_o"]["params"]["nf"] == 2
+
+
+@pytest.mark.parametrize("value, key", [
+    ({"amp_load": 111},               "output_leg.amp_load"),
+    ({"amp_load": 1},                 "output_leg.amp_load"),
+    ({"amp_load": 0},                 "output_leg.amp_load"),
+    ({"amp_load": -2},                "output_leg.amp_load"),
+    ({"amp_load": True},              "output_leg.amp_load"),
+    ({"amp_load": 112.0},             "output_leg.amp_load"),
+    ({"amp_load": "112"},             "output_leg.amp_load"),
+    ({"amp_load": None},              "output_leg.amp_load"),
+    ({},                              "output_leg.amp_load"),
+    ({"amp_load": 112, "amp_in": 10}, "output_leg.amp_in"),
+    ({"ser": 112},                    "output_leg.ser"),
+    (112,                             "output_leg"),
+    (None,                            "output_leg"),
+    ([112],                           "output_leg"),
+])
+def test_bad_output_leg_refused(design, value, key):
+    bad = copy.deepcopy(design)
+    bad["output_leg"] = value
+    with pytest.raises(ValueError, match=key.replace(".", r"\.") + ":"):
+        netlist.check_design(bad)
+    with pytest.raises(ValueError, match=key.replace(".", r"\.") + ":"):
+        netlist.ldo_instances(bad)
+
+
+def test_cli_refuses_an_odd_output_leg(design, tmp_path):
+    bad = copy.deepcopy(design)
+    bad["output_leg"] = {"amp_load": 113}
+    result, output = netlist_cli(bad, tmp_path)
+    assert result.returncode == 2
+    assert "output_leg.amp_load" in result.stderr and "odd" in result.stderr
     assert not output.exists()
 
 
@@ -144,3 +224,113 @@ print cap
     assert run.returncode == 0 and match, run.stdout[-1000:] + run.stderr[-1000:]
     simulated = float(match.group(1))
     assert netlist.mim_capacitance(30.0, 30.0) == pytest.approx(simulated, rel=0.02)
+
+
+# ---------------------------------------------------------------------------
+# Thick-oxide input pair
+# ---------------------------------------------------------------------------
+# tests/cases/window/g5_input.yaml is the design table of the hand cell
+# tests/cases/window/g5_input.spice, with 10 fingers of 6 um at L 2 um
+
+THICK        = "sky130_fd_pr__nfet_g5v0d10v5"
+THICK_DESIGN = ROOT / "tests/cases/window/g5_input.yaml"
+THICK_CELL   = ROOT / "tests/cases/window/g5_input.spice"
+
+
+def thick(design):
+    changed = copy.deepcopy(design)
+    changed["th_dict"]["amp_in"] = "g5v0d10v5"
+    return changed
+
+
+def test_thick_oxide_input_pair_model(design):
+    fields = transistor_fields(netlist.ldo_text(thick(design)))
+    width = netlist.finger_width_um(design, "amp_in")
+    length = design["l_dict"]["amp_in"] * 1e6
+    fingers = design["nf_dict"]["amp_in"]
+    for name in ("XMin_d", "XMin_o"):
+        assert fields[name][5:] == [THICK, f"W={width:g}", f"L={length:g}", "nf=1",
+                                    f"mult={fingers}", f"m={fingers}"]
+    # every other device keeps its model
+    plain = transistor_fields(netlist.ldo_text(design))
+    assert {name: f for name, f in fields.items() if not name.startswith("XMin")} == \
+        {name: f for name, f in plain.items() if not name.startswith("XMin")}
+    assert netlist.MIN_LENGTH_UM[THICK] == 0.5
+
+
+def test_thick_oxide_design_writes_the_hand_cell_but_its_bank():
+    # the hand cell's 12 um bank unit is not a unit of the design format
+    written = cell_lines(netlist.ldo_text(netlist.load_design(THICK_DESIGN)))
+    hand = cell_lines(THICK_CELL.read_text())
+    assert [line for line in written if not line.startswith("XCbank")] == \
+        [line for line in hand if not line.startswith("XCbank")]
+    assert [line for line in written if line.startswith("XCbank")] == \
+        ["XCbank1 vout vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25"]
+    assert [line for line in hand if line.startswith("XCbank")] == \
+        ["XCbank1 vout vss sky130_fd_pr__cap_mim_m3_1 W=12 L=12"]
+
+
+@pytest.mark.parametrize("key", ["ser", "amp_load"])
+def test_thick_oxide_p_device_refused(design, key):
+    bad = copy.deepcopy(design)
+    bad["th_dict"][key] = "g5v0d10v5"
+    with pytest.raises(ValueError, match=rf"th_dict\.{key}: unknown threshold flavour "
+                                         r"'g5v0d10v5' for a p device"):
+        netlist.ldo_instances(bad)
+
+
+@pytest.mark.parametrize("threshold", [["g5v0d10v5"], None, "G5V0D10V5"])
+def test_garbled_threshold_refused(design, threshold):
+    bad = copy.deepcopy(design)
+    bad["th_dict"]["amp_in"] = threshold
+    with pytest.raises(ValueError, match=r"th_dict\.amp_in: unknown threshold"):
+        netlist.ldo_instances(bad)
+
+
+@pytest.mark.parametrize("metres, accepted", [(0.5e-6, True), (0.49e-6, False)])
+def test_thick_oxide_least_length(design, metres, accepted):
+    changed = thick(design)
+    changed["l_dict"]["amp_in"] = metres
+    if accepted:
+        fields = transistor_fields(netlist.ldo_text(changed))
+        assert "L=0.5" in fields["XMin_d"]
+    else:
+        with pytest.raises(ValueError, match=r"l_dict\.amp_in: 0\.49 um is below the 0\.5 um"):
+            netlist.ldo_instances(changed)
+        # 0.49 um stays legal for the thin-oxide pair
+        plain = copy.deepcopy(design)
+        plain["l_dict"]["amp_in"] = metres
+        assert "L=0.49" in transistor_fields(netlist.ldo_text(plain))["XMin_d"]
+
+
+@pytest.mark.ngspice
+def test_thick_oxide_instance_line_read_by_the_kit(tmp_path):
+    # The kit's subcircuit declares l, w, nf and mult and ngspice refuses an
+    # undeclared one, so an op that runs and reports the written geometry
+    # shows that the line is valid for the model.
+    design = netlist.load_design(THICK_DESIGN)
+    cell = tmp_path / "ldo.spice"
+    cell.write_text(netlist.ldo_text(design, "tests/test_netlist.py"))
+    vectors = [f"@m.xldo.xmin_d.m{THICK}[{name}]" for name in ("l", "w", "nf", "m")]
+    prints = "\n".join(f"print {vector}" for vector in vectors)
+    deck = f"""* thick-oxide input pair instance line
+.lib {runner.kit_library()} tt
+.include {cell}
+.temp 27
+Vdd   vdd   0      1.5
+Vref  vref  0      1.0
+Ibias 0     ibias  1e-6
+Iload vout  0      1e-3
+XLDO  vdd 0 vref ibias vout vout ldo
+.control
+op
+echo LINE-BEGIN
+{prints}
+echo LINE-END
+.endc
+.end
+"""
+    log = runner.run_deck(tmp_path / "op", "op.sp", deck, end_mark="LINE-END")
+    values = runner.value_block(log, vectors, "LINE")
+    assert [values[vector] for vector in vectors] == \
+        [pytest.approx(2.0e-6), pytest.approx(6.0e-6), 1.0, 10.0]

@@ -5,9 +5,9 @@
 
 Each schematic holds the kit device the bench compares it with, so every
 ratio is 1 by construction.  A schematic with twice the fingers must
-read 2, the MIM ratio must follow the capacitor's area and the resistor
-ratios the resistor's length, so a swapped ratio or a factor lost in the
-bench shows.
+read 2, one with half of them 0.5, the MIM ratio must follow the
+capacitor's area and the resistor ratios the resistor's length, so a
+swapped ratio or a factor lost in the bench shows.
 """
 
 import os
@@ -19,9 +19,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 NAMES = ("nfet_ratio", "nfet_lvt_ratio", "pfet_ratio", "pfet_lvt_ratio", "mim_ratio",
-         "res_high_ratio", "res_xhigh_ratio")
+         "res_high_ratio", "res_xhigh_ratio", "nfet_g5_ratio")
 CELLS = ("prim_nfet", "prim_nfet_lvt", "prim_pfet", "prim_pfet_lvt", "prim_mim",
-         "prim_res_high", "prim_res_xhigh")
+         "prim_res_high", "prim_res_xhigh", "prim_nfet_g5")
 
 
 def run_bench(tmp_path, cells, vdd=1.8):
@@ -60,9 +60,10 @@ def test_ratios_are_one_on_the_schematics(tmp_path):
 @pytest.mark.ngspice
 def test_ratios_follow_a_changed_device(tmp_path):
     cells = schematics()
-    # nfet with twice the fingers, MIM a quarter of the area
+    # nfet with twice the fingers, MIM a quarter of the area, g5 nfet with half
     cells[0] = cells[0].replace("m=2", "m=4")
     cells[4] = cells[4].replace("W=25 L=25", "W=12.5 L=12.5")
+    cells[7] = cells[7].replace("m=2", "m=1")
     # res_high_po at half its length, res_xhigh_po at twice
     cells[5] = cells[5].replace("L=27", "L=13.5")
     cells[6] = cells[6].replace("L=5.6", "L=11.2")
@@ -70,6 +71,7 @@ def test_ratios_follow_a_changed_device(tmp_path):
     assert figures["nfet_ratio"] == pytest.approx(2.0, rel=0.02)
     assert figures["mim_ratio"] == pytest.approx(0.25, rel=0.05)
     assert figures["pfet_ratio"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["nfet_g5_ratio"] == pytest.approx(0.5, rel=0.02)
     # body and heads: 995 ohm/um and 963 ohm of high_po, 7376 ohm/um less
     # 213 ohm of xhigh_po at tt 27 C, so the heads keep the ratios off 0.5 and 2
     assert figures["res_high_ratio"] == pytest.approx(0.5173, rel=0.005)

@@ -154,7 +154,9 @@ def ac_stub(monkeypatch, ldo_spec):
         ops = {(corner, temp_c, vdd, load): (corner, temp_c, vdd, load)
                for corner, temp_c in ldo.corners(ldo_spec) for vdd in ldo_spec["vdd"]
                for load in ldo.ac_loads(ldo_spec)}
-        rows = ldo.ac_rows({}, ldo_spec, ops, [], full=full)
+        # the phase margin's guard follows the design's input pair
+        design = {"th_dict": {"amp_in": "standard"}}
+        rows = ldo.ac_rows(design, ldo_spec, ops, [], full=full)
         return rows, len(calls), len(ops)
     return run
 

@@ -2,6 +2,7 @@
 # test_search.py    design loop search steps, bounds and gate state
 # ---------------------------------------------------------------------------
 import contextlib
+import dataclasses
 import copy
 import io
 import itertools
@@ -557,3 +558,166 @@ def test_supply_state_matches_dc_state(designs, condition, form):
     current, state = dcop.supply_state(design, *condition, vref=vref, iref=iref)
     assert current == pytest.approx(op.iq, rel=1e-9, abs=1e-15)
     assert len(state) == len(dcop.state_vector(op))
+
+
+# ---------------------------------------------------------------------------
+# Output-side load leg
+# ---------------------------------------------------------------------------
+
+def test_leg_counts_of_120():
+    assert ldo.leg_counts(120) == [96, 100, 106, 110, 116, 124, 130]
+
+
+def test_leg_counts_leave_out_the_equal_leg_and_repeats():
+    assert ldo.leg_counts(4, (0.5, 0.6, 1.0, 1.5)) == [2, 6]
+
+
+@pytest.mark.parametrize("nf_load", [0, 1, 121, -2, True, 120.0, "120"])
+def test_leg_counts_refuse_a_bad_count(nf_load):
+    with pytest.raises(ldo.SizeError):
+        ldo.leg_counts(nf_load)
+
+
+@pytest.mark.parametrize("ratio", [0.0, -0.9])
+def test_leg_counts_refuse_a_ratio_not_positive(ratio):
+    with pytest.raises(ldo.SizeError):
+        ldo.leg_counts(120, (0.9, ratio))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_leg_key_tells_ties_apart_by_the_error(ldo_spec, order):
+    # 9.0 and 9.5 mV fall in one 2 mV step past the 8 mV target, so the ranking ties
+    first = result_with(ldo_spec, {"vout_error": 9.5e-3})
+    second = result_with(ldo_spec, {"vout_error": 9.0e-3})
+    assert first.key() == second.key()
+    pair = [first, second][::order]
+    assert min(pair, key=ldo.leg_key) is second
+
+
+def test_leg_key_ranking_comes_before_the_error(ldo_spec):
+    lower = result_with(ldo_spec, {"vout_error": 9.9e-3})
+    worse = result_with(ldo_spec, {"vout_error": 7.0e-3, "phase_margin": 50.0})
+    assert ldo.leg_key(lower) < ldo.leg_key(worse)
+
+
+def test_leg_key_without_an_error_ranks_last(ldo_spec):
+    found = result_with(ldo_spec, {})
+    missing = ldo.Result(None, {}, rows_with(ldo_spec, failed=("vout_error",)), 10.0e-6, None)
+    assert ldo.leg_key(found) < ldo.leg_key(missing)
+
+
+@pytest.mark.parametrize("leg, written", [(0, None), (120, None), (112, 112), (128, 128)])
+def test_design_of_writes_the_output_leg(ldo_spec, leg, written):
+    amp = ldo.Amplifier(0.1, 2.0, 4.0, 4.0, 10, 120, 10, 38, nf_load_out=leg)
+    design = ldo.design_of(ldo.Candidate(1.0, 320, amp, 144, 20.0, 1), ldo_spec)
+    if written is None:
+        assert "output_leg" not in design
+    else:
+        assert design["output_leg"] == {"amp_load": written}
+        assert design["nf_dict"]["amp_load"] == 120
+
+
+# ---------------------------------------------------------------------------
+# Flavour choices of th_options
+# ---------------------------------------------------------------------------
+
+def test_variants_without_options_are_the_spec(ldo_spec):
+    plain = {key: value for key, value in ldo_spec.items() if key != "th_options"}
+    assert ldo.threshold_variants(plain) == [plain]
+
+
+def test_variants_of_the_input_pair(ldo_spec):
+    data = {**ldo_spec, "th_options": {"amp_in": ["standard", "g5v0d10v5"]}}
+    variants = ldo.threshold_variants(data)
+    assert len(variants) == 2
+    assert variants[0] is data
+    assert variants[1]["th_dict"] == {**data["th_dict"], "amp_in": "g5v0d10v5"}
+    assert data["th_dict"]["amp_in"] == "standard"
+
+
+def test_variants_refuse_a_choice_beside_the_input_pair(ldo_spec):
+    data = {**ldo_spec, "th_options": {"amp_load": ["lvt", "standard"]}}
+    with pytest.raises(ldo.SizeError):
+        ldo.threshold_variants(data)
+
+
+def test_single_choices_of_other_devices_are_accepted(ldo_spec):
+    data = {**ldo_spec, "th_options": {"amp_load": ["lvt"], "amp_in": ["standard"]}}
+    assert ldo.threshold_variants(data) == [data]
+
+
+# ---------------------------------------------------------------------------
+# Phase margin target by input pair
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("threshold, guard", [("standard", ldo.PM_GUARD_DEG),
+                                              ("g5v0d10v5", ldo.PM_GUARD_THICK_DEG)])
+def test_margin_target_by_input_pair(ldo_spec, threshold, guard):
+    design = {"th_dict": {"amp_in": threshold}}
+    assert ldo.margin_target(ldo_spec, design) == ldo_spec["pm"] + guard + ldo.PM_LAYOUT_DEG
+
+
+def test_thick_pair_takes_the_larger_guard():
+    assert ldo.PM_GUARD_THICK_DEG > ldo.PM_GUARD_DEG
+
+
+# ---------------------------------------------------------------------------
+# Output-leg stage
+# ---------------------------------------------------------------------------
+
+@pytest.fixture
+def leg_stage(ldo_spec, monkeypatch):
+    """centre_leg over stubbed trials whose error is least at one leg."""
+    amp = ldo.Amplifier(0.1, 2.0, 4.0, 4.0, 10, 120, 10, 38)
+    base = ldo.Result(ldo.Candidate(1.0, 320, amp, 144, 20.0, 1), {},
+                      rows_with(ldo_spec, {"vout_error": 14.0e-3}), 18.0e-6, None)
+
+    def run(best_leg, failing=()):
+        tried = []
+
+        def trial(spec_data, result, leg, window, bound=None):
+            tried.append(leg)
+            if leg in failing:
+                return None
+            error = 8.5e-3 + abs(leg - best_leg) * 0.1e-3
+            found = ldo.Result(dataclasses.replace(result.candidate, amp=dataclasses.replace(
+                result.candidate.amp, nf_load_out=leg)), {},
+                rows_with(ldo_spec, {"vout_error": error}), 18.0e-6, None)
+            return found
+
+        monkeypatch.setattr(ldo, "leg_trial", trial)
+        chosen, count, stopped = ldo.centre_leg(ldo_spec, base, {1.0: None}, 5, 10**6)
+        return chosen, count, stopped, tried
+    return run
+
+
+def test_leg_stage_refines_about_the_best_ratio(leg_stage):
+    chosen, count, stopped, tried = leg_stage(112)
+    # 110 is the best coarse leg, and 112 two fingers from it is better still
+    assert chosen.candidate.amp.nf_load_out == 112
+    assert tried == [96, 100, 106, 110, 116, 124, 130, 108, 112, 114]
+    assert count == 5 + 10
+    assert not stopped
+
+
+@pytest.mark.parametrize("best_leg", [100, 124])
+def test_leg_stage_count_and_choice_in_either_direction(leg_stage, best_leg):
+    chosen, count, _, tried = leg_stage(best_leg)
+    assert chosen.candidate.amp.nf_load_out == best_leg
+    assert count == 5 + len(tried)
+    assert len(tried) == len(set(tried))
+
+
+def test_leg_stage_keeps_the_base_when_every_trial_fails(leg_stage):
+    chosen, count, _, tried = leg_stage(112, failing=range(200))
+    assert chosen.candidate.amp.nf_load_out == 0
+    assert count == 5 + len(tried)
+
+
+def test_leg_stage_stops_at_the_bound(ldo_spec, monkeypatch):
+    amp = ldo.Amplifier(0.1, 2.0, 4.0, 4.0, 10, 120, 10, 38)
+    base = ldo.Result(ldo.Candidate(1.0, 320, amp, 144, 20.0, 1), {},
+                      rows_with(ldo_spec, {}), 18.0e-6, None)
+    monkeypatch.setattr(ldo, "leg_trial", lambda *args: None)
+    chosen, count, stopped = ldo.centre_leg(ldo_spec, base, {1.0: None}, 9, 12)
+    assert (chosen, count, stopped) == (base, 12, True)

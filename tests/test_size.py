@@ -373,6 +373,9 @@ def stubbed_search(monkeypatch):
     monkeypatch.setattr(ldo, "leak_corner", lambda spec_data, l_ser: ("ff", 125.0))
     monkeypatch.setattr(ldo, "window_pass", lambda *args: 100)
     monkeypatch.setattr(ldo, "window_bleed", lambda *args: 0)
+    # the output-leg stage after the search has tests of its own
+    monkeypatch.setattr(ldo, "centre_leg", lambda spec_data, best, windows, count, bound:
+                        (best, count, False))
 
     def run(spec_data, results):
         compensation = _Compensation(results)

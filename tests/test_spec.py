@@ -62,7 +62,10 @@ def test_ldo_spec_loads():
     assert list(zip(ldo["corners"], ldo["temps"])) == [
         ("tt", 27.0), ("ss", -40.0), ("sf", -40.0), ("ff", 125.0)]
     assert ldo["l_dict"]["ser"] == [1.0e-6, 1.5e-6]
-    assert ldo["defaulted"] == []
+    # specs/ldo.yaml names no th_options, so each device searches its th_dict value
+    assert ldo["defaulted"] == ["th_options"]
+    assert ldo["th_options"] == {device: [threshold]
+                                 for device, threshold in ldo["th_dict"].items()}
 
 
 def test_ldo_spec_flavours_match_hand_design():
@@ -87,7 +90,8 @@ def test_printed_spec_loads_to_same_values(tmp_path):
     ldo = spec.load(LDO)
     path = tmp_path / "printed.yaml"
     path.write_text(spec.text(ldo, "specs/ldo.yaml"))
-    assert spec.load(path) == ldo
+    # the printed spec writes every key, th_options included, so none is defaulted
+    assert spec.load(path) == {**ldo, "defaulted": []}
 
 
 # ---------------------------------------------------------------------------
@@ -96,9 +100,10 @@ def test_printed_spec_loads_to_same_values(tmp_path):
 
 def test_defaults(tmp_path):
     path = edited(tmp_path, ugf=None, dropout=None, corners=None, temps=None,
-                  out_of_reach=None)
+                  out_of_reach=None, th_options=None)
     loaded = spec.load(path)
-    assert loaded["defaulted"] == ["ugf", "dropout", "corners", "temps", "out_of_reach"]
+    assert loaded["defaulted"] == ["ugf", "dropout", "corners", "temps", "out_of_reach",
+                                   "th_options"]
     assert loaded["out_of_reach"] == []
     assert loaded["ugf"] == 0.0
     assert loaded["dropout"] == pytest.approx(0.2)
@@ -112,7 +117,7 @@ def test_dropout_default_follows_least_supply(tmp_path):
 def test_temps_default_per_corner(tmp_path):
     loaded = spec.load(edited(tmp_path, corners=["ff", "ss"], temps=None))
     assert loaded["temps"] == [125.0, -40.0]
-    assert loaded["defaulted"] == ["temps"]
+    assert loaded["defaulted"] == ["temps", "th_options"]
 
 
 def test_scalars_become_pairs_and_lists(tmp_path):
@@ -357,14 +362,14 @@ def test_bound_accepted(tmp_path, key, value):
     ("bleed",    "standard", 0.15e-6),
 ])
 def test_length_at_flavour_minimum(tmp_path, device, threshold, least):
-    data = ldo_data()
+    data = with_options(None)
     data["th_dict"][device] = threshold
     # the tail, the mirror and the bleed share one length list
     shared = ("amp_tail", *spec.SHARED_LENGTH)
     for key in shared if device in shared else (device,):
         data["l_dict"][key] = [least, 2.0e-6]
     assert spec.load(write(tmp_path, data))["l_dict"][device][0] == least
-    data = ldo_data()
+    data = with_options(None)
     data["th_dict"][device] = threshold
     data["l_dict"][device] = [2.0e-6, round(least - 0.01e-6, 12)]
     message = refused(write(tmp_path, data), f"l_dict.{device}")
@@ -546,3 +551,123 @@ def test_out_of_reach_rows_accepted(tmp_path, value):
 ])
 def test_out_of_reach_refused(tmp_path, value, words):
     assert words in refused(edited(tmp_path, out_of_reach=value), "out_of_reach")
+
+
+# ---------------------------------------------------------------------------
+# Thick-oxide threshold and threshold options
+# ---------------------------------------------------------------------------
+
+def with_options(options, **thresholds):
+    """The LDO spec's data with th_options (None for none) and th_dict values replaced."""
+    data = ldo_data()
+    data["th_dict"].update(thresholds)
+    data.pop("th_options", None)
+    if options is not None:
+        data["th_options"] = options
+    return data
+
+
+def test_flavour_of_thick_oxide_threshold():
+    assert spec.flavour_name("n", "g5v0d10v5") == "nfet_g5v0d10v5"
+    assert spec.flavour_name("p", "lvt") == "pfet_01v8_lvt"
+    assert spec.flavour_name("n", "standard") == "nfet_01v8"
+    with pytest.raises(ValueError, match="type 'p' and threshold 'g5v0d10v5'"):
+        spec.flavour_name("p", "g5v0d10v5")
+    with pytest.raises(ValueError, match="threshold 'nokit'"):
+        spec.flavour_name("n", "nokit")
+    with pytest.raises(ValueError, match=r"threshold \['lvt'\]"):
+        spec.flavour_name("n", ["lvt"])
+
+
+def test_thick_oxide_input_pair_accepted(tmp_path):
+    loaded = spec.load(write(tmp_path, with_options(None, amp_in="g5v0d10v5")))
+    assert loaded["th_dict"]["amp_in"] == "g5v0d10v5"
+    assert spec.flavours(loaded)["amp_in"] == "nfet_g5v0d10v5"
+    assert loaded["th_options"]["amp_in"] == ["g5v0d10v5"]
+
+
+@pytest.mark.parametrize("device", ["ser", "amp_load"])
+def test_thick_oxide_threshold_refused_for_p_device(tmp_path, device):
+    message = refused(write(tmp_path, with_options(None, **{device: "g5v0d10v5"})),
+                      f"th_dict.{device}")
+    assert "has no p-type flavour" in message
+
+
+def test_threshold_options_accepted_and_filled(tmp_path):
+    options = {"amp_in": ["standard", "g5v0d10v5", "lvt"], "ser": ["lvt", "standard"]}
+    loaded = spec.load(write(tmp_path, with_options(options)))
+    assert loaded["th_options"] == {
+        "ser": ["lvt", "standard"], "amp_in": ["standard", "g5v0d10v5", "lvt"],
+        "amp_load": ["lvt"], "amp_tail": ["standard"], "amp_mir": ["standard"],
+        "bleed": ["standard"]}
+    assert loaded["th_dict"] == ldo_data()["th_dict"]
+    assert "th_options" not in loaded["defaulted"]
+
+
+def test_threshold_options_first_entry_either_order(tmp_path):
+    # the same two thresholds pass or fail on which one th_dict names
+    options = {"amp_in": ["g5v0d10v5", "standard"]}
+    loaded = spec.load(write(tmp_path, with_options(options, amp_in="g5v0d10v5")))
+    assert loaded["th_options"]["amp_in"] == ["g5v0d10v5", "standard"]
+    message = refused(write(tmp_path, with_options(options, amp_in="standard")),
+                      "th_options.amp_in")
+    assert "first entry g5v0d10v5 differs from th_dict.amp_in, standard" in message
+    options = {"amp_in": ["standard", "g5v0d10v5"]}
+    assert spec.load(write(tmp_path, with_options(options)))["th_options"]["amp_in"] == \
+        ["standard", "g5v0d10v5"]
+    refused(write(tmp_path, with_options(options, amp_in="g5v0d10v5")), "th_options.amp_in")
+
+
+@pytest.mark.parametrize("options, key, words", [
+    (["standard"],                                "th_options",          "expected a mapping"),
+    ("amp_in",                                    "th_options",          "expected a mapping"),
+    ({"nokit": ["standard"]},                     "th_options.nokit",    "unknown device"),
+    ({"amp_in": "standard"},                      "th_options.amp_in",   "expected a list"),
+    ({"amp_in": []},                              "th_options.amp_in",   "an empty list"),
+    ({"amp_in": ["standard", "nokit"]},           "th_options.amp_in",   "unknown threshold"),
+    ({"amp_in": ["standard", ["lvt"]]},           "th_options.amp_in",   "unknown threshold"),
+    ({"amp_in": ["standard", "lvt", "lvt"]},      "th_options.amp_in",   "named twice"),
+    ({"amp_in": ["standard", "standard"]},        "th_options.amp_in",   "named twice"),
+    ({"amp_in": ["lvt", "standard"]},             "th_options.amp_in",   "first entry"),
+    ({"ser": ["lvt", "g5v0d10v5"]},               "th_options.ser",      "no p-type flavour"),
+    ({"amp_load": ["lvt", "standard", "g5v0d10v5"]}, "th_options.amp_load", "no p-type flavour"),
+])
+def test_threshold_options_refused(tmp_path, options, key, words):
+    assert words in refused(write(tmp_path, with_options(options)), key)
+
+
+def test_threshold_options_none_refused(tmp_path):
+    path = tmp_path / "block.yaml"
+    data = with_options(None)
+    path.write_text(yaml.safe_dump(data, sort_keys=False) + "th_options:\n")
+    assert "expected a mapping" in refused(path, "th_options")
+
+
+@pytest.mark.parametrize("lengths, accepted", [
+    ([0.5e-6, 2.0e-6],  True),
+    ([0.49e-6, 2.0e-6], False),
+])
+def test_lengths_held_to_every_option(tmp_path, lengths, accepted):
+    # 0.49 um is legal for nfet_01v8 and one step below nfet_g5v0d10v5's 0.5 um
+    data = with_options({"amp_in": ["standard", "g5v0d10v5"]})
+    data["l_dict"]["amp_in"] = lengths
+    if accepted:
+        assert spec.load(write(tmp_path, data))["l_dict"]["amp_in"] == lengths
+    else:
+        message = refused(write(tmp_path, data), "l_dict.amp_in")
+        assert "0.49 um is below nfet_g5v0d10v5's minimum of 0.5 um" in message
+        data["th_options"] = {"amp_in": ["standard"]}
+        assert spec.load(write(tmp_path, data))["l_dict"]["amp_in"] == lengths
+
+
+def test_thick_oxide_length_below_minimum_in_th_dict(tmp_path):
+    data = with_options(None, amp_in="g5v0d10v5")
+    data["l_dict"]["amp_in"] = [0.49e-6]
+    assert "below nfet_g5v0d10v5's minimum" in refused(write(tmp_path, data), "l_dict.amp_in")
+
+
+def test_printed_options_load_to_same_values(tmp_path):
+    loaded = spec.load(write(tmp_path, with_options({"amp_in": ["standard", "g5v0d10v5"]})))
+    path = tmp_path / "printed.yaml"
+    path.write_text(spec.text(loaded, "block.yaml"))
+    assert spec.load(path) == {**loaded, "defaulted": []}

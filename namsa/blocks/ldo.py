@@ -95,6 +95,13 @@ BUDGET_ROUNDS     = 4
 # of the window, V
 WINDOW_MARGINS_V  = (0.0, 0.02, 0.04)
 WINDOW_ROUNDS     = 4
+# Output-side load leg as a share of the diode side's fingers, tried on the
+# kept candidate.  A leg below one raises vout at every corner, so a ratio
+# centres the output error between the ends of the ff 125 C window, which
+# it does not narrow (LDO window, section 3).  The best ratio is refined by
+# these finger steps.
+LEG_RATIOS        = (0.80, 0.84, 0.88, 0.92, 0.96, 1.04, 1.08)
+LEG_STEPS         = (-4, -2, 2, 4)
 UNIT_SIDE_UM      = 25.0
 SER_FINGERS_MAX   = 2000
 CANDIDATES_MAX    = 200000
@@ -109,6 +116,14 @@ DROPOUT_TOLERANCE = 0.5e-3
 # sections 2 and 3): 3 deg of phase margin, 10 % of unity-gain frequency and
 # 2 mV of output error.  The limits themselves are the specification's.
 PM_GUARD_DEG      = 3.0
+# lti.py reads the phase margin of a design with an nfet_g5v0d10v5 input pair
+# 6.1 to 8.3 deg above the loop bench, where the thin-oxide pair's stays
+# within 3 deg, since it leaves out the transistors' non-reciprocal charge
+# terms (LDO window, section 4.2), so such a design takes a larger guard.
+# A later probe read 9.2 deg, and a loop whose gain lies near 0 dB over a
+# band is not held by any guard, so specs/ldo.yaml does not name the pair.
+PM_GUARD_THICK_DEG = 9.0
+THICK_INPUT       = "g5v0d10v5"
 UGF_GUARD         = 1.10
 ERROR_GUARD_V     = 0.002
 # The loop rows also carry an allowance for the layout's wiring, which the
@@ -167,6 +182,8 @@ class Amplifier:
     nf_load:  int
     nf_mir:   int
     nf_tail:  int
+    nf_load_out: int = 0  # fingers of the output-side load, 0 for nf_load
+    th_in:    str = ""    # input pair's threshold where the search chose one, "" for th_dict's
 
 
 @dataclasses.dataclass(frozen=True)
@@ -213,6 +230,8 @@ def design_of(candidate, spec):
         design["w_dict"][key] = width
         design["wm_dict"][key] = multiple
         design["nf_dict"][key] = int(fingers[key])
+    if amp.th_in:
+        design["th_dict"]["amp_in"] = amp.th_in
     unit = netlist.mim_capacitance(UNIT_SIDE_UM, UNIT_SIDE_UM)
     cc = netlist.mim_capacitance(candidate.cc_side_um, candidate.cc_side_um)
     design["cap_dict"] = {"cdecap_amp": float(f"{cc:.4g}"),
@@ -220,6 +239,8 @@ def design_of(candidate, spec):
     design["mim"] = {"unit_w": UNIT_SIDE_UM * 1e-6, "unit_l": UNIT_SIDE_UM * 1e-6,
                      "bank_units": int(candidate.bank_units),
                      "cc_w": candidate.cc_side_um * 1e-6, "cc_l": candidate.cc_side_um * 1e-6}
+    if amp.nf_load_out and amp.nf_load_out != amp.nf_load:
+        design["output_leg"] = {"amp_load": int(amp.nf_load_out)}
     if candidate.nf_bleed > 0:
         design["bleed"] = {"form": candidate.bleed_form}
         if candidate.bleed_form == "gated":
@@ -284,6 +305,29 @@ def leak_corner(spec, l_ser):
 # Tables
 # ---------------------------------------------------------------------------
 
+def threshold_variants(spec):
+    """A spec for each flavour choice of th_options, th_dict's own first.
+
+    Each variant's th_dict holds one choice for every device.  A spec
+    without th_options gives itself alone.
+    """
+    options = spec.get("th_options")
+    if not options:
+        return [spec]
+    for name, choices in options.items():
+        if name != "amp_in" and list(choices) != [spec["th_dict"][name]]:
+            raise SizeError(f"th_options.{name}: the search chooses the input pair's "
+                            f"flavour alone")
+    names = list(spec["th_dict"])
+    choices = [options.get(name, [spec["th_dict"][name]]) for name in names]
+    variants = []
+    for choice in itertools.product(*choices):
+        thresholds = dict(zip(names, choice))
+        variants.append(spec if thresholds == spec["th_dict"] else
+                        {**spec, "th_dict": thresholds})
+    return variants
+
+
 def _stored_lengths(path):
     """Lengths in um of a stored table; build.load_table raises on a broken one."""
     header = build.load_table(path, check_hash=False).header
@@ -310,6 +354,11 @@ def check_tables(spec, spec_path, folder=None):
     checked at every condition the search reads, before the search starts.
     Raises specs.SpecError naming the key and the namsa tables command.
     """
+    for variant in threshold_variants(spec):
+        _check_variant_tables(variant, spec_path, folder)
+
+
+def _check_variant_tables(spec, spec_path, folder=None):
     folder = pathlib.Path(lookup.TABLES if folder is None else folder)
     flavours = specs.flavours(spec)
     named = grid.named_lengths()
@@ -604,6 +653,12 @@ def row_trackers(spec):
     return trackers
 
 
+def margin_target(spec, design):
+    """The phase margin row's search target for a design: limit, guard and layout allowance."""
+    thick = design["th_dict"].get("amp_in") == THICK_INPUT
+    return spec["pm"] + (PM_GUARD_THICK_DEG if thick else PM_GUARD_DEG) + PM_LAYOUT_DEG
+
+
 def _label(corner, temp_c, vdd, iload=None):
     text = f"{corner} {temp_c:g} C {vdd:g} V"
     return text if iload is None else f"{text} {iload * 1e6:g} uA"
@@ -786,6 +841,7 @@ def ac_rows(design, spec, ops, order=None, full=True, bound=None, fixed=None, lo
     """
     trackers = row_trackers(spec)
     margin, ugf, psrr = (trackers[name] for name in AC_ROWS)
+    margin.target = margin_target(spec, design)
     loads = ac_loads(spec)
     keys = [key for key in ops if key[3] in loads]
     if order:
@@ -1057,58 +1113,176 @@ def search(spec, candidates_max=CANDIDATES_MAX, log=None, progress=None):
     trials = compensation_trials(spec)
     # kit values of each compensation at each corner, shared by the candidates
     values = {}
-    for l_ser in [round(value * 1e6, 6) for value in spec["l_dict"]["ser"]]:
-        drive, leak = drive_corner(spec, l_ser), leak_corner(spec, l_ser)
-        found[l_ser] = (drive, leak)
-        for (vstar, l_in, l_load, l_tail), margin, form in itertools.product(
-                amplifier_grid(spec), WINDOW_MARGINS_V, BLEED_FORMS):
-            hints = None
-            for extra in tail_extras(spec, vstar, l_in, l_load, l_tail):
-                amp = size_amplifier(spec, vstar, l_in, l_load, l_tail, extra)
-                tail = amp.nf_tail / amp.nf_mir * iref
-                # more tail cannot undercut a kept design that meets every row
-                if best is not None and best.met and tail >= best.current:
-                    break
-                if count >= candidates_max:
-                    stopped = True
-                    break
-                count += 1
-                nf_ser, nf_bleed, failed = close_window(spec, l_ser, amp, drive, leak, margin,
-                                                        form, hints)
-                # more tail leaves less of iamp_max for the bleed
-                if failed == "leakage":
-                    break
-                if failed:
-                    continue
-                hints = (nf_ser, nf_bleed)
-                options = []
-                # a gated bleed of no fingers is the mirror form's candidate
-                if form == "mirror" or nf_bleed > 0:
-                    options.append((nf_ser, nf_bleed))
-                options += _full_bleed_option(spec, l_ser, amp, drive, leak, margin, form,
-                                              nf_ser, nf_bleed)
-                for fingers, bleed in options:
-                    base = Candidate(l_ser, fingers, amp, bleed, *compensation[0], form)
-                    chosen, stopped, count = _compensate(spec, base, trials, best, order, count,
-                                                         candidates_max, (drive, leak), values)
-                    if log and chosen is not None:
-                        log(chosen)
-                    best = better(best, chosen)
+    for variant in threshold_variants(spec):
+        # the input pair's flavour travels with the amplifier where the search chose it
+        chosen = "" if variant is spec else variant["th_dict"]["amp_in"]
+        for l_ser in [round(value * 1e6, 6) for value in spec["l_dict"]["ser"]]:
+            drive, leak = drive_corner(spec, l_ser), leak_corner(spec, l_ser)
+            found[l_ser] = (drive, leak)
+            for (vstar, l_in, l_load, l_tail), margin, form in itertools.product(
+                    amplifier_grid(variant), WINDOW_MARGINS_V, BLEED_FORMS):
+                hints = None
+                for extra in tail_extras(variant, vstar, l_in, l_load, l_tail):
+                    amp = size_amplifier(variant, vstar, l_in, l_load, l_tail, extra)
+                    if chosen:
+                        amp = dataclasses.replace(amp, th_in=chosen)
+                    tail = amp.nf_tail / amp.nf_mir * iref
+                    # more tail cannot undercut a kept design that meets every row
+                    if best is not None and best.met and tail >= best.current:
+                        break
+                    if count >= candidates_max:
+                        stopped = True
+                        break
+                    count += 1
+                    nf_ser, nf_bleed, failed = close_window(spec, l_ser, amp, drive, leak,
+                                                            margin, form, hints)
+                    # more tail leaves less of iamp_max for the bleed
+                    if failed == "leakage":
+                        break
+                    if failed:
+                        continue
+                    hints = (nf_ser, nf_bleed)
+                    options = []
+                    # a gated bleed of no fingers is the mirror form's candidate
+                    if form == "mirror" or nf_bleed > 0:
+                        options.append((nf_ser, nf_bleed))
+                    options += _full_bleed_option(spec, l_ser, amp, drive, leak, margin, form,
+                                                  nf_ser, nf_bleed)
+                    for fingers, bleed in options:
+                        base = Candidate(l_ser, fingers, amp, bleed, *compensation[0], form)
+                        kept, stopped, count = _compensate(spec, base, trials, best, order,
+                                                           count, candidates_max,
+                                                           (drive, leak), values)
+                        if log and kept is not None:
+                            log(kept)
+                        best = better(best, kept)
+                        if stopped:
+                            break
+                    if progress:
+                        progress(count, best)
                     if stopped:
                         break
-                if progress:
-                    progress(count, best)
                 if stopped:
                     break
             if stopped:
                 break
         if stopped:
             break
+    if best is not None and not stopped:
+        best, count, stopped = centre_leg(spec, best, found, count, candidates_max)
     # the fallback is written so that its rows can be marked, and is not a
     # candidate of the search, so it is not counted
     if best is None:
         best = _fallback(spec, compensation, found)
     return Search(best, count, stopped, found, candidates_max)
+
+
+def leg_counts(nf_load, ratios=LEG_RATIOS):
+    """Even output-leg finger counts of the ratios, in order, without repeats or nf_load."""
+    if isinstance(nf_load, bool) or not isinstance(nf_load, int) or nf_load < 2 or nf_load % 2:
+        raise SizeError(f"leg_counts: nf_load {nf_load!r} is not a positive even count")
+    counts = []
+    for ratio in ratios:
+        if not ratio > 0:
+            raise SizeError(f"leg_counts: ratio {ratio!r} is not positive")
+        count = max(2, 2 * int(round(nf_load * ratio / 2)))
+        if count != nf_load and count not in counts:
+            counts.append(count)
+    return counts
+
+
+def leg_trial(spec, result, leg, window, bound=None):
+    """`result`'s candidate with an output leg of `leg` fingers, evaluated; None if it loses.
+
+    The candidate keeps its compensation.  Its pass keeps its fingers, or
+    takes more where the drive end needs them with this leg, and its bleed
+    takes more where the larger pass then needs it at the leakage end, as
+    close_window sizes them, within the amp_current budget.  A leg whose
+    window does not close within that budget gives None, as does one that
+    ranks below `bound` (a ranking key).
+    """
+    drive, leak = window
+    base = result.candidate
+    amp = dataclasses.replace(base.amp, nf_load_out=leg)
+    nf_ser, nf_bleed = base.nf_ser, base.nf_bleed
+    for _ in range(WINDOW_ROUNDS):
+        least = window_pass(spec, base.l_ser, amp, drive, 0.0, nf_bleed, base.bleed_form,
+                            nf_ser)
+        if least is None:
+            return None
+        nf_ser = max(least, nf_ser)
+        need = window_bleed(spec, base.l_ser, nf_ser, amp, leak, 0.0, base.bleed_form,
+                            nf_bleed)
+        if need is None:
+            return None
+        if need <= nf_bleed:
+            break
+        nf_bleed = need
+    else:
+        return None
+    if nf_bleed > base.nf_bleed:
+        excess = _budget_excess(spec, dataclasses.replace(base, amp=amp, nf_ser=nf_ser,
+                                                          nf_bleed=nf_bleed))
+        if excess is None or excess > 0:
+            return None
+    candidate = dataclasses.replace(base, amp=amp, nf_ser=nf_ser, nf_bleed=nf_bleed)
+    design = design_of(candidate, spec)
+    rows, ops = dc_rows(design, spec, bound=bound, window=window)
+    if rows is None:
+        return None
+    current = rows["amp_current"].value
+    current = math.inf if current is None else current
+    mc, sigma = mc_row(design, spec)
+    rows = {**rows, "vout_error_mc": mc}
+    if beyond(rows, bound):
+        return None
+    ac = ac_rows(design, spec, ops, full=True, bound=bound, fixed=rows)
+    if ac is None:
+        return None
+    return Result(candidate, design, {**rows, **ac}, current, sigma)
+
+
+def leg_key(result):
+    """Ranking key of a leg trial, then its output error; a missing error ranks last."""
+    error = result.rows["vout_error"].value
+    return (result.key(), math.inf if error is None else error)
+
+
+def centre_leg(spec, best, windows, count, candidates_max):
+    """The kept result with the output leg that ranks best; (result, count, stopped).
+
+    `windows` maps each pass length to its (drive, leakage) corners.
+
+    The legs of LEG_RATIOS are tried, then LEG_STEPS about the best of them.
+    Each trial counts as a candidate.  Legs that tie in the ranking, whose
+    shortfalls fall in one step of their bounds, are told apart by the
+    output error itself, since centring it is the leg's purpose, and a
+    full tie keeps the equal legs.
+    """
+    chosen = best
+    window = windows[best.candidate.l_ser]
+    tried = {best.candidate.amp.nf_load}
+    nf_load = best.candidate.amp.nf_load
+
+    def each(legs):
+        nonlocal chosen, count
+        for leg in legs:
+            if leg in tried or leg < 2:
+                continue
+            if count >= candidates_max:
+                return True
+            count += 1
+            tried.add(leg)
+            trial = leg_trial(spec, best, leg, window, chosen.key())
+            if trial is not None and leg_key(trial) < leg_key(chosen):
+                chosen = trial
+        return False
+
+    if each(leg_counts(nf_load)):
+        return chosen, count, True
+    middle = chosen.candidate.amp.nf_load_out or nf_load
+    stopped = each([middle + step for step in LEG_STEPS])
+    return chosen, count, stopped
 
 
 def _full_bleed_option(spec, l_ser, amp, drive, leak, margin, form, nf_ser, nf_bleed):
@@ -1284,6 +1458,7 @@ def figures(design, spec):
     heavy, light = loads[-1], loads[0]
     trackers = row_trackers(spec)
     margin, ugf, psrr = (trackers[name] for name in AC_ROWS)
+    margin.target = margin_target(spec, design)
     for (corner, temp_c), vdd in itertools.product(corners(spec), spec["vdd"]):
         name = f"{corner}_{temp_c:g}C_{vdd:g}V"
         entry = {}
@@ -1372,7 +1547,11 @@ def fault_figures(candidate, spec, ops):
     half_design = design_of(half, spec)
     drops = [dropout_figure(half_design, spec, corner, temp_c, max(spec["vdd"]))
              for corner, temp_c in corners(spec)]
-    legs, _ = dc_rows(design_of(candidate, spec), spec, scale={"XMld_o": 1.5})
+    # the fault sets the output-side leg at 3:2 of the diode side's, whatever
+    # the design's own leg
+    amp = candidate.amp
+    legs, _ = dc_rows(design_of(candidate, spec), spec,
+                      scale={"XMld_o": 1.5 * amp.nf_load / (amp.nf_load_out or amp.nf_load)})
     return {
         "bank_quarter": {"bank_units": quarter.bank_units,
                          "phase_margin_deg": None if not margins else round(min(margins), 2)},
@@ -1422,6 +1601,8 @@ def design_record(result, search_result, spec, spec_path):
     if "bleed" in design:
         record["bleed"] = {**design["bleed"],
                            "current": float(f"{candidate.bleed_current(spec['iref']):.4g}")}
+    if "output_leg" in design:
+        record["output_leg"] = design["output_leg"]
     record.update({
         "rows": {name: _row_record(row) for name, row in rows.items()},
         "figures": table,

@@ -33,19 +33,22 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 # ---------------------------------------------------------------------------
 # polarity and least model length, um
 FLAVOURS = {
-    "nfet_01v8":     {"polarity": "n", "lmin": 0.15},
-    "pfet_01v8":     {"polarity": "p", "lmin": 0.15},
-    "nfet_01v8_lvt": {"polarity": "n", "lmin": 0.15},
-    "pfet_01v8_lvt": {"polarity": "p", "lmin": 0.35},
+    "nfet_01v8":      {"polarity": "n", "lmin": 0.15},
+    "pfet_01v8":      {"polarity": "p", "lmin": 0.15},
+    "nfet_01v8_lvt":  {"polarity": "n", "lmin": 0.15},
+    "pfet_01v8_lvt":  {"polarity": "p", "lmin": 0.35},
+    # thick-oxide nfet, binned from 0.5 um, characterised for the input pair
+    "nfet_g5v0d10v5": {"polarity": "n", "lmin": 0.5},
 }
 # least finger width of every flavour, um (the kit's diffusion width rule)
 WMIN_UM = 0.42
 # design-table keys of a flavour: (type_dict, th_dict) values
 KINDS = {
-    ("n", "standard"): "nfet_01v8",
-    ("n", "lvt"):      "nfet_01v8_lvt",
-    ("p", "standard"): "pfet_01v8",
-    ("p", "lvt"):      "pfet_01v8_lvt",
+    ("n", "standard"):  "nfet_01v8",
+    ("n", "lvt"):       "nfet_01v8_lvt",
+    ("p", "standard"):  "pfet_01v8",
+    ("p", "lvt"):       "pfet_01v8_lvt",
+    ("n", "g5v0d10v5"): "nfet_g5v0d10v5",
 }
 CORNERS = ("tt", "ss", "sf", "ff", "fs")
 DEFAULT_CONDITIONS = (("tt", 27.0), ("ss", -40.0), ("sf", -40.0), ("ff", 125.0), ("fs", 125.0))

@@ -17,6 +17,13 @@ and a via stack joins a bar to the trunk of its net where they cross.  Each
 capacitor plate, resistor head and the resistor's tap reaches its trunk by
 a horizontal met4 strap.  A device with more fingers than one row holds is
 split over rows that together form about a square.
+
+A thick-oxide nfet row (nfet_g5v0d10v5) carries its own hvi, which the
+primitive draws over the row's diffusion, inside the row's outline.  The
+floorplan keeps the MV spacings without a rule of its own.  The substrate
+taps lie ROW_GAP (0.6 um) from the outline, more than the 0.18 um of
+hvdifftap.23, and the n-well starts WELL_GAP (2 um) above the last tap
+row, more than the 0.7 um of hvi.5 and Magic's 0.825 um from MV diffusion.
 """
 
 import math
@@ -53,7 +60,7 @@ def resistor_model(model):
 
 def mos_model(model):
     """The MOS flavour of a kit model name, or None for other devices."""
-    for flavour in ("nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_01v8", "pfet_01v8"):
+    for flavour in tech.FLAVOURS:
         if model == f"sky130_fd_pr__{flavour}":
             return flavour
     return None

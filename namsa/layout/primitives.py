@@ -147,7 +147,9 @@ def mos(layout, flavour, w, l, nf, kit="sky130", name=None):
     the left, so an even finger count has sources at both ends.  Sources are
     strapped by a met1 bar under the device, drains by a met2 bar across its
     middle, and gates by a poly bar with a met1 bar above it.  Terminals
-    's', 'd' and 'g' give those bars.  Sizes are in um: w per finger.
+    's', 'd' and 'g' give those bars.  Sizes are in um: w per finger.  A
+    thick-oxide flavour draws hvi over its diffusion, box 'hvi', with the
+    gate bar and its contacts outside it.
     """
     tech.check_kit(kit)
     flav = tech.flavour(flavour)
@@ -244,6 +246,11 @@ def mos(layout, flavour, w, l, nf, kit="sky130", name=None):
     if flav["polarity"] == "p":
         e = R["nwell_diff_enc"]
         boxes["well"] = add_box(cell, "nwell", -e, -e, xmax + e, w_nm + e)
+
+    # thick oxide over the whole diffusion
+    if flav["thick"]:
+        e = R["hvi_diff_enc"]
+        boxes["hvi"] = add_box(cell, "hvi", -e, -e, xmax + e, w_nm + e)
 
     terminals = {"s": ("met1", s_box), "d": ("met2", d_box), "g": ("met1", g_box)}
     info = {"flavour": flavour, "w_um": w, "l_um": l, "nf": nf,

@@ -26,6 +26,7 @@ LAYERS = {
     "nsdm":   (93, 44),
     "psdm":   (94, 20),
     "lvtn":   (125, 44),
+    "hvi":    (75, 20),     # thick gate oxide of the 5 V devices
     "li":     (67, 20),
     "mcon":   (67, 44),
     "met1":   (68, 20),
@@ -54,12 +55,15 @@ LABEL_LAYERS = {
 # ---------------------------------------------------------------------------
 # MOS flavours
 # ---------------------------------------------------------------------------
-# polarity, least drawn length (nm), threshold implant
+# polarity, least drawn length (nm), threshold implant, thick gate oxide
+# nfet_g5v0d10v5 is the 5 V nfet.  Its diffusion lies under hvi (75/20), which
+# makes Magic read it as mvnfet, and its least length is that of hvpoly.13.
 FLAVOURS = {
-    "nfet_01v8":     {"polarity": "n", "lmin": 150, "lvt": False},
-    "pfet_01v8":     {"polarity": "p", "lmin": 150, "lvt": False},
-    "nfet_01v8_lvt": {"polarity": "n", "lmin": 150, "lvt": True},
-    "pfet_01v8_lvt": {"polarity": "p", "lmin": 350, "lvt": True},
+    "nfet_01v8":      {"polarity": "n", "lmin": 150, "lvt": False, "thick": False},
+    "pfet_01v8":      {"polarity": "p", "lmin": 150, "lvt": False, "thick": False},
+    "nfet_01v8_lvt":  {"polarity": "n", "lmin": 150, "lvt": True,  "thick": False},
+    "pfet_01v8_lvt":  {"polarity": "p", "lmin": 350, "lvt": True,  "thick": False},
+    "nfet_g5v0d10v5": {"polarity": "n", "lmin": 500, "lvt": False, "thick": True},
 }
 
 WMIN = 420          # least finger width drawn, nm
@@ -137,6 +141,14 @@ R = {
     "nwell_diff_enc":    180,
     "nwell_width":       840,
     "nwell_space":      1270,
+    # thick oxide (hvi) of the 5 V devices
+    "hvi_diff_enc":      185,   # hvdifftap.22 0.18, drawn as Magic grows it
+    "hvi_width":         600,   # hvi.1
+    "hvi_space":         700,   # hvi.2a
+    "hvi_nwell_space":   700,   # hvi.5
+    "hvi_lvdiff_space":  180,   # hvdifftap.23, diff or tap outside hvi
+    "mv_nwell_space":    825,   # MV diffusion to LV n-well, Magic's hvi.5 + nsd/psd.5
+    "mv_lv_diff_space":  360,   # MV to LV diffusion of one type, Magic's difftap.22 + .23
     # MIM capacitor
     "capm_width":       1000,
     "capm_space":        840,

@@ -24,10 +24,11 @@ from namsa.layout.tech import R
 # ---------------------------------------------------------------------------
 # name, flavour, finger width um, length um, fingers
 MOS_CELLS = [
-    ("prim_nfet",     "nfet_01v8",     1.0, 0.15, 2),
-    ("prim_nfet_lvt", "nfet_01v8_lvt", 2.0, 0.5,  3),
-    ("prim_pfet",     "pfet_01v8",     1.5, 0.15, 4),
-    ("prim_pfet_lvt", "pfet_01v8_lvt", 5.0, 0.35, 4),
+    ("prim_nfet",     "nfet_01v8",      1.0, 0.15, 2),
+    ("prim_nfet_lvt", "nfet_01v8_lvt",  2.0, 0.5,  3),
+    ("prim_pfet",     "pfet_01v8",      1.5, 0.15, 4),
+    ("prim_pfet_lvt", "pfet_01v8_lvt",  5.0, 0.35, 4),
+    ("prim_nfet_g5",  "nfet_g5v0d10v5", 1.0, 0.5,  2),
 ]
 MIM_CELL = ("prim_mim", 25.0, 25.0)
 # name, model, width um, length um

@@ -39,8 +39,15 @@ row (benches/, plain ngspice decks that signoff runs on the RC-extracted
 cell, LDO benches) and the prediction study (`namsa study`,
 Prediction study), which sizes each specification of tests/cases/study,
 simulates its netlist with the same benches at four corners and holds the
-predictors to the simulation. Everything not met or not built stands in
-signoff/pending, which CI prints. The hand design and its operating
+predictors to the simulation. Of step 4c it holds the window study (LDO
+window): the hot window in numbers from the tables
+(`python3 -m namsa.window_analysis`), design changes measured in ngspice
+and ranked (`python3 -m namsa.attempts`, records in doc/window), and the
+two that helped as options of the design loop, an output-side load leg
+that the kept design takes and a thick-oxide input pair (nfet_g5v0d10v5,
+with its tables and layout primitive) that specs/ldo.yaml does not name,
+since lti.py does not hold its loop. Everything not met or not built
+stands in signoff/pending, which CI prints. The hand design and its operating
 window are in "LDO, hand-sized design of step 1", the tables in
 Characterisation and the predictors in Predictors.
 
@@ -72,7 +79,7 @@ package and its Python dependencies with pip).
 
 Further targets:
 
-    make tables       # gm/ID tables, 4 flavours at 5 corners, and the passive table, build/tables/
+    make tables       # gm/ID tables, 5 flavours at 5 corners, and the passive table, build/tables/
     make figures      # tt tables and the figures of Characterisation, doc/figures/*.png
     make primitives   # one GDS per layout primitive, build/gds/prim_*.gds
     make window       # window probe of cells/ldo.spice, build/window/window.csv
@@ -86,6 +93,9 @@ Further targets:
     python3 -m namsa.probe                # lti.py against an ngspice stability probe
     python3 -m namsa.window --spec FILE   # window probe at a spec's conditions
     python3 -m namsa.margins              # saturation margins of dcop.py against an ngspice op
+    python3 -m namsa.window_analysis      # the hot window in numbers from the tables (LDO window)
+    python3 -m namsa.attempts run --cell FILE --name NAME --record FILE   # a design change in ngspice
+    python3 -m namsa.attempts rank RECORD... --base RECORD   # records by the design loop's ranking
     python3 -m namsa.mismatch predict     # offset sigma of the amplifier, per device
     python3 -m namsa.mismatch run --samples 40 --seed 1 --out FILE   # Monte Carlo of the cell
     signoff run signoff/primitives.toml
@@ -111,7 +121,9 @@ other than 10 mV, and `l_dict.amp_mir` or `l_dict.bleed` lists other than
 `l_dict.amp_tail`'s. `psrr_fbw` sets the frequency of the PSRR row.
 `cload` is the largest external load capacitance, and the phase margin
 rows are judged at zero and at it. `out_of_reach` names binding rows
-recorded out of reach, which the ranking takes after the others. A length or temperature that the tables lack stops `namsa size` with
+recorded out of reach, which the ranking takes after the others.
+`th_options` names the thresholds the search chooses among for the input
+pair, th_dict's first (the thick-oxide `g5v0d10v5` beside `standard`). A length or temperature that the tables lack stops `namsa size` with
 exit 2 and the `namsa tables` command that builds it.
 
 `namsa size` exits 0 when its design meets every row, 3 when no candidate
@@ -132,7 +144,7 @@ signoff/pending.
 
     namsa/          Python package (char/, layout/, blocks/, netlist.py, window.py, spec.py,
                     dcop.py, lti.py, mismatch.py, passive.py, probe.py, margins.py, bench.py,
-                    study.py, cli.py)
+                    study.py, attempts.py, window_analysis.py, cli.py)
     designs/ldo/    design.yaml of the LDO
     cells/          block netlists and primitive schematics
     benches/        ngspice decks of the rows and the study, and the area command

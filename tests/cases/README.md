@@ -196,3 +196,23 @@ and the study runs the loop bench alone once more at each corner with
 cload_ext at 100 pF, beside the merged run at 0. The study simulates
 every case at sf, and the first nine do not regulate there at their
 largest load. Those misses stand in signoff/pending and the cases stay.
+
+## 8. window/
+
+The designs and cells of the window step (LDO window, section 3), each
+measured by `python3 -m namsa.attempts run`, whose records are in
+doc/window.
+
+| file | what it is | made by |
+|------|------------|---------|
+| base.yaml, base.spice | the kept design of the loop-closure step | copied from designs/ldo/design.yaml of commit ecea468; the netlist by `python3 -m namsa.netlist` |
+| gated_bleed.yaml, gated_bleed.spice | first attempt, the whole budget as a gated bleed | tests/cases/window/gated_bleed.py |
+| g5_input.spice | second attempt, a thick-oxide input pair | hand-written |
+| g5_input.yaml | the second attempt as a design, with one 25 um bank unit where the cell has a 12 um plate | hand-written |
+| long_pass.yaml | third attempt's specification, specs/ldo.yaml with a 2 um pass | hand-written |
+| long_pass.design.yaml, long_pass.spice | third attempt | `namsa size tests/cases/window/long_pass.yaml --design tests/cases/window/long_pass.design.yaml --cell tests/cases/window/long_pass.spice` |
+| output_leg.yaml | fourth attempt, the base with an output leg of 112 fingers | hand-written |
+| output_leg.spice | its netlist | `python3 -m namsa.netlist tests/cases/window/output_leg.yaml tests/cases/window/output_leg.spice` |
+| thick_pair.yaml | fifth attempt's specification, specs/ldo.yaml with `th_options: {amp_in: [standard, g5v0d10v5]}` | hand-written |
+| thick_pair.design.yaml, thick_pair.spice | fifth attempt, second run (the thick pair's 9 deg guard) | `namsa size tests/cases/window/thick_pair.yaml --design tests/cases/window/thick_pair.design.yaml --cell tests/cases/window/thick_pair.spice` |
+| g5_guard3.yaml, g5_guard3.spice | fifth attempt, first run (the 3 deg guard) | `namsa size` of specs/ldo.yaml with the same th_options before the thick pair's guard existed, copied from build/; the netlist by `python3 -m namsa.netlist` |
