@@ -173,38 +173,49 @@ the row's ``about`` names in the specification.
 ===========================
 
 The table below gives each row's worst figure of ``signoff run
-signoff/ldo.toml`` on 2026-12-25 in the work tree of the design that the
-loop closure kept (LDO sizing, section 2), on its RC-extracted cell, over
-the four locked corners and the row's supplies. The run was held to four
-cores and printed SIGNOFF FAIL only because signoff/pending still listed
-phase margin and unity-gain frequency, which the run met. Both rows were
-then taken off the list.
+signoff/ldo.toml`` on 2026-12-25 for the design that the window step kept
+(LDO sizing, section 2), on its RC-extracted cell, over the four locked
+corners and the row's supplies. The run was held to four cores and
+printed SIGNOFF OPEN, with load_regulation the one binding row failing,
+which signoff/pending lists out of reach. A first run of the same design
+the same day printed SIGNOFF FAIL only because signoff/pending still
+listed vout_error and dropout, which it met, and read the same figures
+within 0.03 mV (load regulation 18.10 mV).
 
-=================  =========  ===========  ===========================  =======================
-row                limit      worst        condition                    verdict
-=================  =========  ===========  ===========================  =======================
-phase_margin       55 deg     56.96 deg    tt 27 C 1.5 V                met
-loop_ugf           1 MHz      1.104 MHz    ff 125 C 1.2 V, 1 mA         met
-vout_error         10 mV      14.12 mV     ff 125 C 1.2 V               unmet, pending
-vout_error_mc      10 mV      6.661 mV     tt 27 C 1.35 V, sample 19    met
-dropout            200 mV     202.94 mV    sf -40 C 1.5 V, 1 mA         unmet, pending
-load_regulation    5 mV       18.36 mV     ff 125 C 1.5 V               unmet, pending
-amp_current        20 uA      18.64 uA     ff 125 C 1.5 V               met
-psrr_1k            40 dB      12.04 dB     sf -40 C 1.2 V, 1 mA         stretch, unmet, pending
-undershoot         100 mV     1539 mV      ff 125 C 1.5 V               stretch, unmet, pending
-gate_area          756.6 um2  11048 um2    every corner                 stretch, unmet, pending
-=================  =========  ===========  ===========================  =======================
+=========================  =========  ===========  ===========================  =======================
+row                        limit      worst        condition                    verdict
+=========================  =========  ===========  ===========================  =======================
+phase_margin               55 deg     57.24 deg    tt 27 C 1.5 V                met
+loop_ugf                   1 MHz      1.074 MHz    ff 125 C 1.2 V, 1 mA         met
+vout_error                 10 mV      9.50 mV      ff 125 C 1.2 V               met
+vout_error_mc              10 mV      6.148 mV     tt 27 C 1.35 V, sample 22    met
+dropout                    200 mV     199.82 mV    sf -40 C 1.5 V, 1 mA         met
+load_regulation            5 mV       18.07 mV     ff 125 C 1.5 V               unmet, pending
+amp_current                20 uA      19.06 uA     ff 125 C 1.5 V               met
+load_regulation_where_met  5 mV       3.40 mV      ss -40 C 1.2 V               met, the project's own
+load_regulation_sf_high    5 mV       2.79 mV      sf -40 C 1.5 V               met, the project's own
+psrr_1k                    40 dB      12.02 dB     sf -40 C 1.2 V, 1 mA         stretch, unmet, pending
+undershoot                 100 mV     1540 mV      ff 125 C 1.5 V               stretch, unmet, pending
+gate_area                  756.6 um2  10840 um2    every corner                 stretch, unmet, pending
+=========================  =========  ===========  ===========================  =======================
 
-The design loop predicted 63.36 deg of phase margin at worst (ff 125 C,
-1.5 V, 10 uA), 1.394 MHz of unity-gain frequency at ff 125 C, 1.2 V,
-1 mA, 14.25 mV of output error and 18.98 mV of load regulation at
-ff 125 C and 196.68 mV of dropout at sf -40 C. Extraction takes the phase
-margin 6.4 deg and the unity-gain frequency 21 % below prediction, inside
+The design loop predicted 63.51 deg of phase margin at worst (ff 125 C,
+1.5 V, 10 uA), 1.351 MHz of unity-gain frequency at ff 125 C, 1.2 V,
+1 mA, 9.56 mV of output error and 18.77 mV of load regulation at
+ff 125 C and 193.82 mV of dropout at sf -40 C. Extraction takes the phase
+margin 6.3 deg and the unity-gain frequency 21 % below prediction, inside
 the search's targets of 61 deg and 1.32 MHz with their layout allowance
-(LDO sizing, section 1). The dropout rises 6.3 mV past its prediction,
-2.94 mV past the limit, as the design before rz rose 5 mV, since the
-search takes dropout with no allowance for the pass's wiring. The Monte
-Carlo row reads 6.661 mV against 7.25 mV predicted.
+(LDO sizing, section 1). The dropout rises 6.0 mV past its prediction and
+meets the limit by 0.18 mV, since the search takes dropout with no
+allowance for the pass's wiring. The Monte Carlo row reads 6.148 mV
+against 7.64 mV predicted. The two rows of the project's own hold load
+regulation where the kept design meets it (LDO window, section 5).
+
+The design that the loop-closure step kept (equal legs, pass 320 fingers,
+bleed 144 fingers) gave, in a run of the same command on 2026-12-25,
+56.96 deg, 1.104 MHz, 14.12 mV of output error and 202.94 mV of dropout,
+both unmet, 6.661 mV for the Monte Carlo row, 18.36 mV of load regulation,
+18.64 uA, 12.04 dB, 1539 mV and 11048 um2.
 
 The first design of the loop-closure step (tail 3 uA, bleed 16 uA,
 rz 10 kOhm, pass 324 fingers), sized before the layout allowance, gave in
@@ -213,14 +224,14 @@ phase margin at tt 27 C 1.5 V and 0.9103 MHz of unity-gain frequency at
 ff 125 C 1.2 V, both unmet, 14.40 mV of output error, 16.56 mV of load
 regulation, 202.83 mV of dropout, 12.02 dB of PSRR, 1428 mV of
 undershoot and 9008 um2 of gate area. The design before rz (LDO sizing,
-section 2) gave 51.08 deg and 0.8807 MHz in a run of 2026-12-24. The kept
-design thus meets both loop rows after extraction, for 1.8 mV more load
-regulation than the first design of the step.
+section 2) gave 51.08 deg and 0.8807 MHz in a run of 2026-12-24. The
+loop-closure step's design thus met both loop rows after extraction, for
+1.8 mV more load regulation than the first design of that step.
 
 The load step takes vout below ground at ff 125 C, since the 1.27 pF bank
 cannot hold 0.9 mA in 10 ns. The gate area is the sum that the area
-command reads from the extracted netlist, 2560 um2 of it the pass and
-7680 um2 the two amplifier loads. The plan expects the row unmet (namsa
+command reads from the extracted netlist, 2592 um2 of it the pass and
+7424 um2 the two amplifier loads. The plan expects the row unmet (namsa
 architecture, section 2).
 
 5. Run time

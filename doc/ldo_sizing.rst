@@ -364,7 +364,7 @@ searches met load regulation or output error. The window step (LDO
 window) measured five design changes in ngspice. The output leg that the
 design loop now takes meets the output error, 9.50 mV after extraction,
 while its prediction of 9.56 mV stays above the search's 8 mV target. Load
-regulation stays out of reach, 18.10 mV at ff 125 C, 1.5 V after
+regulation stays out of reach, 18.07 mV at ff 125 C, 1.5 V after
 extraction, and signoff/pending gives its best figure, 8.05 mV with a
 thick-oxide input pair that specs/ldo.yaml does not let the loop choose
 (LDO window, sections 4 and 5). specs/ldo.yaml keeps both rows in

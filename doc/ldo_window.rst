@@ -669,14 +669,14 @@ fs crossing      err 220.6 mV, loadreg 270.3 mV          fs 125 C 1.5 V
 ===============  ==============================  ======  ===================================  ============
 
 ``signoff run signoff/ldo.toml`` on the extracted cell the same day read
-the figures below, beside those of the loop-closure step's design after
-extraction (LDO benches, section 4).
+the figures below and printed SIGNOFF OPEN, beside those of the
+loop-closure step's design after extraction (LDO benches, section 4).
 
 =================  ===================  ====================  ===================================
 row                loop-closure design  kept design           worst condition of the kept design
 =================  ===================  ====================  ===================================
 vout_error         14.12 mV             9.50 mV, met          ff 125 C 1.2 V
-load_regulation    18.36 mV             18.10 mV              ff 125 C 1.5 V
+load_regulation    18.36 mV             18.07 mV              ff 125 C 1.5 V
 dropout            202.94 mV            199.82 mV, met        sf -40 C 1.5 V
 phase_margin       56.96 deg            57.24 deg             tt 27 C 1.5 V
 loop_ugf           1.104 MHz            1.074 MHz             ff 125 C 1.2 V
@@ -687,7 +687,7 @@ psrr_1k (stretch)  12.04 dB             12.02 dB              sf -40 C 1.2 V
 
 The output error now meets its limit with 0.50 mV to spare, and dropout
 with 0.18 mV, since the leg's 4 more pass fingers lower it. Load
-regulation stays at 18.10 mV at ff 125 C, 1.5 V and 9.65 mV at sf -40 C,
+regulation stays at 18.07 mV at ff 125 C, 1.5 V and 9.65 mV at sf -40 C,
 1.2 V, and it meets its limit at tt and ss at both supplies and at sf at
 1.5 V. No row that the loop-closure design met is lost.
 
