@@ -80,6 +80,14 @@ bound of their ranking and whose kept design has rz, the same command on
 1639), 36.4 minutes of the 60. The tables stage also builds the passive
 table, five ngspice runs.
 
+On the commit "Sign-off figures of the window step's kept design", whose
+tables hold a fifth flavour (nfet_g5v0d10v5), whose search ends with the
+output-leg stage and whose sign-off configuration has two more rows of the
+project's own, the same command on 2026-12-25, with no other heavy runs on
+the machine, took 2194 s (tables 78, test 226 with 1776 tests, resize 104,
+study 141, build 1, window 0, signoff-primitives 5 with the thick-oxide
+cell, signoff-ldo 1639), 36.6 minutes of the 60.
+
 An earlier run by the same command on the commit "Benches of every
 regulator row", with slower decks and the machine's other cores busy with
 a sign-off run, took 3095 s (signoff-ldo 1887 s). Before the benches, the
@@ -99,7 +107,9 @@ took 411.5 s of wall time and 678 MB of memory, and evaluated 5,256
 candidates (about 78 ms each). The search of the loop-closure step took
 113.4 s for 27,276 candidates under ``taskset -c 0`` on 2026-12-25 (LDO
 sizing, section 6), and ``make resize`` took 112 s in the CI run of
-section 2. The plan aims at under 10 s, and signoff/pending keeps that aim
+section 2. With the window step's output-leg stage the search counts
+27,286 candidates, and ``make resize`` took 104 s in the CI run of that
+step. The plan aims at under 10 s, and signoff/pending keeps that aim
 open (namsa:size:speed). CI runs the same search once more in ``make
 resize``.
 
@@ -109,5 +119,8 @@ resize``.
 The plan's items still to come are the LDO's faults (about 52 runs and an
 extraction a copy, step 6) and the buffer (about 72 runs, step 8). Each
 step measures its stage again and adds it here. The run of section 2 on
-the commit "Loop closure", at 36.4 minutes, leaves 23 minutes of the
+the window step's commit, at 36.6 minutes, leaves 23 minutes of the
 budget for them, so the faults and the buffer need faster benches first.
+A specification whose search also tries the thick-oxide input pair takes
+about six times as long to size (LDO sizing, section 6), and no CI stage
+runs one.

@@ -296,8 +296,9 @@ more at fs 125 C, 1.5 V, a crossing outside the specification's corners
 that judges no row. The Monte Carlo figure is the largest of
 ``|vout - vref|`` at 10 uA and at 1 mA in each of 40 mismatch samples (seeds 1
 to 40, tt 27 C, 1.35 V). signoff's row takes the whole load sweep of its
-own seeds, so the two figures differ. The two load ends hold the error's
-extremes in every design here, since it moves one way over the load. The
+own seeds, so the two figures differ. dcop.py's sweep of the base moves
+the error one way over the load at every corner, so the two ends hold its
+extremes there. That was not checked for the other designs. The
 record, generated and committed under doc/window, holds every row's worst
 figure and condition and every figure the benches printed.
 
@@ -347,8 +348,8 @@ The bleed takes the gated form of the plan, section 3.1, with as much
 current as amp_current allows. The design loop's own steps sized it:
 ``_full_bleed_option`` gave 162 bleed fingers (16.2 uA nominal) and a pass
 of 316 fingers, and the compensation step kept cc of 20 um with one bank
-unit and rz of 29.18 um after trying its whole grid of 210 compensations,
-none of which met the phase margin target. tests/cases/window/gated_bleed.py
+unit and rz of 29.18 um as the best of the 210 candidates the step
+counted, 46.22 deg predicted against the 61 deg target. tests/cases/window/gated_bleed.py
 writes the design and its netlist. The figures are below
 (doc/window/gated_bleed.yaml).
 
@@ -384,8 +385,9 @@ has 10 fingers of 6 um at L 2 um (120 um2 a device, for matching), the pass
 54 fingers (the narrowest even count that holds dropout within 200 mV at
 sf -40 C), the tail 4.6 uA and the bleed 13.6 uA, with rz of 8 um, cc of
 14 um and a 12 um bank plate. The floor at sf -40 C, 1.2 V, 1 mA fell from
-0.375 to 0.186 V in ngspice operating points of both cells. The figures are
-below (doc/window/g5_input.yaml).
+0.375 to 0.186 V in ngspice operating points of both cells, made on
+2026-12-25 by a scratch script that was not kept. The figures are below
+(doc/window/g5_input.yaml).
 
 ===============  ==============================  ======  =====================================  ============
 row              figure                          limit   worst condition                        met

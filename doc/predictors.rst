@@ -431,9 +431,10 @@ frequency, 9.3e-9 deg and 7e-11 dB.
 
 lti.py stamps each transistor's gate row alone, as the two-terminal
 capacitances cgs, cgd and cgb with the drain junction, and leaves out
-BSIM4's non-reciprocal charge terms of the drain and source rows. That
-costs the thin-oxide designs of this page 1.6 to 2.5 deg. With an input
-pair of nfet_g5v0d10v5 it costs 7 to 9 deg. ``python3 -m namsa.probe
+BSIM4's non-reciprocal charge terms of the drain and source rows. The
+kept thin-oxide designs read 1.6 to 2.5 deg above the Tian probe (LDO
+sizing, section 5). With an input pair of nfet_g5v0d10v5 the gap is 7 to
+9 deg. ``python3 -m namsa.probe
 --design tests/cases/window/thick_pair.design.yaml --cell tests/cases/window/thick_pair.spice
 --spec specs/ldo.yaml`` on 2026-12-25 read lti.py at ngspice's operating
 point 9.2 deg above the Tian probe at ff 125 C, 1.5 V, 10 uA (74.67
