@@ -447,8 +447,8 @@ unity-gain frequency (0.914 MHz). The attempt is not kept.
 
 The output-side load XMld_o has 112 fingers against the diode side's 120
 (0.933), the ratio at which dcop.py puts the error nearest its centre over
-the corners. tests/cases/window/output_leg.yaml is the base design by hand
-with the key ``output_leg: {amp_load: 112}`` and no other change. The
+the corners. tests/cases/window/output_leg.yaml is a hand-written copy
+of the base design with the key ``output_leg: {amp_load: 112}`` and no other change. The
 figures are below (doc/window/output_leg.yaml).
 
 ===============  ============================  ======  ===================================  ============
@@ -478,7 +478,7 @@ more bleed fingers at ff 125 C, which the amp_current budget still holds
 3.6 Fifth attempt, the thick-oxide pair chosen by the design loop
 -----------------------------------------------------------------
 
-The second attempt was sized by hand. Once the tables held nfet_g5v0d10v5
+The second attempt is a hand-written cell. Once the tables held nfet_g5v0d10v5
 (Characterisation) and the design loop could choose the input pair's
 flavour (``th_options``, LDO sizing, section 1), the loop sized it itself,
 with both flavours and the output-leg stage, from
@@ -558,7 +558,7 @@ It printed the lines below on 2026-12-25. ::
     8. base: shortfalls 2.8, 0.6; stretch met 0; current 18.64 uA; rows lost against base: none
 
 The thick-oxide pair chosen by the loop with the thin-oxide guard ranks
-first and loses no row, and the hand-sized thick pair third. The output
+first and loses no row, and the hand-written thick-pair cell third. The output
 leg and the kept design, which carries it, rank next with load regulation
 alone unmet. The gated bleed, the 2 um pass and the thick pair with the
 larger guard lose loop rows and are not kept. The ranking puts the base
@@ -705,8 +705,8 @@ long_pass.yaml, output_leg.yaml, g5_guard3.yaml and thick_pair.yaml).
 
 The best figure of the step is 8.05 mV at sf -40 C, 1.2 V, 1 mA, from the
 thick-oxide pair that the loop sized (section 3.6), which reads 6.77 mV
-at ff 125 C, 1.5 V and 7.88 mV at 1.2 V. The hand-sized
-thick pair read 4.65 mV at ff 125 C, 1.5 V and 5.63 mV at 1.2 V. Hand runs
+at ff 125 C, 1.5 V and 7.88 mV at 1.2 V. The hand-written
+thick-pair cell read 4.65 mV at ff 125 C, 1.5 V and 5.63 mV at 1.2 V. Runs
 of the dc bench on 2026-12-25 with that cell, an output leg of 108 fingers
 and passes of 54 to 120 fingers, made by a scratch script that was not
 kept, read 5.41 to 6.12 mV at ff 125 C, 1.2 V, and a pass of 72 fingers or

@@ -41,7 +41,7 @@ import sys
 
 import yaml
 
-from namsa import bench, mismatch, runner
+from namsa import bench, mismatch, runner, study
 from namsa import spec as specs
 from namsa.blocks import ldo
 
@@ -104,21 +104,10 @@ def limits(spec):
     }
 
 
-def label(corner, temp_c, vdd, load=None):
-    text = f"{corner} {temp_c:g} C {vdd:g} V"
-    return text if load is None else f"{text} {load * 1e6:g} uA"
-
-
 def bench_values(spec, benches):
-    """The parameters of the named benches for a spec's reference, bias and loads."""
-    light, middle, heavy = ldo.ac_loads(spec)
-    values = {"vref": spec["vout"], "iref": spec["iref"], "iload_lo": light,
-              "iload_mid": middle, "iload_hi": heavy, "psrr_hz": spec["psrr_fbw"]}
-    if benches == DROPOUT_BENCHES:
-        return {"vref": spec["vout"], "iref": spec["iref"], "iload_hi": heavy}
-    if benches == ("dc",):
-        return {name: values[name] for name in ("vref", "iref", "iload_lo", "iload_hi")}
-    return values
+    """The study's bench parameters for a spec, those the named benches take."""
+    taken = {name.lower() for deck in benches for name in bench.read_deck(deck).params}
+    return {name: value for name, value in study.bench_values(spec).items() if name in taken}
 
 
 def runs(spec):
@@ -127,10 +116,11 @@ def runs(spec):
     found = []
     for corner, temp_c in ldo.corners(spec):
         for vdd in spec["vdd"]:
-            found.append((label(corner, temp_c, vdd), corner, temp_c, vdd, CONDITION_BENCHES))
+            found.append((study.label(corner, temp_c, vdd), corner, temp_c, vdd,
+                          CONDITION_BENCHES))
     for corner, temp_c in ldo.corners(spec):
-        found.append((label(corner, temp_c, high), corner, temp_c, high, DROPOUT_BENCHES))
-    found.append((label(*CROSSING, high), *CROSSING, high, ("dc",)))
+        found.append((study.label(corner, temp_c, high), corner, temp_c, high, DROPOUT_BENCHES))
+    found.append((study.label(*CROSSING, high), *CROSSING, high, ("dc",)))
     return found
 
 
@@ -185,35 +175,22 @@ def mc_figure(runs_by_load, vref):
 # Rows from figures
 # ---------------------------------------------------------------------------
 
-def _worse(sense, value, worst):
-    return worst is None or (value > worst if sense == "max" else value < worst)
-
-
 def rows_of(figures, failures, mc, spec):
     """{row: {value, limit, condition, met}} in bench units from bench figures.
 
     `figures` maps (label, benches) to the figures a run printed, `failures`
     the same keys to a failure text, `mc` is (error mV, seed, sigma mV, load)
     or a failure text.  A row with any failed run or non-finite figure has
-    no value and is unmet, whatever its other figures.
+    no value and is unmet, whatever its other figures, as the design loop's
+    row trackers hold it.
     """
-    found = {kind.name: {"value": None, "condition": "", "failed": None}
-             for kind in ROWS}
-
-    def add(name, value, where):
-        entry = found[name]
-        if entry["failed"]:
-            return
-        if value is None or not math.isfinite(value):
-            entry["failed"] = f"figure {value!r} at {where}"
-            return
-        if _worse(KINDS[name].sense, value, entry["value"]):
-            entry["value"], entry["condition"] = value, where
+    bounds = limits(spec)
+    trackers = {kind.name: ldo._Tracker(kind.name, bounds[kind.name], kind.sense,
+                                        kind.binding) for kind in ROWS}
 
     def fail(names, text):
         for name in names:
-            if not found[name]["failed"]:
-                found[name]["failed"] = text
+            trackers[name].fail(text, text)
 
     light, middle, heavy = ldo.ac_loads(spec)
     for (where, benches), text in failures.items():
@@ -224,35 +201,28 @@ def rows_of(figures, failures, mc, spec):
             fail(("dropout",), f"{where}: {text}")
     for (where, benches), values in figures.items():
         if benches == CONDITION_BENCHES:
-            add("amp_current", _one(values, "iq_ua"), where)
-            add("vout_error", _one(values, "err_mv"), where)
-            add("load_regulation", _one(values, "loadreg_mv"), where)
+            trackers["amp_current"].add(_one(values, "iq_ua"), where)
+            trackers["vout_error"].add(_one(values, "err_mv"), where)
+            trackers["load_regulation"].add(_one(values, "loadreg_mv"), where)
             for load, value in zip((light, middle, heavy), values["pm_deg"]):
-                add("phase_margin", value, f"{where} {load * 1e6:g} uA")
-            add("loop_ugf", _one(values, "ugf_mhz"), f"{where} {heavy * 1e6:g} uA")
+                trackers["phase_margin"].add(value, f"{where} {load * 1e6:g} uA")
+            trackers["loop_ugf"].add(_one(values, "ugf_mhz"), f"{where} {heavy * 1e6:g} uA")
             for load, value in zip((light, heavy), values["psrr_db"]):
-                add("psrr_1k", value, f"{where} {load * 1e6:g} uA")
+                trackers["psrr_1k"].add(value, f"{where} {load * 1e6:g} uA")
         elif benches == DROPOUT_BENCHES:
-            add("dropout", _one(values, "dropout_mv"), f"{where} {heavy * 1e6:g} uA")
+            trackers["dropout"].add(_one(values, "dropout_mv"), f"{where} {heavy * 1e6:g} uA")
     if isinstance(mc, str):
         fail(("vout_error_mc",), mc)
     elif mc is not None:
         error, seed, sigma, load = mc
-        add("vout_error_mc", error, f"tt seed {seed} at {load * 1e6:g} uA, "
-                                    f"sigma {sigma:.3f} mV")
-    bounds = limits(spec)
+        trackers["vout_error_mc"].add(error, f"tt seed {seed} at {load * 1e6:g} uA, "
+                                             f"sigma {sigma:.3f} mV")
     rows = {}
-    for kind in ROWS:
-        entry = found[kind.name]
-        limit = bounds[kind.name]
-        if entry["failed"] or entry["value"] is None:
-            rows[kind.name] = {"value": None, "limit": limit, "met": False,
-                               "condition": entry["failed"] or "not run"}
-            continue
-        value = entry["value"]
-        met = value <= limit if kind.sense == "max" else value >= limit
-        rows[kind.name] = {"value": round(value, 4), "limit": limit, "met": bool(met),
-                           "condition": entry["condition"]}
+    for name, tracker in trackers.items():
+        row = tracker.row()
+        # the value is kept whole, so that a record just past a limit reads back unmet
+        rows[name] = {"value": None if row.value is None else float(row.value),
+                      "limit": row.limit, "met": bool(row.met), "condition": row.condition}
     return rows
 
 

@@ -312,3 +312,19 @@ def test_committed_record_reads_and_holds_its_cell(path):
     cell = ROOT / found["cell"]
     assert attempts.cell_hash(cell) == found["cell_sha256"], \
         f"{path.name} was made from another netlist than {found['cell']}"
+
+
+def test_record_just_past_a_limit_reads_back_unmet(tmp_path):
+    path = record(tmp_path, "edge", err=10.0 + 1e-7)
+    found = attempts.read_record(path)
+    assert found["rows"]["vout_error"]["value"] > 10.0
+    assert not found["rows"]["vout_error"]["met"]
+
+
+@pytest.mark.parametrize("benches", [attempts.CONDITION_BENCHES, attempts.DROPOUT_BENCHES,
+                                     ("dc",)])
+def test_bench_values_are_the_decks_own_parameters(benches):
+    values = attempts.bench_values(SPEC, benches)
+    taken = {name.lower() for deck in benches for name in attempts.bench.read_deck(deck).params}
+    assert set(values) == taken & set(values) and set(values)
+    assert values["vref"] == SPEC["vout"] and values["iref"] == SPEC["iref"]

@@ -721,3 +721,29 @@ def test_leg_stage_stops_at_the_bound(ldo_spec, monkeypatch):
     monkeypatch.setattr(ldo, "leg_trial", lambda *args: None)
     chosen, count, stopped = ldo.centre_leg(ldo_spec, base, {1.0: None}, 9, 12)
     assert (chosen, count, stopped) == (base, 12, True)
+
+
+# ---------------------------------------------------------------------------
+# Window with floors
+# ---------------------------------------------------------------------------
+
+@pytest.fixture
+def linear_window(monkeypatch):
+    """A window whose pass needs 100 fingers plus one per 10 bleed fingers, and
+    whose bleed needs a tenth of the pass's fingers, rounded up to even."""
+    monkeypatch.setattr(ldo, "window_pass",
+                        lambda spec_data, l_ser, amp, drive, margin, nf_bleed, form, hint:
+                        100 + 2 * (nf_bleed // 20))
+    monkeypatch.setattr(ldo, "window_bleed",
+                        lambda spec_data, l_ser, nf_ser, amp, leak, margin, form, hint:
+                        2 * math.ceil(nf_ser / 20))
+
+
+def test_close_window_without_floors(linear_window):
+    assert ldo.close_window({}, 1.0, None, None, None) == (100, 10, None)
+
+
+@pytest.mark.parametrize("floors, expected", [((120, 0), (120, 12)), ((0, 40), (104, 40)),
+                                              ((100, 10), (100, 10)), ((99, 9), (100, 10))])
+def test_close_window_holds_its_floors(linear_window, floors, expected):
+    assert ldo.close_window({}, 1.0, None, None, None, floors=floors) == (*expected, None)

@@ -1194,31 +1194,19 @@ def leg_counts(nf_load, ratios=LEG_RATIOS):
 def leg_trial(spec, result, leg, window, bound=None):
     """`result`'s candidate with an output leg of `leg` fingers, evaluated; None if it loses.
 
-    The candidate keeps its compensation.  Its pass keeps its fingers, or
-    takes more where the drive end needs them with this leg, and its bleed
-    takes more where the larger pass then needs it at the leakage end, as
-    close_window sizes them, within the amp_current budget.  A leg whose
+    The candidate keeps its compensation.  close_window sizes its pass and
+    bleed with the leg, from the candidate's own counts up, and a larger
+    bleed must stay within the amp_current budget.  A leg whose
     window does not close within that budget gives None, as does one that
     ranks below `bound` (a ranking key).
     """
     drive, leak = window
     base = result.candidate
     amp = dataclasses.replace(base.amp, nf_load_out=leg)
-    nf_ser, nf_bleed = base.nf_ser, base.nf_bleed
-    for _ in range(WINDOW_ROUNDS):
-        least = window_pass(spec, base.l_ser, amp, drive, 0.0, nf_bleed, base.bleed_form,
-                            nf_ser)
-        if least is None:
-            return None
-        nf_ser = max(least, nf_ser)
-        need = window_bleed(spec, base.l_ser, nf_ser, amp, leak, 0.0, base.bleed_form,
-                            nf_bleed)
-        if need is None:
-            return None
-        if need <= nf_bleed:
-            break
-        nf_bleed = need
-    else:
+    own = (base.nf_ser, base.nf_bleed)
+    nf_ser, nf_bleed, failed = close_window(spec, base.l_ser, amp, drive, leak, 0.0,
+                                            base.bleed_form, own, floors=own)
+    if failed:
         return None
     if nf_bleed > base.nf_bleed:
         excess = _budget_excess(spec, dataclasses.replace(base, amp=amp, nf_ser=nf_ser,
@@ -1357,24 +1345,29 @@ def _fallback(spec, compensation, found):
     return Result(base, design, {**rows, **ac, "vout_error_mc": mc}, current, sigma)
 
 
-def close_window(spec, l_ser, amp, drive, leak, margin=0.0, form="mirror", hints=None):
+def close_window(spec, l_ser, amp, drive, leak, margin=0.0, form="mirror", hints=None,
+                 floors=(0, 0)):
     """Pass and bleed fingers that close both ends of the window, and the end that failed.
 
     Returns (nf_ser, nf_bleed, None), or (None, None, END) where END is
     "drive" or "leakage".  The bleed loads vout at the drive end too, so the
     pass is sized again with it, and the bleed again for the new pass, until
     neither moves.  `hints` (nf_ser, nf_bleed) of a neighbouring candidate
-    start both searches near their answers.
+    start both searches near their answers, and neither count falls below
+    its `floors` (nf_ser, nf_bleed), as a candidate's own counts when a
+    change of its amplifier is tried.
     """
-    nf_bleed = 0
+    least_ser, nf_bleed = floors
     hint_ser, hint_bleed = hints if hints else (None, None)
     for _ in range(WINDOW_ROUNDS):
         nf_ser = window_pass(spec, l_ser, amp, drive, margin, nf_bleed, form, hint_ser)
         if nf_ser is None:
             return None, None, "drive"
+        nf_ser = max(nf_ser, least_ser)
         bleed = window_bleed(spec, l_ser, nf_ser, amp, leak, margin, form, hint_bleed)
         if bleed is None:
             return None, None, "leakage"
+        bleed = max(bleed, floors[1])
         if bleed == nf_bleed:
             return nf_ser, nf_bleed, None
         nf_bleed, hint_ser, hint_bleed = bleed, nf_ser, bleed
