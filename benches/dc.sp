@@ -11,12 +11,16 @@
 * the specification's conditions; the study writes a case's values there.
 *
 * .nodeset starts each operating point at vout = vref, with the amplifier's
-* mirror node x a diode drop below vdd and its tail 0.7 V below vref.
+* mirror node x a diode drop below vdd, its tail 0.7 V below vref and the
+* pass gate gp 0.45 V below vdd, its tt 27 C value near the middle load.
 * signoff's ngspice runs in HSPICE compatibility, where every dc point is a
 * whole operating point.  On the RC-extracted cell, one mismatch sample of
 * the dc bench took 95 s, eight of its points in gmin stepping, with a
 * guess for vout alone, and 15 s, none in gmin stepping, with x and tail
-* guessed too, to the same err_mv within 2 uV.
+* guessed too, to the same err_mv within 2 uV.  On the extracted cell of a
+* later design nearly every run took gmin stepping at one to four of the
+* five points with those guesses, and gp guessed too cut a tt and an ff
+* sample from 46 and 68 s to 31 and 28 s (LDO benches, section 2).
 
 .param vref=1.0 iref=1u iload_lo=10u iload_hi=1m
 .csparam vref={vref}
@@ -32,7 +36,7 @@ Ib_dc    0        ib_dc    {iref}
 Vm_dc    vout_dc  load_dc  0
 Il_dc    load_dc  0        {iload_lo}
 Xdc      vdd_dc 0 vref_dc ib_dc vout_dc vout_dc ldo
-.nodeset v(vout_dc)={vref} v(xdc.x)={vdd - 0.35} v(xdc.tail)={vref - 0.7}
+.nodeset v(vout_dc)={vref} v(xdc.x)={vdd - 0.35} v(xdc.tail)={vref - 0.7} v(xdc.gp)={vdd - 0.45}
 
 .control
 * state, kept in the constant plot across operating points

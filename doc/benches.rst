@@ -102,14 +102,30 @@ area      a fet without W or L, a value that is no number, a W or L below
 
 Every operating point starts from a ``.nodeset`` guess, vout at vref, the
 amplifier's mirror node x a diode drop (0.35 V) below vdd and its tail
-0.7 V below vref, so each bench names the cell's inner nets x and tail. In
-HSPICE compatibility every point of a dc sweep is a whole operating point.
-On the RC-extracted cell one point, at tt 27 C 1.35 V, 100 uA, took gmin
-stepping of about 6 s with no guess and 0.7 s with the guess for vout, to
-the same vout within 11 uV, and one mismatch sample of the dc bench took
-95 s with the guess for vout alone and 15 s with x and tail guessed too, to
-the same err_mv within 2 uV. In signoff's first run, with no guess and a
-sweep of 20 steps, a dc run took 112 s on average, four at once.
+0.7 V below vref, so each bench names the cell's inner nets x and tail.
+The dc bench, which runs every mismatch sample, also guesses the pass gate
+gp 0.45 V below vdd, its value at tt 27 C near the middle load, and so
+names gp too. In HSPICE compatibility every point of a dc sweep is a whole
+operating point. On the RC-extracted cell one point, at tt 27 C 1.35 V,
+100 uA, took gmin stepping of about 6 s with no guess and 0.7 s with the
+guess for vout, to the same vout within 11 uV, and one mismatch sample of
+the dc bench took 95 s with the guess for vout alone and 15 s with x and
+tail guessed too, to the same err_mv within 2 uV. In signoff's first run,
+with no guess and a sweep of 20 steps, a dc run took 112 s on average,
+four at once.
+
+The guess for gp was measured on two decks of ``signoff run
+signoff/ldo.toml`` of 2026-12-25 on the extracted cell of the kept design
+(LDO sizing, section 2), each run again by ngspice with
+``ngbehavior=hsa`` under ``taskset -c 1`` with and without the guess.
+In that sign-off 127 of the 128 dc runs took gmin stepping at one to
+four of their five points. The ff deck took it at three points without
+the guess and at none with it, and the tt deck at none either way. The
+tt sample 3 of the vout_error_mc row took 46.5 s without it and 31.0 s
+with it, and the ff 125 C 1.5 V sample 1 of the project's row
+vout_error_mc_ff 68.2 s and 27.5 s. The figures moved by at most 10 uV
+(err_mv 10.2073 and 10.2025 mV, load regulation 18.473 and 18.463 mV at
+ff), inside the solver's tolerance at reltol 1e-4.
 
 signoff/ldo.toml sets ``reltol=1e-4``, tenfold tighter than ngspice's
 default, and namsa/bench.py does the same. With the default, the dc bench
