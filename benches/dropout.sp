@@ -11,7 +11,8 @@
 * with exit status 1.
 *
 * .nodeset starts each operating point at vout = vref, with the amplifier's
-* mirror node x a diode drop below vdd and its tail 0.7 V below vref.
+* mirror node x a diode drop below vdd, its tail 0.7 V below vref and the
+* pass gate gp 0.45 V below vdd (LDO benches, section 2).
 * signoff's ngspice runs in HSPICE compatibility, where every dc point is a
 * whole operating point.  On the RC-extracted cell, one mismatch sample of
 * the dc bench took 95 s, eight of its points in gmin stepping, with a
@@ -33,7 +34,7 @@ Vref_do  vref_do  0        {vref}
 Ib_do    0        ib_do    {iref}
 Il_do    vout_do  0        {iload_hi}
 Xdo      vin_do 0 vref_do ib_do vout_do vout_do ldo
-.nodeset v(vout_do)={vref} v(xdo.x)={vdd - 0.35} v(xdo.tail)={vref - 0.7}
+.nodeset v(vout_do)={vref} v(xdo.x)={vdd - 0.35} v(xdo.tail)={vref - 0.7} v(xdo.gp)={vdd - 0.45}
 
 .control
 * state, kept in the constant plot across operating points, which a bench

@@ -20,7 +20,8 @@
 * zero capacitor as an open; the prediction study sets it to a spec's cload.
 *
 * .nodeset starts each operating point at vout = vref, with the amplifier's
-* mirror node x a diode drop below vdd and its tail 0.7 V below vref.
+* mirror node x a diode drop below vdd, its tail 0.7 V below vref and the
+* pass gate gp 0.45 V below vdd (LDO benches, section 2).
 * signoff's ngspice runs in HSPICE compatibility, where every dc point is a
 * whole operating point.  On the RC-extracted cell, one mismatch sample of
 * the dc bench took 95 s, eight of its points in gmin stepping, with a
@@ -43,7 +44,7 @@ Cext_lp  vout_lp  0        {cload_ext}
 Xlp      vdd_lp 0 vref_lp ib_lp fb_lp vout_lp ldo
 Vpr_lp   fb_lp    vout_lp  dc 0 ac 1
 Ipr_lp   0        fb_lp    dc 0 ac 0
-.nodeset v(vout_lp)={vref} v(fb_lp)={vref} v(xlp.x)={vdd - 0.35} v(xlp.tail)={vref - 0.7}
+.nodeset v(vout_lp)={vref} v(fb_lp)={vref} v(xlp.x)={vdd - 0.35} v(xlp.tail)={vref - 0.7} v(xlp.gp)={vdd - 0.45}
 
 .control
 * load count, kept in the constant plot across the ac runs

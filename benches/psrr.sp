@@ -5,7 +5,8 @@
 *   psrr_db     -20 log10 |v(vout) / v(vdd)|, in load order
 *
 * .nodeset starts each operating point at vout = vref, with the amplifier's
-* mirror node x a diode drop below vdd and its tail 0.7 V below vref.
+* mirror node x a diode drop below vdd, its tail 0.7 V below vref and the
+* pass gate gp 0.45 V below vdd (LDO benches, section 2).
 * signoff's ngspice runs in HSPICE compatibility, where every dc point is a
 * whole operating point.  On the RC-extracted cell, one mismatch sample of
 * the dc bench took 95 s, eight of its points in gmin stepping, with a
@@ -25,7 +26,7 @@ Vref_ps  vref_ps  0        {vref}
 Ib_ps    0        ib_ps    {iref}
 Il_ps    vout_ps  0        {iload_lo}
 Xps      vdd_ps 0 vref_ps ib_ps vout_ps vout_ps ldo
-.nodeset v(vout_ps)={vref} v(xps.x)={vdd - 0.35} v(xps.tail)={vref - 0.7}
+.nodeset v(vout_ps)={vref} v(xps.x)={vdd - 0.35} v(xps.tail)={vref - 0.7} v(xps.gp)={vdd - 0.45}
 
 .control
 foreach ps_load $&iload_lo $&iload_hi

@@ -19,7 +19,7 @@ Ib_se    0        ib_se    {iref}
 Il_se    vout_se  0        dc {iload_lo}
 +        pwl(0 {iload_lo} 1u {iload_lo} 2u {iload_hi} 101u {iload_hi} 102u {iload_lo})
 Xse      vdd_se 0 vref_se ib_se vout_se vout_se ldo
-.nodeset v(vout_se)={vref} v(xse.x)={vdd - 0.35} v(xse.tail)={vref - 0.7}
+.nodeset v(vout_se)={vref} v(xse.x)={vdd - 0.35} v(xse.tail)={vref - 0.7} v(xse.gp)={vdd - 0.45}
 
 .control
 tran 0.2u 201u

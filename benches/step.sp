@@ -22,7 +22,7 @@ Ib_st    0        ib_st    {iref}
 Il_st    vout_st  0        dc {istep_lo}
 +        pwl(0 {istep_lo} {st_begin} {istep_lo} {st_begin + st_edge} {istep_hi})
 Xst      vdd_st 0 vref_st ib_st vout_st vout_st ldo
-.nodeset v(vout_st)={vref} v(xst.x)={vdd - 0.35} v(xst.tail)={vref - 0.7}
+.nodeset v(vout_st)={vref} v(xst.x)={vdd - 0.35} v(xst.tail)={vref - 0.7} v(xst.gp)={vdd - 0.45}
 
 .control
 tran 10n $&st_end

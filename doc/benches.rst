@@ -102,10 +102,9 @@ area      a fet without W or L, a value that is no number, a W or L below
 
 Every operating point starts from a ``.nodeset`` guess, vout at vref, the
 amplifier's mirror node x a diode drop (0.35 V) below vdd and its tail
-0.7 V below vref, so each bench names the cell's inner nets x and tail.
-The dc bench, which runs every mismatch sample, also guesses the pass gate
-gp 0.45 V below vdd, its value at tt 27 C near the middle load, and so
-names gp too. In HSPICE compatibility every point of a dc sweep is a whole
+0.7 V below vref, and the pass gate gp 0.45 V below vdd, its value at
+tt 27 C near the middle load, so each bench names the cell's inner nets x,
+tail and gp. In HSPICE compatibility every point of a dc sweep is a whole
 operating point. On the RC-extracted cell one point, at tt 27 C 1.35 V,
 100 uA, took gmin stepping of about 6 s with no guess and 0.7 s with the
 guess for vout, to the same vout within 11 uV, and one mismatch sample of
@@ -125,7 +124,11 @@ tt sample 3 of the vout_error_mc row took 46.5 s without it and 31.0 s
 with it, and the ff 125 C 1.5 V sample 1 of the project's row
 vout_error_mc_ff 68.2 s and 27.5 s. The figures moved by at most 10 uV
 (err_mv 10.2073 and 10.2025 mV, load regulation 18.473 and 18.463 mV at
-ff), inside the solver's tolerance at reltol 1e-4.
+ff), inside the solver's tolerance at reltol 1e-4. The loop bench's deck
+at tt 27 C, 1.2 V of the same sign-off, run again the same way, took
+178.4 s with four points in gmin stepping without the guess and 89.8 s
+with none with it, and its phase margin at 10 uA moved from 58.840 to
+58.866 deg, the other figures by less than 0.002 deg and 1 Hz.
 
 signoff/ldo.toml sets ``reltol=1e-4``, tenfold tighter than ngspice's
 default, and namsa/bench.py does the same. With the default, the dc bench
@@ -189,14 +192,17 @@ the row's ``about`` names in the specification.
 ===========================
 
 The table below gives each row's worst figure of ``signoff run
-signoff/ldo.toml`` on 2026-12-25 for the design that the window step kept
-(LDO sizing, section 2), on its RC-extracted cell, over the four locked
-corners and the row's supplies. The run was held to four cores and
-printed SIGNOFF OPEN, with load_regulation the one binding row failing,
-which signoff/pending lists out of reach. A first run of the same design
-the same day printed SIGNOFF FAIL only because signoff/pending still
-listed vout_error and dropout, which it met, and read the same figures
-within 0.03 mV (load regulation 18.10 mV).
+signoff/ldo.toml`` on 2026-12-25 for the kept design (LDO sizing,
+section 2), on its RC-extracted cell, over the four locked corners and the
+row's supplies, with the pass-gate guess of section 2 in every bench. The
+run was held to two cores while other runs shared the machine, took
+3155 s, and printed SIGNOFF OPEN, with load_regulation and the project's
+row vout_error_mc_ff the binding rows failing, both listed out of reach in
+signoff/pending. The window step's run of the same design, before the
+guess and before vout_error_mc_ff, read the same figures within 0.1 mV
+(load regulation 18.07 mV, dropout 199.82 mV), and a run of 2026-12-25
+before the guess, held to four cores, read 12.09 mV for vout_error_mc_ff
+at the same sample.
 
 =========================  =========  ===========  ===========================  =======================
 row                        limit      worst        condition                    verdict
@@ -204,28 +210,38 @@ row                        limit      worst        condition                    
 phase_margin               55 deg     57.24 deg    tt 27 C 1.5 V                met
 loop_ugf                   1 MHz      1.074 MHz    ff 125 C 1.2 V, 1 mA         met
 vout_error                 10 mV      9.50 mV      ff 125 C 1.2 V               met
-vout_error_mc              10 mV      6.148 mV     tt 27 C 1.35 V, sample 22    met
-dropout                    200 mV     199.82 mV    sf -40 C 1.5 V, 1 mA         met
-load_regulation            5 mV       18.07 mV     ff 125 C 1.5 V               unmet, pending
+vout_error_mc              10 mV      6.146 mV     tt 27 C 1.35 V, sample 22    met
+dropout                    200 mV     199.92 mV    sf -40 C 1.5 V, 1 mA         met
+load_regulation            5 mV       18.11 mV     ff 125 C 1.5 V               unmet, pending
 amp_current                20 uA      19.06 uA     ff 125 C 1.5 V               met
 load_regulation_where_met  5 mV       3.40 mV      ss -40 C 1.2 V               met, the project's own
 load_regulation_sf_high    5 mV       2.79 mV      sf -40 C 1.5 V               met, the project's own
+vout_error_mc_ff           10 mV      12.07 mV     ff 125 C 1.2 V, sample 10    unmet, pending, the
+                                                                                project's own
 psrr_1k                    40 dB      12.02 dB     sf -40 C 1.2 V, 1 mA         stretch, unmet, pending
 undershoot                 100 mV     1540 mV      ff 125 C 1.5 V               stretch, unmet, pending
 gate_area                  756.6 um2  10840 um2    every corner                 stretch, unmet, pending
 =========================  =========  ===========  ===========================  =======================
 
+The row vout_error_mc_ff runs the dc bench on the 40 mismatch samples of
+the locked vout_error_mc row at ff 125 C, 1.2 and 1.5 V. 32 of its 80
+samples lie above 10 mV, 11 at 1.2 V and 21 at 1.5 V. The sigma of the
+samples' figure is 1.143 mV at 1.2 V and 0.760 mV at 1.5 V, and the
+samples' mean 9.38 and 10.19 mV (Predictors, section 4.3).
+
 The design loop predicted 63.51 deg of phase margin at worst (ff 125 C,
 1.5 V, 10 uA), 1.351 MHz of unity-gain frequency at ff 125 C, 1.2 V,
 1 mA, 9.56 mV of output error and 18.77 mV of load regulation at
-ff 125 C and 193.82 mV of dropout at sf -40 C. Extraction takes the phase
+ff 125 C, 193.82 mV of dropout at sf -40 C and 13.68 mV of the Monte Carlo
+row at ff 125 C, 1.2 V, 1 mA. Extraction takes the phase
 margin 6.3 deg and the unity-gain frequency 21 % below prediction, inside
 the search's targets of 61 deg and 1.32 MHz with their layout allowance
-(LDO sizing, section 1). The dropout rises 6.0 mV past its prediction and
-meets the limit by 0.18 mV, since the search takes dropout with no
-allowance for the pass's wiring. The Monte Carlo row reads 6.148 mV
-against 7.64 mV predicted. The two rows of the project's own hold load
-regulation where the kept design meets it (LDO window, section 5).
+(LDO sizing, section 1). The dropout rises 6.1 mV past its prediction and
+meets the limit by 0.08 mV, since the search takes dropout with no
+allowance for the pass's wiring. The Monte Carlo row reads 6.146 mV at tt
+and 12.07 mV at ff 125 C against 13.68 mV predicted. The two rows of the
+project's own hold load regulation where the kept design meets it (LDO
+window, section 5).
 
 The design that the loop-closure step kept (equal legs, pass 320 fingers,
 bleed 144 fingers) gave, in a run of the same command on 2026-12-25,

@@ -155,17 +155,18 @@ section 2, in the review's order.
        2.359 mV, Predictors, section 4), and the reading of the kit
        by ``test_changed_constant_changes_the_result`` and
        ``test_device_sigma_matches_run`` in tests/test_mismatch.py.
-       The design loop's vout_error_mc row takes, at tt and the middle
-       supply, the largest over the load sweep of the output error plus
-       three sigma (``mc_row`` in namsa/blocks/ldo.py, finding R4 of
-       section 4).
+       The design loop's vout_error_mc row takes, at every spec corner and
+       supply end and at tt and the middle supply, the largest over the
+       load sweep of the output error plus three sigma (``mc_row`` in
+       namsa/blocks/ldo.py, finding R4 of section 4).
        The prediction study compares mismatch.py's sigma with a committed
        40-sample run of each case's netlist within 25 % (Prediction study,
        section 3), and case mim_3p misses by 25.03 %, listed in
        signoff/pending.
        ``signoff run signoff/ldo.toml`` runs the dc bench on 40 mismatch
-       samples of the extracted cell for vout_error_mc (LDO benches,
-       section 4).
+       samples of the extracted cell for vout_error_mc, and on the same
+       samples at ff 125 C and both supply ends for the project's row
+       vout_error_mc_ff (LDO benches, section 4).
    * - O4, L5
      - medium
      - The planted mirror fault scaled only the tail current. That moves the
@@ -260,9 +261,11 @@ section 2, in the review's order.
 ===============================
 
 The issue "Cases from a second review of the plan" lists four further cases,
-found by reading the plan and the specification without simulation. The
-table below gives each case, the rule it sets for the part that is not built
-yet and its status. Where a status quotes a figure it names the run.
+found by reading the plan and the specification without simulation, and S5
+is the case of the issue "Output error over 40 mismatch samples fails at the
+ff corner". The table below gives each case, the rule it sets for the part
+that is not built yet and its status. Where a status quotes a figure it
+names the run.
 
 .. list-table::
    :header-rows: 1
@@ -361,9 +364,15 @@ yet and its status. Where a status quotes a figure it names the run.
        tests/test_search.py check the ranking in both orders, and
        ``test_out_of_reach_rows_accepted`` and ``test_out_of_reach_refused``
        in tests/test_spec.py the spec key. specs/ldo.yaml names
-       load_regulation and vout_error there, on the record of the plan's
-       section 2.1 (LDO sizing, section 4). Both rows stay binding and open
-       in signoff/pending.
+       load_regulation, vout_error and vout_error_mc there (LDO sizing,
+       sections 1 and 4). The rows stay binding, and load_regulation and
+       the project's row vout_error_mc_ff stand open in signoff/pending.
+   * - S5
+     - The Monte Carlo row ran at tt alone, and at ff 125 C 32 of 80
+       extracted samples exceed 10 mV.
+     - The loop predicts it at every corner, and signoff/ldo.toml runs
+       vout_error_mc_ff.
+     - Out of reach, listed in signoff/pending.
 
 =============================================
 4. Findings of the review of the revision
@@ -432,12 +441,15 @@ lists its findings R1 to R5 with what covers each in the repository today.
        passes the 40-sample row.
      - The rows are stated as the specification judges them, with no
        separate load-regulation term.
-     - ``mc_row`` in namsa/blocks/ldo.py predicts vout_error_mc at tt 27 C
-       and the middle supply as the largest over the load sweep of the
-       error plus three sigma (``test_mc_row_is_judged_at_tt_middle_supply``
-       in tests/test_ranking.py). The prediction is compared once with a
-       40-sample run over the same loads of the design of commit 2f513db,
-       the design kept before rz, in Predictors, section 4.3.
+     - ``mc_row`` in namsa/blocks/ldo.py predicts vout_error_mc at every
+       spec corner and supply end and at tt 27 C and the middle supply as
+       the largest over the load sweep of the error plus three sigma
+       (``test_mc_row_is_judged_at_every_condition`` and
+       ``test_mc_row_takes_the_worst_condition_either_way`` in
+       tests/test_ranking.py). The prediction is compared with a 40-sample
+       run over the same loads of the design of commit 2f513db, the design
+       kept before rz, at tt, and with signoff's samples of the kept design
+       at ff 125 C, in Predictors, section 4.3.
    * - R5
      - medium
      - The bleed variants ran on the 1 uA-tail design, and a row left

@@ -49,11 +49,13 @@ section 6.6.
    external load, beside the on-chip bank, and each row keeps the worse.
    Above 10 nF the values between are swept too, two a decade from 10 pF,
    since the margin then has a minimum between the ends. The
-   vout_error_mc row is predicted as the specification judges it, at tt
-   27 C and the middle supply of 1.35 V, as the largest over the load
-   sweep of the output error plus three sigma of offset at that load. The
-   sweep's spread already holds load regulation, so no separate term is
-   added (Predictors, section 4).
+   vout_error_mc row is predicted at every spec corner and both supply
+   ends, where the specification holds its binding rows, and at tt 27 C
+   and the middle supply of 1.35 V, where the locked row's samples run,
+   as the largest over the load sweep and these conditions of the output
+   error plus three sigma of offset at that load. The sweep's spread
+   already holds load regulation, so no separate term is added
+   (Predictors, section 4).
 5. Compensation. cc on square plates of 10 to 60 um, a load bank of 1 to 16
    units within cdecap, and a nulling resistor rz of none, 10, 20, 30, 45 or
    60 kOhm at tt 27 C, in series with cc. rz is the kit's
@@ -94,7 +96,18 @@ section 6.6.
    phase margin guard of 9 deg in place of 3 deg, since lti.py reads its
    margin 6 to 9 deg high (LDO window, section 4). specs/ldo.yaml names
    no choice, for the reason given there.
-9. The output leg. After the search, the output-side load XMld_o of the
+9. The output leg. Each sized candidate first takes the output leg that
+   centres its predicted error between the window's ends
+   (``centring_leg``). The error is solved at the leakage corner, highest
+   supply and least load, and at the leakage and drive corners, lowest
+   supply and largest load, and a leg of rho times the diode side's
+   fingers moves vout by -ln(rho) over the input pair's gm/ID, so
+   rho = exp(-shift gm/ID) with shift the centre of the two. A shift
+   below 0.5 mV leaves the leg as it is, and a leg whose window or
+   budget does not close leaves the candidate with equal legs. The
+   Monte Carlo row judges the error at every corner, so a candidate that
+   the leg would centre must not be ranked on its uncentred error.
+   After the search, the output-side load XMld_o of the
    kept candidate is given 0.80 to 1.08 times the diode side's fingers
    (``LEG_RATIOS``), and then two and four fingers either side of the best
    of those. Each leg keeps the compensation, takes the pass and the bleed
@@ -125,8 +138,9 @@ load bank               1, 2, 4, 8, 12 and 16 units of 25 um square
 rz                      none, 10, 20, 30, 45 and 60 kOhm (res_high_po_0p35)
 external load           0 and the spec's cload
 input pair flavour      th_dict's, and those of th_options
-output leg              equal, 0.80 to 1.08 of the diode side, then 2 and 4
-                        fingers about the best
+output leg              the centring leg of each candidate, then 0.80 to
+                        1.08 of the diode side and 2 and 4 fingers about
+                        the best
 ======================  ======================================================
 
 A row counts as met in the search only where the prediction clears the
@@ -168,26 +182,33 @@ phase_margin       3 deg               the limit
 loop_ugf           10 % of the limit   the limit
 =================  ==================  ======================================
 
-specs/ldo.yaml records load regulation and output error as out of reach
-(``out_of_reach``), with the plan's reason in its comment: the plan,
-section 2.1, finds both rows set at ff 125 C by the window, where the
-output-side load's drain factor changes by about 20 % between 10 uA and
-1 mA, and records three design changes measured in ngspice on the first
-sized regulator that did not meet them (section 4). Without that record
+specs/ldo.yaml records load regulation, output error and the Monte Carlo
+row as out of reach (``out_of_reach``), with the reason in its comment:
+the plan, section 2.1, finds the first two set at ff 125 C by the window,
+where the output-side load's drain factor changes by about 20 % between
+10 uA and 1 mA, and records three design changes measured in ngspice on
+the first sized regulator that did not meet them, and the Monte Carlo row
+misses at ff 125 C for the same window (section 4). Without that record
 the ranking kept a design of 43.1 deg of phase margin and 0.537 MHz of
 unity-gain frequency for 12.7 mV of load regulation, in a run of the
 search on specs/ldo.yaml on 2026-12-24 with the list empty and the bleed
-budget not yet held to the predicted current. That run was made by a
-script outside the repository and was not kept. The rows stay binding
-and open in signoff/pending.
+budget not yet held to the predicted current. With the Monte Carlo row
+judged at every corner and not in the list, a run on 2026-12-25 kept a
+design of 34.58 deg and 0.864 MHz for 15.81 mV of that row. Both runs were
+made by scripts outside the repository and were not kept. The rows stay
+binding. Load regulation and the project's row vout_error_mc_ff stand open
+in signoff/pending, and the output error is met after extraction (LDO
+benches, section 4).
 
 2. The kept design
 ==================
 
-The run ``namsa size specs/ldo.yaml`` of the window step on 2026-12-25
-evaluated 27,286 candidates, 27,276 in the search and 10 output legs, and
-kept the design below (its time is in section 6). No candidate met every
-row, so the command exited with status 3 and wrote the best one.
+The run ``namsa size specs/ldo.yaml`` on 2026-12-25, with the Monte Carlo
+row at every corner and the centring leg of section 1, evaluated 30,016
+candidates and kept the design below (its time is in section 6), the same
+design as the run of the window step, which evaluated 27,286 candidates.
+No candidate met every row, so the command exited with status 3 and wrote
+the best one.
 
 =========  ==================  =================  ==========  ========  =======
 key        instance            model              finger W    L         fingers
@@ -227,14 +248,15 @@ dropout            193.8 mV        200 mV             sf -40 C 1.5 V 1 mA       
 phase_margin       63.51 deg       55 deg (61 deg)    ff 125 C 1.5 V 10 uA             0
 loop_ugf           1.351 MHz       1 MHz (1.32 MHz)   ff 125 C 1.2 V 1 mA              0
 psrr_1k            14.17 dB        40 dB (stretch)    sf -40 C 1.2 V 1 mA              stretch
-vout_error_mc      7.64 mV         10 mV              tt 27 C 1.35 V 10 uA             0
+vout_error_mc      13.68 mV        10 mV              ff 125 C 1.2 V 1 mA              0.4 (out of reach)
 =================  ==============  =================  ===============================  =========
 
 Every binding row that is not recorded out of reach is met in prediction
 with the guards and the layout allowance. The output error lies within its
 limit but above the search's 8 mV target. The Monte Carlo row reads
-3.52 mV of error plus three sigma of 1.374 mV at 10 uA, where the leg has
-moved the tt error up. Every figure per condition is in design.yaml under
+9.56 mV of error plus three sigma of 1.374 mV at ff 125 C, 1.2 V, 1 mA,
+and at tt 27 C, 1.35 V, where the locked row's samples run, 3.52 mV plus
+the same three sigma at 10 uA, 7.64 mV. Every figure per condition is in design.yaml under
 ``figures``, with the amplifier's range and the pass's saturation margin
 beside each other (``amp_range_mv``, ``pass_margin_mv``).
 
@@ -253,7 +275,9 @@ below when the same row functions evaluate it, with the passive corners
 of section 1 (``ldo.figures`` and ``ldo.rank_key`` on that design.yaml,
 from git, on 2026-12-25). Its phase margin and unity-gain frequency miss
 their targets by several steps, which ranks it below the kept design. The
-shortfalls below are against the targets of the predictors' bounds alone.
+shortfalls below are against the targets of the predictors' bounds alone,
+and its Monte Carlo row is the row as the loop then judged it, at tt 27 C
+and 1.35 V alone.
 
 =================  ==============  =========
 row                predicted       shortfall
@@ -266,11 +290,12 @@ vout_error_mc      7.68 mV         0
 =================  ==============  =========
 
 The hand-sized LDO of plan step 1 (tests/cases/ldo_hand/design.yaml) was
-evaluated by the same row functions in the run of the command below on
-2026-12-25. It prints each row with its shortfall, then the output error
-and load regulation in mV at ff 125 C and both ends of the supply. ::
+evaluated by the same row functions, with the Monte Carlo row at every
+corner, in the run of the command below on 2026-12-25. It prints each row
+with its shortfall, then the output error and load regulation in mV at
+ff 125 C and both ends of the supply. ::
 
-    taskset -c 6 python3 -c "
+    taskset -c 2 python3 -c "
     from namsa import netlist, spec
     from namsa.blocks import ldo
     rows, table = ldo.figures(netlist.load_design('tests/cases/ldo_hand/design.yaml'),
@@ -291,17 +316,17 @@ amp_current        19.67 uA        20 uA              ff 125 C 1.5 V 10 uA      
 vout_error         9.71 mV         10 mV (8 mV)       sf -40 C 1.2 V 1 mA              0.2
 load_regulation    15.05 mV        5 mV               ff 125 C 1.5 V                   2.4
 dropout            202.7 mV        200 mV             sf -40 C 1.5 V 1 mA              0.02
-phase_margin       61.82 deg       55 deg (58 deg)    tt 27 C 1.5 V 10 uA              0
-loop_ugf           0.246 MHz       1 MHz (1.1 MHz)    ff 125 C 1.2 V 1 mA              0.9
+phase_margin       61.82 deg       55 deg (61 deg)    tt 27 C 1.5 V 10 uA              0
+loop_ugf           0.246 MHz       1 MHz (1.32 MHz)   ff 125 C 1.2 V 1 mA              1.1
 psrr_1k            12.51 dB        40 dB (stretch)    sf -40 C 1.2 V 1 mA              stretch
-vout_error_mc      11.34 mV        10 mV              tt 27 C 1.35 V 1 mA              0.2
+vout_error_mc      18.88 mV        10 mV              sf -40 C 1.2 V 1 mA              1.0
 =================  ==============  =================  ===============================  =========
 
 The hand-sized LDO meets amp_current and phase_margin. Its output error is
 within the 10 mV limit but above the 8 mV search target, so the search
-does not count it as met. The Monte Carlo row, judged at tt 27 C and the
-middle supply, reads 2.54 mV of error plus three sigma of 2.935 mV at
-1 mA.
+does not count it as met. The Monte Carlo row reads 9.71 mV of error plus
+three sigma of 3.056 mV at sf -40 C, 1.2 V, 1 mA, where its output-side
+input device leaves saturation.
 
 3. Planted faults
 =================
@@ -364,11 +389,29 @@ searches met load regulation or output error. The window step (LDO
 window) measured five design changes in ngspice. The output leg that the
 design loop now takes meets the output error, 9.50 mV after extraction,
 while its prediction of 9.56 mV stays above the search's 8 mV target. Load
-regulation stays out of reach, 18.07 mV at ff 125 C, 1.5 V after
+regulation stays out of reach, 18.11 mV at ff 125 C, 1.5 V after
 extraction, and signoff/pending gives its best figure, 8.05 mV with a
 thick-oxide input pair that specs/ldo.yaml does not let the loop choose
 (LDO window, sections 4 and 5). specs/ldo.yaml keeps both rows in
 ``out_of_reach``, since neither is met in prediction.
+
+The Monte Carlo row, predicted at every corner (section 1), misses at
+ff 125 C for the same window. The kept design's error at ff 125 C runs
+from +9.53 mV at 1.5 V, 10 uA to -9.56 mV at 1.2 V, 1 mA in prediction, a
+spread of 19.1 mV over the load range and the two supplies, so three
+sigma of offset, 4.1 mV, leaves no design within 10 mV, and the row reads
+13.68 mV in prediction. After extraction 32 of the 80 samples of the
+project's row vout_error_mc_ff lie above 10 mV, at worst 12.07 mV at
+ff 125 C, 1.2 V (LDO benches, section 4). Each candidate of the search is
+ranked with the output leg that centres its error (section 1). With an
+ideal uniform shift in place of the leg, the least row over the
+amplifiers and pass lengths of the grid, with the mirror bleed at its
+least and at the budget and the window margin at zero, is 11.54 mV with a
+1.5 um pass and 12.98 mV with a 1 um pass, whatever their loop rows, in a
+run of dcop.py and mismatch.py on 2026-12-25 made by a script outside the
+repository and not kept.
+specs/ldo.yaml records the row in ``out_of_reach``, and signoff/pending
+gives its best figure and the design changes measured against it.
 
 At fs 125 C, which is not a spec corner, the leakage is larger still.
 ``make window`` on 2026-12-25 read vout 220.6 mV high at fs 125 C, 1.5 V,
@@ -427,6 +470,9 @@ date        conditions of the run                           candidates  wall tim
             on the machine, 679 MB of memory
 2026-12-25  window step, kept design of section 2 with the  27,286      138.0 s
             output-leg stage, other runs on the machine
+2026-12-25  Monte Carlo row at every corner and the         30,016      426.5 s
+            centring leg of each candidate, other runs on
+            the machine, 680 MB of memory
 ==========  ==============================================  ==========  ===========
 
 A search of the window step with the thick-oxide input pair as a second

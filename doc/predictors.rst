@@ -515,16 +515,24 @@ and the correlations of the draws. ::
 4.3 The Monte Carlo row
 -----------------------
 
-The design loop predicts the vout_error_mc row as the specification judges
-it, at tt 27 C and the middle supply of 1.35 V. At each load of the sweep
-it adds three sigma of offset at that load's state to ``|vout - vref|``,
-and the row takes the largest (``mc_row`` in namsa/blocks/ldo.py). No
-separate load-regulation term is added, since the spread of the sweep
-already holds it. The comparison below was made on the design of commit
-2f513db, the design before rz, whose design.yaml recorded the row as
-7.679 mV at tt 27 C, 1.35 V, 1 mA, an output error of 3.07 mV plus three
-sigma of 1.537 mV. The kept design records 7.25 mV (LDO sizing,
-section 2), and the comparison has not been run on it.
+The design loop predicts the vout_error_mc row at every corner of the
+specification and at both supply ends, and at tt 27 C and the middle
+supply of 1.35 V, where the locked row's samples run (``mc_conditions``
+and ``mc_row`` in namsa/blocks/ldo.py). The specification holds its
+binding rows at the typical and the extreme corners, and
+signoff/ldo.toml runs the same 40 samples at ff 125 C, 1.2 and 1.5 V as
+the project's row vout_error_mc_ff. At each load of the sweep the loop
+adds three sigma of offset at that load's state to ``|vout - vref|``, and
+the row takes the largest over the loads and conditions. No separate
+load-regulation term is added, since the spread of the sweep already
+holds it. The kept design's row is 13.68 mV at ff 125 C, 1.2 V, 1 mA, an
+output error of 9.56 mV plus three sigma of 1.374 mV (LDO sizing,
+section 2), and the comparison at ff follows the one at tt below.
+
+The comparison at tt was made on the design of commit 2f513db, the design
+before rz, whose design.yaml recorded the row at tt alone as 7.679 mV at
+tt 27 C, 1.35 V, 1 mA, an output error of 3.07 mV plus three sigma of
+1.537 mV.
 
 The prediction at each load was made on 2026-12-24 by ``dcop.solve`` at
 ``('tt', 27.0, 1.35, load, 1.0, 1e-6)`` and
@@ -592,6 +600,36 @@ runner's own, so the setting makes the difference. The runner's draws are
 therefore not signoff's samples, and a seed of this run does not name
 signoff's sample of the same number, which is in any case drawn on the
 extracted cell (LDO benches, section 4).
+
+The comparison at ff 125 C was made on the kept design by signoff's own
+samples on its schematic, cells/ldo.spice, made on 2026-12-25 by the
+command below. ::
+
+    signoff sim signoff/ldo.toml dc --schematic --corner ff --samples 40 --at vdd=1.2,1.5
+
+The table below gives the prediction of design.yaml beside the run at
+each supply. The run's sigma is that of the 40 samples' err_mv. At 1.2 V
+that is the error at 1 mA in every sample whose offset stays within
+1.8 mV, since the predicted error at 10 uA is +5.95 mV, so there it
+stands for the offset sigma.
+
+=======  ====================  =========  =========  =========  ========  ==========
+supply   predicted error       predicted  predicted  run        run       run worst
+         (load)                sigma      figure     nominal    sigma     (sample)
+                                                     err_mv
+=======  ====================  =========  =========  =========  ========  ==========
+1.2 V    -9.56 mV (1 mA)       1.374 mV   13.68 mV   9.33 mV    0.988 mV  11.57 mV
+1.5 V    +9.53 mV (10 uA)      1.374 mV   13.65 mV   9.00 mV    0.893 mV  12.97 mV (24)
+=======  ====================  =========  =========  =========  ========  ==========
+
+The predicted error lies 0.23 and 0.53 mV above the run's nominal, and the
+predicted sigma 39 % above the run's at 1.2 V. After extraction, signoff
+run signoff/ldo.toml on 2026-12-25 read a sigma of 1.143 mV at 1.2 V and
+0.760 mV at 1.5 V over its 40 samples, a worst of 12.07 mV and 32 of the
+80 samples above 10 mV (LDO benches, section 4). The predicted figure is
+thus the conservative side of both runs, by 0.7 to 2.1 mV, as at tt. A
+factor of 2 in the sigma would put it at 0.69 or 2.75 mV against the
+run's 0.988 mV, and in the error at 4.8 or 19.1 mV against 9.33 mV.
 
 5. Dropout
 ==========

@@ -105,7 +105,7 @@ Ib_op    0        ib_op    {IREF_A}
 Il_op    vout_op  0        {load}
 * fb joined to vout outside the cell
 Xop      vdd_op 0 vref_op ib_op vout_op vout_op ldo
-.nodeset v(vout_op)={VREF_V} v(xop.x)={vdd - 0.35:.4g} v(xop.tail)={VREF_V - 0.7:.4g}
+.nodeset v(vout_op)={VREF_V} v(xop.x)={vdd - 0.35:.4g} v(xop.tail)={VREF_V - 0.7:.4g} v(xop.gp)={vdd - 0.45:.4g}
 
 .control
 set numdgt=8

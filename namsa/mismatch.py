@@ -459,6 +459,30 @@ def threshold_sigma(flavour, l_um, finger_width_um, fingers, kit=None, switches=
     if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
         raise MismatchError(f"{model}: finger count must be a positive integer, got {fingers!r}")
     global_path, fet_path = kit if kit is not None else kit_files()
+    # The design loop asks for the same devices at every operating point,
+    # so sigmas are kept, keyed by the kit files' size and modification time
+    # as their lines are, so that an edit is seen.
+    files = (_stamp(global_path, "global"), _stamp(fet_path, "fet"))
+    fixed = tuple(sorted((switches if switches is not None else section_switches()).items()))
+    return _threshold_sigma(model, float(l_um), float(finger_width_um), fingers, files, fixed,
+                            switches is None)
+
+
+def _stamp(path, kind):
+    """(path, size, mtime_ns) of a kit file, or MismatchError where it is missing."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MismatchError(f"no {kind} model file at {path}")
+    status = path.stat()
+    return str(path), status.st_size, status.st_mtime_ns
+
+
+@functools.lru_cache(maxsize=4096)
+def _threshold_sigma(model, l_um, finger_width_um, fingers, files, fixed, from_section):
+    (global_path, *_), (fet_path, *_) = files
+    global_path, fet_path = pathlib.Path(global_path), pathlib.Path(fet_path)
+    switches = dict(fixed)
+    flavour = model[len(PREFIX):]
     matching_constant(flavour, global_path)
     terms = active_terms(fet_path, model)
     expected = [f"sw_mm_vth0_{model}"]
@@ -471,7 +495,7 @@ def threshold_sigma(flavour, l_um, finger_width_um, fingers, kit=None, switches=
     definitions.update(own)
     definitions.update({"l": repr(float(l_um)), "w": repr(float(finger_width_um)),
                         "mult": repr(float(fingers)),
-                        **(switches if switches is not None else section_switches())})
+                        **switches})
     # corner and process shifts add to delvto and do not scale the draw, so
     # every other sw_ name is set to zero
     expression = Expression(_with_zeros(definitions), f"{fet_path}: {model}")
@@ -487,7 +511,7 @@ def threshold_sigma(flavour, l_um, finger_width_um, fingers, kit=None, switches=
         raise MismatchError(f"{fet_path}: delvto of {model} is not linear in its draw")
     if slope == 0:
         raise MismatchError(f"{fet_path}: delvto of {model} draws no threshold mismatch "
-                            f"with these switches ({switches or 'tt_mm section'})")
+                            f"with these switches ({'tt_mm section' if from_section else switches})")
     return abs(slope)
 
 

@@ -258,42 +258,108 @@ def test_shortfall_min_sense_and_missing():
 # ---------------------------------------------------------------------------
 
 @pytest.mark.parametrize("points, worst", [
-    ([(5.0e-3, 1e-5, 2e-3, 1e-3), (7.0e-3, 1e-3, 4e-3, 1e-3)], 1),
-    ([(7.0e-3, 1e-3, 4e-3, 1e-3), (5.0e-3, 1e-5, 2e-3, 1e-3)], 0),
-    ([(6.0e-3, 1e-5, 3e-3, 1e-3), (6.0e-3, 1e-3, 3e-3, 1e-3)], 0),   # tie keeps the first
+    ([(5.0e-3, "tt 10 uA", 2e-3, 1e-3), (7.0e-3, "ff 1000 uA", 4e-3, 1e-3)], 1),
+    ([(7.0e-3, "ff 1000 uA", 4e-3, 1e-3), (5.0e-3, "tt 10 uA", 2e-3, 1e-3)], 0),
+    ([(6.0e-3, "tt 10 uA", 3e-3, 1e-3), (6.0e-3, "ff 10 uA", 3e-3, 1e-3)], 0),  # tie keeps the first
 ])
 def test_worst_mc_figure_either_order(points, worst):
     assert ldo.worst_mc_figure(points) is points[worst]
 
 
-@pytest.mark.parametrize("points", [[], [(math.nan, 1e-3, 1e-3, 1e-3)]])
+@pytest.mark.parametrize("points", [[], [(math.nan, "tt", 1e-3, 1e-3)],
+                                    [(1e-3, "tt", 1e-3, math.inf)]])
 def test_worst_mc_figure_refuses_garbled_input(points):
     with pytest.raises(ValueError):
         ldo.worst_mc_figure(points)
 
 
-def test_mc_row_is_judged_at_tt_middle_supply(monkeypatch, ldo_spec):
+SPEC_CONDITIONS = [("tt", 27.0, 1.2), ("tt", 27.0, 1.5), ("ss", -40.0, 1.2), ("ss", -40.0, 1.5),
+                   ("sf", -40.0, 1.2), ("sf", -40.0, 1.5), ("ff", 125.0, 1.2),
+                   ("ff", 125.0, 1.5)]
+
+
+def test_mc_conditions_are_every_corner_and_supply_and_tt_middle(ldo_spec):
+    assert ldo.mc_conditions(ldo_spec) == SPEC_CONDITIONS + [("tt", 27.0, 1.35)]
+
+
+def test_mc_conditions_without_a_tt_corner(ldo_spec):
+    spec_data = dict(ldo_spec, corners=["ss", "ff"], temps=[-40.0, 125.0])
+    assert ldo.mc_conditions(spec_data) == [("ss", -40.0, 1.2), ("ss", -40.0, 1.5),
+                                            ("ff", 125.0, 1.2), ("ff", 125.0, 1.5)]
+
+
+def _mc_state(monkeypatch, errors, sigma=1.0e-3, fail=None):
+    """dcop.solve giving vout = vref + errors[(corner, vdd)] (0 elsewhere), and its calls."""
     seen = []
 
     def solve(design, corner, temp_c, vdd, load, vref, iref, start=None):
         seen.append((corner, temp_c, vdd, load))
-        return types.SimpleNamespace(nodes={"vout": vref + 1.0e-3}, devices={})
+        if (corner, vdd) == fail:
+            raise dcop.NoSolution(f"{corner} {vdd}", 0.01)
+        return types.SimpleNamespace(nodes={"vout": vref + errors.get((corner, vdd), 0.0)},
+                                     devices={})
 
     monkeypatch.setattr(dcop, "solve", solve)
     monkeypatch.setattr(dcop, "state_vector", lambda op: None)
     monkeypatch.setattr(ldo.mismatch, "offset_sigma",
-                        lambda design, devices: types.SimpleNamespace(sigma=2.0e-3))
+                        lambda design, devices: types.SimpleNamespace(sigma=sigma))
+    return seen
+
+
+def test_mc_row_is_judged_at_every_condition(monkeypatch, ldo_spec):
+    seen = _mc_state(monkeypatch, {("tt", 1.35): 1.0e-3}, sigma=2.0e-3)
     row, sigma = ldo.mc_row({}, ldo_spec)
-    assert {point[:3] for point in seen} == {("tt", 27.0, 1.35)}
-    assert [point[3] for point in seen] == list(ldo.sweep_loads(ldo_spec))
+    assert {point[:3] for point in seen} == set(ldo.mc_conditions(ldo_spec))
+    assert len(seen) == len(ldo.mc_conditions(ldo_spec)) * len(ldo.sweep_loads(ldo_spec))
     # 1 mV of error plus three sigma of 2 mV, with no load-regulation term
     assert row.value == pytest.approx(7.0e-3)
+    assert row.condition.startswith("tt 27 C 1.35 V 10 uA")
     assert sigma == pytest.approx(2.0e-3)
 
 
-def test_mc_row_needs_a_tt_corner(ldo_spec):
-    with pytest.raises(ldo.SizeError, match="tt"):
-        ldo.mc_row({}, dict(ldo_spec, corners=["ss", "ff"], temps=[-40.0, 125.0]))
+@pytest.mark.parametrize("errors, where", [
+    ({("ff", 1.5): -6.0e-3, ("tt", 1.35): 4.0e-3}, "ff 125 C 1.5 V"),
+    ({("ff", 1.5): 4.0e-3, ("tt", 1.35): -6.0e-3}, "tt 27 C 1.35 V"),
+    ({("sf", 1.2): 5.0e-3, ("ff", 1.2): -5.5e-3}, "ff 125 C 1.2 V"),
+    ({("sf", 1.2): -5.5e-3, ("ff", 1.2): 5.0e-3}, "sf -40 C 1.2 V"),
+])
+def test_mc_row_takes_the_worst_condition_either_way(monkeypatch, ldo_spec, errors, where):
+    _mc_state(monkeypatch, errors)
+    row, _ = ldo.mc_row({}, ldo_spec)
+    assert row.value == pytest.approx(max(abs(value) for value in errors.values()) + 3.0e-3)
+    assert row.condition.startswith(where)
+
+
+@pytest.mark.parametrize("error, met", [(7.0e-3, True), (7.0e-3 + 1.0e-6, False)])
+def test_mc_row_just_past_its_limit(monkeypatch, ldo_spec, error, met):
+    _mc_state(monkeypatch, {("ff", 1.5): error})
+    row, _ = ldo.mc_row({}, ldo_spec)
+    assert row.value == pytest.approx(error + 3.0e-3)
+    assert row.met is met
+
+
+def test_mc_row_reuses_the_dc_states(monkeypatch, ldo_spec):
+    seen = _mc_state(monkeypatch, {})
+    given = {(*condition, load): types.SimpleNamespace(nodes={"vout": 1.002}, devices={})
+             for condition in SPEC_CONDITIONS for load in ldo.sweep_loads(ldo_spec)}
+    row, _ = ldo.mc_row({}, ldo_spec, given)
+    # only the middle supply, which the dc rows do not hold, is solved here
+    assert {point[:3] for point in seen} == {("tt", 27.0, 1.35)}
+    assert row.value == pytest.approx(5.0e-3)
+    assert row.condition.startswith("tt 27 C 1.2 V")
+
+
+def test_mc_row_fails_where_a_condition_has_no_state(monkeypatch, ldo_spec):
+    _mc_state(monkeypatch, {}, fail=("ff", 1.5))
+    row, sigma = ldo.mc_row({}, ldo_spec)
+    assert (row.value, row.met, sigma) == (None, False, None)
+    assert "ff 125 C 1.5 V" in row.condition
+
+
+def test_mc_row_refuses_a_sigma_that_is_no_number(monkeypatch, ldo_spec):
+    _mc_state(monkeypatch, {}, sigma=math.nan)
+    with pytest.raises(ValueError, match="not finite"):
+        ldo.mc_row({}, ldo_spec)
 
 
 # ---------------------------------------------------------------------------

@@ -9,6 +9,7 @@ import itertools
 import math
 import pathlib
 import random
+import types
 
 import pytest
 import yaml
@@ -33,6 +34,12 @@ GATE_CONDITIONS   = (("sf", -40.0, 1.2, 1.0e-3), ("ff", 125.0, 1.5, 10.0e-6))
 @pytest.fixture(scope="module")
 def ldo_spec():
     return spec.load(LDO)
+
+
+@pytest.fixture(scope="module")
+def marked_spec(ldo_spec):
+    """specs/ldo.yaml with two rows recorded out of reach, for the ranking's two parts."""
+    return dict(ldo_spec, out_of_reach=["load_regulation", "vout_error"])
 
 
 # ---------------------------------------------------------------------------
@@ -168,18 +175,17 @@ SMALL_OUT_OF_REACH = {"phase_margin": 30.0, "vout_error": 9.0e-3}
 
 
 @pytest.mark.parametrize("order", ["reachable first", "reachable second"])
-def test_reachable_shortfall_ranks_first(ldo_spec, order):
-    assert set(ldo_spec["out_of_reach"]) == {"load_regulation", "vout_error"}
-    kept = result_with(ldo_spec, SMALL_REACHABLE)
-    dropped = result_with(ldo_spec, SMALL_OUT_OF_REACH)
+def test_reachable_shortfall_ranks_first(marked_spec, order):
+    kept = result_with(marked_spec, SMALL_REACHABLE)
+    dropped = result_with(marked_spec, SMALL_OUT_OF_REACH)
     assert kept.rows["vout_error"].out_of_reach and not kept.rows["phase_margin"].out_of_reach
     pair = (kept, dropped) if order == "reachable first" else (dropped, kept)
     assert ldo.better(*pair) is kept
 
 
 @pytest.mark.parametrize("order", ["kept first", "kept second"])
-def test_without_out_of_reach_worst_shortfall_ranks_first(ldo_spec, order):
-    plain = dict(ldo_spec, out_of_reach=[])
+def test_without_out_of_reach_worst_shortfall_ranks_first(marked_spec, order):
+    plain = dict(marked_spec, out_of_reach=[])
     kept = result_with(plain, SMALL_OUT_OF_REACH)
     dropped = result_with(plain, SMALL_REACHABLE)
     pair = (kept, dropped) if order == "kept first" else (dropped, kept)
@@ -191,8 +197,8 @@ def test_without_out_of_reach_worst_shortfall_ranks_first(ldo_spec, order):
                                    if row.binding), reverse=True))
 
 
-def test_rank_key_parts_split_by_the_mark(ldo_spec):
-    rows = rows_with(ldo_spec, {"vout_error": 12.0e-3, "phase_margin": 52.0})
+def test_rank_key_parts_split_by_the_mark(marked_spec):
+    rows = rows_with(marked_spec, {"vout_error": 12.0e-3, "phase_margin": 52.0})
     reachable, out_of_reach, stretch, current = ldo.rank_key(rows, 3.0e-6)
     assert len(reachable) == len(ldo.BINDING) - 2 and len(out_of_reach) == 2
     # 52 deg is 9 deg short of the 61 deg target, three steps of 3 deg
@@ -209,8 +215,8 @@ def sizes_of(key):
     return len(key[0]), len(key[1])
 
 
-def test_lower_key_unevaluated_rows_count_as_met(ldo_spec):
-    rows = rows_with(ldo_spec, unevaluated=ldo.BINDING)
+def test_lower_key_unevaluated_rows_count_as_met(marked_spec):
+    rows = rows_with(marked_spec, unevaluated=ldo.BINDING)
     assert all(row.condition == "not evaluated" for row in rows.values() if row.binding)
     assert ldo.lower_key(rows, (6, 2)) == ((0.0,) * 6, (0.0,) * 2)
     # the same rows ranked as a finished design have no figure
@@ -218,12 +224,12 @@ def test_lower_key_unevaluated_rows_count_as_met(ldo_spec):
 
 
 @pytest.mark.parametrize("name, part", [("phase_margin", 0), ("vout_error", 1)])
-def test_lower_key_failed_row_is_infinite(ldo_spec, name, part):
-    rows = rows_with(ldo_spec, failed=(name,))
+def test_lower_key_failed_row_is_infinite(marked_spec, name, part):
+    rows = rows_with(marked_spec, failed=(name,))
     key = ldo.lower_key(rows, (6, 2))
     assert key[part][0] == math.inf
     assert all(value == 0.0 for value in key[1 - part])
-    assert ldo.beyond(rows, ldo.rank_key(rows_with(ldo_spec), 1.0e-6))
+    assert ldo.beyond(rows, ldo.rank_key(rows_with(marked_spec), 1.0e-6))
 
 
 # the bound's rows miss by two steps in each part, at the step's edge
@@ -237,9 +243,9 @@ BOUND_FIGURES = {"phase_margin": 52.0, "vout_error": 12.0e-3}
     ({"phase_margin": 58.0, "vout_error": 30.0e-3}, False),  # reachable first
     ({"phase_margin": 49.0, "vout_error": 8.0e-3}, True),
 ])
-def test_beyond_edges(ldo_spec, figures, past):
-    bound = ldo.rank_key(rows_with(ldo_spec, BOUND_FIGURES), 5.0e-6)
-    rows = rows_with(ldo_spec, {**BOUND_FIGURES, **figures})
+def test_beyond_edges(marked_spec, figures, past):
+    bound = ldo.rank_key(rows_with(marked_spec, BOUND_FIGURES), 5.0e-6)
+    rows = rows_with(marked_spec, {**BOUND_FIGURES, **figures})
     assert ldo.beyond(rows, bound) is past
     # rows not yet evaluated lower the key and never pass the bound alone
     partial = {name: row for name, row in rows.items() if name in ("phase_margin",
@@ -247,8 +253,8 @@ def test_beyond_edges(ldo_spec, figures, past):
     assert ldo.beyond(partial, bound) is past
 
 
-def test_beyond_without_bound(ldo_spec):
-    assert ldo.beyond(rows_with(ldo_spec, failed=ldo.BINDING), None) is False
+def test_beyond_without_bound(marked_spec):
+    assert ldo.beyond(rows_with(marked_spec, failed=ldo.BINDING), None) is False
 
 
 def random_figure(source, row):
@@ -262,8 +268,8 @@ def random_figure(source, row):
 
 @pytest.mark.parametrize("seed", SEEDS)
 @pytest.mark.parametrize("marked", [True, False])
-def test_lower_key_never_falls_as_conditions_are_added(ldo_spec, seed, marked):
-    spec_data = ldo_spec if marked else dict(ldo_spec, out_of_reach=[])
+def test_lower_key_never_falls_as_conditions_are_added(marked_spec, seed, marked):
+    spec_data = marked_spec if marked else dict(marked_spec, out_of_reach=[])
     source = random.Random(seed)
     trackers = ldo.row_trackers(spec_data)
     figures = [(name, None if source.random() < 0.03 else "figure")
@@ -604,6 +610,106 @@ def test_leg_key_without_an_error_ranks_last(ldo_spec):
     found = result_with(ldo_spec, {})
     missing = ldo.Result(None, {}, rows_with(ldo_spec, failed=("vout_error",)), 10.0e-6, None)
     assert ldo.leg_key(found) < ldo.leg_key(missing)
+
+
+# ---------------------------------------------------------------------------
+# Centring leg of each candidate
+# ---------------------------------------------------------------------------
+
+CENTRE_WINDOW = (("sf", -40.0), ("ff", 125.0))
+CENTRE_AMP    = ldo.Amplifier(0.1, 2.0, 4.0, 4.0, 10, 120, 10, 38)
+CENTRE_BASE   = ldo.Candidate(1.0, 320, CENTRE_AMP, 144, 20.0, 1)
+
+
+def centre_states(monkeypatch, light, leak_heavy, drive_heavy, gm_id=20.0, fail=None):
+    """dcop.solve giving vout - vref at the three states of centring_leg, and its calls."""
+    errors = {("ff", 1.5, 1.0e-5): light, ("ff", 1.2, 1.0e-3): leak_heavy,
+              ("sf", 1.2, 1.0e-3): drive_heavy}
+    seen = []
+
+    def solve(design, corner, temp_c, vdd, load, vref, iref, start=None):
+        seen.append((corner, vdd, load))
+        if (corner, vdd, load) == fail:
+            raise dcop.NoSolution("stub", 0.01)
+        pair = types.SimpleNamespace(gm=gm_id * 2.0e-6, id=2.0e-6)
+        return types.SimpleNamespace(nodes={"vout": vref + errors[(corner, vdd, load)]},
+                                     devices={"XMin_d": pair, "XMin_o": pair})
+
+    monkeypatch.setattr(dcop, "solve", solve)
+    return seen
+
+
+@pytest.mark.parametrize("heavy", [(-10.0e-3, -4.0e-3), (-4.0e-3, -10.0e-3)])
+def test_centring_leg_takes_the_lower_heavy_end_either_way(ldo_spec, monkeypatch, heavy):
+    seen = centre_states(monkeypatch, 6.0e-3, *heavy)
+    # shift +2 mV, rho = exp(-0.002 * 20) = 0.9608, 120 * 0.9608 = 115.3 -> 116
+    assert ldo.centring_leg(ldo_spec, CENTRE_BASE, CENTRE_WINDOW) == 116
+    assert sorted(seen) == [("ff", 1.2, 1.0e-3), ("ff", 1.5, 1.0e-5), ("sf", 1.2, 1.0e-3)]
+
+
+def test_centring_leg_widens_the_leg_where_the_error_is_high(ldo_spec, monkeypatch):
+    # shift -4 mV, rho = exp(0.08) = 1.0833, 120 * 1.0833 = 130 -> 130
+    centre_states(monkeypatch, 12.0e-3, -4.0e-3, -2.0e-3)
+    assert ldo.centring_leg(ldo_spec, CENTRE_BASE, CENTRE_WINDOW) == 130
+
+
+def test_centring_leg_starts_from_the_present_leg(ldo_spec, monkeypatch):
+    centre_states(monkeypatch, 6.0e-3, -10.0e-3, -4.0e-3)
+    base = dataclasses.replace(CENTRE_BASE, amp=dataclasses.replace(CENTRE_AMP,
+                                                                     nf_load_out=100))
+    # 100 * 0.9608 = 96.1 -> 96
+    assert ldo.centring_leg(ldo_spec, base, CENTRE_WINDOW) == 96
+
+
+@pytest.mark.parametrize("light, leg", [(1.0e-3 - 1.0e-6, None), (1.0e-3 + 1.0e-6, 122)])
+def test_centring_leg_tolerance_edge(ldo_spec, monkeypatch, light, leg):
+    # the shift, -light / 2, against the 0.5 mV tolerance; just past it
+    # rho = exp(0.0005 * 20) = 1.01 and 120 * 1.01 = 121.2 -> 122
+    centre_states(monkeypatch, light, 0.0, 0.0, gm_id=20.0)
+    assert ldo.centring_leg(ldo_spec, CENTRE_BASE, CENTRE_WINDOW) == leg
+
+
+def test_centring_leg_without_a_state(ldo_spec, monkeypatch):
+    centre_states(monkeypatch, 6.0e-3, -10.0e-3, -4.0e-3, fail=("sf", 1.2, 1.0e-3))
+    assert ldo.centring_leg(ldo_spec, CENTRE_BASE, CENTRE_WINDOW) is None
+
+
+@pytest.mark.parametrize("gm_id, light", [(math.nan, 6.0e-3), (0.0, 6.0e-3),
+                                          (20.0, math.nan)])
+def test_centring_leg_refuses_garbled_states(ldo_spec, monkeypatch, gm_id, light):
+    centre_states(monkeypatch, light, -10.0e-3, -4.0e-3, gm_id=gm_id)
+    with pytest.raises(ValueError, match="centring_leg"):
+        ldo.centring_leg(ldo_spec, CENTRE_BASE, CENTRE_WINDOW)
+
+
+@pytest.fixture
+def centring_stubbed(monkeypatch):
+    """centred with its leg, window and budget stubbed; returns the settings to change."""
+    settings = {"leg": 116, "closed": (324, 148, None), "excess": -1.0e-6}
+    monkeypatch.setattr(ldo, "centring_leg", lambda *args: settings["leg"])
+    monkeypatch.setattr(ldo, "close_window", lambda *args, **kwargs: settings["closed"])
+    monkeypatch.setattr(ldo, "_budget_excess", lambda *args: settings["excess"])
+    return settings
+
+
+def test_centred_takes_the_leg_with_its_window(ldo_spec, centring_stubbed):
+    found = ldo.centred(ldo_spec, CENTRE_BASE, CENTRE_WINDOW)
+    assert (found.amp.nf_load_out, found.nf_ser, found.nf_bleed) == (116, 324, 148)
+
+
+@pytest.mark.parametrize("excess, kept", [(0.0, True), (1.0e-9, False)])
+def test_centred_budget_edge(ldo_spec, centring_stubbed, excess, kept):
+    centring_stubbed["excess"] = excess
+    found = ldo.centred(ldo_spec, CENTRE_BASE, CENTRE_WINDOW)
+    assert (found.amp.nf_load_out == 116) is kept
+    assert (found is CENTRE_BASE) is not kept
+
+
+@pytest.mark.parametrize("setting, value", [("leg", None), ("closed", (None, None, "drive")),
+                                            ("excess", None)])
+def test_centred_keeps_the_candidate(ldo_spec, centring_stubbed, setting, value):
+    centring_stubbed[setting] = value
+    assert ldo.centred(ldo_spec, CENTRE_BASE, CENTRE_WINDOW) is CENTRE_BASE
 
 
 @pytest.mark.parametrize("leg, written", [(0, None), (120, None), (112, 112), (128, 128)])

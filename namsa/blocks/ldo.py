@@ -44,9 +44,12 @@ large-signal error, mismatch and the compensation network.
      current.  A guarded search target is the larger of the limit less the
      predictor's bound and half the limit, and a row searched at half its
      limit is reported as unconfirmed by prediction.
-  7. The Monte Carlo row is predicted as the specification judges it: tt at
-     the middle supply, the largest output error plus three sigma of offset
-     over the load sweep.
+  7. The Monte Carlo row is predicted at every spec corner and supply end,
+     and at tt and the middle supply, where the locked row's samples run:
+     the largest output error plus three sigma of offset over the load
+     sweep and those conditions.  Each sized candidate first takes the
+     output leg that centres its error between the window's ends
+     (centring_leg), so that the row ranks the centred error.
 
 Before the search, check_tables refuses a spec whose devices lack a table
 at one of its conditions or lengths, so that the sizer starts no
@@ -102,6 +105,10 @@ WINDOW_ROUNDS     = 4
 # these finger steps.
 LEG_RATIOS        = (0.80, 0.84, 0.88, 0.92, 0.96, 1.04, 1.08)
 LEG_STEPS         = (-4, -2, 2, 4)
+# Each sized candidate takes the output leg that centres its predicted error
+# between the window's ends before it is ranked, since the Monte Carlo row
+# judges the error at every corner; a shift below this is left alone, V.
+CENTRE_TOLERANCE_V = 0.5e-3
 UNIT_SIDE_UM      = 25.0
 SER_FINGERS_MAX   = 2000
 CANDIDATES_MAX    = 200000
@@ -902,57 +909,70 @@ def _front(order, key):
     order.insert(0, key)
 
 
-def mc_condition(spec):
-    """(corner, temp_c, vdd) of the Monte Carlo row: tt at the middle supply.
+def mc_conditions(spec):
+    """(corner, temp_c, vdd) of the Monte Carlo row, in order.
 
-    The specification judges vout_error_mc at the tt corner and its own
-    supply, the middle of the two supply ends, as the mismatch runs do.
-    Raises SizeError where the spec names no tt corner.
+    The specification holds its binding rows at the typical and the extreme
+    corners, so the row is predicted at every spec corner and supply end,
+    and at tt and the middle supply, where the locked row's samples run.
+    The ff 125 C window sets the widest spread of the output error over the
+    load range, which tt alone never shows.
     """
-    temps = [temp_c for corner, temp_c in corners(spec) if corner == "tt"]
-    if not temps:
-        raise SizeError("vout_error_mc is judged at tt, which the spec's corners lack")
-    return "tt", temps[0], mismatch.spec_condition(spec).vdd
+    conditions = [(corner, temp_c, vdd) for (corner, temp_c), vdd
+                  in itertools.product(corners(spec), spec["vdd"])]
+    for corner, temp_c in corners(spec):
+        if corner == "tt":
+            middle = (corner, temp_c, mismatch.spec_condition(spec).vdd)
+            if middle not in conditions:
+                conditions.append(middle)
+    return conditions
 
 
 def worst_mc_figure(points):
-    """The (figure, load, error, sigma) point of largest figure; ties keep the first."""
+    """The (figure, where, error, sigma) point of largest figure; ties keep the first."""
     worst = None
     for point in points:
-        if not all(math.isfinite(value) for value in point):
+        figure, _, error, sigma = point
+        if not all(math.isfinite(value) for value in (figure, error, sigma)):
             raise ValueError(f"vout_error_mc: point {point!r} is not finite")
-        if worst is None or point[0] > worst[0]:
+        if worst is None or figure > worst[0]:
             worst = point
     if worst is None:
         raise ValueError("vout_error_mc: no load to pick from")
     return worst
 
 
-def mc_row(design, spec):
-    """vout_error_mc as the specification judges it, and its offset sigma.
+def mc_row(design, spec, ops=None):
+    """vout_error_mc at every condition of mc_conditions, and the offset sigma of its worst.
 
-    At tt and the middle supply, each load of the sweep gives |vout - vref|
-    plus three sigma of offset at that load's state, and the row takes the
-    largest.  The sweep's own spread holds load regulation, so no separate
-    term is added.
+    Each load of the sweep gives |vout - vref| plus three sigma of offset at
+    that load's state, and the row takes the largest over the conditions.
+    The sweep's own spread holds load regulation, so no separate term is
+    added.  `ops`, the dc rows' states keyed (corner, temp_c, vdd, load),
+    are used where they hold a condition, and the rest are solved here.
     """
-    corner, temp_c, vdd = mc_condition(spec)
     vref, iref = spec["vout"], spec["iref"]
+    ops = {} if ops is None else ops
     tracker = row_trackers(spec)["vout_error_mc"]
-    points, start = [], None
-    for load in sweep_loads(spec):
-        try:
-            op = dcop.solve(design, corner, temp_c, vdd, load, vref, iref, start=start)
-        except dcop.NoSolution:
-            tracker.fail(_label(corner, temp_c, vdd, load))
-            return tracker.row(), None
-        start = dcop.state_vector(op)
-        sigma = mismatch.offset_sigma(design, op.devices).sigma
-        error = abs(op.nodes["vout"] - vref)
-        points.append((error + MC_SIGMAS * sigma, load, error, sigma))
-    figure, load, error, sigma = worst_mc_figure(points)
-    tracker.add(figure, f"{_label(corner, temp_c, vdd, load)}: output error "
-                        f"{error * 1e3:.2f} mV plus {MC_SIGMAS:g} sigma of {sigma * 1e3:.3f} mV")
+    points = []
+    for corner, temp_c, vdd in mc_conditions(spec):
+        start = None
+        for load in sweep_loads(spec):
+            where = _label(corner, temp_c, vdd, load)
+            op = ops.get((corner, temp_c, vdd, load))
+            if op is None:
+                try:
+                    op = dcop.solve(design, corner, temp_c, vdd, load, vref, iref, start=start)
+                except dcop.NoSolution:
+                    tracker.fail(where)
+                    return tracker.row(), None
+            start = dcop.state_vector(op)
+            sigma = mismatch.offset_sigma(design, op.devices).sigma
+            error = abs(op.nodes["vout"] - vref)
+            points.append((error + MC_SIGMAS * sigma, where, error, sigma))
+    figure, where, error, sigma = worst_mc_figure(points)
+    tracker.add(figure, f"{where}: output error {error * 1e3:.2f} mV plus "
+                        f"{MC_SIGMAS:g} sigma of {sigma * 1e3:.3f} mV")
     return tracker.row(), sigma
 
 
@@ -1150,6 +1170,7 @@ def search(spec, candidates_max=CANDIDATES_MAX, log=None, progress=None):
                                                   nf_ser, nf_bleed)
                     for fingers, bleed in options:
                         base = Candidate(l_ser, fingers, amp, bleed, *compensation[0], form)
+                        base = centred(spec, base, (drive, leak), margin)
                         kept, stopped, count = _compensate(spec, base, trials, best, order,
                                                            count, candidates_max,
                                                            (drive, leak), values)
@@ -1194,33 +1215,21 @@ def leg_counts(nf_load, ratios=LEG_RATIOS):
 def leg_trial(spec, result, leg, window, bound=None):
     """`result`'s candidate with an output leg of `leg` fingers, evaluated; None if it loses.
 
-    The candidate keeps its compensation.  close_window sizes its pass and
-    bleed with the leg, from the candidate's own counts up, and a larger
-    bleed must stay within the amp_current budget.  A leg whose
-    window does not close within that budget gives None, as does one that
-    ranks below `bound` (a ranking key).
+    The candidate keeps its compensation, and with_leg sizes its pass and
+    bleed with the leg.  A leg whose window does not close within the
+    amp_current budget gives None, as does one that ranks below `bound` (a
+    ranking key).
     """
-    drive, leak = window
-    base = result.candidate
-    amp = dataclasses.replace(base.amp, nf_load_out=leg)
-    own = (base.nf_ser, base.nf_bleed)
-    nf_ser, nf_bleed, failed = close_window(spec, base.l_ser, amp, drive, leak, 0.0,
-                                            base.bleed_form, own, floors=own)
-    if failed:
+    candidate = with_leg(spec, result.candidate, leg, window)
+    if candidate is None:
         return None
-    if nf_bleed > base.nf_bleed:
-        excess = _budget_excess(spec, dataclasses.replace(base, amp=amp, nf_ser=nf_ser,
-                                                          nf_bleed=nf_bleed))
-        if excess is None or excess > 0:
-            return None
-    candidate = dataclasses.replace(base, amp=amp, nf_ser=nf_ser, nf_bleed=nf_bleed)
     design = design_of(candidate, spec)
     rows, ops = dc_rows(design, spec, bound=bound, window=window)
     if rows is None:
         return None
     current = rows["amp_current"].value
     current = math.inf if current is None else current
-    mc, sigma = mc_row(design, spec)
+    mc, sigma = mc_row(design, spec, ops)
     rows = {**rows, "vout_error_mc": mc}
     if beyond(rows, bound):
         return None
@@ -1340,9 +1349,81 @@ def _fallback(spec, compensation, found):
     design = design_of(base, spec)
     rows, ops = dc_rows(design, spec)
     current = math.inf if rows["amp_current"].value is None else rows["amp_current"].value
-    mc, sigma = mc_row(design, spec)
+    mc, sigma = mc_row(design, spec, ops)
     ac = ac_rows(design, spec, ops)
     return Result(base, design, {**rows, **ac, "vout_error_mc": mc}, current, sigma)
+
+
+def centring_leg(spec, candidate, window):
+    """Output-leg fingers that centre the candidate's error between the window's ends.
+
+    The error vout - vref is solved at the leakage end (highest supply,
+    least load), where it is highest, and at the leakage and drive ends at
+    the lowest supply and largest load, where it is lowest.  A leg of ratio
+    rho against the diode side moves vout by -ln(rho) over the input pair's
+    gm/ID, to first order the same at every load, so the leg that centres
+    the two is rho = exp(-shift gm/ID) times the present leg, with the pair's
+    mean gm/ID over the three states.  Returns an even count, or None where
+    a state is missing, the shift is below CENTRE_TOLERANCE_V or the count
+    stays as it is.
+    """
+    drive, leak = window
+    vref, iref = spec["vout"], spec["iref"]
+    design = design_of(candidate, spec)
+    heavy, light = max(spec["iload"]), min(spec["iload"])
+    states = []
+    for (corner, temp_c), vdd, load in ((leak, max(spec["vdd"]), light),
+                                        (leak, min(spec["vdd"]), heavy),
+                                        (drive, min(spec["vdd"]), heavy)):
+        try:
+            states.append(dcop.solve(design, corner, temp_c, vdd, load, vref, iref))
+        except dcop.NoSolution:
+            return None
+    errors = [op.nodes["vout"] - vref for op in states]
+    ratios = [op.devices[name].gm / op.devices[name].id if op.devices[name].id > 0 else math.nan
+              for op in states for name in ("XMin_d", "XMin_o")]
+    if not (all(math.isfinite(value) for value in errors)
+            and all(math.isfinite(value) and value > 0 for value in ratios)):
+        raise ValueError(f"centring_leg: an error of {errors} or a gm/ID of {ratios} is not "
+                         f"a finite number, or a gm/ID is not positive")
+    shift = -(errors[0] + min(errors[1:])) / 2
+    if abs(shift) < CENTRE_TOLERANCE_V:
+        return None
+    current = candidate.amp.nf_load_out or candidate.amp.nf_load
+    leg = max(2, 2 * int(round(current * math.exp(-shift * sum(ratios) / len(ratios)) / 2)))
+    return None if leg == current else leg
+
+
+def with_leg(spec, candidate, leg, window, margin=0.0):
+    """The candidate with an output leg of `leg` fingers, or None where it does not close.
+
+    The leg takes the pass and the bleed that close the window with it,
+    from the candidate's own counts up, and a larger bleed must stay within
+    the amp_current budget.
+    """
+    amp = dataclasses.replace(candidate.amp, nf_load_out=leg)
+    own = (candidate.nf_ser, candidate.nf_bleed)
+    nf_ser, nf_bleed, failed = close_window(spec, candidate.l_ser, amp, *window, margin,
+                                            candidate.bleed_form, own, floors=own)
+    if failed:
+        return None
+    trial = dataclasses.replace(candidate, amp=amp, nf_ser=nf_ser, nf_bleed=nf_bleed)
+    if nf_bleed > candidate.nf_bleed:
+        excess = _budget_excess(spec, trial)
+        if excess is None or excess > 0:
+            return None
+    return trial
+
+
+def centred(spec, candidate, window, margin=0.0):
+    """The candidate with the output leg of centring_leg, or the candidate as it is.
+
+    Where no leg is needed, or the window or the budget does not hold with
+    it (with_leg), the candidate keeps its leg.
+    """
+    leg = centring_leg(spec, candidate, window)
+    trial = None if leg is None else with_leg(spec, candidate, leg, window, margin)
+    return candidate if trial is None else trial
 
 
 def close_window(spec, l_ser, amp, drive, leak, margin=0.0, form="mirror", hints=None,
@@ -1403,7 +1484,7 @@ def _compensate(spec, base, trials, best, order, count, candidates_max, window=N
     current = math.inf if current is None else current
     if best is not None and best.met and current >= best.current:
         return None, False, count
-    mc, sigma = mc_row(design, spec)
+    mc, sigma = mc_row(design, spec, ops)
     rows = {**rows, "vout_error_mc": mc}
     if beyond(rows, bound):
         return None, False, count
@@ -1500,7 +1581,7 @@ def figures(design, spec):
             figure = dropout_figure(design, spec, corner, temp_c, vdd)
             entry["dropout_mv"] = None if figure is None else round(figure * 1e3, 2)
         table[name] = entry
-    mc, sigma = mc_row(design, spec)
+    mc, sigma = mc_row(design, spec, ops)
     rows.update({"phase_margin": margin.row(), "loop_ugf": ugf.row(), "psrr_1k": psrr.row(),
                  "vout_error_mc": mc})
     return rows, table, sigma, ops

@@ -17,8 +17,8 @@ C1       n1       vss      159.15494u
 E3       a3       vss      n1       vss      1
 Rout     a3       vout     1
 
-* the amplifier's nodes x and tail, which the benches' .nodeset names, and
-* the pass gate gp, which the dc bench's names
+* the amplifier's nodes x and tail and the pass gate gp, which the benches'
+* .nodeset names
 Rx       x        vss      1e9
 Rtail    tail     vss      1e9
 Rgp      gp       vss      1e9

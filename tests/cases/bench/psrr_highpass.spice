@@ -19,8 +19,8 @@ Bout     a        vss      V = v(vref,vss) + v(h,vss) * (0.01 - 10 * i(E1))
 E1       b        vss      a        vss      1
 Rout     b        vout     2
 
-* the amplifier's nodes x and tail, which the benches' .nodeset names, and
-* the pass gate gp, which the dc bench's names
+* the amplifier's nodes x and tail and the pass gate gp, which the benches'
+* .nodeset names
 Rx       x        vss      1e9
 Rtail    tail     vss      1e9
 Rgp      gp       vss      1e9

@@ -16,8 +16,8 @@ Bmin     a        vss      V = 0.5 * (v(vdd,vss) + v(vref,vss) - sqrt((v(vdd,vss
 Rout     a        vout     10
 Cout     vout     vss      10u
 
-* the amplifier's nodes x and tail, which the benches' .nodeset names, and
-* the pass gate gp, which the dc bench's names
+* the amplifier's nodes x and tail and the pass gate gp, which the benches'
+* .nodeset names
 Rx       x        vss      1e9
 Rtail    tail     vss      1e9
 Rgp      gp       vss      1e9

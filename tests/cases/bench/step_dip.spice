@@ -22,8 +22,8 @@ Eout     vout     vss      a        vss      1
 * there; it draws 1 pA at 1 V
 Rhold    vout     vss      1e12
 
-* the amplifier's nodes x and tail, which the benches' .nodeset names, and
-* the pass gate gp, which the dc bench's names
+* the amplifier's nodes x and tail and the pass gate gp, which the benches'
+* .nodeset names
 Rx       x        vss      1e9
 Rtail    tail     vss      1e9
 Rgp      gp       vss      1e9

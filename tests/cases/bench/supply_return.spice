@@ -15,8 +15,8 @@ Rout     a        vout     2
 * supply current
 Bsupply  vdd      vss      I = -i(E1) - 5e-6
 
-* the amplifier's nodes x and tail, which the benches' .nodeset names, and
-* the pass gate gp, which the dc bench's names
+* the amplifier's nodes x and tail and the pass gate gp, which the benches'
+* .nodeset names
 Rx       x        vss      1e9
 Rtail    tail     vss      1e9
 Rgp      gp       vss      1e9

@@ -216,3 +216,17 @@ doc/window.
 | thick_pair.yaml | fifth attempt's specification, specs/ldo.yaml with `th_options: {amp_in: [standard, g5v0d10v5]}` | hand-written |
 | thick_pair.design.yaml, thick_pair.spice | fifth attempt, second run (the thick pair's 9 deg guard) | `namsa size tests/cases/window/thick_pair.yaml --design tests/cases/window/thick_pair.design.yaml --cell tests/cases/window/thick_pair.spice` |
 | g5_guard3.yaml, g5_guard3.spice | fifth attempt, first run (the 3 deg guard) | `namsa size` of specs/ldo.yaml with the same th_options before the thick pair's guard existed, copied from build/; the netlist by `python3 -m namsa.netlist` |
+
+## 9. mc_ff/
+
+Design changes measured against the project's row vout_error_mc_ff, the
+Monte Carlo row at ff 125 C, with signoff's own samples of the dc bench on
+the schematic and on the RC-extracted cell. The reports of those runs are
+in doc/mc_ff, and signoff/pending names them in the row's reason.
+
+| file | what it is | made by |
+|------|------------|---------|
+| long_loads.yaml | specs/ldo.yaml with the amplifier loads and the tail's group swept to 8 um | hand-written |
+| long_loads.design.yaml, long_loads.spice | the design loop's design of that specification, with its centring leg | `namsa size tests/cases/mc_ff/long_loads.yaml --design tests/cases/mc_ff/long_loads.design.yaml --cell tests/cases/mc_ff/long_loads.spice` |
+| equal_legs.design.yaml, equal_legs.spice | the design loop's design of long_loads.yaml with amp_in and amp_load swept over 2, 4 and 8 um, before the Monte Carlo row was recorded out of reach and before each candidate took a centring leg; its legs are equal | `namsa size` of that specification at that time, copied from build/; the netlist by `python3 -m namsa.netlist tests/cases/mc_ff/equal_legs.design.yaml tests/cases/mc_ff/equal_legs.spice` |
+| long_loads.toml, equal_legs.toml, thick_pair.toml | the cell and the dc bench of signoff/ldo.toml for each change; thick_pair names tests/cases/window/g5_guard3.spice | hand-written |
