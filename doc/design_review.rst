@@ -290,13 +290,15 @@ names the run.
        can name the leakage-limiting corner (Predictors, section 2).
        fs is not a locked corner, and the design loop sizes the bleed at
        the spec's leakage-limiting corner (ff 125 C). ``make window`` on
-       2026-12-25 read vout 225.4 mV high at fs 125 C, 1.5 V, 10 uA for the
-       kept design, with the output-side load 64.1 mV out of saturation
-       (LDO sizing, section 4). The design loop takes the
-       leakage-limiting corner from the tables among the spec's corners, and
-       picks fs when the spec names it
+       2026-12-25 read vout 220.6 mV high at fs 125 C, 1.5 V, 10 uA for the
+       kept design, with the output-side load 64.0 mV out of saturation,
+       and the kept design fails to regulate at fs 125 C at either supply
+       end and either load end (LDO sizing, section 4). The design loop
+       takes the leakage-limiting corner from the tables among the spec's
+       corners, and picks fs when the spec names it
        (``test_leak_corner_follows_fs_when_named`` in tests/test_size.py).
-       The crossing is not built yet (step 6), listed in signoff/pending.
+       The crossing is not built yet (step 6), and signoff/pending lists it
+       as unmet.
    * - S2
      - The crossings run only a dc bench, which no resistor or capacitor
        spread can change, so they never test phase margin or start-up there.

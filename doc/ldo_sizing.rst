@@ -413,11 +413,12 @@ repository and not kept.
 specs/ldo.yaml records the row in ``out_of_reach``, and signoff/pending
 gives its best figure and the design changes measured against it.
 
-At fs 125 C, which is not a spec corner, the leakage is larger still.
-``make window`` on 2026-12-25 read vout 220.6 mV high at fs 125 C, 1.5 V,
-10 uA for the kept design, with the output-side load 64.0 mV out of
-saturation. The crossing that checks fs at 125 C stays open in
-signoff/pending.
+At fs 125 C, which is not a spec corner, the kept design fails to
+regulate, at either supply end and at either load end. The pass leaks
+more there than at ff 125 C. ``make window`` on 2026-12-25 read vout
+220.6 mV high at fs 125 C, 1.5 V, 10 uA, with the output-side load
+64.0 mV out of saturation. The crossing at fs 125 C stays listed in
+signoff/pending as unmet.
 
 5. Checks against ngspice
 =========================
